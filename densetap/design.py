@@ -1,0 +1,110 @@
+"""Tap design point and device list"""
+
+import dataclasses
+from pathlib import Path
+
+import yaml
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "design" / "tap.yaml"
+PORTS = ("in_p", "in_n", "nx_p", "nx_n", "vdd", "vss")
+SIDES = ("p", "n")
+PINS = {
+    "sg13_lv_pmos": ("d", "g", "s", "b"),
+    "sg13_lv_nmos": ("d", "g", "s", "b"),
+    "rppd": ("plus", "minus", "body"),
+    "cap_cmim": ("plus", "minus"),
+}
+
+
+@dataclasses.dataclass
+class Device:
+    name: str
+    model: str
+    nets: dict
+    params: dict
+    group: str
+
+    def pin_nets(self):
+        return [self.nets[pin] for pin in PINS[self.model]]
+
+
+def load(path=DESIGN):
+    text = Path(path).read_text()
+    point = yaml.safe_load(text)
+    if not isinstance(point, dict):
+        raise ValueError(f"{path}: not a design point")
+    for key in ("attenuator", "lattice", "follower", "bias"):
+        if not isinstance(point.get(key), dict):
+            raise ValueError(f"{path}: section {key} is missing")
+    return point
+
+
+def _um(value):
+    return f"{float(value):g}u"
+
+
+def _mos(name, model, d, g, s, b, size, group):
+    params = {"w": _um(size["w"]), "l": _um(size["l"]), "ng": int(size.get("ng", 1)), "m": 1}
+    return Device(name, model, {"d": d, "g": g, "s": s, "b": b}, params, group)
+
+
+def _cap(name, plus, minus, size, group):
+    return Device(name, "cap_cmim", {"plus": plus, "minus": minus}, {"w": _um(size["w"]), "l": _um(size["l"]), "m": 1}, group)
+
+
+def _res(name, plus, minus, size, group):
+    return Device(name, "rppd", {"plus": plus, "minus": minus, "body": "vss"}, {"w": _um(size["w"]), "l": _um(size["l"]), "b": 0, "m": 1}, group)
+
+
+def devices(point):
+    att, lat, fol, bias = point["attenuator"], point["lattice"], point["follower"], point["bias"]
+    found = []
+
+    # signal path, one copy per side
+    for side in SIDES:
+        other = "n" if side == "p" else "p"
+        up = side.upper()
+        found.append(_cap(f"C1{up}", f"a_{side}", f"in_{side}", att["c1"], f"attenuator_{side}"))
+        segments = int(att["rb"].get("segments", 1))
+        for index in range(segments):
+            plus = f"a_{side}" if index == 0 else f"rb{index}_{side}"
+            minus = "vss" if index == segments - 1 else f"rb{index + 1}_{side}"
+            found.append(_res(f"RB{up}{index}", plus, minus, att["rb"], f"attenuator_{side}"))
+        found.append(_res(f"RL{up}", f"a_{side}", f"o_{side}", lat["r"], f"lattice_{side}"))
+        found.append(_cap(f"CL{up}", f"o_{side}", f"a_{other}", lat["c"], f"lattice_{side}"))
+        found.append(_mos(f"MF{up}", "sg13_lv_pmos", "vss", f"o_{side}", f"nx_{side}", f"nx_{side}", fol["device"], f"follower_{side}"))
+        found.append(_mos(f"MS{up}", "sg13_lv_pmos", f"nx_{side}", "vbp", "vdd", "vdd", fol["source"], f"follower_{side}"))
+
+    # constant-gm reference
+    core_p = dict(bias["core_p"])
+    ratio = int(bias["core_p_ratio"])
+    wide_p = dict(core_p, w=float(core_p["w"]) * ratio, ng=int(core_p.get("ng", 1)) * ratio)
+    found.append(_mos("MP1", "sg13_lv_pmos", "pg", "pg", "vdd", "vdd", core_p, "bias"))
+    found.append(_mos("MP2", "sg13_lv_pmos", "ng", "pg", "rs", "vdd", wide_p, "bias"))
+    found.append(_res("RS", "vdd", "rs", bias["rs"], "bias"))
+    found.append(_mos("MN1", "sg13_lv_nmos", "pg", "ng", "vss", "vss", bias["core_n"], "bias"))
+    found.append(_mos("MN2", "sg13_lv_nmos", "ng", "ng", "vss", "vss", bias["core_n"], "bias"))
+
+    # PMOS bias line for the follower sources
+    found.append(_mos("MN3", "sg13_lv_nmos", "vbp", "ng", "vss", "vss", bias["core_n"], "bias"))
+    found.append(_mos("MP3", "sg13_lv_pmos", "vbp", "vbp", "vdd", "vdd", bias["line_p"], "bias"))
+    found.append(_cap("CD", "vbp", "vdd", bias["decap"], "bias"))
+
+    # start-up diode, off once the loop runs
+    stages = int(bias.get("startup_stages", 2))
+    for index in range(stages):
+        top = "pg" if index == 0 else f"st{index}"
+        bottom = "ng" if index == stages - 1 else f"st{index + 1}"
+        found.append(_mos(f"MST{index + 1}", "sg13_lv_nmos", top, top, bottom, "vss", bias["startup"], "bias"))
+    return found
+
+
+def spice(point, name="tap"):
+    lines = [f".subckt {name} {' '.join(PORTS)}"]
+    for device in devices(point):
+        words = [f"X{device.name}", *device.pin_nets(), device.model]
+        words += [f"{key}={value}" for key, value in device.params.items() if not (device.model == "rppd" and key == "m")]
+        lines.append(" ".join(words))
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
