@@ -1,0 +1,30 @@
+densetap tap delay testbench
+* Two taps in cascade, the second loading nx_p and nx_n of the first.
+* Until the gain stage exists, carray stands in for the Gm array input
+* capacitance on every follower output (see doc/hand_calculation.rst).
+
+.param vdd=1.2
+.param carray=40f
+
+Vdd vdd 0 {vdd}
+Vin drive 0 dc 0 ac 1
+Edrive_p src_p 0 drive 0 0.5
+Edrive_n src_n 0 drive 0 -0.5
+Rsource_p src_p in_p 4.5
+Rsource_n src_n in_n 4.5
+
+Xfirst in_p in_n mid_p mid_n vdd 0 tap
+Xsecond mid_p mid_n end_p end_n vdd 0 tap
+
+Carray_mid_p mid_p 0 {carray}
+Carray_mid_n mid_n 0 {carray}
+Carray_end_p end_p 0 {carray}
+Carray_end_n end_n 0 {carray}
+
+.control
+ac lin 51 1.7e9 2.2e9
+let transfer = (v(mid_p) - v(mid_n)) / (v(in_p) - v(in_n))
+wrdata delay.txt transfer
+.endc
+
+.end

@@ -1,0 +1,203 @@
+"""First-order delay study"""
+
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from . import delay, design
+
+LIMITS = design.ROOT / "signoff" / "tap.limits.toml"
+TABLE_HZ = (1.7e9, 1.95e9, 2.0e9, 2.2e9)
+FIGURES = ("delay.gd_min_ps", "delay.gd_max_ps", "delay.gd_spread_pct")
+
+# Dissertation cell (Zhang dissertation, section 4.4.1; ISSCC 2017 paper 18.1, body text)
+PAPER_RESISTANCE = 500.0
+PAPER_CAPACITANCE = 160e-15
+PAPER_SIMULATED_PS = 65.0
+
+# Kit sheet values (SG13G2 ngspice corner libraries, res_* and cap_* sections)
+SHEET_RESISTANCE = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
+AREA_CAPACITANCE = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
+
+# Follower hand estimates, not simulated
+FOLLOWER_ESTIMATES = {"tt": {"gm": 3.2e-3, "load": 0.15e-12}}
+
+
+class ReportError(Exception):
+    pass
+
+
+def progress(text):
+    print(f"-- {text}", flush=True)
+
+
+def limits(path=LIMITS):
+    rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    by_figure = {row.get("figure"): row for row in rows}
+    wanted = {"least_min": ("delay.gd_min_ps", "min"),
+              "largest_max": ("delay.gd_max_ps", "max"),
+              "spread_max_pct": ("delay.gd_spread_pct", "max")}
+    found = {}
+    for key, (figure, bound) in wanted.items():
+        if bound not in by_figure.get(figure, {}):
+            raise ValueError(f"{path}: no {bound} for {figure}")
+        found[key] = float(by_figure[figure][bound])
+    return found
+
+
+def rppd(size, corner="typ"):
+    return SHEET_RESISTANCE[corner] * float(size["l"]) / float(size["w"])
+
+
+def cmim(size, corner="typ"):
+    return AREA_CAPACITANCE[corner] * float(size["w"]) * float(size["l"])
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _walk(node, where):
+    if isinstance(node, dict):
+        if node.get("name") in FIGURES and "value" in node:
+            yield node["name"], node.get("corner") or where, node["value"]
+        for key, child in node.items():
+            inner = f"{where}/{key}"
+            if key in FIGURES and isinstance(child, dict) and "value" in child and child.get("name") != key:
+                yield key, child.get("corner") or inner, child["value"]
+            yield from _walk(child, inner)
+    elif isinstance(node, list):
+        for index, child in enumerate(node):
+            yield from _walk(child, f"{where}[{index}]")
+
+
+def read_extracted(path):
+    """Figures found in a signoff report, or None when there is no report"""
+    path = Path(path)
+    if not path.exists():
+        return None
+    try:
+        tree = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise ReportError(f"{path}: not a readable JSON report ({error})") from error
+
+    found = {name: [] for name in FIGURES}
+    for name, where, value in _walk(tree, ""):
+        if not _number(value):
+            raise ReportError(f"{path}: {name} at {where or '/'} is {value!r}, not a number")
+        found[name].append((str(where) or "/", float(value)))
+
+    missing = [name for name, values in found.items() if not values]
+    if missing:
+        raise ReportError(f"{path}: the report lacks {', '.join(missing)}")
+    return found
+
+
+def _ps(seconds):
+    return seconds * 1e12
+
+
+def _band_line(band):
+    return f"least {band.least:.1f} ps, largest {band.largest:.1f} ps, spread {band.spread_pct:.1f} %"
+
+
+def _verdict_line(band, bounds):
+    marks = delay.verdicts(band, bounds)
+    words = [f"{name} {'meets' if good else 'misses'}" for name, good in marks.items()]
+    return (f"limits: least >= {bounds['least_min']:g} ps, largest <= {bounds['largest_max']:g} ps, "
+            f"spread <= {bounds['spread_max_pct']:g} % ({', '.join(words)})")
+
+
+def first_order_study(bounds):
+    tau = delay.time_constant(PAPER_RESISTANCE, PAPER_CAPACITANCE)
+    print(f"First-order all-pass, R = {PAPER_RESISTANCE:g} ohm, C = {PAPER_CAPACITANCE * 1e15:g} fF, tau = {_ps(tau):.1f} ps")
+    print(f"  {'frequency':>10}  {'model (4.2)':>12}  {'dissertation, simulated':>24}")
+    for frequency in TABLE_HZ:
+        print(f"  {frequency / 1e9:>6.2f} GHz  {_ps(delay.first_order(frequency, tau)):>9.1f} ps  {PAPER_SIMULATED_PS:>21.0f} ps")
+
+    band = delay.band_figures(_ps(delay.first_order(delay.band_frequencies(), tau)))
+    print(f"  band 1.7 to 2.2 GHz: {_band_line(band)}")
+    print(f"  {_verdict_line(band, bounds)}")
+    print("  The dissertation gives one simulated figure for the cell, which is printed beside the model and not fitted.")
+    return band
+
+
+def corner_study():
+    tau = delay.time_constant(PAPER_RESISTANCE, PAPER_CAPACITANCE)
+    print("Kit R and C corners, first-order cell")
+    print(f"  {'corner':<7} {'rppd ohm/sq':>11} {'cmim fF/um2':>11} {'tau':>6}  first-order band")
+    for corner in ("typ", "bcs", "wcs"):
+        factor = (SHEET_RESISTANCE[corner] / SHEET_RESISTANCE["typ"]) * (AREA_CAPACITANCE[corner] / AREA_CAPACITANCE["typ"])
+        band = delay.band_figures(_ps(delay.first_order(delay.band_frequencies(), tau * factor)))
+        change = f"{100 * (factor - 1):+.0f} %" if corner != "typ" else "0 %"
+        print(f"  {corner:<7} {SHEET_RESISTANCE[corner]:>11.0f} {AREA_CAPACITANCE[corner] * 1e15:>11.2f} "
+              f"{change:>6}  {_band_line(band)}")
+
+
+def cell_study(point, bounds, corner="tt"):
+    lattice_part, attenuator = point["lattice"], point["attenuator"]
+    resistance = rppd(lattice_part["r"])
+    capacitance = cmim(lattice_part["c"])
+    c1 = cmim(attenuator["c1"])
+    estimate = FOLLOWER_ESTIMATES[corner]
+    tau = delay.time_constant(resistance, capacitance)
+    k = delay.attenuation(c1, capacitance)
+    tau_b = delay.follower_time_constant(estimate["gm"], estimate["load"])
+
+    print(f"Own cell, three-term model at {corner}")
+    print(f"  lattice R = {resistance:.0f} ohm (rppd {lattice_part['r']['w']:g} x {lattice_part['r']['l']:g} um), "
+          f"C = {capacitance * 1e15:.1f} fF (cap_cmim {lattice_part['c']['w']:g} x {lattice_part['c']['l']:g} um), tau = {_ps(tau):.1f} ps")
+    print(f"  attenuator C1 = {c1 * 1e15:.1f} fF (cap_cmim {attenuator['c1']['w']:g} x {attenuator['c1']['l']:g} um), k = {k:.3f}")
+    print(f"  follower from hand estimates: gm = {estimate['gm'] * 1e3:g} mS, load = {estimate['load'] * 1e12:g} pF, tau_b = {_ps(tau_b):.1f} ps")
+    print(f"  {'frequency':>10}  {'lattice':>9}  {'follower':>9}  {'cell':>9}")
+    for frequency in TABLE_HZ:
+        lattice_delay = _ps(delay.lattice(frequency, tau, k))
+        follower_delay = _ps(delay.follower(frequency, tau_b))
+        print(f"  {frequency / 1e9:>6.2f} GHz  {lattice_delay:>6.1f} ps  {follower_delay:>6.1f} ps  {lattice_delay + follower_delay:>6.1f} ps")
+
+    band = delay.band_figures(_ps(delay.cell(delay.band_frequencies(), resistance, capacitance, c1, estimate["gm"], estimate["load"])))
+    print(f"  band 1.7 to 2.2 GHz: {_band_line(band)}")
+    print(f"  {_verdict_line(band, bounds)}")
+    return band
+
+
+def extracted_study(found, model):
+    if found is None:
+        print("  extracted: not run yet")
+        return
+    modelled = {"delay.gd_min_ps": model.least, "delay.gd_max_ps": model.largest, "delay.gd_spread_pct": model.spread_pct}
+    print(f"  {'figure':<20} {'where':<24} {'extracted':>10} {'model, tt':>10}")
+    for name in FIGURES:
+        for where, value in found[name]:
+            print(f"  {name:<20} {where:<24} {value:>10.2f} {modelled[name]:>10.2f}")
+
+
+def main(args):
+    report = Path(args.report)
+
+    progress(f"reading limits from {LIMITS.relative_to(design.ROOT)}")
+    bounds = limits()
+
+    progress("first-order delay of the dissertation cell")
+    first_order_study(bounds)
+    corner_study()
+
+    progress(f"three-term model of {design.DESIGN.relative_to(design.ROOT)}")
+    try:
+        model = cell_study(design.load(), bounds)
+    except (KeyError, TypeError, ValueError) as error:
+        print(f"study: cannot use the design point: {error!r}", file=sys.stderr)
+        return 1
+
+    progress(f"extracted figures from {report}")
+    try:
+        found = read_extracted(report)
+    except ReportError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    extracted_study(found, model)
+
+    progress("done")
+    return 0
