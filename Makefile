@@ -1,6 +1,7 @@
 # densetap-sizer build
 
-PYTHON ?= python3
+VENV = build/venv
+PYTHON ?= $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 XSCHEM ?= xschem
@@ -10,9 +11,18 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BUILD = build
 DESIGN = design/tap.yaml
 
-.PHONY: all schematic netlist gds signoff study test clean
+.PHONY: all venv schematic netlist gds signoff study test check clean
 
 all: netlist gds
+
+# python environment of the project
+venv: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	touch $@
 
 # schematics from the design point
 schematic: xschem/tap.sch
@@ -27,9 +37,9 @@ $(BUILD)/netlist/tap.spice: xschem/tap.sch xschem/tap.sym
 	mkdir -p $(BUILD)/netlist $(BUILD)/xschem-home/.xschem
 	cd xschem && HOME=$(abspath $(BUILD)/xschem-home) $(XSCHEM) -n -s -q -x \
 	  --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
-	  --tcl 'set top_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(BUILD)/netlist) -N tap.spice tap.sch
-	test -s $@
+	grep -q '^\.subckt tap ' $@
 
 # layout from the design point
 gds: $(BUILD)/gds/tap.gds
@@ -39,14 +49,18 @@ $(BUILD)/gds/tap.gds: $(DESIGN) densetap/design.py $(wildcard layout/*.py)
 	$(KLAYOUT) -zz -rd out=$(abspath $@) -r layout/tap_layout.py
 	test -s $@
 
-signoff: netlist gds
-	signoff run signoff/tap.toml
+# the main job: build everything and sign it off
+signoff: venv netlist gds
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/tap.toml
 
-study:
+study: venv
 	$(PYTHON) -m densetap.cli study
 
-test:
-	$(PYTHON) -m pytest -v
+# the tests
+check: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) -m pytest -v
+
+test: check
 
 clean:
 	rm -rf $(BUILD)

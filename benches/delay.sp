@@ -4,7 +4,7 @@ densetap tap delay testbench
 * capacitance on every follower output (see doc/hand_calculation.rst).
 
 .param vdd=1.2
-.param carray=40f
+.param carray=47f
 
 Vdd vdd 0 {vdd}
 Vin drive 0 dc 0 ac 1

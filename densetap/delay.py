@@ -1,6 +1,7 @@
 """Tap group delay model"""
 
 import math
+import numbers
 from collections import namedtuple
 
 import numpy as np
@@ -12,11 +13,17 @@ Band = namedtuple("Band", "least largest spread_pct")
 
 
 def _checked(name, value):
-    # Reject bools and strings too, because numpy would quietly turn them into numbers.
-    raw = np.asarray(value)
-    if raw.dtype.kind not in "iuf":
-        raise ValueError(f"{name} must be a number, got {value!r}")
-    number = raw.astype(float)
+    # Look at the items as given, because numpy would quietly turn bools and numeric strings into numbers.
+    if isinstance(value, np.ndarray) and value.dtype.kind in "iuf":
+        number = value.astype(float)
+    else:
+        try:
+            items = np.asarray(value, dtype=object)
+        except ValueError as error:
+            raise ValueError(f"{name} must be a number, got {value!r}") from error
+        if any(isinstance(item, (bool, np.bool_)) or not isinstance(item, numbers.Real) for item in items.flat):
+            raise ValueError(f"{name} must be a number, got {value!r}")
+        number = items.astype(float)
     if number.size == 0:
         raise ValueError(f"{name} is empty")
     if not np.all(np.isfinite(number)):

@@ -47,7 +47,7 @@ def group_delay(frequency, transfer):
     if np.any(np.abs(transfer) == 0):
         raise MeasureError("the transfer is zero at some frequency, so its phase is undefined")
     phase = np.unwrap(np.angle(transfer))
-    return -np.gradient(phase, 2 * math.pi * frequency)
+    return -np.gradient(phase, 2 * math.pi * frequency, edge_order=2)
 
 
 def band_figures(frequency, delay, band=BAND):

@@ -21,8 +21,8 @@ PAPER_SIMULATED_PS = 65.0
 SHEET_RESISTANCE = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
 AREA_CAPACITANCE = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
 
-# Follower hand estimates, not simulated
-FOLLOWER_ESTIMATES = {"tt": {"gm": 3.2e-3, "load": 0.15e-12}}
+# Follower hand estimates from doc/hand_calculation.rst, not simulated
+FOLLOWER_ESTIMATES = {"tt": {"gm": 3.1e-3, "load": 0.095e-12}}
 
 
 class ReportError(Exception):
@@ -83,6 +83,7 @@ def read_extracted(path):
     except (OSError, UnicodeDecodeError, ValueError) as error:
         raise ReportError(f"{path}: not a readable JSON report ({error})") from error
 
+    # Collect every occurrence, refusing values that are not numbers
     found = {name: [] for name in FIGURES}
     for name, where, value in _walk(tree, ""):
         if not _number(value):
@@ -117,6 +118,7 @@ def first_order_study(bounds):
     for frequency in TABLE_HZ:
         print(f"  {frequency / 1e9:>6.2f} GHz  {_ps(delay.first_order(frequency, tau)):>9.1f} ps  {PAPER_SIMULATED_PS:>21.0f} ps")
 
+    # Judge the band against the limits
     band = delay.band_figures(_ps(delay.first_order(delay.band_frequencies(), tau)))
     print(f"  band 1.7 to 2.2 GHz: {_band_line(band)}")
     print(f"  {_verdict_line(band, bounds)}")
@@ -146,17 +148,20 @@ def cell_study(point, bounds, corner="tt"):
     k = delay.attenuation(c1, capacitance)
     tau_b = delay.follower_time_constant(estimate["gm"], estimate["load"])
 
+    # Print the element values
     print(f"Own cell, three-term model at {corner}")
     print(f"  lattice R = {resistance:.0f} ohm (rppd {lattice_part['r']['w']:g} x {lattice_part['r']['l']:g} um), "
           f"C = {capacitance * 1e15:.1f} fF (cap_cmim {lattice_part['c']['w']:g} x {lattice_part['c']['l']:g} um), tau = {_ps(tau):.1f} ps")
     print(f"  attenuator C1 = {c1 * 1e15:.1f} fF (cap_cmim {attenuator['c1']['w']:g} x {attenuator['c1']['l']:g} um), k = {k:.3f}")
     print(f"  follower from hand estimates: gm = {estimate['gm'] * 1e3:g} mS, load = {estimate['load'] * 1e12:g} pF, tau_b = {_ps(tau_b):.1f} ps")
+    # Tabulate the three terms
     print(f"  {'frequency':>10}  {'lattice':>9}  {'follower':>9}  {'cell':>9}")
     for frequency in TABLE_HZ:
         lattice_delay = _ps(delay.lattice(frequency, tau, k))
         follower_delay = _ps(delay.follower(frequency, tau_b))
         print(f"  {frequency / 1e9:>6.2f} GHz  {lattice_delay:>6.1f} ps  {follower_delay:>6.1f} ps  {lattice_delay + follower_delay:>6.1f} ps")
 
+    # Judge the band against the limits
     band = delay.band_figures(_ps(delay.cell(delay.band_frequencies(), resistance, capacitance, c1, estimate["gm"], estimate["load"])))
     print(f"  band 1.7 to 2.2 GHz: {_band_line(band)}")
     print(f"  {_verdict_line(band, bounds)}")
