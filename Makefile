@@ -1,7 +1,7 @@
 # densetap-sizer build
 
 VENV = build/venv
-PYTHON ?= $(VENV)/bin/python
+PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 XSCHEM ?= xschem
@@ -11,7 +11,7 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BUILD = build
 DESIGN = design/tap.yaml
 
-.PHONY: all venv schematic netlist gds signoff study test check clean
+.PHONY: all venv schematic netlist gds corners signoff study test check clean
 
 all: netlist gds
 
@@ -53,12 +53,16 @@ $(BUILD)/gds/tap.gds: $(DESIGN) densetap/design.py $(wildcard layout/*.py)
 signoff: venv netlist gds
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/tap.toml
 
+# operating point and follower headroom at every corner
+corners:
+	$(PYTHON) -m densetap.corners
+
 study: venv
 	$(PYTHON) -m densetap.cli study
 
 # the tests
 check: venv
-	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) -m pytest -v
+	PATH=$(abspath $(VENV))/bin:$$PATH $(VENV)/bin/python -m pytest -v
 
 test: check
 

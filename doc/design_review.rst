@@ -1,0 +1,196 @@
+Design review
+=============
+
+densetap-sizer builds one tap of an analog FIR self-interference canceller for a
+1.7 to 2.2 GHz full-duplex receiver on IHP SG13G2, after the RF canceller of the Zhang
+dissertation (section 4.4.1) and ISSCC 2017 paper 18.1. This release contains the delay
+cell of the tap, which is made of the C1 attenuator, the RC-CR all-pass lattice, the PMOS
+source-follower buffer and the constant-gm bias. The 7-bit inverter-based Gm stage (sign
+and 6-bit magnitude) comes in the next release step.
+
+The plan was reviewed once before design work by reviewers who had no part in it. Each
+finding was worked as a concrete failing case, and the plan was fixed before design
+started. No limit of the specification was eased. The cgg figure of R5 and the kit's
+mismatch figures behind R1 were checked with a short ngspice run and a read of the kit's
+mismatch library. The other numbers come from hand calculations and small nodal models.
+
+A second review of the plan added cases S1 to S3. They were found by reading the plan and
+were not simulated, because the gain stage is not built.
+
+Findings
+--------
+
+The status column gives the state in this release. You can find the pending rows named
+there in ``signoff/pending``, which CI prints at the end of every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 11 25 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status in this release
+   * - R1
+     - Ripple at code +1 under Monte Carlo at tt. Only one unit per side is on, and the lv
+       PMOS mismatch (2.2 mV·µm) gives about 11 % gm difference between two
+       2.5 µm × 0.13 µm units. With 0.73 to 0.8 of the vdd ripple across each PMOS gate
+       and source, rejection is about 18 dB at 1σ, and all 20 samples pass with a chance
+       near 1e-13. Larger units cannot fix it (about 36 µm² of gate per unit).
+     - Blocks ripple_rejection
+     - The PMOS gates are held to vdd up to 100 MHz by a stiff vdd-referenced bias line,
+       and the signal reaches them through a high-pass with its corner between 0.5 and
+       1 GHz. The ripple fraction across a PMOS gate and source must stay below 0.09 at
+       100 MHz. Rejection is budgeted code by code from the kit's mismatch, code +1 first.
+     - Ripple bench in 20-sample Monte Carlo at codes +1 to +63. A unit test compares the
+       ripple fraction of the PMOS bias network at 100 MHz from a hand calculation with an
+       AC run.
+     - Not run yet. The gain stage is not built, and the bench and the unit test come in
+       the next issue (tap:spec:ripple_rejection).
+   * - R2
+     - Delay bench at code +63 and tt. The follower drives 0.35 to 0.65 pF (the Gm array
+       through its coupling capacitors, the next tap's C1 and lattice, the switches, the
+       wells and the routing), which puts the pole of a 4 mS follower at 1 to 1.75 GHz.
+       The delay is 78 to 110 ps with a 17 to 35 % spread, and the gain to the Gm gates
+       falls from 0.36 to between 0.11 and 0.20. A 12 mS follower would fix it at about
+       2.1 mW.
+     - Blocks group_delay_max and delay_spread, then power
+     - The follower pole τb = CL/gm is budgeted as one delay term of 25 to 40 ps. CL is
+       kept near 0.15 pF by a higher lattice impedance, small moderate-inversion Gm units
+       and short wiring. A separate follower for the array is allowed.
+     - Delay bench (``benches/delay.sp``) with two taps in cascade and a stand-in
+       capacitor for the Gm array on every follower output, at all seven corners on the
+       extracted netlist.
+     - Fixed. The delay bench runs in ``signoff run signoff/tap.toml``, and its figures
+       are in the signoff report of the CI run.
+   * - R3
+     - The plan's own lattice rule with an ideal buffer. No τ and k give both at least
+       60 ps at ff (τ × 0.80) and at most 15 % spread at ss (τ × 1.22). The best pair
+       spreads 17.4 %, and the plan's example gives 46 to 49 ps at ff.
+     - Blocks group_delay_min and delay_spread
+     - The cell delay is built from three first-order terms that track R·C. These are the
+       lattice zero, the C1 pole and the follower pole. The constant-gm bias makes gm
+       follow 1/R.
+     - ``tests/test_delay.py`` compares the three-term model with an ngspice AC run of
+       ideal elements and an ideal follower pole, within 0.5 ps. Delay bench at all
+       corners.
+     - Fixed. The unit test runs in CI, and the delay bench runs at all seven corners.
+   * - R4
+     - Power at ff_hot and 1.2 V. The constant-gm currents rise about 1.31 times from tt,
+       so 1.08 mW at tt becomes 1.42 mW, a margin of 5 % instead of 28 %.
+     - Blocks power once the buffer grows
+     - The total current at tt must stay below about 0.95 mA, and the budget was redone
+       to that limit.
+     - Power bench at every corner at 1.2 V.
+     - Not run yet as a row. The bias and followers draw about 0.57 mA at tt in
+       schematic simulation (``startup.idd_ua``). The power bench comes with the gain
+       stage, and tap:spec:power stays pending.
+   * - R5
+     - gm/ID tables built from the operating-point cgg. A 10 µm × 0.13 µm NMOS at VGS
+       0.5 V shows 3.0 fF there against 15.3 fF from its AC gate current, so every load
+       and fT would be 4 to 11 times optimistic.
+     - Blocks sign-off (delay rows miss after extraction)
+     - The sweep takes capacitances from AC gate currents.
+     - Unit test comparing the table's Cgg at one point with an AC run, within 5 %.
+     - Not run yet. The tables and their test are not built
+       (unbuilt:tool:gmid_tables).
+   * - R6
+     - The planted PMOS fault sits in the 32-unit slice. At quarter width it changes only
+       codes +32 and ±63, which still read 32 to 38 dB at the nominal corners, and the
+       worst code (+1) does not use that slice.
+     - Blocks sign-off (a required fault is not caught)
+     - The fault narrows the PMOS of the b0 unit on one side, to a width that a hand
+       calculation shows takes code +1 below 30 dB at the nominal corners.
+     - ``[[fault]] pmos_narrowed`` failing spec:ripple_rejection, with the hand
+       calculation beside it in the test.
+     - Not run yet. Comes with the gain stage (unbuilt:fault:pmos_narrowed).
+   * - R7
+     - Delay bench with no gain code set. Switching unit gates to the rails changes the
+       follower load with the code, and the cell delay moves by up to 26 ps between codes
+       0 and +63.
+     - Blocks sign-off (delay rows judged at an undefined case)
+     - Units are turned off through their bias lines and keep their gates on the same
+       coupling network. The delay bench runs both taps at codes 0, +63 and −63 and
+       reports the worst.
+     - Delay bench at every corner. Its post-processing (``densetap/measure.py``,
+       ``tests/test_measure.py``) already reports the worst over several cases.
+     - Not run yet at several codes. Comes with the gain stage.
+   * - R8
+     - Sign set mapping. The split-gate inverter inverts, so the straight switch set gives
+       a negative transconductance at 100 MHz. With sign 0 closing the straight set, every
+       nonzero code counts as wrong and the planted swap passes.
+     - Blocks gain_sign
+     - The two sets are named by the polarity they give. Sign 0 closes the non-inverting
+       set, which crosses the wires.
+     - Codes bench, a unit test of the chain sign at 100 MHz against a hand calculation,
+       and ``[[fault]] sign_switch_swapped`` failing spec:gain_sign.
+     - Not run yet. Comes with the gain stage (tap:spec:gain_sign,
+       unbuilt:fault:sign_switch_swapped).
+   * - R9
+     - Large input at ss_cold. The follower charges its load only with its bias current
+       (about 160 µA), so it slews above about 32 mV of output at 2 GHz. IIP3 lands near
+       +3 dBm, and the dissertation's full-system swing of 2.5 V peak clips.
+     - Degrades iip3 (stretch)
+     - The design input level is stated as tones up to −10 dBm each, referred to 50 Ω
+       differential. The full-system swing would need a smaller C1 at a cost in gain.
+     - Linearity bench at every corner (stretch row iip3).
+     - Input level stated. Not run yet, because the linearity bench is not built.
+   * - R10
+     - Follower headroom at ss_cold and 1.08 V. The current source has about 0.18 V, which
+       leaves about 80 mV of upward swing.
+     - Degrades iip3, risks every row at ss_cold
+     - The lattice input is biased to vss through Rb, so the PMOS follower gate sits at
+       0 V and its source near abs(VGS). At least 0.15 V must stay across the follower
+       current source.
+     - The start-up bench (``benches/startup.sp``) prints the current-source headroom of
+       each follower (``startup.headroom_p_v``, ``startup.headroom_n_v``), and
+       ``signoff/tap.toml`` bounds each as a ``[[goal]]`` at every corner on the
+       extracted netlist.
+     - Fixed. Schematic simulation gives 0.48 V at ss_cold.
+   * - S1
+     - Off units keep the signal on their gates, so their gate-drain capacitance (about
+       1.5 fF per 2.5 µm NMOS) still drives the output. At code +1 the 62 off units pass
+       about 1.1 mS at 1.95 GHz against about 0.1 mS for the selected unit. The ripple
+       figure then reads about 21 dB high, a true 15 dB reads 36 dB and passes, and the
+       narrowed-PMOS fault cannot be caught.
+     - Blocks ripple_rejection (a miss passes)
+     - The ripple bench must take abs(Y(c) − Y(0)) at 1.95 GHz, with the same sign bit
+       for both codes, as the in-band transconductance. The narrowed-PMOS fault must be
+       sized with the same definition.
+     - Ripple bench and ``[[fault]] pmos_narrowed``.
+     - Not built yet. Carried by tap:spec:ripple_rejection.
+   * - S2
+     - At code 0 all 63 units per side are off but their gates carry the signal, which
+       leaks about 1.2 mS at 1.95 GHz (about 12 LSB) against 6 mS full scale. Code 0 sits
+       only 14 dB below full scale, code +1 gives about −44 dB instead of −66 dB, and
+       below about code 12 the output is mostly leakage near 90° from the wanted phase.
+       The code rows miss it, because the sign is taken at 100 MHz where the leakage is
+       20 times smaller, and the monotonic count projects onto Y(+63) and skips the step
+       between the zero codes.
+     - Blocks gain_monotonic (low codes do not control the tap)
+     - The array must be neutralised by cross-coupled always-off devices from each signal
+       side to the opposite output. The codes bench must also check that abs(Y(+0)) and
+       abs(Y(−0)) at 1.95 GHz stay below one LSB.
+     - Codes bench.
+     - Not built yet. Carried by tap:spec:gain_monotonic.
+   * - S3
+     - Monte Carlo runs only at tt. Take a tap whose worst sample reads 31 dB there. At
+       ss_hot R·C rises 21 %, the high-pass corner falls and the ripple fraction at
+       100 MHz rises 1.7 dB (first order) or 3.3 dB (second order), so rejection drops to
+       about 29 or 28 dB. The symmetric ss_hot run still reads far above 30 dB.
+     - Blocks ripple_rejection at the slow corners
+     - At every corner the ripple bench must also compute rejection from the ripple
+       current of each side times a fixed 3σ unit mismatch, and report the lower of the
+       two figures as psrr_min_db.
+     - Ripple bench at every corner.
+     - Not built yet. Carried by tap:spec:ripple_rejection.
+
+Not reviewed
+------------
+
+The reviewers did not work through the CI time budget, the start-up transient of the
+constant-gm reference or the layout parasitics. These are covered by the timed CI run
+(60 minutes on a 2-core machine), the start-up bench at every corner and the benches on
+the extracted netlist.

@@ -1,0 +1,94 @@
+"""Corner operating-point run"""
+
+import pytest
+
+from densetap import corners, design
+
+TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+
+
+def printed(values):
+    names = {"follower_ua": 2.6e-4, "follower_gm_ms": 3.1e-3, "reference_ua": 1.6e-5, "startup_na": 2e-10,
+             "supply_ma": -5.7e-4, "source_p_v": 0.54, "source_n_v": 0.55}
+    names.update(values)
+    return "\n".join(f"{corners.PROBES[name]} = {value}" for name, value in names.items())
+
+
+def test_parse_scales_and_takes_the_higher_source():
+    print("parse: units scaled, headroom from the higher of the two follower sources")
+    row = corners.parse(printed({}), 1.2)
+    assert row["follower_ua"] == pytest.approx(260)
+    assert row["supply_ma"] == pytest.approx(0.57)
+    assert row["headroom_v"] == pytest.approx(1.2 - 0.55)
+
+
+@pytest.mark.parametrize("p, n", [(0.54, 0.55), (0.55, 0.54)])
+def test_headroom_takes_the_worse_side_in_both_orders(p, n):
+    print(f"sources {p} and {n}: the higher one sets the headroom")
+    row = corners.parse(printed({"source_p_v": p, "source_n_v": n}), 1.2)
+    assert row["headroom_v"] == pytest.approx(0.65)
+
+
+def test_missing_probe_fails():
+    print("a probe that ngspice did not print fails the parse")
+    text = "\n".join(line for line in printed({}).split("\n") if "xmp1" not in line)
+    with pytest.raises(corners.CornerError):
+        corners.parse(text, 1.2)
+
+
+def test_garbled_value_fails():
+    print("a value that is not a number fails the parse")
+    with pytest.raises(corners.CornerError):
+        corners.parse(printed({"follower_ua": "oops"}), 1.2)
+
+
+def test_headroom_just_past_the_limit():
+    print("0.149 V misses the 0.15 V bound, 0.15 V meets it")
+    rows = {"ss_cold": {"headroom_v": 0.149}, "tt": {"headroom_v": 0.15}}
+    assert corners.headroom_misses(rows) == ["ss_cold"]
+
+
+@pytest.mark.parametrize("order", ["worse_first", "worse_last"])
+def test_headroom_misses_worst_first_in_both_orders(order):
+    print(f"two misses, {order}: the worse one is listed first")
+    items = [("ss_cold", {"headroom_v": 0.05}), ("ss_hot", {"headroom_v": 0.12})]
+    rows = dict(items if order == "worse_first" else items[::-1])
+    assert corners.headroom_misses(rows) == ["ss_cold", "ss_hot"]
+
+
+def test_nan_headroom_counts_as_a_miss():
+    print("a headroom that is not a number is a miss, never a pass")
+    assert corners.headroom_misses({"tt": {"headroom_v": float("nan")}}) == ["tt"]
+
+
+def test_run_at_tt(tmp_path):
+    print("ngspice operating point of the design point at tt")
+    row = corners.run(design.load(), TT, tmp_path)
+    assert 100 < row["follower_ua"] < 400
+    assert row["headroom_v"] > corners.HEADROOM_MIN_V
+
+
+def test_wrong_process_fails(tmp_path):
+    print("a corner of the made-up process nokit fails the run")
+    with pytest.raises(corners.CornerError):
+        corners.run(design.load(), dict(TT, process="nokit"), tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    print("no ngspice on the PATH fails the run")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(corners.CornerError):
+        corners.run(design.load(), TT, tmp_path / "run")
+
+
+def test_corner_table_is_read_from_the_limits():
+    print("the seven corners come from signoff/tap.limits.toml")
+    assert [corner["name"] for corner in corners.corners()] == ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot", "sf", "fs"]
+
+
+def test_limits_without_corners_fail(tmp_path):
+    print("a limits file with no corner fails")
+    path = tmp_path / "empty.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(corners.CornerError):
+        corners.corners(path)
