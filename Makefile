@@ -11,7 +11,7 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BUILD = build
 DESIGN = design/tap.yaml
 
-.PHONY: all venv schematic netlist gds corners signoff study test check clean
+.PHONY: all venv schematic netlist gds corners klvs signoff study test check clean
 
 all: netlist gds
 
@@ -30,8 +30,8 @@ schematic: xschem/tap.sch
 xschem/tap.sch xschem/tap.sym: $(DESIGN) densetap/design.py densetap/schematic.py
 	$(PYTHON) -m densetap.schematic --out xschem
 
-# netlist from the schematic
-netlist: $(BUILD)/netlist/tap.spice
+# netlists from the schematic, for simulation and for the kit's LVS deck
+netlist: $(BUILD)/netlist/tap.spice $(BUILD)/netlist/tap.cdl
 
 $(BUILD)/netlist/tap.spice: xschem/tap.sch xschem/tap.sym
 	mkdir -p $(BUILD)/netlist $(BUILD)/xschem-home/.xschem
@@ -39,6 +39,14 @@ $(BUILD)/netlist/tap.spice: xschem/tap.sch xschem/tap.sym
 	  --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(BUILD)/netlist) -N tap.spice tap.sch
+	grep -q '^\.subckt tap ' $@
+
+$(BUILD)/netlist/tap.cdl: xschem/tap.sch xschem/tap.sym
+	mkdir -p $(BUILD)/netlist $(BUILD)/xschem-home/.xschem
+	cd xschem && HOME=$(abspath $(BUILD)/xschem-home) $(XSCHEM) -n -s -q -x \
+	  --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' \
+	  -o $(abspath $(BUILD)/netlist) -N tap.cdl tap.sch
 	grep -q '^\.subckt tap ' $@
 
 # layout from the design point
@@ -56,6 +64,10 @@ signoff: venv netlist gds
 # operating point and follower headroom at every corner
 corners:
 	$(PYTHON) -m densetap.corners
+
+# the kit's KLayout LVS deck, beside signoff's own LVS
+klvs: netlist gds
+	$(PYTHON) -m densetap.klvs --netlist $(BUILD)/netlist/tap.cdl
 
 study: venv
 	$(PYTHON) -m densetap.cli study

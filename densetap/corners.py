@@ -106,13 +106,15 @@ def main(argv=None):
     parser.add_argument("--design", default=design.DESIGN)
     parser.add_argument("--folder", default="build/corners")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--vdd", type=float, default=None, help="one supply for every corner instead of each corner's own")
     args = parser.parse_args(argv)
     point = design.load(args.design)
     table = corners()
-    print(f"operating point of {args.design} at {len(table)} corners", flush=True)
+    supply = "each corner's own supply" if args.vdd is None else f"{args.vdd:g} V"
+    print(f"operating point of {args.design} at {len(table)} corners, {supply}", flush=True)
     try:
         with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-            results = list(pool.map(lambda corner: run(point, corner, Path(args.folder) / corner["name"]), table))
+            results = list(pool.map(lambda corner: run(point, corner, Path(args.folder) / corner["name"], args.vdd), table))
     except CornerError as error:
         print(f"corners: {error}", file=sys.stderr)
         return 1

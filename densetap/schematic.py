@@ -95,6 +95,20 @@ def _attributes(pairs):
     return "{" + "\n".join(f"{key}={value}" for key, value in pairs) + "\n}"
 
 
+def _metres(text):
+    text = str(text)
+    scale = {"u": 1e-6, "n": 1e-9}.get(text[-1:], 1.0)
+    return float(text[:-1] if scale != 1.0 else text) * scale
+
+
+def _rppd_value(params):
+    """The symbol's own resistance expression, evaluated, so that the LVS netlist carries a number."""
+    width, length = _metres(params["w"]), _metres(params["l"])
+    bends, multiplier = int(params.get("b", 0)), int(params.get("m", 1))
+    ohms = (70.0e-6 / width + 260.0 * ((bends + 1) * length + (1.081 * (width + 6.0e-9) + 0.18e-6) * bends) / (width + 6.0e-9)) / multiplier
+    return f"{ohms / 1e3:.6g}k"
+
+
 def _label(name, x, y, pin_x, net):
     flip = 1 if pin_x > 0 else 0
     return f"C {{lab_pin.sym}} {_number(x)} {_number(y)} 0 {flip} {{name={name} sig_type=std_logic lab={net}}}"
@@ -157,6 +171,8 @@ def schematic(devices, source="design/tap.yaml", library=None):
             attributes += [(key, value) for key, value in device.params.items()]
             attributes.append(("model", device.model))
             attributes += [(attribute, device.nets[pin]) for pin, attribute in ATTRIBUTE_PINS.get(device.model, {}).items()]
+            if device.model == "rppd":
+                attributes.append(("value", _rppd_value(device.params)))
             attributes.append(("spiceprefix", "X"))
             lines.append(f"C {{{KIT_LIBRARY}/{device.model}.sym}} {x} {y} 0 0 {_attributes(attributes)}")
 

@@ -1,6 +1,6 @@
 """First-order delay study"""
 
-import json
+import csv
 import math
 import sys
 import tomllib
@@ -11,6 +11,7 @@ from . import delay, design
 LIMITS = design.ROOT / "signoff" / "tap.limits.toml"
 TABLE_HZ = (1.7e9, 1.95e9, 2.0e9, 2.2e9)
 FIGURES = ("delay.gd_min_ps", "delay.gd_max_ps", "delay.gd_spread_pct")
+ROWS = {"group_delay_min": "delay.gd_min_ps", "group_delay_max": "delay.gd_max_ps", "delay_spread": "delay.gd_spread_pct"}
 
 # Dissertation cell (Zhang dissertation, section 4.4.1; ISSCC 2017 paper 18.1, body text)
 PAPER_RESISTANCE = 500.0
@@ -59,40 +60,35 @@ def _number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def _walk(node, where):
-    if isinstance(node, dict):
-        if node.get("name") in FIGURES and "value" in node:
-            yield node["name"], node.get("corner") or where, node["value"]
-        for key, child in node.items():
-            inner = f"{where}/{key}"
-            if key in FIGURES and isinstance(child, dict) and "value" in child and child.get("name") != key:
-                yield key, child.get("corner") or inner, child["value"]
-            yield from _walk(child, inner)
-    elif isinstance(node, list):
-        for index, child in enumerate(node):
-            yield from _walk(child, f"{where}[{index}]")
-
-
-def read_extracted(path):
-    """Figures found in a signoff report, or None when there is no report"""
+def read_values(path, netlist):
+    """Delay figures per corner from signoff's spec/values.csv, or None when there is no such file"""
     path = Path(path)
     if not path.exists():
         return None
     try:
-        tree = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, ValueError) as error:
-        raise ReportError(f"{path}: not a readable JSON report ({error})") from error
+        rows = list(csv.DictReader(path.read_text().splitlines()))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise ReportError(f"{path}: not a readable values table ({error})") from error
+    if not rows or not {"row", "where", "value", "netlist"} <= set(rows[0]):
+        raise ReportError(f"{path}: not a signoff values table (columns row, where, value, netlist)")
 
-    # Collect every occurrence, refusing values that are not numbers
+    # Collect each corner's value, refusing values that are not numbers
     found = {name: [] for name in FIGURES}
-    for name, where, value in _walk(tree, ""):
-        if not _number(value):
-            raise ReportError(f"{path}: {name} at {where or '/'} is {value!r}, not a number")
-        found[name].append((str(where) or "/", float(value)))
+    for row in rows:
+        name = ROWS.get(row["row"])
+        if name is None or row["netlist"] != netlist:
+            continue
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise ReportError(f"{path}: {row['row']} at {row['where']} is {row['value']!r}, not a number") from None
+        if not math.isfinite(value):
+            raise ReportError(f"{path}: {row['row']} at {row['where']} is {row['value']!r}, not a number")
+        found[name].append((row["where"], value))
 
     missing = [name for name, values in found.items() if not values]
     if missing:
-        raise ReportError(f"{path}: the report lacks {', '.join(missing)}")
+        raise ReportError(f"{path}: the table has no {netlist} values of {', '.join(missing)}")
     return found
 
 
@@ -168,20 +164,18 @@ def cell_study(point, bounds, corner="tt"):
     return band
 
 
-def extracted_study(found, model):
+def measured_study(found, model, label):
     if found is None:
-        print("  extracted: not run yet")
+        print(f"  {label}: not run yet")
         return
     modelled = {"delay.gd_min_ps": model.least, "delay.gd_max_ps": model.largest, "delay.gd_spread_pct": model.spread_pct}
-    print(f"  {'figure':<20} {'where':<24} {'extracted':>10} {'model, tt':>10}")
+    print(f"  {'figure':<20} {'corner':<24} {label:>10} {'model, tt':>10}")
     for name in FIGURES:
         for where, value in found[name]:
             print(f"  {name:<20} {where:<24} {value:>10.2f} {modelled[name]:>10.2f}")
 
 
 def main(args):
-    report = Path(args.report)
-
     progress(f"reading limits from {LIMITS.relative_to(design.ROOT)}")
     bounds = limits()
 
@@ -196,13 +190,14 @@ def main(args):
         print(f"study: cannot use the design point: {error!r}", file=sys.stderr)
         return 1
 
-    progress(f"extracted figures from {report}")
-    try:
-        found = read_extracted(report)
-    except ReportError as error:
-        print(f"study: {error}", file=sys.stderr)
-        return 1
-    extracted_study(found, model)
+    for label, path, netlist in (("loaded", Path(args.loaded), "schematic"), ("extracted", Path(args.report), "layout")):
+        progress(f"{label} figures from {path}")
+        try:
+            found = read_values(path, netlist)
+        except ReportError as error:
+            print(f"study: {error}", file=sys.stderr)
+            return 1
+        measured_study(found, model, label)
 
     progress("done")
     return 0

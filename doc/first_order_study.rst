@@ -14,10 +14,13 @@ figure, and then evaluates the three-term model of the project's own cell from
 .. code-block:: console
 
    python3 -m densetap.cli study
-   python3 -m densetap.cli study --report build/signoff/tap/report.json
 
-``make study`` runs the first form. The report path defaults to
-``build/signoff/tap/report.json``, which ``signoff run signoff/tap.toml`` writes.
+``make study`` runs the same. The study also reads two values tables that signoff
+writes: ``build/signoff/tap.sim.delay/spec/values.csv`` from
+``signoff sim signoff/tap.toml delay --schematic`` (the loaded cell, simulated on the
+schematic netlist with its real loads) and ``build/signoff/tap/spec/values.csv`` from
+``signoff run signoff/tap.toml`` (the extracted cell). ``--loaded`` and ``--report``
+name other tables.
 
 Delay model
 -----------
@@ -161,24 +164,20 @@ lattice, follower and cell delay at 1.7, 1.95, 2.0 and 2.2 GHz, and the band fig
 against the limits. Because these follow the design point, run the study again after
 every change to ``design/tap.yaml`` instead of quoting older output.
 
-Extracted figures
------------------
+Loaded and extracted figures
+----------------------------
 
-When the report exists, the study prints every ``delay.gd_min_ps``, ``delay.gd_max_ps``
-and ``delay.gd_spread_pct`` it finds beside the model's typical figures. A figure is
-recognised anywhere in the JSON in either of two forms.
+When a values table exists, the study prints the least and largest delay and the spread
+at every corner beside the model's typical figures. It takes the rows group_delay_min,
+group_delay_max and delay_spread, with netlist ``schematic`` from the loaded table and
+``layout`` from the extracted one. A missing table is normal before the runs, and the
+study then prints ``loaded: not run yet`` or ``extracted: not run yet`` and exits with 0.
+A table that cannot be parsed, lacks any of the three rows, or holds a value that is not
+a finite number makes the study exit with 1 and a message on stderr.
 
-.. code-block:: text
-
-   {"name": "delay.gd_min_ps", "corner": "tt", "value": 61.0}
-   {"delay.gd_min_ps": {"value": 61.0}}
-
-The corner is shown when the entry has one, and otherwise the JSON path of the entry.
-A missing report is normal before sign-off has run, and the study then prints
-``extracted: not run yet`` and exits with 0. A report that cannot be parsed, lacks any
-of the three figures, or holds a value that is not a finite number makes the study exit
-with 1 and a message on stderr. A figure given as a bare number
-(``{"delay.gd_min_ps": 61.0}``) is not read, and such a report fails.
+Note that the model leaves out the follower's input capacitance on the lattice output,
+which the simulations include. At tt this capacitance adds about 20 ps, so the model
+reads well below the loaded and extracted figures (doc/hand_calculation.rst).
 
 Tests
 -----
@@ -210,8 +209,8 @@ You run the checks of the model and of the study with:
      - Band figures whatever the order of the values, each limit met exactly and missed
        just past it, and refused input
    * - ``test_study_*``
-     - Study without a report, with the report fixtures in ``tests/cases/``, and its
-       non-zero exit on a garbled report
+     - Study without values tables, with the table fixtures in ``tests/cases/``, and its
+       non-zero exit on a garbled table
 
 The ngspice checks write their deck to the test's temporary folder and run
 ``ngspice -b`` with one thread. They fail when ngspice is not on the path.

@@ -71,32 +71,17 @@ The cell delay is the sum of three first-order terms that all track R times C: t
 zero, the C1 pole and the follower pole (tau_b = CL / gm). The constant-gm reference keeps
 the follower gm close to a fixed multiple of 1/RS, so tau_b follows the rppd corner.
 
-The follower's input capacitance loads the lattice output. Its gate-drain capacitance is
-not bootstrapped because the drain is on vss, and with a 40 um follower it is larger than
-C. This loading adds a further, nearly flat, part of the delay that the simple two-term
-lattice model does not hold. The schematic run at tt splits the delay at 1.95 GHz as
-follows.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Model (ps)
-     - Schematic run at tt (ps)
-   * - lattice from in to o, with the follower input load
-     - 29.6 (unloaded)
-     - 55.1
-   * - follower from o to nx
-     - 26.9 (tau_b = 30.6 ps)
-     - 17.8
-   * - cell
-     - 56.5
-     - 72.9
-
 The model's tau_b uses gm = 3.1 mS and CL = 95 fF, which is the Gm array stand-in (47 fF),
 the next tap's input (about 15 fF), the follower's own n-well and junctions (about 25 fF)
-and the current source drain (about 8 fF). The follower's gate-source capacitance feeds
-part of the input forward, so the follower's own delay is less than its pole alone.
+and the current source drain (about 8 fF). This gives tau_b = 30.6 ps, and
+``make study`` prints the three-term model at 54.4 ps at 1.95 GHz and tt.
+
+The follower's input capacitance loads the lattice output. Its gate-drain capacitance is
+not bootstrapped because the drain is on vss, and with a 40 um follower it is larger than
+C. This adds a nearly flat part of about 20 ps to the delay that the three-term model does
+not hold. The delay bench on the schematic netlist
+(``signoff sim signoff/tap.toml delay --schematic``) gives 72.1 to 77.9 ps at tt, against
+53.3 to 55.5 ps from the model.
 
 Gm array stand-in
 -----------------
@@ -111,6 +96,9 @@ delay spread at the slow corners first.
 
 Follower and bias
 -----------------
+
+The operating points below come from ``make corners`` (densetap.corners, schematic
+netlist, each corner's own supply) and ``python3 -m densetap.corners --vdd 1.2``.
 
 .. list-table::
    :header-rows: 1
@@ -139,13 +127,17 @@ Follower and bias
 
 The supply current of the delay cell is 0.571 mA at tt (0.69 mW). At ff_hot and 1.2 V it
 is 0.765 mA, 1.34 times the tt figure. The plan gives 0.50 mA to the followers and
-0.10 mA to the bias at tt, and the cell uses 0.53 mA and 0.05 mA.
+0.10 mA to the bias at tt, and the cell uses 0.53 mA and 0.04 mA. The power row itself is
+judged once the gain stage and the power bench exist.
 
 The start-up chain carries 0.2 nA at tt and 51 nA at ff_hot and 1.32 V, which is 0.2 % of
-the reference current. Two diodes in series passed 0.34 uA at ff_hot, so a third was
-added. The model's zero-current state of the reference is unstable with MP2 four times
-wider than MP1, so the reference also starts in simulation without the chain. The chain
-remains because a real circuit can rest in that state through leakage.
+the reference current. With two diodes instead of three the same run at ff_hot gives a
+leak of more than 1 % of the reference current, so a third was added. The model's
+zero-current state of the reference is unstable with MP2 four times wider than MP1, so the
+reference also starts in simulation without the chain. The chain remains because a real
+circuit can rest in that state through leakage. The start-up bench ramps vdd from 0 V at
+every corner, and signoff bounds the supply current that follows (spec.startup_current,
+at least 150 uA, against 336 uA at ss_cold on the extracted netlist).
 
 Headroom
 --------
@@ -158,8 +150,15 @@ startup.headroom_n_v), and signoff/tap.toml bounds each at 0.15 V.
 Planted fault
 -------------
 
-The fault allpass_cap_halved halves the area of C on both sides. In the schematic runs
-the least delay falls from 72.1 ps to 63.1 ps at tt and from 64.4 ps to 55.5 ps at the fast
-corners, so the fault takes group_delay_min below 60 ps only at ff_cold and ff_hot. Because
-the follower's input capacitance dominates the lattice output, halving C removes about
-9 ps and not the third of the delay that the plan expected.
+The fault allpass_cap_halved halves the area of C on both sides, in the schematic and the
+layout alike. In ``signoff run signoff/tap.toml`` it takes group_delay_min to 59.5 ps at
+ff_cold, and 2 of the 7 corners (ff_cold and ff_hot) fall below 60 ps. The other five
+corners still read 66 to 72 ps, so the fault does not fail the row at every corner.
+
+The reason is the share of the delay that C controls. Halving C removes the lattice zero's
+half and a third of the C1 pole term, which is about 9 ps at tt, because the follower's
+input capacitance and the follower pole set most of the rest. For the fault to fail at the
+slow corners, the least delay there (about 1.2 times the fast-corner figure, which must
+stay above 60 ps) would have to fall by at least 20 %, which needs the C-dependent terms to
+carry about half of the cell delay. With the follower needed to drive the next tap and the
+Gm array within the power budget, that share is not reached by this topology.

@@ -19,12 +19,13 @@ LAYERS = {
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
     "NWell": (31, 0),
+    "nBuLay": (32, 0),
     "Metal5": (67, 0),
     "TopMetal1": (126, 0),
 }
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
-# Via pitch rules for the M2 stubs that carry every terminal down to its track
+# Metal2 stub width and spacing
 STUB = 0.29
 STUB_SPACE = 0.21
 
@@ -71,6 +72,14 @@ class Kit:
             cell = self.layout.create_cell(name, LIBRARY, {k: v for k, v in params.items()})
             if cell is None:
                 raise ValueError(f"{LIBRARY} has no PCell {name}")
+
+            # Drop the well and sub! texts of a tap, because the kit's LVS deck turns a labelled
+            # tap into an ntap1 or ptap1 device that the schematic does not hold.
+            if name in ("ntap1", "ptap1"):
+                cell = self.layout.cell(self.layout.convert_cell_to_static(cell.cell_index()))
+                text = self.layout.find_layer(63, 0)
+                if text is not None:
+                    cell.shapes(text).clear()
             self.variants[key] = cell
         return self.variants[key]
 
@@ -129,6 +138,7 @@ def mos(kit, device):
     gate_x = active.left - 0.6
     gate_y = top + 0.35
     kit.rect(cell, "GatPoly", gate_x - 0.15, top + 0.15, max(box.right for box in gates), top + 0.5)
+    kit.rect(cell, "Metal1", gate_x - 0.2, top + 0.2, gate_x + 0.2, top + 0.5)
     kit.via(cell, "GatPoly", "Metal2", gate_x, gate_y)
     pins.append(Pin(device.nets["g"], gate_x, gate_y))
 
@@ -136,6 +146,9 @@ def mos(kit, device):
     for index, strip in enumerate(strips):
         net = device.nets["s"] if index % 2 == 0 else device.nets["d"]
         x, y = strip.center().x, strip.bottom + 0.105
+        if strip.height() < 0.6:
+            # pad short strips to the Metal1 area rule
+            kit.rect(cell, "Metal1", x - STUB / 2, strip.bottom, x + STUB / 2, strip.bottom + 0.32)
         kit.via(cell, "Metal1", "Metal2", x, y)
         pins.append(Pin(net, x, y))
 
@@ -148,6 +161,11 @@ def mos(kit, device):
         for box in kit.boxes(primitive, "NWell") + kit.boxes(tap, "NWell", db.DTrans(tap_x, 0)):
             well += box
         kit.rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
+
+        # Cover the tap's nBuLay and the well's with one rectangle, because the deck grows nBuLay
+        # 1 um inside a wide well and the two pieces would otherwise meet in a neck that fails NBL.a.
+        if well.width() > 3.0 and well.height() > 3.0:
+            kit.rect(cell, "nBuLay", well.left + 1.0, min(-0.24, well.bottom + 1.0), well.right, well.top - 1.0)
     else:
         tap = kit.pcell("ptap1", w="1u", l="1u")
         kit.place(cell, tap, tap_x, 0)
@@ -166,11 +184,11 @@ def capacitor(kit, device):
         raise ValueError(f"{device.name}: the cmim PCell drew no plates for w={width:g} l={length:g}")
     plate = plates[0]
 
-    # bottom plate through a Metal5 tongue below the MIM
+    # reach the bottom plate through a Metal5 tongue below the MIM
     kit.rect(cell, "Metal5", -0.6, -1.505, 0.1, -0.6)
     kit.via(cell, "Metal2", "Metal5", -0.25, -1.2, 2, 2)
 
-    # top plate through a TopMetal1 strap beside the bottom plate
+    # reach the top plate through a TopMetal1 strap beside the bottom plate
     strap_x = width + 1.3
     strap_y = plate.bottom + 0.82
     kit.rect(cell, "TopMetal1", min(plate.right - 0.5, plate.left), plate.bottom, strap_x + 0.82, strap_y + 0.82)

@@ -19,13 +19,17 @@ CAP_GAP = 1.8
 TRACK = 0.2
 TRACK_PITCH = 0.5
 TRACK_SPACE = 0.5
+TRACK_LENGTH = 0.8
 CHANNEL_TOP = -0.8
 CRITICAL = ("a_", "o_", "nx_")
 SIDE_GROUPS = ("attenuator", "lattice", "follower")
 
-# Order of the signal path from the axis outward, and of the bias from the left edge
+# Block order, signal path from the axis outward and bias from the left edge
 HALF_ORDER = ("CL", "RL", "MF", "MS", "C1", "RB")
 BIAS_ORDER = ("RS", "MP2", "MP1", "MST", "MN1", "MN2", "MN3", "MP3", "CD")
+
+# Draw these mirrored in the p half to turn their a_, o_ and nx_ terminals toward their partners.
+FLIPPED = ("CL", "MF", "RB")
 
 
 def rank(name, order):
@@ -41,6 +45,8 @@ def check_models(devices):
             raise ValueError(f"{device.name}: model {device.model} has no PCell in the kit")
         if device.model == "rppd" and int(device.params.get("b", 0)):
             raise ValueError(f"{device.name}: bent resistors are not drawn, set b=0")
+        if device.model == "sg13_lv_nmos" and device.nets["b"] != "vss":
+            raise ValueError(f"{device.name}: an NMOS body must be vss, the substrate")
 
 
 def chains(resistors, uses):
@@ -92,7 +98,7 @@ def gap(one, other):
 
 
 def place(top, block, x, mirror=False):
-    """Put a block with its box's bottom on y = 0; x is its left edge, or its right edge when mirrored."""
+    """Put a block, mirrored about its vertical axis if asked, with its box's left edge on x and bottom on y = 0."""
     box = block.box()
     if mirror:
         trans = db.DTrans(2, True, snap(x + box.right), snap(-box.bottom))
@@ -115,6 +121,9 @@ def assign_tracks(pins):
     rows, tracks = [], {}
     for net in order:
         low, high = spans[net][0] - STUB / 2, spans[net][1] + STUB / 2
+        if high - low < TRACK_LENGTH:
+            middle = (low + high) / 2
+            low, high = middle - TRACK_LENGTH / 2, middle + TRACK_LENGTH / 2
         for index, taken in enumerate(rows):
             if all(high + TRACK_SPACE <= start or low >= end + TRACK_SPACE for start, end in taken):
                 break
@@ -196,17 +205,17 @@ def generate(out, design_path=None):
     if [len(halves[side]) for side in design.SIDES] != [len(halves["p"])] * 2:
         raise ValueError("the p and n halves hold different devices")
 
-    # bias at the left, then the p half, then the n half mirrored
+    # place the bias at the left, then the p half, then the n half mirrored
     pins, x, previous, lefts = [], 0.0, None, {}
     for block in bias + list(reversed(halves["p"])):
         x += gap(previous, block) if previous else 0.0
-        pins += place(top, block, x)
+        pins += place(top, block, x, mirror=block in halves["p"] and block.name.startswith(FLIPPED))
         lefts[block.name] = x
         x += block.box().width()
         previous = block
     axis = x + gap(previous, halves["n"][0]) / 2
     for mate, block in zip(halves["p"], halves["n"]):
-        pins += place(top, block, 2 * axis - lefts[mate.name] - mate.box().width(), mirror=True)
+        pins += place(top, block, 2 * axis - lefts[mate.name] - mate.box().width(), mirror=not block.name.startswith(FLIPPED))
 
     # route and label
     tracks = route(kit, top, pins)
@@ -217,6 +226,7 @@ def generate(out, design_path=None):
     return layout
 
 
+# Run from klayout -zz with -rd out=PATH and, for another design point, -rd point=PATH.
 if __name__ == "__main__" or "out" in globals():
     target = globals().get("out")
     if not target:

@@ -12,46 +12,51 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def _study(report):
-    return subprocess.run([sys.executable, "-m", "densetap.cli", "study", "--report", str(report)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+def _study(report, loaded=None):
+    command = [sys.executable, "-m", "densetap.cli", "study", "--report", str(report)]
+    command += ["--loaded", str(loaded if loaded is not None else Path(report).with_name("absent_loaded.csv"))]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
 def test_study_without_report(tmp_path):
-    print("study with no signoff report prints the model and 'not run yet'")
-    run = _study(tmp_path / "report.json")
+    print("study with no signoff values prints the model and 'not run yet'")
+    run = _study(tmp_path / "values.csv")
     print(run.stdout)
     assert run.returncode == 0, run.stderr
     assert "extracted: not run yet" in run.stdout
+    assert "loaded: not run yet" in run.stdout
     assert "79.6 ps" in run.stdout
     assert "65 ps" in run.stdout
 
 
-@pytest.mark.parametrize("name", ["study_report_valid.json", "study_report_mapping.json"])
-def test_study_with_report(name):
-    print(f"study reads the delay figures from {name}")
-    run = _study(CASES / name)
+def test_study_with_values():
+    print("study reads the extracted and the loaded delay figures from a values table")
+    run = _study(CASES / "study_values_valid.csv", CASES / "study_values_valid.csv")
     print(run.stdout)
     assert run.returncode == 0, run.stderr
     assert "not run yet" not in run.stdout
     for figure in study.FIGURES:
         assert figure in run.stdout
     assert "61.00" in run.stdout
+    assert "58.00" in run.stdout
 
 
-def test_report_figures_and_places():
-    print("every delay figure of the list-form fixture is found with its corner")
-    found = study.read_extracted(CASES / "study_report_valid.json")
+def test_values_per_corner_and_netlist():
+    print("every layout value of the fixture is found with its corner, and schematic values apart")
+    found = study.read_values(CASES / "study_values_valid.csv", "layout")
     assert found["delay.gd_min_ps"] == [("tt", 61.0), ("ss_hot", 63.5)]
     assert found["delay.gd_spread_pct"] == [("tt", 7.9), ("ss_hot", 8.3)]
-
-    print("the mapping-form fixture gives one value per figure")
-    found = study.read_extracted(CASES / "study_report_mapping.json")
-    assert found["delay.gd_max_ps"] == [("/checks/spec/items/delay.gd_max_ps", 66.0)]
+    found = study.read_values(CASES / "study_values_valid.csv", "schematic")
+    assert found["delay.gd_max_ps"] == [("tt", 63.0)]
 
 
-@pytest.mark.parametrize("name", ["study_report_garbled.json", "study_report_no_delay.json", "study_report_text_value.json"])
-def test_study_fails_on_bad_report(name):
+def test_missing_table_reads_as_not_run(tmp_path):
+    print("a missing table gives None, which the study prints as not run yet")
+    assert study.read_values(tmp_path / "values.csv", "layout") is None
+
+
+@pytest.mark.parametrize("name", ["study_values_garbled.csv", "study_values_no_delay.csv", "study_values_text_value.csv"])
+def test_study_fails_on_bad_values(name):
     print(f"study exits non-zero on {name}")
     run = _study(CASES / name)
     print(run.stderr)
