@@ -33,20 +33,14 @@ xschem/tap.sch xschem/tap.sym: $(DESIGN) densetap/design.py densetap/schematic.p
 # netlists from the schematic, for simulation and for the kit's LVS deck
 netlist: $(BUILD)/netlist/tap.spice $(BUILD)/netlist/tap.cdl
 
-$(BUILD)/netlist/tap.spice: xschem/tap.sch xschem/tap.sym
+$(BUILD)/netlist/tap.spice: LVS_NETLIST = 0
+$(BUILD)/netlist/tap.cdl: LVS_NETLIST = 1
+$(BUILD)/netlist/tap.spice $(BUILD)/netlist/tap.cdl: xschem/tap.sch xschem/tap.sym
 	mkdir -p $(BUILD)/netlist $(BUILD)/xschem-home/.xschem
 	cd xschem && HOME=$(abspath $(BUILD)/xschem-home) $(XSCHEM) -n -s -q -x \
 	  --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(abspath $(BUILD)/netlist) -N tap.spice tap.sch
-	grep -q '^\.subckt tap ' $@
-
-$(BUILD)/netlist/tap.cdl: xschem/tap.sch xschem/tap.sym
-	mkdir -p $(BUILD)/netlist $(BUILD)/xschem-home/.xschem
-	cd xschem && HOME=$(abspath $(BUILD)/xschem-home) $(XSCHEM) -n -s -q -x \
-	  --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
-	  --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' \
-	  -o $(abspath $(BUILD)/netlist) -N tap.cdl tap.sch
+	  --tcl 'set top_is_subckt 1; set lvs_netlist $(LVS_NETLIST); set undo_type memory' \
+	  -o $(abspath $(BUILD)/netlist) -N $(notdir $@) tap.sch
 	grep -q '^\.subckt tap ' $@
 
 # layout from the design point
