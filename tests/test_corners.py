@@ -1,5 +1,9 @@
 """Corner operating-point run"""
 
+import os
+import re
+import subprocess
+
 import pytest
 
 from densetap import corners, design
@@ -92,3 +96,34 @@ def test_limits_without_corners_fail(tmp_path):
     path.write_text('kind = "analog"\n')
     with pytest.raises(corners.CornerError):
         corners.corners(path)
+
+
+def test_supply_current_against_branch_sum(tmp_path):
+    print("supply current at tt against the sum of its branches: two followers and three reference branches")
+    row = corners.run(design.load(), TT, tmp_path)
+    branches = 2 * row["follower_ua"] + 3 * row["reference_ua"]
+    print(f"supply {row['supply_ma'] * 1e3:.1f} uA, branches {branches:.1f} uA")
+    assert row["supply_ma"] * 1e3 == pytest.approx(branches, rel=0.02)
+
+
+def test_headroom_against_a_dc_sweep(tmp_path):
+    print("headroom at tt from the operating point against a DC sweep of vdd up to 1.2 V")
+    row = corners.run(design.load(), TT, tmp_path / "op")
+
+    # replace the operating point and its probes by a sweep
+    lines = corners.deck(design.load(), TT).split("\n")
+    control = lines.index(".control")
+    lines[control + 1:lines.index(".endc")] = ["dc Vdd 0 1.2 0.01", "print v(vdd)[120] v(nx_p)[120] v(nx_n)[120]"]
+    folder = tmp_path / "sweep"
+    folder.mkdir()
+    (folder / "sweep.sp").write_text("\n".join(lines))
+    (folder / ".spiceinit").write_text((tmp_path / "op" / ".spiceinit").read_text())
+    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2"), timeout=300)
+
+    values = dict(re.findall(r"(?m)^(v\(\w+\)\[120\]) = (\S+)$", done.stdout))
+    assert set(values) == {"v(vdd)[120]", "v(nx_p)[120]", "v(nx_n)[120]"}, done.stdout[-2000:]
+    assert float(values["v(vdd)[120]"]) == pytest.approx(1.2)
+    swept = 1.2 - max(float(values["v(nx_p)[120]"]), float(values["v(nx_n)[120]"]))
+    print(f"operating point {row['headroom_v']:.4f} V, sweep {swept:.4f} V")
+    assert row["headroom_v"] == pytest.approx(swept, abs=0.005)
