@@ -162,3 +162,28 @@ slow corners, the least delay there (about 1.2 times the fast-corner figure, whi
 stay above 60 ps) would have to fall by at least 20 %, which needs the C-dependent terms to
 carry about half of the cell delay. With the follower needed to drive the next tap and the
 Gm array within the power budget, that share is not reached by this topology.
+
+Three sizing searches were run at schematic level to look for a point where the fault fails
+at every corner while the nominal rows hold. They used exploration scripts that are not
+part of the project, with the delay bench's circuit at tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Sizings
+     - Outcome
+   * - Grid over R length (4 to 7 um), C side (3 to 4 um), C1 side (7.75 and 9 um) and the
+       bias line width, with an 80 fF array stand-in
+     - 48
+     - The spread at ss_hot exceeded 15 % at nearly every point, and the halved-C least
+       delay stayed at 66 ps or more at the worst corner.
+   * - Random over R length (1.5 to 8 um), C side (2.5 to 6 um), C1 side (6 to 13 um),
+       follower width (16 to 48 um) and RS length (16 to 24 um), 47 fF stand-in
+     - 96
+     - No point that kept the rows took the halved-C fault below 62 ps at ss_hot.
+   * - Random over wider ranges (R 1.5 to 15 um, C 2 to 8 um, C1 4 to 16 um, follower 10 to
+       60 um, RS 14 to 26 um)
+     - 320
+     - The lowest halved-C figure at the worst corner was 62.5 ps, at a point whose own
+       least delay at ff_cold was 57.1 ps, below the row.
