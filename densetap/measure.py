@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-BAND = (1.7e9, 2.2e9)
+from .delay import BAND_HZ as BAND
 
 
 class MeasureError(ValueError):
