@@ -14,10 +14,17 @@ from . import design
 
 LIMITS = design.ROOT / "signoff" / "tap.limits.toml"
 HEADROOM_MIN_V = 0.15
+MARGIN_MIN_V = 0.15
+SENSITIVITY_MAX_PCT_PER_V = 20
+SUPPLY_STEP_V = 0.05
+REFERENCE = "@n.xtap.xmp1.nsg13_lv_pmos[ids]"
 PROBES = {
     "follower_ua": "@n.xtap.xmfp.nsg13_lv_pmos[ids]",
     "follower_gm_ms": "@n.xtap.xmfp.nsg13_lv_pmos[gm]",
-    "reference_ua": "@n.xtap.xmp1.nsg13_lv_pmos[ids]",
+    "reference_ua": REFERENCE,
+    "margin_p_v": "@n.xtap.xmsp.nsg13_lv_pmos[vsat]",
+    "margin_n_v": "@n.xtap.xmsn.nsg13_lv_pmos[vsat]",
+    "vdsat_p_v": "@n.xtap.xmsp.nsg13_lv_pmos[vdss]",
     "startup_na": "@n.xtap.xmst1.nsg13_lv_nmos[ids]",
     "supply_ma": "i(vdd)",
     "source_p_v": "v(nx_p)",
@@ -55,10 +62,21 @@ def deck(point, corner, vdd=None):
         ".control",
         "op",
         *(f"print {probe}" for probe in PROBES.values()),
+        f"alter vdd dc = {supply + SUPPLY_STEP_V}",
+        "op",
+        f"let stepped = {REFERENCE}",
+        'echo "reference_stepped = $&stepped"',
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def _number(text, name):
+    try:
+        return float(text)
+    except ValueError:
+        raise CornerError(f"ngspice printed {text!r} for {name}") from None
 
 
 def parse(text, supply):
@@ -67,12 +85,18 @@ def parse(text, supply):
         match = re.search(rf"(?m)^{re.escape(probe)} = (\S+)$", text)
         if not match:
             raise CornerError(f"ngspice printed no value for {probe}")
-        try:
-            value = float(match[1])
-        except ValueError:
-            raise CornerError(f"ngspice printed {match[1]!r} for {probe}") from None
-        values[name] = value * SCALE.get(name, 1)
+        values[name] = _number(match[1], probe) * SCALE.get(name, 1)
     values["headroom_v"] = supply - max(values.pop("source_p_v"), values.pop("source_n_v"))
+    values["margin_v"] = min(values.pop("margin_p_v"), values.pop("margin_n_v"))
+
+    # reference current against vdd, from a second operating point
+    match = re.search(r"(?m)^reference_stepped = (\S+)$", text)
+    if not match:
+        raise CornerError("ngspice printed no reference current for the stepped supply")
+    stepped = _number(match[1], "the stepped reference") * SCALE["reference_ua"]
+    if not values["reference_ua"] > 0:
+        raise CornerError(f"reference current {values['reference_ua']:.4g} uA is not positive")
+    values["reference_pct_per_v"] = (stepped / values["reference_ua"] - 1) / SUPPLY_STEP_V * 100
     return values
 
 
@@ -95,10 +119,21 @@ def run(point, corner, folder, vdd=None):
     return parse(done.stdout, corner["vdd"] if vdd is None else vdd)
 
 
+def misses(rows, key, least=None, most=None):
+    """Corners whose figure lies outside the bound, worst first; a figure that is not a number is a miss."""
+    found = []
+    for name, row in rows.items():
+        value = row[key]
+        if least is not None and not value >= least:
+            found.append((value - least, name))
+        elif most is not None and not value <= most:
+            found.append((most - value, name))
+    return [name for _, name in sorted(found, key=lambda item: (item[0] == item[0], item[0]))]
+
+
 def headroom_misses(rows, limit=HEADROOM_MIN_V):
     """Corners whose current-source headroom is below the limit, worst first."""
-    missed = [(row["headroom_v"], name) for name, row in rows.items() if not row["headroom_v"] >= limit]
-    return [name for _, name in sorted(missed)]
+    return misses(rows, "headroom_v", least=limit)
 
 
 def main(argv=None):
@@ -123,13 +158,21 @@ def main(argv=None):
     print("corner   " + " ".join(f"{name:>15}" for name in names))
     for name, row in rows.items():
         print(f"{name:8} " + " ".join(f"{row[key]:15.4g}" for key in names))
-    missed = headroom_misses(rows)
-    if missed:
-        print(f"current-source headroom below {HEADROOM_MIN_V} V at {', '.join(missed)}")
-        return 1
-    print(f"current-source headroom at least {HEADROOM_MIN_V} V at every corner")
-    return 0
-
+    status = 0
+    for key, bound, limit, unit, where in (
+        ("headroom_v", "least", HEADROOM_MIN_V, "V", None),
+        ("margin_v", "least", MARGIN_MIN_V, "V", None),
+        ("reference_pct_per_v", "most", SENSITIVITY_MAX_PCT_PER_V, "%/V", "tt"),
+    ):
+        judged = {name: row for name, row in rows.items() if where in (None, name)}
+        missed = misses(judged, key, **{bound: limit})
+        sense = "at least" if bound == "least" else "at most"
+        if missed:
+            print(f"{key} not {sense} {limit} {unit} at {', '.join(missed)}")
+            status = 1
+        else:
+            print(f"{key} {sense} {limit} {unit} at {where or 'every corner'}")
+    return status
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -49,12 +49,25 @@ def _mos(name, model, d, g, s, b, size, group):
     return Device(name, model, {"d": d, "g": g, "s": s, "b": b}, params, group)
 
 
+def _times(size, copies):
+    return dict(size, w=float(size["w"]) * copies, ng=int(size.get("ng", 1)) * copies)
+
+
 def _cap(name, plus, minus, size, group):
     return Device(name, "cap_cmim", {"plus": plus, "minus": minus}, {"w": _um(size["w"]), "l": _um(size["l"]), "m": 1}, group)
 
 
 def _res(name, plus, minus, size, group):
     return Device(name, "rppd", {"plus": plus, "minus": minus, "body": "vss"}, {"w": _um(size["w"]), "l": _um(size["l"]), "b": 0, "m": 1}, group)
+
+
+def _chain(name, plus, minus, size, group):
+    """Equal rppd bars in series from plus to minus, named NAME0 onwards, or one bar named NAME."""
+    segments = int(size.get("segments", 1))
+    if segments == 1:
+        return [_res(name, plus, minus, size, group)]
+    nodes = [plus, *(f"{name.lower()}{index}" for index in range(1, segments)), minus]
+    return [_res(f"{name}{index}", nodes[index], nodes[index + 1], size, group) for index in range(segments)]
 
 
 def devices(point):
@@ -81,22 +94,33 @@ def devices(point):
     ratio = int(bias["core_p_ratio"])
     wide_p = dict(core_p, w=float(core_p["w"]) * ratio, ng=int(core_p.get("ng", 1)) * ratio)
     found.append(_mos("MP1", "sg13_lv_pmos", "pg", "pg", "vdd", "vdd", core_p, "bias"))
-    found.append(_mos("MP2", "sg13_lv_pmos", "ng", "pg", "rs", "vdd", wide_p, "bias"))
-    found.append(_res("RS", "vdd", "rs", bias["rs"], "bias"))
-    found.append(_mos("MN1", "sg13_lv_nmos", "pg", "ng", "vss", "vss", bias["core_n"], "bias"))
-    found.append(_mos("MN2", "sg13_lv_nmos", "ng", "ng", "vss", "vss", bias["core_n"], "bias"))
+    found.append(_mos("MP2", "sg13_lv_pmos", "nc", "pg", "rs", "vdd", wide_p, "bias"))
+    found += _chain("RS", "vdd", "rs", bias["rs"], "bias")
 
-    # PMOS bias line for the follower sources
-    found.append(_mos("MN3", "sg13_lv_nmos", "vbp", "ng", "vss", "vss", bias["core_n"], "bias"))
+    # self-biased cascode NMOS mirror, so that MN1 and MN2 see the same drain voltage
+    found += _chain("RC", "nc", "ng", bias["rc"], "bias")
+    found.append(_mos("MNC1", "sg13_lv_nmos", "pg", "nc", "nm1", "vss", bias["cascode_n"], "bias"))
+    found.append(_mos("MNC2", "sg13_lv_nmos", "ng", "nc", "nm2", "vss", bias["cascode_n"], "bias"))
+    found.append(_mos("MN1", "sg13_lv_nmos", "nm1", "ng", "vss", "vss", bias["core_n"], "bias"))
+    found.append(_mos("MN2", "sg13_lv_nmos", "nm2", "ng", "vss", "vss", bias["core_n"], "bias"))
+
+    # follower bias line, a diode at the follower source's current density
+    copies = int(bias.get("line_copies", 1))
+    found.append(_mos("MNC3", "sg13_lv_nmos", "vbp", "nc", "nm3", "vss", _times(bias["cascode_n"], copies), "bias"))
+    found.append(_mos("MN3", "sg13_lv_nmos", "nm3", "ng", "vss", "vss", _times(bias["core_n"], copies), "bias"))
     found.append(_mos("MP3", "sg13_lv_pmos", "vbp", "vbp", "vdd", "vdd", bias["line_p"], "bias"))
-    found.append(_cap("CD", "vbp", "vdd", bias["decap"], "bias"))
 
-    # start-up diode, off once the loop runs
+    # start-up diodes into the cascode line, off once the loop runs
     stages = int(bias.get("startup_stages", 2))
     for index in range(stages):
         top = "pg" if index == 0 else f"st{index}"
-        bottom = "ng" if index == stages - 1 else f"st{index + 1}"
+        bottom = "nc" if index == stages - 1 else f"st{index + 1}"
         found.append(_mos(f"MST{index + 1}", "sg13_lv_nmos", top, top, bottom, "vss", bias["startup"], "bias"))
+
+    # decoupling as inverted MOS gates, the PMOS line to vdd and the NMOS line to vss
+    for name, model, rail, net, size in (("MCP", "sg13_lv_pmos", "vdd", "vbp", bias["decap_p"]), ("MCN", "sg13_lv_nmos", "vss", "nc", bias["decap_n"])):
+        for index in range(int(size.get("copies", 1))):
+            found.append(_mos(f"{name}{index + 1}", model, rail, net, rail, rail, size, "decap"))
     return found
 
 

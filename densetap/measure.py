@@ -9,16 +9,19 @@ import numpy as np
 
 from .delay import BAND_HZ as BAND
 
+SUPPLY_BAND_HZ = (1e4, 1e8)
+
 
 class MeasureError(ValueError):
     pass
 
 
-def read_transfer(path):
-    """Frequency and complex transfer from an ngspice wrdata file of one complex vector."""
+def read_vectors(path, count):
+    """Frequency and `count` complex vectors from an ngspice wrdata file, which repeats the frequency for each vector."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
+    columns = 3 * count
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
@@ -28,18 +31,38 @@ def read_transfer(path):
             values = [float(word) for word in words]
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != 3:
-            raise MeasureError(f"{path}:{number}: expected frequency, real and imaginary part, found {len(values)} columns")
+        if len(values) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, frequency, real and imaginary part per vector, found {len(values)}")
         rows.append(values)
     if len(rows) < 3:
         raise MeasureError(f"{path}: {len(rows)} points, at least 3 are needed")
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path}: a value is not finite")
+
+    # check the frequency columns
     frequency = table[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequencies do not rise")
-    return frequency, table[:, 1] + 1j * table[:, 2]
+    for index in range(1, count):
+        if not np.allclose(table[:, 3 * index], frequency, rtol=1e-9, atol=0):
+            raise MeasureError(f"{path}: the frequency column of vector {index + 1} disagrees with the first")
+
+    return frequency, [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(count)]
+
+
+def read_transfer(path):
+    """Frequency and complex transfer from an ngspice wrdata file of one complex vector."""
+    frequency, (transfer,) = read_vectors(path, 1)
+    return frequency, transfer
+
+
+def in_band(frequency, band):
+    """Mask of the points inside the band, refusing a sweep that does not cover it."""
+    low, high = band
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"the sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover {low:.4g} to {high:.4g} Hz")
+    return (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
 
 
 def group_delay(frequency, transfer):
@@ -52,11 +75,7 @@ def group_delay(frequency, transfer):
 
 def band_figures(frequency, delay, band=BAND):
     """Least, largest and spread of the delay over the band, in ps and %."""
-    low, high = band
-    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
-        raise MeasureError(f"the sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover {low:.4g} to {high:.4g} Hz")
-    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    picked = delay[inside] * 1e12
+    picked = delay[in_band(frequency, band)] * 1e12
     mean = float(np.mean(picked))
     if mean <= 0:
         raise MeasureError(f"the mean group delay is {mean:.3g} ps, not a delay")
@@ -84,14 +103,52 @@ def delay(paths):
     return worst(cases)
 
 
+def ripple_peak(frequency, transfer, band=SUPPLY_BAND_HZ):
+    """Largest 20 log10 |H| over the band in dB, and the frequency at which it lies."""
+    inside = in_band(frequency, band)
+    magnitude = np.abs(transfer[inside])
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasureError("the ripple transfer is not finite in the band")
+    if np.any(magnitude == 0):
+        raise MeasureError("the ripple transfer is zero in the band, so it has no level in dB")
+    level = 20 * np.log10(magnitude)
+    index = int(np.argmax(level))
+    return float(level[index]), float(frequency[inside][index])
+
+
+def ripple_figures(frequency, ripple_p, ripple_n, band=SUPPLY_BAND_HZ):
+    """Largest supply ripple in dB at each output and the worse of the two."""
+    figures = {
+        "ripple_p_db": ripple_peak(frequency, ripple_p, band)[0],
+        "ripple_n_db": ripple_peak(frequency, ripple_n, band)[0],
+    }
+    figures["ripple_db"] = max(figures.values())
+    return figures
+
+
+def supply(path):
+    frequency, (ripple_p, ripple_n) = read_vectors(path, 2)
+
+    # report where each side peaks
+    peaks = [(side, *ripple_peak(frequency, transfer)) for side, transfer in (("p", ripple_p), ("n", ripple_n))]
+    print(f"* {path}: " + ", ".join(f"ripple_{side}_db {level:.2f} at {where:.4g} Hz" for side, level, where in peaks), flush=True)
+
+    return ripple_figures(frequency, ripple_p, ripple_n)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m densetap.measure")
     commands = parser.add_subparsers(dest="command", required=True)
     delay_parser = commands.add_parser("delay", help="group delay figures from wrdata files of the delay bench")
     delay_parser.add_argument("files", nargs="+")
+    supply_parser = commands.add_parser("supply", help="supply ripple figures from the wrdata file of the supply bench (rp rn)")
+    supply_parser.add_argument("file")
     args = parser.parse_args(argv)
     try:
-        figures = delay(args.files)
+        if args.command == "supply":
+            figures = supply(args.file)
+        else:
+            figures = delay(args.files)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

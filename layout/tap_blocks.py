@@ -18,12 +18,16 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Metal4": (50, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "Metal5": (67, 0),
     "TopMetal1": (126, 0),
 }
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+# PMOS wider than this get a well tap at each end
+LATCH_UP_SPAN = 18.0
 
 # Metal2 stub width and spacing
 STUB = 0.29
@@ -44,6 +48,7 @@ class Pin:
     net: str
     x: float
     y: float
+    reach: str = "Metal2"
 
 
 @dataclasses.dataclass
@@ -152,25 +157,31 @@ def mos(kit, device):
         kit.via(cell, "Metal1", "Metal2", x, y)
         pins.append(Pin(net, x, y))
 
-    # tie the body with its own tap
+    # tie the body with its own tap, at both ends of a long PMOS to keep every P+ within the latch-up distance
     tap_x = active.right + 0.5
     if device.model == "sg13_lv_pmos":
-        tap = kit.pcell("ntap1", w="1u", l="1u")
-        kit.place(cell, tap, tap_x, 0)
+        height = max(1.0, snap(active.height()))
+        tap = kit.pcell("ntap1", w="1u", l=f"{height:g}u")
+        places = [tap_x] if active.width() < LATCH_UP_SPAN else [gate_x - 1.5, tap_x]
         well = db.DBox()
-        for box in kit.boxes(primitive, "NWell") + kit.boxes(tap, "NWell", db.DTrans(tap_x, 0)):
+        for box in kit.boxes(primitive, "NWell"):
             well += box
+        for x in places:
+            kit.place(cell, tap, x, active.bottom)
+            for box in kit.boxes(tap, "NWell", db.DTrans(x, active.bottom)):
+                well += box
         kit.rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
 
         # Cover the tap's nBuLay and the well's with one rectangle, because the deck grows nBuLay
         # 1 um inside a wide well and the two pieces would otherwise meet in a neck that fails NBL.a.
         if well.width() > 3.0 and well.height() > 3.0:
-            kit.rect(cell, "nBuLay", well.left + 1.0, min(-0.24, well.bottom + 1.0), well.right, well.top - 1.0)
+            kit.rect(cell, "nBuLay", well.left + 1.0, min(-0.24, well.bottom + 1.0), well.right - 1.0 if len(places) > 1 else well.right, well.top - 1.0)
     else:
-        tap = kit.pcell("ptap1", w="1u", l="1u")
-        kit.place(cell, tap, tap_x, 0)
-    kit.via(cell, "Metal1", "Metal2", tap_x + 0.5, 0.5)
-    pins.append(Pin(device.nets["b"], tap_x + 0.5, 0.5))
+        places = [tap_x]
+        kit.place(cell, kit.pcell("ptap1", w="1u", l="1u"), tap_x, 0)
+    for x in places:
+        kit.via(cell, "Metal1", "Metal2", x + 0.5, 0.5)
+        pins.append(Pin(device.nets["b"], x + 0.5, 0.5))
     return Block(device.name, cell, pins, "mos", well=device.model == "sg13_lv_pmos")
 
 
@@ -193,7 +204,7 @@ def capacitor(kit, device):
     strap_y = plate.bottom + 0.82
     kit.rect(cell, "TopMetal1", min(plate.right - 0.5, plate.left), plate.bottom, strap_x + 0.82, strap_y + 0.82)
     kit.via(cell, "Metal2", "TopMetal1", strap_x, strap_y, 2, 2)
-    pins = [Pin(device.nets["minus"], -0.25, -1.2), Pin(device.nets["plus"], strap_x, strap_y)]
+    pins = [Pin(device.nets["minus"], -0.25, -1.2, "Metal5"), Pin(device.nets["plus"], strap_x, strap_y, "TopMetal1")]
     return Block(device.name, cell, pins, "cap")
 
 

@@ -1,5 +1,6 @@
 # Tap layout generator
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -22,11 +23,16 @@ TRACK_SPACE = 0.5
 TRACK_LENGTH = 0.8
 CHANNEL_TOP = -0.8
 CRITICAL = ("a_", "o_", "nx_")
+SHIELD = "vss"
 SIDE_GROUPS = ("attenuator", "lattice", "follower")
 
 # Block order, signal path from the axis outward and bias from the left edge
-HALF_ORDER = ("CL", "RL", "MF", "MS", "C1", "RB")
-BIAS_ORDER = ("RS", "MP2", "MP1", "MST", "MN1", "MN2", "MN3", "MP3", "CD")
+HALF_ORDER = ("CL", "RL", "MF", "C1", "RB", "MS")
+BIAS_ORDER = ("RS", "MP2", "MP1", "MST", "RC", "MNC", "MN", "MP3")
+ROWS = ("tap_signal", "tap_bias", "tap_decap", "tap_decap_row")
+CHANNEL_GAP = 0.8
+PAD = 0.5
+STRAP_PITCH = 1.0
 
 # Draw these mirrored in the p half to turn their a_, o_ and nx_ terminals toward their partners.
 FLIPPED = ("CL", "MF", "RB")
@@ -97,42 +103,61 @@ def gap(one, other):
     return GAP
 
 
-def place(top, block, x, mirror=False):
-    """Put a block, mirrored about its vertical axis if asked, with its box's left edge on x and bottom on y = 0."""
+def place(row, block, x, mirror=False):
+    """Put a block in a row cell, mirrored about its vertical axis if asked, with its box's left edge on x and bottom on y = 0."""
     box = block.box()
     if mirror:
         trans = db.DTrans(2, True, snap(x + box.right), snap(-box.bottom))
     else:
         trans = db.DTrans(0, False, snap(x - box.left), snap(-box.bottom))
-    top.insert(db.DCellInstArray(block.cell.cell_index(), trans))
+    row.insert(db.DCellInstArray(block.cell.cell_index(), trans))
     pins = []
     for pin in block.pins:
         point = trans * db.DPoint(pin.x, pin.y)
-        pins.append(blocks.Pin(pin.net, round(point.x, 4), round(point.y, 4)))
+        pins.append(blocks.Pin(pin.net, round(point.x, 4), round(point.y, 4), pin.reach))
     return pins
 
 
-def assign_tracks(pins):
+def place_row(row, members, mirrored=()):
+    """Place blocks left to right in a row cell, and return their pins and each block's left edge."""
+    pins, x, previous, lefts = [], 0.0, None, {}
+    for block in members:
+        x += gap(previous, block) if previous else 0.0
+        pins += place(row, block, x, mirror=block.name in mirrored)
+        lefts[block.name] = x
+        x += block.box().width()
+        previous = block
+    return pins, lefts
+
+
+def group(net, upper, lower):
+    """Channel band of a net, counted from the top: bias row only, shared, shield, signal row only."""
+    if net == SHIELD:
+        return 2
+    if net in lower and net not in upper:
+        return 3
+    return 0 if net not in lower else 1
+
+
+def assign_tracks(upper, lower):
+    pins = upper + lower
     spans = {}
     for pin in pins:
         low, high = spans.get(pin.net, (pin.x, pin.x))
         spans[pin.net] = (min(low, pin.x), max(high, pin.x))
-    order = sorted(spans, key=lambda net: (not net.startswith(CRITICAL), spans[net][1] - spans[net][0], net))
-    rows, tracks = [], {}
-    for net in order:
-        low, high = spans[net][0] - STUB / 2, spans[net][1] + STUB / 2
-        if high - low < TRACK_LENGTH:
-            middle = (low + high) / 2
-            low, high = middle - TRACK_LENGTH / 2, middle + TRACK_LENGTH / 2
-        for index, taken in enumerate(rows):
-            if all(high + TRACK_SPACE <= start or low >= end + TRACK_SPACE for start, end in taken):
-                break
-        else:
-            index = len(rows)
-            rows.append([])
-        rows[index].append((low, high))
-        tracks[net] = (index, low, high)
-    return tracks
+
+    # Give the signal nets the bottom rows, next to the signal row, and run vss right above them as a
+    # shield, because the bias lines follow vdd and would couple supply ripple into the lattice nodes.
+    top_nets = {pin.net for pin in upper}
+    bottom_nets = {pin.net for pin in lower}
+    signal = [spans[net] for net in spans if group(net, top_nets, bottom_nets) == 3]
+    if signal and SHIELD in spans:
+        low, high = spans[SHIELD]
+        spans[SHIELD] = (min(low, *(span[0] for span in signal)), max(high, *(span[1] for span in signal)))
+
+    # pack each band into rows of its own
+    bands = [[net for net in spans if group(net, top_nets, bottom_nets) == band] for band in range(4)]
+    return pack(spans, bands)
 
 
 def check_stubs(pins):
@@ -145,21 +170,92 @@ def check_stubs(pins):
                 raise RuntimeError(f"stubs of {pin.net} and {other.net} collide at x={pin.x:.3f}")
 
 
-def route(kit, top, pins):
-    check_stubs(pins)
-    tracks = assign_tracks(pins)
+def pack(spans, bands):
+    """Rows of tracks, each band of nets in rows of its own, shortest nets first; returns {net: (row, low, high)} and the row count."""
+    rows, tracks = [], {}
+    for members in bands:
+        first = len(rows)
+        for net in sorted(members, key=lambda net: (spans[net][1] - spans[net][0], net)):
+            low, high = spans[net][0] - STUB / 2, spans[net][1] + STUB / 2
+            if high - low < TRACK_LENGTH:
+                middle = (low + high) / 2
+                low, high = middle - TRACK_LENGTH / 2, middle + TRACK_LENGTH / 2
+            for index in range(first, len(rows)):
+                if all(high + TRACK_SPACE <= start or low >= end + TRACK_SPACE for start, end in rows[index]):
+                    break
+            else:
+                index = len(rows)
+                rows.append([])
+            rows[index].append((low, high))
+            tracks[net] = (index, low, high)
+    return tracks, len(rows)
+
+
+def route(kit, top, upper, lower, tracks):
+    check_stubs(upper)
+    check_stubs(lower)
+    track_y = lambda net: CHANNEL_TOP - tracks[net][0] * TRACK_PITCH
 
     # draw one Metal3 track per net
     for net, (row, low, high) in tracks.items():
-        y = CHANNEL_TOP - row * TRACK_PITCH
+        y = track_y(net)
         kit.rect(top, "Metal3", low, y - TRACK / 2, high, y + TRACK / 2)
 
-    # drop a Metal2 stub from each terminal onto its track
-    for pin in pins:
-        y = CHANNEL_TOP - tracks[pin.net][0] * TRACK_PITCH
+    # drop a Metal2 stub from each bias-row terminal onto its track
+    for pin in upper:
+        y = track_y(pin.net)
         kit.rect(top, "Metal2", pin.x - STUB / 2, y - TRACK / 2, pin.x + STUB / 2, pin.y)
         kit.via(top, "Metal2", "Metal3", pin.x, y)
-    return tracks
+
+    # Raise a Metal4 stub from each signal-row terminal, so that it crosses the Metal2 stubs from above.
+    # A capacitor terminal already stacks up to Metal5, and a second stack there would crowd its vias.
+    for pin in lower:
+        y = track_y(pin.net)
+        if pin.reach == "Metal2":
+            for layer in ("Metal2", "Metal3"):
+                kit.rect(top, layer, pin.x - STUB / 2, pin.y - PAD / 2, pin.x + STUB / 2, pin.y + PAD / 2)
+            kit.via(top, "Metal2", "Metal4", pin.x, pin.y)
+        kit.rect(top, "Metal4", pin.x - STUB / 2, pin.y, pin.x + STUB / 2, y + TRACK / 2)
+        kit.via(top, "Metal3", "Metal4", pin.x, y)
+
+
+def route_decaps(kit, top, row, pins, base, tracks, left):
+    """Put the decap row above base over a channel of its own, and strap each of its nets down to the
+    main channel in Metal4 left of every other terminal, where no Metal4 stub stands."""
+    check_stubs(pins)
+    spans = {}
+    for pin in pins:
+        low, high = spans.get(pin.net, (pin.x, pin.x))
+        spans[pin.net] = (min(low, pin.x), max(high, pin.x))
+    straps = {net: snap(left - STRAP_PITCH * index) for index, net in enumerate(sorted(spans))}
+    for net, x in straps.items():
+        if net not in tracks:
+            raise RuntimeError(f"decap net {net} has no track in the main channel")
+        spans[net] = (min(spans[net][0], x), spans[net][1])
+    local, count = pack(spans, [list(spans)])
+    local_y = lambda net: base + CHANNEL_GAP + (count - 1 - local[net][0]) * TRACK_PITCH
+
+    # lift the row clear of its channel
+    rise = snap(base + 2 * CHANNEL_GAP + (count - 1) * TRACK_PITCH)
+    top.insert(db.DCellInstArray(row.cell_index(), db.DTrans(0, rise)))
+
+    # draw the local tracks and the decap stubs
+    for net, (index, low, high) in local.items():
+        y = local_y(net)
+        kit.rect(top, "Metal3", low, y - TRACK / 2, high, y + TRACK / 2)
+    for pin in pins:
+        y = local_y(pin.net)
+        kit.rect(top, "Metal2", pin.x - STUB / 2, y - TRACK / 2, pin.x + STUB / 2, pin.y + rise)
+        kit.via(top, "Metal2", "Metal3", pin.x, y)
+
+    # strap each net to its main track, which is stretched to meet the strap
+    for net, x in straps.items():
+        index, low, high = tracks[net]
+        main_y = CHANNEL_TOP - index * TRACK_PITCH
+        kit.rect(top, "Metal3", x - STUB / 2, main_y - TRACK / 2, low, main_y + TRACK / 2)
+        kit.rect(top, "Metal4", x - STUB / 2, main_y - TRACK / 2, x + STUB / 2, local_y(net) + TRACK / 2)
+        kit.via(top, "Metal3", "Metal4", x, main_y)
+        kit.via(top, "Metal3", "Metal4", x, local_y(net))
 
 
 def label(kit, top, tracks):
@@ -198,6 +294,7 @@ def generate(out, design_path=None):
 
     # build every block, sides apart
     bias = sorted(build(kit, groups["bias"], uses), key=lambda block: (rank(block.name, BIAS_ORDER), block.name))
+    decap = sorted(build(kit, groups.get("decap", []), uses), key=lambda block: block.name)
     halves = {}
     for side in design.SIDES:
         members = [device for group in SIDE_GROUPS for device in groups[f"{group}_{side}"]]
@@ -205,20 +302,43 @@ def generate(out, design_path=None):
     if [len(halves[side]) for side in design.SIDES] != [len(halves["p"])] * 2:
         raise ValueError("the p and n halves hold different devices")
 
-    # place the bias at the left, then the p half, then the n half mirrored
-    pins, x, previous, lefts = [], 0.0, None, {}
-    for block in bias + list(reversed(halves["p"])):
-        x += gap(previous, block) if previous else 0.0
-        pins += place(top, block, x, mirror=block in halves["p"] and block.name.startswith(FLIPPED))
-        lefts[block.name] = x
-        x += block.box().width()
-        previous = block
-    axis = x + gap(previous, halves["n"][0]) / 2
+    # lay the halves out as mirror images about the axis, lattice in the middle
+    signal_row = layout.create_cell(ROWS[0])
+    members = list(reversed(halves["p"])) + halves["n"]
+    mirrored = {block.name for block in halves["p"] if block.name.startswith(FLIPPED)}
+    mirrored |= {block.name for block in halves["n"] if not block.name.startswith(FLIPPED)}
+    lower, lefts = place_row(signal_row, members, mirrored)
     for mate, block in zip(halves["p"], halves["n"]):
-        pins += place(top, block, 2 * axis - lefts[mate.name] - mate.box().width(), mirror=not block.name.startswith(FLIPPED))
+        left, right = lefts[mate.name], lefts[block.name] + block.box().width()
+        if abs((left + right) - (lefts[halves["p"][0].name] + lefts[halves["n"][0].name] + halves["n"][0].box().width())) > 1e-3:
+            raise RuntimeError(f"{mate.name} and {block.name} do not mirror about the axis")
 
-    # route and label
-    tracks = route(kit, top, pins)
+    # put the bias row above the channel and the decaps above it, each centred on the signal row
+    width = signal_row.dbbox().width()
+    bias_row = layout.create_cell(ROWS[1])
+    upper, _ = place_row(bias_row, bias)
+    shift = snap((width - bias_row.dbbox().width()) / 2)
+    top.insert(db.DCellInstArray(bias_row.cell_index(), db.DTrans(shift, 0)))
+    upper = [dataclasses.replace(pin, x=round(pin.x + shift, 4)) for pin in upper]
+    # flip the signal row below the channel, terminals up
+    decaps = []
+    if decap:
+        decap_row = layout.create_cell(ROWS[2])
+        decaps, _ = place_row(decap_row, decap)
+    tracks, count = assign_tracks(upper, lower)
+    below = snap(CHANNEL_TOP - (count - 1) * TRACK_PITCH + CHANNEL_TOP)
+    top.insert(db.DCellInstArray(signal_row.cell_index(), db.DTrans(0, True, 0, below)))
+    lower = [dataclasses.replace(pin, y=round(below - pin.y, 4)) for pin in lower]
+
+    # route, then lift the decap row over a channel of its own
+    route(kit, top, upper, lower, tracks)
+    if decap:
+        shift = snap((width - decap_row.dbbox().width()) / 2)
+        decaps = [dataclasses.replace(pin, x=round(pin.x + shift, 4)) for pin in decaps]
+        left = snap(min(pin.x for pin in upper + lower + decaps) - STRAP_PITCH)
+        holder = layout.create_cell(ROWS[3])
+        holder.insert(db.DCellInstArray(decap_row.cell_index(), db.DTrans(shift, 0)))
+        route_decaps(kit, top, holder, decaps, bias_row.dbbox().top, tracks, left)
     label(kit, top, tracks)
     layout.write(str(out))
     box = top.dbbox()

@@ -11,11 +11,15 @@ from densetap import corners, design
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
 
 
-def printed(values):
+def printed(values, stepped=1.6e-5 * 1.005):
     names = {"follower_ua": 2.6e-4, "follower_gm_ms": 3.1e-3, "reference_ua": 1.6e-5, "startup_na": 2e-10,
-             "supply_ma": -5.7e-4, "source_p_v": 0.54, "source_n_v": 0.55}
+             "supply_ma": -5.7e-4, "source_p_v": 0.54, "source_n_v": 0.55, "margin_p_v": 0.30, "margin_n_v": 0.31,
+             "vdsat_p_v": 0.25}
     names.update(values)
-    return "\n".join(f"{corners.PROBES[name]} = {value}" for name, value in names.items())
+    lines = [f"{corners.PROBES[name]} = {value}" for name, value in names.items()]
+    if stepped is not None:
+        lines.append(f"reference_stepped = {stepped}")
+    return "\n".join(lines)
 
 
 def test_parse_scales_and_takes_the_higher_source():
@@ -24,6 +28,68 @@ def test_parse_scales_and_takes_the_higher_source():
     assert row["follower_ua"] == pytest.approx(260)
     assert row["supply_ma"] == pytest.approx(0.57)
     assert row["headroom_v"] == pytest.approx(1.2 - 0.55)
+
+
+@pytest.mark.parametrize("p, n", [(0.30, 0.31), (0.31, 0.30)])
+def test_margin_takes_the_worse_side_in_both_orders(p, n):
+    print(f"margins {p} and {n}: the smaller one is the follower's margin")
+    row = corners.parse(printed({"margin_p_v": p, "margin_n_v": n}), 1.2)
+    assert row["margin_v"] == pytest.approx(0.30)
+
+
+def test_sensitivity_against_hand_calculation():
+    print("16 uA stepping to 16.08 uA over 50 mV is 0.5 % in 0.05 V, so 10 %/V")
+    row = corners.parse(printed({}, stepped=16.08e-6), 1.2)
+    assert row["reference_pct_per_v"] == pytest.approx(10.0)
+
+
+def test_falling_reference_reads_negative():
+    print("a reference that falls with vdd gives a negative sensitivity, not its magnitude")
+    row = corners.parse(printed({}, stepped=15.92e-6), 1.2)
+    assert row["reference_pct_per_v"] == pytest.approx(-10.0)
+
+
+def test_missing_stepped_reference_fails():
+    print("no reference current at the stepped supply fails the parse")
+    with pytest.raises(corners.CornerError):
+        corners.parse(printed({}, stepped=None), 1.2)
+
+
+@pytest.mark.parametrize("stepped", ["oops", "nan"])
+def test_garbled_stepped_reference_fails(stepped):
+    print(f"a stepped reference of {stepped!r} fails the parse or reads as no number")
+    if stepped == "oops":
+        with pytest.raises(corners.CornerError):
+            corners.parse(printed({}, stepped=stepped), 1.2)
+    else:
+        row = corners.parse(printed({}, stepped=stepped), 1.2)
+        assert corners.misses({"tt": row}, "reference_pct_per_v", most=20) == ["tt"]
+
+
+def test_zero_reference_fails():
+    print("a reference of 0 uA, the state the start-up must leave, fails the parse")
+    with pytest.raises(corners.CornerError):
+        corners.parse(printed({"reference_ua": 0.0}, stepped=0.0), 1.2)
+
+
+def test_margin_just_past_the_limit():
+    print("0.149 V misses the 0.15 V margin bound, 0.15 V meets it")
+    rows = {"ss_hot": {"margin_v": 0.149}, "tt": {"margin_v": 0.15}}
+    assert corners.misses(rows, "margin_v", least=corners.MARGIN_MIN_V) == ["ss_hot"]
+
+
+def test_sensitivity_just_past_the_limit():
+    print("20.01 %/V misses the 20 %/V bound, 20 %/V meets it")
+    assert corners.misses({"tt": {"s": 20.01}}, "s", most=20) == ["tt"]
+    assert corners.misses({"tt": {"s": 20.0}}, "s", most=20) == []
+
+
+@pytest.mark.parametrize("order", ["worse_first", "worse_last"])
+def test_upper_bound_misses_worst_first_in_both_orders(order):
+    print(f"two corners over an upper bound, {order}: the larger one is listed first")
+    items = [("ff_hot", {"s": 35.0}), ("ss_cold", {"s": 25.0})]
+    rows = dict(items if order == "worse_first" else items[::-1])
+    assert corners.misses(rows, "s", most=20) == ["ff_hot", "ss_cold"]
 
 
 @pytest.mark.parametrize("p, n", [(0.54, 0.55), (0.55, 0.54)])
@@ -70,6 +136,8 @@ def test_run_at_tt(tmp_path):
     row = corners.run(design.load(), TT, tmp_path)
     assert 100 < row["follower_ua"] < 400
     assert row["headroom_v"] > corners.HEADROOM_MIN_V
+    assert row["margin_v"] > corners.MARGIN_MIN_V
+    assert abs(row["reference_pct_per_v"]) < corners.SENSITIVITY_MAX_PCT_PER_V
 
 
 def test_wrong_process_fails(tmp_path):
@@ -99,9 +167,11 @@ def test_limits_without_corners_fail(tmp_path):
 
 
 def test_supply_current_against_branch_sum(tmp_path):
-    print("supply current at tt against the sum of its branches: two followers and three reference branches")
-    row = corners.run(design.load(), TT, tmp_path)
-    branches = 2 * row["follower_ua"] + 3 * row["reference_ua"]
+    point = design.load()
+    copies = int(point["bias"].get("line_copies", 1))
+    print(f"supply current at tt against the sum of its branches: two followers, two reference branches and {copies} in the bias line")
+    row = corners.run(point, TT, tmp_path)
+    branches = 2 * row["follower_ua"] + (2 + copies) * row["reference_ua"]
     print(f"supply {row['supply_ma'] * 1e3:.1f} uA, branches {branches:.1f} uA")
     assert row["supply_ma"] * 1e3 == pytest.approx(branches, rel=0.02)
 

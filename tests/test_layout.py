@@ -64,9 +64,22 @@ def test_every_port_labelled_on_metal(drawn):
         assert found.get(port) == PORT_LAYERS, f"port {port} is not labelled on Metal3 pin and text"
 
 
+def placed_blocks(layout, cell, trans=None):
+    """Every instance below a cell by its cell name, with its transformation into the cell, through row cells too."""
+    trans = trans or db.DCplxTrans()
+    found = {}
+    for instance in cell.each_inst():
+        child = layout.cell(instance.cell_index)
+        total = trans * instance.dcplx_trans
+        found[child.name] = total
+        if child.name in tap_layout.ROWS:
+            found.update(placed_blocks(layout, child, total))
+    return found
+
+
 def test_halves_are_mirrored(drawn):
     top = drawn.cell("tap")
-    placed = {drawn.cell(instance.cell_index).name: instance.dcplx_trans for instance in top.each_inst()}
+    placed = placed_blocks(drawn, top)
     axes = set()
     for name, trans in placed.items():
         if name.startswith("tap_") and name[4:6] in ("C1", "CL", "MF", "MS", "RL", "RB") and "P" in name[4:]:

@@ -1,4 +1,4 @@
-"""Delay bench post-processing"""
+"""Bench post-processing"""
 
 import math
 
@@ -141,3 +141,152 @@ def test_command_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     bad = tmp_path / "bad.txt"
     bad.write_text("garbage\n")
     assert measure.main(["delay", str(bad)]) == 1
+
+
+SWEEP = np.logspace(4, 8, 41)
+
+
+def write_ripple(path, frequency, ripple_p, ripple_n):
+    rows = []
+    for f, p, n in zip(frequency, ripple_p, ripple_n):
+        rows.append(" ".join(f"{value: .8e}" for value in (f, p.real, p.imag, f, n.real, n.imag)))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def flat(magnitude, frequency=SWEEP):
+    # turn the phase along the sweep so the real and imaginary parts both matter
+    return magnitude * np.exp(-1j * np.linspace(0, 3, frequency.size))
+
+
+def band_pass(magnitude, centre, frequency=SWEEP):
+    shape = 1j * frequency / (2 * centre)
+    return magnitude * shape / (1 - (frequency / centre) ** 2 + shape)
+
+
+def low_pass(magnitude, corner, frequency=SWEEP):
+    return magnitude / (1 + 1j * frequency / corner)
+
+
+def test_flat_ripple_reads_back(tmp_path):
+    print("a flat ripple of 0.01 on both sides reads -40 dB")
+    path = write_ripple(tmp_path / "supply.txt", SWEEP, flat(0.01), flat(0.01))
+    figures = measure.supply(path)
+    assert figures["ripple_p_db"] == pytest.approx(-40, abs=1e-6)
+    assert figures["ripple_n_db"] == pytest.approx(-40, abs=1e-6)
+    assert figures["ripple_db"] == pytest.approx(-40, abs=1e-6)
+
+
+@pytest.mark.parametrize("level", [-34.9, -35.1])
+def test_ripple_near_the_bound_is_resolved(tmp_path, level):
+    print(f"a flat ripple of {level} dB reads {level} dB, on its own side of -35 dB")
+    magnitude = 10 ** (level / 20)
+    path = write_ripple(tmp_path / "supply.txt", SWEEP, flat(magnitude), flat(magnitude))
+    figures = measure.supply(path)
+    for name in ("ripple_p_db", "ripple_n_db", "ripple_db"):
+        assert figures[name] == pytest.approx(level, abs=1e-3)
+    assert (figures["ripple_db"] > -35) == (level > -35)
+
+
+@pytest.mark.parametrize("louder", ["p", "n"])
+def test_worse_side_is_reported_in_both_orders(tmp_path, louder):
+    print(f"with {louder} the louder side, ripple_db follows it and each side keeps its own figure")
+    loud, quiet = flat(0.02), flat(0.005)
+    ripple_p, ripple_n = (loud, quiet) if louder == "p" else (quiet, loud)
+    figures = measure.supply(write_ripple(tmp_path / "supply.txt", SWEEP, ripple_p, ripple_n))
+    loud_db, quiet_db = 20 * math.log10(0.02), 20 * math.log10(0.005)
+    assert figures["ripple_p_db"] == pytest.approx(loud_db if louder == "p" else quiet_db, abs=1e-6)
+    assert figures["ripple_n_db"] == pytest.approx(quiet_db if louder == "p" else loud_db, abs=1e-6)
+    assert figures["ripple_db"] == pytest.approx(loud_db, abs=1e-6)
+
+
+def test_peak_in_mid_band_is_found():
+    print("a band-pass ripple of 0.05 peaking at 1 MHz reads -26.02 dB at 1 MHz")
+    ripple = band_pass(0.05, 1e6)
+    level, where = measure.ripple_peak(SWEEP, ripple)
+    assert level == pytest.approx(-26.02, abs=0.01)
+    assert where == pytest.approx(1e6)
+    assert abs(ripple[0]) < 0.01 and abs(ripple[-1]) < 0.01
+    figures = measure.ripple_figures(SWEEP, ripple, flat(0.001))
+    assert figures["ripple_p_db"] == pytest.approx(level)
+    assert figures["ripple_db"] == pytest.approx(level)
+
+
+def test_ripple_outside_the_band_is_not_judged():
+    print("a sweep from 1 kHz to 1 GHz is judged on 10 kHz to 100 MHz only")
+    frequency = np.logspace(3, 9, 61)
+    ripple = np.where((frequency < 5e3) | (frequency > 1.5e8), 10.0, 0.01) + 0j
+    figures = measure.ripple_figures(frequency, ripple, ripple)
+    assert abs(ripple[-1]) == 10
+    assert figures["ripple_db"] == pytest.approx(-40)
+
+
+def test_ripple_sweep_just_short_of_the_band_fails():
+    print("a ripple sweep that stops at 99 MHz is refused")
+    frequency = np.logspace(4, math.log10(99e6), 41)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_figures(frequency, flat(0.01, frequency), flat(0.01, frequency))
+
+
+def test_ripple_sweep_starting_just_above_the_band_fails():
+    print("a ripple sweep that starts at 10.1 kHz is refused")
+    frequency = np.logspace(math.log10(10.1e3), 8, 41)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_figures(frequency, flat(0.01, frequency), flat(0.01, frequency))
+
+
+def test_missing_ripple_file_fails(tmp_path):
+    print("a missing supply wrdata file fails")
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.supply(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("", "0 points"),
+    ("1e4 0.01 0 1e4 0.01 0\n1e8 0.01 0 1e8 0.01 0\n", "2 points"),
+    ("1e4 0.01 0 1e4 0.01 0\n1e6 0.01 zero 1e6 0.01 0\n1e8 0.01 0 1e8 0.01 0\n", "not a row of numbers"),
+    ("1e4 0.01 0\n1e6 0.01 0\n1e8 0.01 0\n", "expected 6 columns"),
+    ("1e4 0.01 0 1e4 0.01 0\n1e8 0.01 0 1e8 0.01 0\n1e6 0.01 0 1e6 0.01 0\n", "do not rise"),
+    ("1e4 0.01 0 1e4 0.01 0\n1e6 0.01 0 1e6 nan 0\n1e8 0.01 0 1e8 0.01 0\n", "not finite"),
+    ("1e4 0.01 0 1e4 0.01 0\n1e6 0.01 0 2e6 0.01 0\n1e8 0.01 0 1e8 0.01 0\n", "disagrees"),
+    ("1e4 0.01 0 1e4 0.01 0\n1e6 0.01 0 1e6 0 0\n1e8 0.01 0 1e8 0.01 0\n", "zero"),
+])
+def test_garbled_ripple_file_fails(tmp_path, text, reason):
+    print(f"garbled supply wrdata file {text[:30]!r} fails with {reason!r}")
+    path = tmp_path / "supply.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.supply(path)
+
+
+def test_clean_rows_of_the_garbled_cases_read():
+    print("the rows the garbled cases start from read as -40 dB, so each case fails on its own fault")
+    frequency = np.array([1e4, 1e6, 1e8])
+    figures = measure.ripple_figures(frequency, np.full(3, 0.01 + 0j), np.full(3, 0.01 + 0j))
+    assert figures["ripple_db"] == pytest.approx(-40)
+
+
+def test_supply_command_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
+    print("the supply command prints three name = value lines, and exits 1 on a bad file")
+    good = write_ripple(tmp_path / "supply.txt", SWEEP, low_pass(0.02, 1e6), band_pass(0.005, 1e6))
+    assert measure.main(["supply", str(good)]) == 0
+    out = capsys.readouterr().out
+    assert f"* {good}: ripple_p_db -33.98 at 1e+04 Hz, ripple_n_db -46.02 at 1e+06 Hz\n" in out
+    assert out.endswith("ripple_p_db = -33.9798\nripple_n_db = -46.0206\nripple_db = -33.9798\n")
+    bad = tmp_path / "bad.txt"
+    bad.write_text(good.read_text().replace("e+08", "e+07"))
+    assert measure.main(["supply", str(bad)]) == 1
+    assert capsys.readouterr().err.startswith("measure: ")
+
+
+def test_low_pass_ripple_against_hand_calculation(tmp_path):
+    print("a ripple of 0.02 / (1 + j f / 1 MHz) peaks at 10 kHz with 20 log10(0.02 / sqrt(1 + 0.01^2)) = -33.98 dB")
+    ripple = low_pass(0.02, 1e6)
+    path = write_ripple(tmp_path / "supply.txt", SWEEP, ripple, flat(0.001))
+    figures = measure.supply(path)
+    hand = 20 * math.log10(0.02) - 10 * math.log10(1 + 0.01 ** 2)
+    assert hand == pytest.approx(-33.98, abs=0.001)
+    assert figures["ripple_p_db"] == pytest.approx(hand, abs=0.01)
+    assert figures["ripple_n_db"] == pytest.approx(-60, abs=1e-6)
+    assert figures["ripple_db"] == figures["ripple_p_db"]
+    assert measure.ripple_peak(SWEEP, ripple)[1] == pytest.approx(1e4)
