@@ -84,8 +84,9 @@ there in ``signoff/pending``, which CI prints at the end of every run.
      - The total current at tt must stay below about 0.95 mA, and the budget was redone
        to that limit.
      - Power bench at every corner at 1.2 V.
-     - Not run yet as a row. The bias and followers draw about 0.57 mA at tt in
-       schematic simulation (``startup.idd_ua``). The power bench comes with the gain
+     - Not run yet as a row. The delay cell draws 0.541 mA at tt on the extracted
+       netlist (``startup.idd_ua``), and the budget in ``doc/hand_calculation.rst`` leaves
+       0.321 mA at tt for the gain stage (see D5). The power bench comes with the gain
        stage, and tap:spec:power stays pending.
    * - R5
      - gm/ID tables built from the operating-point cgg. A 10 µm × 0.13 µm NMOS at VGS
@@ -144,11 +145,13 @@ there in ``signoff/pending``, which CI prints at the end of every run.
      - The lattice input is biased to vss through Rb, so the PMOS follower gate sits at
        0 V and its source near abs(VGS). At least 0.15 V must stay across the follower
        current source.
-     - The start-up bench (``benches/startup.sp``) prints the current-source headroom of
-       each follower (``startup.headroom_p_v``, ``startup.headroom_n_v``), and
-       ``signoff/tap.toml`` bounds each as a ``[[goal]]`` at every corner on the
-       extracted netlist.
-     - Fixed. Schematic simulation gives 0.48 V at ss_cold.
+     - The start-up bench (``benches/startup.sp``) prints each follower current source's
+       drain-source voltage minus its saturation voltage (``startup.margin_p_v``,
+       ``startup.margin_n_v``), and ``signoff/tap.toml`` bounds each at 0.15 V as a
+       ``[[goal]]`` at every corner on the extracted netlist. ``make corners`` prints
+       the bare voltage across the source and the same margin on the schematic.
+     - Fixed. The margin is 0.23 V at ss_hot, the worst corner, and the voltage across
+       the source is 0.51 V at ss_cold.
    * - S1
      - Off units keep the signal on their gates, so their gate-drain capacitance (about
        1.5 fF per 2.5 µm NMOS) still drives the output. At code +1 the 62 off units pass
@@ -186,6 +189,65 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        two figures as psrr_min_db.
      - Ripple bench at every corner.
      - Not built yet. Carried by tap:spec:ripple_rejection.
+
+Findings on the built delay cell
+--------------------------------
+
+A review of the built delay cell found the cases below. D3, D5 and D6 concern the bias and
+are fixed in this release. The floorplan and extraction cases of the same review go with
+the next repair and are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 11 25 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status in this release
+   * - D3
+     - Supply ripple at the follower outputs. An AC source on vdd reached nx_p at
+       −17.0 dB (tt) and −16.2 dB (ss_hot) on the extracted netlist, because the
+       reference current moved about 72 %/V with vdd and vbp followed vdd by only 0.76.
+       The gain stage's NMOS gates take the ripple in full, and at code +1 the NMOS
+       mismatch (about 19 % at 1σ) leaves about 29.5 dB at tt.
+     - Blocks ripple_rejection once the gain stage is attached
+     - A self-biased cascode NMOS mirror in the reference (6.7 %/V at tt), a separate
+       follower bias line from a diode at the source's current density, decoupling of
+       vbp to vdd (16.5 pF of PMOS gate) and of the cascode line to vss, and vss run as
+       a shield between the lattice tracks and the bias tracks. The hand calculation
+       allows −27 dB for 30 dB at 3σ, so the goal of −35 dB applies.
+     - Supply bench (``benches/supply.sp``) at every corner on the extracted netlist,
+       bounded by a ``[[goal]]`` at −35 dB on each side. ``tests/test_benches.py``
+       compares the figure at 10 kHz with the hand calculation of the ripple path.
+     - Fixed. −36.7 dB at ss_hot and 100 MHz, the worst corner, and −39.0 dB at tt.
+   * - D5
+     - Power at ff_hot with the gain stage. The delay cell drew 0.571 mA at tt and
+       0.765 mA at ff_hot and 1.2 V. With the gain stage at its planned 0.36 mA the tap
+       took 1.51 mW at ff_hot.
+     - Blocks power
+     - The delay cell is held to 0.55 mA at tt. It draws 0.541 mA, which rises 1.379
+       times to ff_hot at 1.2 V. With 5 % margin on 1.5 mW the gain stage may draw
+       0.321 mA at tt, which is less than the plan's 0.36 mA and is handed to the gain
+       stage as its budget.
+     - ``[[goal]]`` on spec.cell_current (start-up bench at tt, at most 550 µA) and the
+       power budget in ``doc/hand_calculation.rst``. The power row itself waits for the
+       power bench.
+     - Fixed for the delay cell. The gain stage's share is open with tap:spec:power.
+   * - D6
+     - Follower current source at ss_hot. MS copied the large overdrive of a
+       0.5 µm × 0.5 µm diode, so it sat 85 mV from saturation (0.521 V against
+       0.436 V), and the headroom goal bounded only the voltage across it.
+     - Degrades ripple rejection and swing at ss_hot
+     - MS and the diode MP3 run at a current density with VDSAT 0.29 V at tt and 0.32 V
+       at ss_hot, and the bound is on the drain-source voltage minus VDSAT, read from the
+       model's operating point.
+     - Start-up bench (``startup.margin_p_v``, ``startup.margin_n_v``) at every corner,
+       bounded at 0.15 V. ``tests/test_margin.py`` compares VDSAT with the knee of a DC
+       sweep of MS.
+     - Fixed. 0.23 V of margin at ss_hot, 0.42 V at tt.
 
 Not reviewed
 ------------

@@ -152,10 +152,10 @@ and converts the drawn sizes with the typical kit values.
      - 1.5 fF/µm² × w × l
    * - Follower gm
      - hand estimate, typical corner
-     - 3.2 mS
+     - 3.6 mS
    * - Follower load
      - hand estimate, typical corner
-     - 0.15 pF
+     - 0.11 pF
 
 The gm and load are hand estimates kept in ``FOLLOWER_ESTIMATES`` in
 ``densetap/study.py``. They have not been simulated, so the follower term is only as
@@ -176,7 +176,7 @@ A table that cannot be parsed, lacks any of the three rows, or holds a value tha
 a finite number makes the study exit with 1 and a message on stderr.
 
 Note that the model leaves out the follower's input capacitance on the lattice output,
-which the simulations include. At tt this capacitance adds about 20 ps, so the model
+which the simulations include. At tt this capacitance adds about 25 ps, so the model
 reads well below the loaded and extracted figures (doc/hand_calculation.rst).
 
 Tests

@@ -1,13 +1,11 @@
 Hand calculation of the delay cell
 ==================================
 
-The tap's delay cell is sized here from the kit's sheet values and the first-order
-equations of the architecture. The gm/ID sizer does not exist yet, so every size in
-design/tap.yaml comes from this page and from short schematic runs of the delay and
-start-up benches (``signoff sim signoff/tap.toml delay --schematic`` and
-``signoff sim signoff/tap.toml startup --schematic``). The figures that signoff measures
-on the extracted netlist are in its report, and the closing figures of each release
-are quoted with the run that made them.
+The tap's delay cell is sized here from the kit's sheet values, the first-order equations
+of the architecture and short schematic runs. The gm/ID sizer does not exist yet, so every
+size in design/tap.yaml comes from this page. The figures that signoff measures on the
+extracted netlist are in its report, and the closing figures of each release are quoted
+with the run that made them.
 
 Circuit
 -------
@@ -16,17 +14,25 @@ Each side has a series cap_cmim C1 from the input to the lattice node ``a``, a c
 rppd segments Rb from ``a`` to vss, the lattice resistor R from ``a`` to ``o`` and the
 lattice capacitor C from the other side's ``a`` to ``o``. A PMOS source follower (MF)
 has its gate on ``o``, its drain on vss and its source and n-well on ``nx``. A PMOS
-current source (MS) feeds it from vdd.
+current source (MS) feeds it from vdd, with its gate on the follower bias line ``vbp``.
 
-The bias is a constant-gm reference. MP1 and MP2 (four times wider, with RS in its source)
-set the PMOS gate line ``pg``, MN1 and MN2 mirror the current, and MN3 copies it into the
-diode MP3 that makes the follower bias line ``vbp``. CD decouples ``vbp`` to vdd. Three
-diode-connected NMOS devices in series (MST1 to MST3) run from ``pg`` to ``ng`` and start
-the loop.
+The bias is a constant-gm reference. MP1 and MP2 (nine times wider, with RS in its
+source) set the PMOS gate line ``pg``. MN1 and MN2 mirror the current through a
+self-biased cascode. RC drops about 0.13 V between the cascode gate line ``nc`` and the
+NMOS gate line ``ng``, so both lower devices sit at the same drain voltage whatever vdd
+does. A third branch (MN3 and MNC3, two copies of the mirror) feeds the diode MP3, which
+is one finger of MS and sets ``vbp``. MS is ten such fingers, so the follower current is
+20 times the reference current. Three diode-connected NMOS devices in series (MST1 to
+MST3) run from ``pg`` to ``nc`` and start the loop.
+
+Two banks of inverted MOS gates decouple the bias lines. MCP1 to MCP3 (3 × 240 µm ×
+2 µm, 16.5 pF at tt) hold ``vbp`` to vdd, and MCN1 and MCN2 (2 × 160 µm × 2 µm) hold
+``nc`` to vss. The channel length of 2 µm keeps their channel resistance low enough to
+act at 100 MHz.
 
 The lattice node is biased at vss through Rb, so the follower gate sits at 0 V and its
-source near the follower's source-gate voltage. This leaves the largest headroom across
-MS, which is what limits the follower at ss_cold and 1.08 V.
+source near the follower's source-gate voltage. This leaves the largest voltage across
+MS, which is what limits the follower at the slow corners and 1.08 V.
 
 Passive values
 --------------
@@ -42,27 +48,30 @@ rppd is 260 ohm per square with a head term of 70 ohm um, and cap_cmim is 1.5 fF
      - Drawn size (um)
      - Value at tt
    * - C1
-     - 7.75 x 7.75
-     - 91.3 fF
+     - 6.5 x 6.5
+     - 64.4 fF
    * - Rb
      - 7 segments of 0.5 x 25
      - 90.9 kohm
    * - R
-     - 1.0 x 5.0
-     - 1.36 kohm
+     - 1.0 x 3.4
+     - 0.95 kohm
    * - C
-     - 3.0 x 3.0
-     - 14.0 fF
+     - 3.75 x 3.75
+     - 21.7 fF
    * - RS
-     - 1.0 x 20
-     - 5.24 kohm
-   * - CD
-     - 10 x 10
-     - 152 fF
+     - 5 segments of 1.0 x 10.8
+     - 14.4 kohm
+   * - RC
+     - 2 segments of 0.5 x 9.85
+     - 10.5 kohm
 
-This gives tau = RC = 19.0 ps and k = C1 / (C1 + 4C) = 0.62, so k tau = 11.8 ps. At 1.95 GHz
-the two lattice terms are 18.1 ps and 11.6 ps. Rb against C1 puts the input high-pass
-corner at 19 MHz.
+This gives tau = RC = 20.6 ps and k = C1 / (C1 + 4C) = 0.43, so k tau = 8.8 ps. At
+1.95 GHz the two lattice terms are 19.5 ps and 8.7 ps. Rb against C1 puts the input
+high-pass corner at 27 MHz, above the 20 MHz of the plan. Bringing it below 20 MHz needs
+Rb at about 125 kohm, and the longer chain does not fit the layout's area bound of
+8000 um2 (tests/test_layout.py). A first-order estimate puts its effect on the delay in
+the band below 2 ps, and the delay bench includes it.
 
 Delay budget
 ------------
@@ -71,17 +80,16 @@ The cell delay is the sum of three first-order terms that all track R times C: t
 zero, the C1 pole and the follower pole (tau_b = CL / gm). The constant-gm reference keeps
 the follower gm close to a fixed multiple of 1/RS, so tau_b follows the rppd corner.
 
-The model's tau_b uses gm = 3.1 mS and CL = 95 fF, which is the Gm array stand-in (47 fF),
-the next tap's input (about 15 fF), the follower's own n-well and junctions (about 25 fF)
-and the current source drain (about 8 fF). This gives tau_b = 30.6 ps, and
-``make study`` prints the three-term model at 54.4 ps at 1.95 GHz and tt.
+The follower is 70 um wide and carries 246 uA at tt, which gives gm = 3.6 mS. Its load is
+about 0.11 pF: the Gm array stand-in (47 fF), the next tap's input (about 15 fF), the
+follower's own n-well and junctions (about 30 fF) and the drain of MS (about 15 fF). This
+gives tau_b = 30 ps. ``make study`` prints the three-term model with these two estimates.
 
 The follower's input capacitance loads the lattice output. Its gate-drain capacitance is
-not bootstrapped because the drain is on vss, and with a 40 um follower it is larger than
-C. This adds a nearly flat part of about 20 ps to the delay that the three-term model does
-not hold. The delay bench on the schematic netlist
-(``signoff sim signoff/tap.toml delay --schematic``) gives 72.1 to 77.9 ps at tt, against
-53.3 to 55.5 ps from the model.
+not bootstrapped because the drain is on vss, and with a 70 um follower it is several
+times C. This adds a nearly flat part of about 25 ps to the delay that the three-term
+model does not hold. The extracted cell reads 65.4 to 87.2 ps over the corners with a
+spread of at most 12.8 % (signoff run of the closing note).
 
 Gm array stand-in
 -----------------
@@ -107,65 +115,175 @@ netlist, each corner's own supply) and ``python3 -m densetap.corners --vdd 1.2``
      - Size (um)
      - Operating point at tt
    * - MF (each side)
-     - 40 / 0.13, 8 fingers
-     - 264 uA, gm 3.1 mS
+     - 70 / 0.13, 14 fingers
+     - 246 uA, gm 3.6 mS
    * - MS (each side)
-     - 12 / 0.5, 4 fingers
-     - 264 uA
+     - 40 / 0.75, 10 fingers
+     - 246 uA, VDSAT 0.29 V, 0.42 V of margin
    * - MP1, MP2
-     - 16 / 0.5 and 64 / 0.5
-     - 15.8 uA in each branch
-   * - MN1, MN2, MN3
-     - 2 / 0.5
-     - 15.8 uA
+     - 8 / 2 and 72 / 2
+     - 12.3 uA in each branch
+   * - MNC1, MNC2, MN1, MN2
+     - 16 / 1 and 8 / 2
+     - 12.3 uA
+   * - MNC3, MN3
+     - 32 / 1 and 16 / 2
+     - 24.6 uA
    * - MP3
-     - 0.5 / 0.5
-     - 15.8 uA
+     - 4 / 0.75
+     - 24.6 uA
    * - MST1 to MST3
-     - 0.5 / 1.0
-     - 0.2 nA
+     - 1 / 1
+     - 0.04 nA
 
-The supply current of the delay cell is 0.571 mA at tt (0.69 mW). At ff_hot and 1.2 V it
-is 0.765 mA, 1.34 times the tt figure. The plan gives 0.50 mA to the followers and
-0.10 mA to the bias at tt, and the cell uses 0.53 mA and 0.04 mA. The power row itself is
-judged once the gain stage and the power bench exist.
+The reference current moves 6.7 %/V with vdd at tt and 9.3 %/V at ss_hot (one operating
+point at vdd and one 50 mV higher). A plain beta multiplier with 0.5 um devices moves
+about 72 %/V, almost all of it because MN1's drain follows vdd while MN2's does not, and
+the lv NMOS has an output conductance of 0.15 to 0.6 times its current per volt even at
+channel lengths of 8 um. The cascode takes that term out. What is left comes mostly from MP2's
+output conductance, which the loop passes on at about half its size with MP2 nine times
+MP1, and from the cascodes' finite gain.
 
-The start-up chain carries 0.2 nA at tt and 51 nA at ff_hot and 1.32 V, which is 0.2 % of
-the reference current. With two diodes instead of three the same run at ff_hot gives a
-leak of more than 1 % of the reference current, so a third was added. The model's
-zero-current state of the reference is unstable with MP2 four times wider than MP1, so the
-reference also starts in simulation without the chain. The chain remains because a real
-circuit can rest in that state through leakage. The start-up bench ramps vdd from 0 V at
-every corner, and signoff bounds the supply current that follows (spec.startup_current,
-at least 150 uA, against 336 uA at ss_cold on the extracted netlist).
+The start-up chain runs from ``pg`` to ``nc``. In the zero-current state it sees the full
+supply across three diodes and injects current into the cascode gates. Once the loop runs
+it sees about 0.15 V and carries 0.04 nA at tt and 5.8 nA at ff_hot and 1.32 V, 0.03 % of
+the reference current. A chain of four stages did not start at ss_cold within the bench's
+150 us ramp, because the decoupling banks load every node of the loop.
 
-Headroom
---------
+Supply ripple at the follower outputs
+-------------------------------------
 
-The current source MS must keep at least 0.15 V at ss_cold and 1.08 V. With the follower
-gate at 0 V the follower source sits at 0.60 V there, which leaves 0.48 V across MS. The
-start-up bench prints this headroom for each side at every corner (startup.headroom_p_v and
-startup.headroom_n_v), and signoff/tap.toml bounds each at 0.15 V.
+The gain stage's NMOS gates take the follower outputs with a low coupling corner, so any
+ripple at ``nx`` reaches them in full. The ripple is common to both sides and is rejected
+only as well as the two sides match.
+
+Allowed ripple fraction
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At code +1 one unit is on each side. The lv NMOS threshold mismatch (3.9 mV um) gives
+6.8 mV at 1 sigma for a 2.5 um x 0.13 um unit, 9.7 mV between two units, and at gm/ID of
+20 a gm difference m of 19 % at 1 sigma and 57 % at 3 sigma. With the in-band gain |H|
+of 0.40 from the input to the gates, the NMOS and PMOS of a unit both carrying the signal,
+and only the NMOS taking the ripple fraction R, the rejection is 2 |H| / (m R). For 30 dB
+(31.6) at 3 sigma the fraction must stay below
+
+R = 2 x 0.40 / (0.57 x 31.6) = 0.044, which is -27.0 dB.
+
+The project's bound of -35 dB on the ripple at ``nx`` is tighter and applies. At -35 dB
+(0.018) the NMOS path uses 0.57 x 0.018 = 0.010 of the 0.025 that 30 dB allows at 3 sigma.
+The rest is left for the PMOS path of the gain stage. If the two paths add in phase, the
+PMOS ripple fraction must then stay below 0.015 / 0.33 = 0.046 at 3 sigma of the lv PMOS
+mismatch (11 % at 1 sigma), and below 0.070 if they add in quadrature. Both are tighter
+than the 0.09 that the plan gives for the PMOS bias network alone, which the gain stage
+must take into account.
+
+Ripple path at low frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At low frequency the ripple reaches ``nx`` as a change of the current in MS, which the
+follower turns into a voltage. MS copies the reference through MN3 and MP3, so its
+current moves by the reference's sensitivity S, and its drain-source voltage takes the
+full ripple because ``nx`` stays put, which adds its output conductance. The ripple
+fraction is
+
+R = (I_MS S + g_ds,MS) / (g_m,MF + g_ds,MF + g_ds,MS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_hot
+   * - Reference sensitivity S
+     - 6.7 %/V
+     - 9.3 %/V
+   * - I_MS S
+     - 16.5 uA/V
+     - 22.5 uA/V
+   * - g_ds,MS
+     - 15.8 uS
+     - 23.1 uS
+   * - g_m,MF + g_ds,MF + g_ds,MS
+     - 3.84 mS
+     - 3.50 mS
+   * - R by hand
+     - 0.0084 (-41.5 dB)
+     - 0.0130 (-37.7 dB)
+   * - R at 10 kHz, schematic supply bench
+     - -41.3 dB
+     - -37.0 dB
+
+``vbp`` follows vdd to within the reference's current step over MP3's transconductance,
+S I_3 / g_m3 = 0.012 at tt and 0.018 at ss_hot, which the AC run gives as 0.012 and
+0.021. ``tests/test_benches.py`` repeats the comparison at tt on every CI run (within
+a factor of 1.33 either way).
+
+Ripple path up to 100 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Above a few hundred kilohertz the reference loop no longer corrects its own nodes, and
+``vbp`` follows vdd through the decoupling bank against its capacitance to vss (the
+wiring, about 47 fF, and the gate-drain capacitance of MS). With 16.5 pF in MCP the
+error at 100 MHz is 0.003 at tt and 0.004 at ss_hot. The NMOS side of the reference would
+otherwise carry the ripple at a few megahertz into MN3 and MNC3, which is why ``nc`` has
+its own bank. What remains at 100 MHz is the direct path through MS's gate-drain and
+drain-well capacitance and the lattice node, whose capacitance to ground (mostly C1)
+holds the follower gate. On the extracted netlist the largest ripple over 10 kHz to
+100 MHz is -36.7 dB, at ss_hot and 100 MHz.
+
+Extraction showed two couplings that the schematic does not hold. A bias track beside
+the lattice tracks coupled 2.9 fF from ``vbp`` into ``a_p``, which took the ripple to
+-28.5 dB, so the router now runs vss between the signal tracks and every other net.
+The source and gate stubs of MS crossed the lattice tracks, so MS is placed at the outer
+end of each half.
+
+Saturation margin
+-----------------
+
+MS must keep at least 0.15 V between its drain-source voltage and its saturation voltage
+at every corner. With the follower gate at 0 V, the voltage across MS is vdd minus the
+follower's source-gate voltage, 0.51 V at ss_cold and 0.56 V at ss_hot. MS and MP3 run at
+a current density that gives VDSAT = 0.29 V at tt and 0.32 V at ss_hot, so the margin is
+0.42 V at tt and 0.23 V at ss_hot, the worst corner. The start-up bench reads the margin
+from the model's operating point on copies of MS at the drawn devices' terminal voltages
+(startup.margin_p_v and startup.margin_n_v), and signoff/tap.toml bounds each at 0.15 V.
+The knee of a DC sweep of MS lies within 9 % of the model's VDSAT (tests/test_margin.py).
+
+Power budget
+------------
+
+The delay cell draws 0.541 mA at tt and 1.2 V (0.65 mW, start-up bench on the extracted
+netlist). At ff_hot and 1.2 V the schematic draws 0.746 mA, 1.379 times as much, and the
+reference current rises 1.375 times (12.30 uA to 16.91 uA).
+
+The tap must stay below 1.5 mW at ff_hot and 1.2 V with 5 % margin, so below 1.425 mW or
+1.188 mA. The delay cell takes 0.746 mA of it, which leaves 0.442 mA at ff_hot for the
+gain stage. A gain stage biased from this reference rises 1.375 times from tt, so it may
+draw at most 0.321 mA at tt. That is less than the 0.36 mA that the plan allocates to the
+array, its bias and its logic.
 
 Planted fault
 -------------
 
 The fault allpass_cap_halved halves the area of C on both sides, in the schematic and the
-layout alike. In ``signoff run signoff/tap.toml`` it takes group_delay_min to 59.5 ps at
-ff_cold, and 2 of the 7 corners (ff_cold and ff_hot) fall below 60 ps. The other five
-corners still read 66 to 72 ps, so the fault does not fail the row at every corner.
+layout alike. In ``signoff run signoff/tap.toml`` it takes group_delay_min to 58.4 ps at
+ff_cold, against 65.4 ps without the fault, so the fault is caught with 1.6 ps to spare.
+Only the fast corners (ff_cold and ff_hot) fall below 60 ps, and the other five corners
+still read 63 to 67 ps.
 
 The reason is the share of the delay that C controls. Halving C removes the lattice zero's
-half and a third of the C1 pole term, which is about 9 ps at tt, because the follower's
-input capacitance and the follower pole set most of the rest. For the fault to fail at the
-slow corners, the least delay there (about 1.2 times the fast-corner figure, which must
-stay above 60 ps) would have to fall by at least 20 %, which needs the C-dependent terms to
-carry about half of the cell delay. With the follower needed to drive the next tap and the
-Gm array within the power budget, that share is not reached by this topology.
+half and a third of the C1 pole term, which is about 7 ps at the fast corners, because the
+follower's input capacitance and the follower pole set most of the rest. For the fault to
+fail at the slow corners, the least delay there (about 1.2 times the fast-corner figure,
+which must stay above 60 ps) would have to fall by at least 20 %, which needs the
+C-dependent terms to carry about half of the cell delay. With the follower needed to drive
+the next tap and the Gm array within the power budget, that share is not reached by this
+topology.
 
-Three sizing searches were run at schematic level to look for a point where the fault fails
-at every corner while the nominal rows hold. They used exploration scripts that are not
-part of the project, with the delay bench's circuit at tt, ss_hot and ff_cold.
+Three sizing searches were run at schematic level in an earlier release to look for a
+point where the fault fails at every corner while the nominal rows hold. They used
+exploration scripts that are not part of the project, with the delay bench's circuit at
+tt, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1

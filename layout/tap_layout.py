@@ -22,11 +22,11 @@ TRACK_PITCH = 0.5
 TRACK_SPACE = 0.5
 TRACK_LENGTH = 0.8
 CHANNEL_TOP = -0.8
-CRITICAL = ("a_", "o_", "nx_")
 SHIELD = "vss"
 SIDE_GROUPS = ("attenuator", "lattice", "follower")
 
-# Block order, signal path from the axis outward and bias from the left edge
+# Block order, signal path from the axis outward and bias from the left edge. MS stands outermost,
+# so that its vdd and vbp stubs cross no lattice track.
 HALF_ORDER = ("CL", "RL", "MF", "C1", "RB", "MS")
 BIAS_ORDER = ("RS", "MP2", "MP1", "MST", "RC", "MNC", "MN", "MP3")
 ROWS = ("tap_signal", "tap_bias", "tap_decap", "tap_decap_row")
@@ -308,31 +308,31 @@ def generate(out, design_path=None):
     mirrored = {block.name for block in halves["p"] if block.name.startswith(FLIPPED)}
     mirrored |= {block.name for block in halves["n"] if not block.name.startswith(FLIPPED)}
     lower, lefts = place_row(signal_row, members, mirrored)
+    inner_p, inner_n = halves["p"][0], halves["n"][0]
+    axis = lefts[inner_p.name] + lefts[inner_n.name] + inner_n.box().width()
     for mate, block in zip(halves["p"], halves["n"]):
-        left, right = lefts[mate.name], lefts[block.name] + block.box().width()
-        if abs((left + right) - (lefts[halves["p"][0].name] + lefts[halves["n"][0].name] + halves["n"][0].box().width())) > 1e-3:
+        if abs(lefts[mate.name] + lefts[block.name] + block.box().width() - axis) > 1e-3:
             raise RuntimeError(f"{mate.name} and {block.name} do not mirror about the axis")
 
-    # put the bias row above the channel and the decaps above it, each centred on the signal row
+    # put the bias row above the channel, centred on the signal row
     width = signal_row.dbbox().width()
     bias_row = layout.create_cell(ROWS[1])
     upper, _ = place_row(bias_row, bias)
     shift = snap((width - bias_row.dbbox().width()) / 2)
     top.insert(db.DCellInstArray(bias_row.cell_index(), db.DTrans(shift, 0)))
     upper = [dataclasses.replace(pin, x=round(pin.x + shift, 4)) for pin in upper]
+
     # flip the signal row below the channel, terminals up
-    decaps = []
-    if decap:
-        decap_row = layout.create_cell(ROWS[2])
-        decaps, _ = place_row(decap_row, decap)
     tracks, count = assign_tracks(upper, lower)
     below = snap(CHANNEL_TOP - (count - 1) * TRACK_PITCH + CHANNEL_TOP)
     top.insert(db.DCellInstArray(signal_row.cell_index(), db.DTrans(0, True, 0, below)))
     lower = [dataclasses.replace(pin, y=round(below - pin.y, 4)) for pin in lower]
-
-    # route, then lift the decap row over a channel of its own
     route(kit, top, upper, lower, tracks)
+
+    # lift the decap row over a channel of its own
     if decap:
+        decap_row = layout.create_cell(ROWS[2])
+        decaps, _ = place_row(decap_row, decap)
         shift = snap((width - decap_row.dbbox().width()) / 2)
         decaps = [dataclasses.replace(pin, x=round(pin.x + shift, 4)) for pin in decaps]
         left = snap(min(pin.x for pin in upper + lower + decaps) - STRAP_PITCH)

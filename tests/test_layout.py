@@ -131,3 +131,16 @@ def test_attenuator_chain_is_one_run():
     assert len(runs) == 1
     assert runs[0][0][1] == "a_p" and runs[0][-1][2] == "vss"
     assert [device.name for device, _, _ in runs[0]] == [device.name for device in bars]
+
+
+def test_vss_shields_the_signal_tracks():
+    print("signal-row nets take the bottom rows, vss the row above them over their whole span, bias nets above")
+    Pin = tap_layout.blocks.Pin
+    upper = [Pin("vbp", 10.0, 1.0), Pin("vbp", 60.0, 1.0), Pin("vdd", 5.0, 1.0), Pin("vdd", 70.0, 1.0), Pin("ng", 20.0, 1.0), Pin("ng", 30.0, 1.0)]
+    lower = [Pin("a_p", 30.0, -9.0), Pin("a_p", 50.0, -9.0), Pin("vdd", 40.0, -9.0), Pin("vss", 45.0, -9.0), Pin("vss", 46.0, -9.0)]
+    tracks, count = tap_layout.assign_tracks(upper, lower)
+    print({net: track[0] for net, track in tracks.items()}, count)
+    assert tracks["a_p"][0] == count - 1
+    assert tracks["vss"][0] == count - 2
+    assert max(tracks[net][0] for net in ("vbp", "vdd", "ng")) < tracks["vss"][0]
+    assert tracks["vss"][1] <= tracks["a_p"][1] and tracks["vss"][2] >= tracks["a_p"][2]
