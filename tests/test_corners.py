@@ -197,3 +197,31 @@ def test_headroom_against_a_dc_sweep(tmp_path):
     swept = 1.2 - max(float(values["v(nx_p)[120]"]), float(values["v(nx_n)[120]"]))
     print(f"operating point {row['headroom_v']:.4f} V, sweep {swept:.4f} V")
     assert row["headroom_v"] == pytest.approx(swept, abs=0.005)
+
+
+def test_sensitivity_against_a_dc_sweep(tmp_path):
+    print("reference sensitivity at tt from two operating points against the slope of a DC sweep of vdd")
+    row = corners.run(design.load(), TT, tmp_path / "op")
+
+    # replace the operating points by a sweep of vdd around 1.2 V
+    lines = corners.deck(design.load(), TT).split("\n")
+    control = lines.index(".control")
+    lines[control + 1:lines.index(".endc")] = [f"save {corners.REFERENCE}", "dc Vdd 1.15 1.25 0.01", "wrdata sweep.txt " + corners.REFERENCE]
+    folder = tmp_path / "sweep"
+    folder.mkdir()
+    (folder / "sweep.sp").write_text("\n".join(lines))
+    (folder / ".spiceinit").write_text((tmp_path / "op" / ".spiceinit").read_text())
+    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"), timeout=300)
+    assert done.returncode == 0 and (folder / "sweep.txt").is_file(), done.stdout[-2000:] + done.stderr[-2000:]
+
+    table = [[float(word) for word in line.split()] for line in (folder / "sweep.txt").read_text().splitlines() if line.strip()]
+    assert len(table) == 11
+    volts = [entry[0] for entry in table]
+    amps = [entry[1] for entry in table]
+    mean_v, mean_a = sum(volts) / len(volts), sum(amps) / len(amps)
+    slope = sum((v - mean_v) * (a - mean_a) for v, a in zip(volts, amps)) / sum((v - mean_v) ** 2 for v in volts)
+    swept = slope / amps[5] * 100
+    print(f"operating points {row['reference_pct_per_v']:.2f} %/V, sweep {swept:.2f} %/V at {volts[5]:.2f} V")
+    assert volts[5] == pytest.approx(1.2)
+    assert row["reference_pct_per_v"] == pytest.approx(swept, rel=0.2)
