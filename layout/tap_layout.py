@@ -139,12 +139,21 @@ def group(net, upper, lower):
     return 0 if net not in lower else 1
 
 
-def assign_tracks(upper, lower):
-    pins = upper + lower
+def spans_of(pins):
     spans = {}
     for pin in pins:
         low, high = spans.get(pin.net, (pin.x, pin.x))
         spans[pin.net] = (min(low, pin.x), max(high, pin.x))
+    return spans
+
+
+def assign_tracks(upper, lower, straps=None):
+    """Tracks of the main channel; straps {net: x} stretch a net's track to where a strap lands."""
+    spans = spans_of(upper + lower)
+    for net, x in (straps or {}).items():
+        if net not in spans:
+            raise RuntimeError(f"decap net {net} has no track in the main channel")
+        spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
 
     # Give the signal nets the bottom rows, next to the signal row, and run vss right above them as a
     # shield, because the bias lines follow vdd and would couple supply ripple into the lattice nodes.
@@ -219,18 +228,17 @@ def route(kit, top, upper, lower, tracks):
         kit.via(top, "Metal3", "Metal4", pin.x, y)
 
 
-def route_decaps(kit, top, row, pins, base, tracks, left):
-    """Put the decap row above base over a channel of its own, and strap each of its nets down to the
-    main channel in Metal4 left of every other terminal, where no Metal4 stub stands."""
+def strap_places(pins, left):
+    """One strap a decap net, left of every other terminal, where no Metal4 stub stands."""
+    return {net: snap(left - STRAP_PITCH * index) for index, net in enumerate(sorted({pin.net for pin in pins}))}
+
+
+def route_decaps(kit, top, row, pins, base, tracks, straps):
+    """Put the decap row above base over a channel of its own, and strap each of its nets down to its
+    main track in Metal4."""
     check_stubs(pins)
-    spans = {}
-    for pin in pins:
-        low, high = spans.get(pin.net, (pin.x, pin.x))
-        spans[pin.net] = (min(low, pin.x), max(high, pin.x))
-    straps = {net: snap(left - STRAP_PITCH * index) for index, net in enumerate(sorted(spans))}
+    spans = spans_of(pins)
     for net, x in straps.items():
-        if net not in tracks:
-            raise RuntimeError(f"decap net {net} has no track in the main channel")
         spans[net] = (min(spans[net][0], x), spans[net][1])
     local, count = pack(spans, [list(spans)])
     local_y = lambda net: base + CHANNEL_GAP + (count - 1 - local[net][0]) * TRACK_PITCH
@@ -248,11 +256,9 @@ def route_decaps(kit, top, row, pins, base, tracks, left):
         kit.rect(top, "Metal2", pin.x - STUB / 2, y - TRACK / 2, pin.x + STUB / 2, pin.y + rise)
         kit.via(top, "Metal2", "Metal3", pin.x, y)
 
-    # strap each net to its main track, which is stretched to meet the strap
+    # strap each net to its main track, which assign_tracks stretched to meet the strap
     for net, x in straps.items():
-        index, low, high = tracks[net]
-        main_y = CHANNEL_TOP - index * TRACK_PITCH
-        kit.rect(top, "Metal3", x - STUB / 2, main_y - TRACK / 2, low, main_y + TRACK / 2)
+        main_y = CHANNEL_TOP - tracks[net][0] * TRACK_PITCH
         kit.rect(top, "Metal4", x - STUB / 2, main_y - TRACK / 2, x + STUB / 2, local_y(net) + TRACK / 2)
         kit.via(top, "Metal3", "Metal4", x, main_y)
         kit.via(top, "Metal3", "Metal4", x, local_y(net))
@@ -322,8 +328,17 @@ def generate(out, design_path=None):
     top.insert(db.DCellInstArray(bias_row.cell_index(), db.DTrans(shift, 0)))
     upper = [dataclasses.replace(pin, x=round(pin.x + shift, 4)) for pin in upper]
 
+    # place the decap row centred too, and choose where its straps land
+    decaps, straps = [], {}
+    if decap:
+        decap_row = layout.create_cell(ROWS[2])
+        decaps, _ = place_row(decap_row, decap)
+        shift = snap((width - decap_row.dbbox().width()) / 2)
+        decaps = [dataclasses.replace(pin, x=round(pin.x + shift, 4)) for pin in decaps]
+        straps = strap_places(decaps, snap(min(pin.x for pin in upper + lower + decaps) - STRAP_PITCH))
+
     # flip the signal row below the channel, terminals up
-    tracks, count = assign_tracks(upper, lower)
+    tracks, count = assign_tracks(upper, lower, straps)
     below = snap(CHANNEL_TOP - (count - 1) * TRACK_PITCH + CHANNEL_TOP)
     top.insert(db.DCellInstArray(signal_row.cell_index(), db.DTrans(0, True, 0, below)))
     lower = [dataclasses.replace(pin, y=round(below - pin.y, 4)) for pin in lower]
@@ -331,14 +346,9 @@ def generate(out, design_path=None):
 
     # lift the decap row over a channel of its own
     if decap:
-        decap_row = layout.create_cell(ROWS[2])
-        decaps, _ = place_row(decap_row, decap)
-        shift = snap((width - decap_row.dbbox().width()) / 2)
-        decaps = [dataclasses.replace(pin, x=round(pin.x + shift, 4)) for pin in decaps]
-        left = snap(min(pin.x for pin in upper + lower + decaps) - STRAP_PITCH)
         holder = layout.create_cell(ROWS[3])
         holder.insert(db.DCellInstArray(decap_row.cell_index(), db.DTrans(shift, 0)))
-        route_decaps(kit, top, holder, decaps, bias_row.dbbox().top, tracks, left)
+        route_decaps(kit, top, holder, decaps, bias_row.dbbox().top, tracks, straps)
     label(kit, top, tracks)
     layout.write(str(out))
     box = top.dbbox()
