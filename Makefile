@@ -11,7 +11,7 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BUILD = build
 DESIGN = design/tap.yaml
 
-.PHONY: all venv schematic netlist gds corners klvs signoff study test check clean
+.PHONY: all venv schematic netlist gds corners klvs signoff symmetry plot study test check clean
 
 all: netlist gds
 
@@ -62,6 +62,14 @@ corners:
 # the kit's KLayout LVS deck, beside signoff's own LVS
 klvs: netlist gds
 	$(PYTHON) -m densetap.klvs --netlist $(BUILD)/netlist/tap.cdl
+
+# capacitive symmetry of the extracted netlist of the last sign-off
+symmetry:
+	$(PYTHON) -m densetap.symmetry $(BUILD)/signoff/tap/netlists/tap.spice
+
+# group delay of the last sign-off at every corner, for the documents
+plot: venv
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) -m densetap.plot --run $(BUILD)/signoff/tap --out doc/group_delay.png
 
 study: venv
 	$(PYTHON) -m densetap.cli study

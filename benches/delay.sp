@@ -16,6 +16,11 @@ Rsource_n src_n in_n 4.5
 Xfirst in_p in_n mid_p mid_n vdd 0 tap
 Xsecond mid_p mid_n end_p end_n vdd 0 tap
 
+* the follower wells' junctions to the substrate, drawn by the layout generator
+.include $ROOT/build/gds/tap.wells.spice
+Xwells_first mid_p mid_n 0 tap_wells
+Xwells_second end_p end_n 0 tap_wells
+
 Carray_mid_p mid_p 0 {carray}
 Carray_mid_n mid_n 0 {carray}
 Carray_end_p end_p 0 {carray}

@@ -7,12 +7,16 @@ densetap tap start-up testbench
 * of the design point, which a unit test compares.
 
 .param vdd=1.2
-.param source_w=40u source_l=0.75u source_ng=10
+.param source_w=32u source_l=0.75u source_ng=8
 
 Vdd vdd 0 pwl(0 0 100u {vdd})
 Vin_p in_p 0 0
 Vin_n in_n 0 0
 Xtap in_p in_n nx_p nx_n vdd 0 tap
+
+* the follower wells' junctions to the substrate, drawn by the layout generator
+.include $ROOT/build/gds/tap.wells.spice
+Xwells nx_p nx_n 0 tap_wells
 
 * copies of the follower current sources, fed by ideal buffers so that they load no tap node
 Esource_copy source_copy 0 vdd 0 1

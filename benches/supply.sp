@@ -11,6 +11,10 @@ Rsource_n drive in_n 4.5
 
 Xtap in_p in_n nx_p nx_n vdd 0 tap
 
+* the follower wells' junctions to the substrate, drawn by the layout generator
+.include $ROOT/build/gds/tap.wells.spice
+Xwells nx_p nx_n 0 tap_wells
+
 Carray_p nx_p 0 47f
 Carray_n nx_n 0 47f
 

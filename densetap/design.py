@@ -13,6 +13,7 @@ PINS = {
     "sg13_lv_pmos": ("d", "g", "s", "b"),
     "sg13_lv_nmos": ("d", "g", "s", "b"),
     "rppd": ("plus", "minus", "body"),
+    "rhigh": ("plus", "minus", "body"),
     "cap_cmim": ("plus", "minus"),
 }
 
@@ -57,12 +58,18 @@ def _cap(name, plus, minus, size, group):
     return Device(name, "cap_cmim", {"plus": plus, "minus": minus}, {"w": _um(size["w"]), "l": _um(size["l"]), "m": 1}, group)
 
 
+RESISTORS = ("rppd", "rhigh")
+
+
 def _res(name, plus, minus, size, group):
-    return Device(name, "rppd", {"plus": plus, "minus": minus, "body": "vss"}, {"w": _um(size["w"]), "l": _um(size["l"]), "b": 0, "m": 1}, group)
+    model = size.get("model", "rppd")
+    if model not in RESISTORS:
+        raise ValueError(f"{name}: resistor model {model} is not one of {', '.join(RESISTORS)}")
+    return Device(name, model, {"plus": plus, "minus": minus, "body": "vss"}, {"w": _um(size["w"]), "l": _um(size["l"]), "b": 0, "m": 1}, group)
 
 
 def _chain(name, plus, minus, size, group):
-    """Equal rppd bars in series from plus to minus, named NAME0 onwards, or one bar named NAME."""
+    """Equal resistor bars in series from plus to minus, named NAME0 onwards, or one bar named NAME."""
     segments = int(size.get("segments", 1))
     if segments == 1:
         return [_res(name, plus, minus, size, group)]
@@ -128,7 +135,7 @@ def spice(point, name="tap"):
     lines = [f".subckt {name} {' '.join(PORTS)}"]
     for device in devices(point):
         words = [f"X{device.name}", *device.pin_nets(), device.model]
-        words += [f"{key}={value}" for key, value in device.params.items() if not (device.model == "rppd" and key == "m")]
+        words += [f"{key}={value}" for key, value in device.params.items() if not (device.model in RESISTORS and key == "m")]
         lines.append(" ".join(words))
     lines.append(".ends")
     return "\n".join(lines) + "\n"

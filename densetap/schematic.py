@@ -20,12 +20,14 @@ SYMBOL_PINS = {
     "sg13_lv_pmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
     "sg13_lv_nmos": {"d": "D", "g": "G", "s": "S", "b": "B"},
     "rppd": {"plus": "P", "minus": "M"},
+    "rhigh": {"plus": "P", "minus": "M"},
     "cap_cmim": {"plus": "c0", "minus": "c1"},
 }
 
 # carry these design pins as instance attributes
 ATTRIBUTE_PINS = {
     "rppd": {"body": "body"},
+    "rhigh": {"body": "body"},
 }
 
 PORT_SYMBOLS = {
@@ -101,11 +103,16 @@ def _metres(text):
     return float(text[:-1] if scale != 1.0 else text) * scale
 
 
-def _rppd_value(params):
+# the kit symbols' own resistance expressions: head resistance, sheet resistance and width offset
+RESISTOR_TERMS = {"rppd": (70.0e-6, 260.0, 6.0e-9), "rhigh": (1.6e-4, 1360.0, -0.04e-6)}
+
+
+def _resistor_value(model, params):
     """The symbol's own resistance expression, evaluated, so that the LVS netlist carries a number."""
+    head, sheet, offset = RESISTOR_TERMS[model]
     width, length = _metres(params["w"]), _metres(params["l"])
     bends, multiplier = int(params.get("b", 0)), int(params.get("m", 1))
-    ohms = (70.0e-6 / width + 260.0 * ((bends + 1) * length + (1.081 * (width + 6.0e-9) + 0.18e-6) * bends) / (width + 6.0e-9)) / multiplier
+    ohms = (head / width + sheet * ((bends + 1) * length + (1.081 * (width + offset) + 0.18e-6) * bends) / (width + offset)) / multiplier
     return f"{ohms / 1e3:.6g}k"
 
 
@@ -171,8 +178,8 @@ def schematic(devices, source="design/tap.yaml", library=None):
             attributes += [(key, value) for key, value in device.params.items()]
             attributes.append(("model", device.model))
             attributes += [(attribute, device.nets[pin]) for pin, attribute in ATTRIBUTE_PINS.get(device.model, {}).items()]
-            if device.model == "rppd":
-                attributes.append(("value", _rppd_value(device.params)))
+            if device.model in RESISTOR_TERMS:
+                attributes.append(("value", _resistor_value(device.model, device.params)))
             attributes.append(("spiceprefix", "X"))
             lines.append(f"C {{{KIT_LIBRARY}/{device.model}.sym}} {x} {y} 0 0 {_attributes(attributes)}")
 

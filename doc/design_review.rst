@@ -84,9 +84,9 @@ there in ``signoff/pending``, which CI prints at the end of every run.
      - The total current at tt must stay below about 0.95 mA, and the budget was redone
        to that limit.
      - Power bench at every corner at 1.2 V.
-     - Not run yet as a row. The delay cell draws 0.541 mA at tt on the extracted
+     - Not run yet as a row. The delay cell draws 0.465 mA at tt on the extracted
        netlist (``startup.idd_ua``), and the budget in ``doc/hand_calculation.rst`` leaves
-       0.321 mA at tt for the gain stage (see D5). The power bench comes with the gain
+       0.390 mA at tt for the gain stage (see D5). The power bench comes with the gain
        stage, and tap:spec:power stays pending.
    * - R5
      - gm/ID tables built from the operating-point cgg. A 10 µm × 0.13 µm NMOS at VGS
@@ -193,9 +193,11 @@ there in ``signoff/pending``, which CI prints at the end of every run.
 Findings on the built delay cell
 --------------------------------
 
-A review of the built delay cell found the cases below. D3, D5 and D6 concern the bias and
-are fixed in this release. The floorplan and extraction cases of the same review go with
-the next repair and are not listed here yet.
+A review of the built delay cell found cases D1 to D6. D3, D5 and D6 concern the bias,
+and D1, D2 and D4 the floorplan and the extraction. D7 to D10 were found while D1, D2
+and D4 were repaired. The figures in the status column come from ``signoff run
+signoff/tap.toml`` of the CI run of this release, with R and C extraction and the well
+junctions, and from ``make symmetry`` on its extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -207,6 +209,34 @@ the next repair and are not listed here yet.
      - Fix, or reason for none
      - Test or run that covers it
      - Status in this release
+   * - D1
+     - Extraction with wire resistance. With ``parasitics = "rc"`` the tt delay moved
+       from 74.4–80.8 ps to 77.3–84.9 ps and the ss_hot spread from 12.6 % to 13.8 %,
+       and the halved lattice capacitor read 63.3 ps at ff_cold, so the fault escaped.
+     - Blocks sign-off, because a required fault escapes
+     - The tap is extracted with R and C. The cell was re-centred (R 3.3 µm, C1 4.5 µm,
+       follower 80 µm in 10 fingers, MS 32 µm, supply tracks three rows wide) so that
+       every delay row keeps 5 % of margin at every corner and the fault is caught by at
+       least 1 ps. The steps are recorded in ``doc/hand_calculation.rst``.
+     - ``signoff run`` with ``parasitics = "rc"``, the delay bench at all seven corners
+       and the fault allpass_cap_halved.
+     - Fixed. Least delay 65.3 ps (ff_cold), largest 86.4 ps and spread 13.0 %
+       (ss_hot). The halved capacitor reads 57.3 ps at ff_cold.
+   * - D2
+     - Floorplan. The halves stood end to end in a 224 µm strip, the cross-coupled
+       lattice capacitors reached across the cell, wiring added 205 fF against a 14 fF
+       lattice capacitor, a_p and a_n differed by 0.8 fF to vss and a_n coupled 4.8 fF
+       into ``vbp``.
+     - Degrades delay, symmetry and rejection
+     - The halves are mirror images about the centre line with the lattice between them,
+       each follower beside its source, and ``vbp`` fed from its decoupling on the centre
+       line. vss runs between the bias lines and the signal tracks, every signal track
+       mirrors its partner, and the crossing ``a`` tracks lie between two vss shields.
+     - ``make symmetry`` in CI on the extracted netlist (2 % per pair and row, 1 fF into
+       a bias net), with tests in ``tests/test_symmetry.py``, and the router's tests in
+       ``tests/test_layout.py``.
+     - Fixed. Every pair matches to 0.01 fF (a: 10.54 fF each side), and the largest
+       coupling into a bias net is 0.95 fF (``nx`` into ``vbp``).
    * - D3
      - Supply ripple at the follower outputs. An AC source on vdd reached nx_p at
        −17.0 dB (tt) and −16.2 dB (ss_hot) on the extracted netlist, because the
@@ -222,16 +252,30 @@ the next repair and are not listed here yet.
      - Supply bench (``benches/supply.sp``) at every corner on the extracted netlist,
        bounded by a ``[[goal]]`` at −35 dB on each side. ``tests/test_benches.py``
        compares the figure at 10 kHz with the hand calculation of the ripple path.
-     - Fixed. −36.7 dB at ss_hot and 100 MHz, the worst corner, and −39.0 dB at tt.
+     - Fixed. −36.1 dB at ss_hot and 100 MHz, the worst corner, and −38.3 dB at tt.
+   * - D4
+     - Follower well junction. Each follower's n-well is tied to ``nx`` and adds about
+       16 fF to the substrate, which neither the PMOS model nor the kit's Magic extraction
+       holds. Added to the extracted netlist it took the halved-capacitor fault to
+       62.5 ps at ff_cold and the ss_hot spread to 14.2 %.
+     - Blocks sign-off (a required fault escapes) and thins delay_spread
+     - The layout generator writes every well that carries a signal as the kit's
+       ``ddnwpsub`` diode with the drawn area and perimeter, and every bench includes it.
+       The row extraction:well_junctions in signoff/pending, with a reason that starts
+       with 'tool:', records what signoff's extraction leaves out.
+     - Delay, supply and start-up benches at every corner. ``tests/test_wells.py``
+       compares the diode's capacitance at 0.5 V with the model's coefficients by hand,
+       and the written sizes with the drawn wells.
+     - Fixed in the benches (20.6 fF each at 0.5 V). The extraction's gap stays open as
+       a 'tool:' row.
    * - D5
      - Power at ff_hot with the gain stage. The delay cell drew 0.571 mA at tt and
        0.765 mA at ff_hot and 1.2 V. With the gain stage at its planned 0.36 mA the tap
        took 1.51 mW at ff_hot.
      - Blocks power
-     - The delay cell is held to 0.55 mA at tt. It draws 0.541 mA, which rises 1.379
+     - The delay cell is held to 0.55 mA at tt. It draws 0.465 mA, which rises 1.378
        times to ff_hot at 1.2 V. With 5 % margin on 1.5 mW the gain stage may draw
-       0.321 mA at tt, which is less than the plan's 0.36 mA and is handed to the gain
-       stage as its budget.
+       0.390 mA at tt, which is handed to the gain stage as its budget.
      - ``[[goal]]`` on spec.cell_current (start-up bench at tt, at most 550 µA) and the
        power budget in ``doc/hand_calculation.rst``. The power row itself waits for the
        power bench.
@@ -241,13 +285,52 @@ the next repair and are not listed here yet.
        0.5 µm × 0.5 µm diode, so it sat 85 mV from saturation (0.521 V against
        0.436 V), and the headroom goal bounded only the voltage across it.
      - Degrades ripple rejection and swing at ss_hot
-     - MS and the diode MP3 run at a current density with VDSAT 0.29 V at tt and 0.32 V
+     - MS and the diode MP3 run at a current density with VDSAT 0.30 V at tt and 0.33 V
        at ss_hot, and the bound is on the drain-source voltage minus VDSAT, read from the
        model's operating point.
      - Start-up bench (``startup.margin_p_v``, ``startup.margin_n_v``) at every corner,
        bounded at 0.15 V. ``tests/test_margin.py`` compares VDSAT with the knee of a DC
        sweep of MS.
-     - Fixed. 0.23 V of margin at ss_hot, 0.42 V at tt.
+     - Fixed. 0.24 V of margin at ss_hot, 0.43 V at tt.
+   * - D7
+     - The symmetry figure read 1.20 fF from each ``nx`` into ``vbp``, above the 1 fF
+       bound, with the source MS at 40 µm. The coupling grows with the width of MS.
+     - Degrades rejection through the follower bias line
+     - MS is 32 µm in 8 fingers and MP3 3.7 µm, so the follower current is 17.3
+       times the reference current and the source keeps 0.24 V of margin at ss_hot.
+     - ``make symmetry`` in CI.
+     - Fixed. 0.95 fF.
+   * - D8
+     - With R and C extraction the ripple at ss_hot rose to −34.3 dB against the goal of
+       −35 dB. The supply tracks' resistance cost 0.7 dB, and the stubs of MS, placed
+       between the lattice and the attenuator, crossed the ``a`` track with 0.25 fF from
+       each of ``vbp`` and vdd (0.8 dB).
+     - Fails the supply ripple goals
+     - The supplies run three rows wide in the channel, and MS stands outermost with the
+       attenuator between the lattice and the follower, so that no stub of MS crosses a
+       lattice track.
+     - Supply bench at every corner on the extracted netlist, bounded by the ``[[goal]]``
+       rows at −35 dB.
+     - Fixed. −36.1 dB at ss_hot.
+   * - D9
+     - In the mirrored channel the crossing ``a`` tracks take two rows. The upper side's
+       stubs were one row longer, and ``a_p`` read 0.21 fF (2.5 %) more to vss than
+       ``a_n``.
+     - Fails the symmetry bound of 2 %
+     - The lower side's stubs rise on to the upper side's row, past their own track, and
+       vss shields lie on both outer faces of the pair.
+     - ``make symmetry`` in CI and ``tests/test_layout.py``.
+     - Fixed. 8.37 fF to vss on both sides.
+   * - D10
+     - The plan draws Rb in rppd. The rppd chain took 26 µm of width on each side, set
+       the height of the signal row and ran the ``o`` track over it, and with the mirrored
+       floorplan it no longer fitted the layout's area bound of 8000 µm².
+     - Degrades delay and area
+     - Rb is drawn in rhigh, 4 segments of 0.5 µm × 13 µm (155 kΩ). The input high-pass
+       corner is 7.9 MHz at tt, below the plan's 20 MHz.
+     - Area test in ``tests/test_layout.py`` and the delay bench at every corner, which
+       holds the corner through the rhigh temperature coefficient.
+     - Changed from the plan. The tap is 7833 µm².
 
 Not reviewed
 ------------

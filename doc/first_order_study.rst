@@ -152,7 +152,7 @@ and converts the drawn sizes with the typical kit values.
      - 1.5 fF/µm² × w × l
    * - Follower gm
      - hand estimate, typical corner
-     - 3.6 mS
+     - 3.4 mS
    * - Follower load
      - hand estimate, typical corner
      - 0.11 pF

@@ -11,7 +11,7 @@ Circuit
 -------
 
 Each side has a series cap_cmim C1 from the input to the lattice node ``a``, a chain of
-rppd segments Rb from ``a`` to vss, the lattice resistor R from ``a`` to ``o`` and the
+rhigh segments Rb from ``a`` to vss, the lattice resistor R (rppd) from ``a`` to ``o`` and the
 lattice capacitor C from the other side's ``a`` to ``o``. A PMOS source follower (MF)
 has its gate on ``o``, its drain on vss and its source and n-well on ``nx``. A PMOS
 current source (MS) feeds it from vdd, with its gate on the follower bias line ``vbp``.
@@ -21,9 +21,10 @@ source) set the PMOS gate line ``pg``. MN1 and MN2 mirror the current through a
 self-biased cascode. RC drops about 0.13 V between the cascode gate line ``nc`` and the
 NMOS gate line ``ng``, so both lower devices sit at the same drain voltage whatever vdd
 does. A third branch (MN3 and MNC3, two copies of the mirror) feeds the diode MP3, which
-is one finger of MS and sets ``vbp``. MS is ten such fingers, so the follower current is
-20 times the reference current. Three diode-connected NMOS devices in series (MST1 to
-MST3) run from ``pg`` to ``nc`` and start the loop.
+sets ``vbp`` at the current density of MS. MS is 32 µm against MP3's 3.7 µm at the same
+length, so the follower current is 17.3 times the reference current. Three
+diode-connected NMOS devices in series (MST1 to MST3) run from ``pg`` to ``nc`` and start
+the loop.
 
 Two banks of inverted MOS gates decouple the bias lines. MCP1 to MCP3 (3 × 240 µm ×
 2 µm, 16.5 pF at tt) hold ``vbp`` to vdd, and MCN1 and MCN2 (2 × 160 µm × 2 µm) hold
@@ -37,9 +38,11 @@ MS, which is what limits the follower at the slow corners and 1.08 V.
 Passive values
 --------------
 
-rppd is 260 ohm per square with a head term of 70 ohm um, and cap_cmim is 1.5 fF/um2 with
-40 aF/um of edge, at the typical corner. The bcs and wcs corners move rppd by -10 % and
-+10 % and cap_cmim by -10 % and +10 %, so R times C moves by -19 % and +21 %.
+rppd is 260 ohm per square with a head term of 70 ohm um, rhigh is 1360 ohm per square
+with a head term of 160 ohm um and a width offset of -0.04 um, and cap_cmim is
+1.5 fF/um2 with 40 aF/um of edge, at the typical corner. The bcs and wcs corners move
+rppd by -10 % and +10 % and cap_cmim by -10 % and +10 %, so R times C moves by -19 % and
++21 %.
 
 .. list-table::
    :header-rows: 1
@@ -48,14 +51,14 @@ rppd is 260 ohm per square with a head term of 70 ohm um, and cap_cmim is 1.5 fF
      - Drawn size (um)
      - Value at tt
    * - C1
-     - 6.5 x 6.5
-     - 64.4 fF
-   * - Rb
-     - 7 segments of 0.5 x 25
-     - 90.9 kohm
+     - 4.5 x 4.5
+     - 31.1 fF
+   * - Rb (rhigh)
+     - 4 segments of 0.5 x 13
+     - 155 kohm
    * - R
-     - 1.0 x 3.4
-     - 0.95 kohm
+     - 1.0 x 3.3
+     - 0.92 kohm
    * - C
      - 3.75 x 3.75
      - 21.7 fF
@@ -66,12 +69,19 @@ rppd is 260 ohm per square with a head term of 70 ohm um, and cap_cmim is 1.5 fF
      - 2 segments of 0.5 x 9.85
      - 10.5 kohm
 
-This gives tau = RC = 20.6 ps and k = C1 / (C1 + 4C) = 0.43, so k tau = 8.8 ps. At
-1.95 GHz the two lattice terms are 19.5 ps and 8.7 ps. Rb against C1 puts the input
-high-pass corner at 27 MHz, above the 20 MHz of the plan. Bringing it below 20 MHz needs
-Rb at about 125 kohm, and the longer chain does not fit the layout's area bound of
-8000 um2 (tests/test_layout.py). A first-order estimate puts its effect on the delay in
-the band below 2 ps, and the delay bench includes it.
+This gives tau = RC = 20.0 ps and k = C1 / (C1 + 4C) = 0.26, so k tau = 5.3 ps. Rb
+against C1 alone would put the input high-pass corner at 33 MHz, but the lattice and
+the wiring add their capacitance at ``a`` to C1. A schematic AC run at tt of the
+differential ``a`` against the input reads the corner at 7.9 MHz, 3 dB under the in-band
+figure, which is below the plan's 20 MHz.
+
+Rb is drawn in rhigh rather than the plan's rppd. The rppd chain of 90.9 kohm took
+26 um of width on each side, set the height of the signal row and ran the ``o`` track
+over it. With the wide supply tracks of the mirrored floorplan it left 19 um2 under the
+layout's area bound of 8000 um2 (tests/test_layout.py), before the second shield row of
+the cross connections was added. The rhigh chain gives 155 kohm in 14 um.
+Its temperature coefficient (-2300 ppm/K) moves the corner by about 15 % between -40 C
+and 85 C, which is of no consequence in the band.
 
 Delay budget
 ------------
@@ -80,16 +90,18 @@ The cell delay is the sum of three first-order terms that all track R times C: t
 zero, the C1 pole and the follower pole (tau_b = CL / gm). The constant-gm reference keeps
 the follower gm close to a fixed multiple of 1/RS, so tau_b follows the rppd corner.
 
-The follower is 70 um wide and carries 246 uA at tt, which gives gm = 3.6 mS. Its load is
-about 0.11 pF: the Gm array stand-in (47 fF), the next tap's input (about 15 fF), the
-follower's own n-well and junctions (about 30 fF) and the drain of MS (about 15 fF). This
-gives tau_b = 30 ps. ``make study`` prints the three-term model with these two estimates.
+The follower is 80 um wide and carries 212 uA at tt, which gives gm = 3.4 mS. Its load is
+about 0.11 pF: the Gm array stand-in (47 fF), the next tap's input (C1 in series with
+the lattice node, about 17 fF), the follower's own n-well (20.6 fF at 0.5 V, below), the
+drain of MS (about 8 fF) and the wiring of ``nx`` (22.4 fF on the extracted netlist).
+This gives tau_b = 32 ps. ``make study`` prints the three-term model with these two
+estimates.
 
 The follower's input capacitance loads the lattice output. Its gate-drain capacitance is
-not bootstrapped because the drain is on vss, and with a 70 um follower it is several
-times C. This adds a nearly flat part of about 25 ps to the delay that the three-term
-model does not hold. The extracted cell reads 65.4 to 87.2 ps over the corners with a
-spread of at most 12.8 % (signoff run of the closing note).
+not bootstrapped because the drain is on vss. This adds a nearly flat part of about 25 ps to the delay that the three-term
+model does not hold. The extracted cell reads 65.3 to 86.4 ps over the corners with a
+spread of at most 13.0 % (``signoff run`` of the closing note, with R and C extraction and
+the well junctions).
 
 Gm array stand-in
 -----------------
@@ -115,11 +127,11 @@ netlist, each corner's own supply) and ``python3 -m densetap.corners --vdd 1.2``
      - Size (um)
      - Operating point at tt
    * - MF (each side)
-     - 70 / 0.13, 14 fingers
-     - 246 uA, gm 3.6 mS
+     - 80 / 0.13, 10 fingers
+     - 212 uA, gm 3.4 mS
    * - MS (each side)
-     - 40 / 0.75, 10 fingers
-     - 246 uA, VDSAT 0.29 V, 0.42 V of margin
+     - 32 / 0.75, 8 fingers
+     - 212 uA, VDSAT 0.30 V, 0.43 V of margin
    * - MP1, MP2
      - 8 / 2 and 72 / 2
      - 12.3 uA in each branch
@@ -130,7 +142,7 @@ netlist, each corner's own supply) and ``python3 -m densetap.corners --vdd 1.2``
      - 32 / 1 and 16 / 2
      - 24.6 uA
    * - MP3
-     - 4 / 0.75
+     - 3.7 / 0.75
      - 24.6 uA
    * - MST1 to MST3
      - 1 / 1
@@ -198,20 +210,20 @@ R = (I_MS S + g_ds,MS) / (g_m,MF + g_ds,MF + g_ds,MS).
      - 6.7 %/V
      - 9.3 %/V
    * - I_MS S
-     - 16.5 uA/V
-     - 22.5 uA/V
+     - 14.2 uA/V
+     - 19.4 uA/V
    * - g_ds,MS
-     - 15.8 uS
-     - 23.1 uS
+     - 13.1 uS
+     - 19.0 uS
    * - g_m,MF + g_ds,MF + g_ds,MS
-     - 3.84 mS
-     - 3.50 mS
+     - 3.60 mS
+     - 3.28 mS
    * - R by hand
-     - 0.0084 (-41.5 dB)
-     - 0.0130 (-37.7 dB)
+     - 0.0076 (-42.4 dB)
+     - 0.0117 (-38.6 dB)
    * - R at 10 kHz, schematic supply bench
-     - -41.3 dB
-     - -37.0 dB
+     - -42.1 dB
+     - -37.5 dB
 
 ``vbp`` follows vdd to within the reference's current step over MP3's transconductance,
 S I_3 / g_m3 = 0.012 at tt and 0.018 at ss_hot, which the AC run gives as 0.012 and
@@ -228,8 +240,8 @@ error at 100 MHz is 0.003 at tt and 0.004 at ss_hot. The NMOS side of the refere
 otherwise carry the ripple at a few megahertz into MN3 and MNC3, which is why ``nc`` has
 its own bank. What remains at 100 MHz is the direct path through MS's gate-drain and
 drain-well capacitance and the lattice node, whose capacitance to ground (mostly C1)
-holds the follower gate. On the extracted netlist the largest ripple over 10 kHz to
-100 MHz is -36.7 dB, at ss_hot and 100 MHz.
+holds the follower gate. On the extracted netlist, with R and C and the well junctions,
+the largest ripple over 10 kHz to 100 MHz is -36.1 dB, at ss_hot and 100 MHz.
 
 Extraction showed two couplings that the schematic does not hold. A bias track beside
 the lattice tracks coupled 2.9 fF from ``vbp`` into ``a_p``, which took the ripple to
@@ -237,14 +249,24 @@ the lattice tracks coupled 2.9 fF from ``vbp`` into ``a_p``, which took the ripp
 The source and gate stubs of MS crossed the lattice tracks, so MS is placed at the outer
 end of each half.
 
+The extraction with wire resistance took 1.2 dB more off the margin at ss_hot, found by
+removing one class of parasitic at a time from the extracted netlist of the supply bench.
+The resistance of the supply tracks moved the reference and the source of MS with the
+ripple current (0.7 dB), and the gate and source stubs of MS, where it stood between the
+attenuator and the follower, crossed the ``a`` track with 0.25 fF each from ``vbp`` and
+vdd (0.8 dB). Each 0.1 fF from a supply-following net into ``a`` or ``o`` costs about
+0.3 dB, because those nodes sit behind C1 at about 20 kohm at 100 MHz. The supply tracks
+now run three rows wide, and the attenuator sits between the lattice and the follower, so
+that MS, outermost, crosses no lattice track.
+
 Saturation margin
 -----------------
 
 MS must keep at least 0.15 V between its drain-source voltage and its saturation voltage
 at every corner. With the follower gate at 0 V, the voltage across MS is vdd minus the
-follower's source-gate voltage, 0.51 V at ss_cold and 0.56 V at ss_hot. MS and MP3 run at
-a current density that gives VDSAT = 0.29 V at tt and 0.32 V at ss_hot, so the margin is
-0.42 V at tt and 0.23 V at ss_hot, the worst corner. The start-up bench reads the margin
+follower's source-gate voltage, 0.52 V at ss_cold and 0.57 V at ss_hot. MS and MP3 run at
+a current density that gives VDSAT = 0.30 V at tt and 0.33 V at ss_hot, so the margin is
+0.43 V at tt and 0.24 V at ss_hot, the worst corner. The start-up bench reads the margin
 from the model's operating point on copies of MS at the drawn devices' terminal voltages
 (startup.margin_p_v and startup.margin_n_v), and signoff/tap.toml bounds each at 0.15 V.
 The knee of a DC sweep of MS lies within 9 % of the model's VDSAT (tests/test_margin.py).
@@ -252,27 +274,27 @@ The knee of a DC sweep of MS lies within 9 % of the model's VDSAT (tests/test_ma
 Power budget
 ------------
 
-The delay cell draws 0.541 mA at tt and 1.2 V (0.65 mW, start-up bench on the extracted
-netlist). At ff_hot and 1.2 V the schematic draws 0.746 mA, 1.379 times as much, and the
-reference current rises 1.375 times (12.30 uA to 16.91 uA).
+The delay cell draws 0.465 mA at tt and 1.2 V (0.56 mW, start-up bench on the extracted
+netlist). At ff_hot and 1.2 V the schematic draws 0.651 mA, 1.378 times its 0.473 mA at
+tt, and the reference current rises 1.375 times (12.30 uA to 16.91 uA).
 
 The tap must stay below 1.5 mW at ff_hot and 1.2 V with 5 % margin, so below 1.425 mW or
-1.188 mA. The delay cell takes 0.746 mA of it, which leaves 0.442 mA at ff_hot for the
+1.188 mA. The delay cell takes 0.651 mA of it, which leaves 0.536 mA at ff_hot for the
 gain stage. A gain stage biased from this reference rises 1.375 times from tt, so it may
-draw at most 0.321 mA at tt. That is less than the 0.36 mA that the plan allocates to the
-array, its bias and its logic.
+draw at most 0.390 mA at tt, a little more than the 0.36 mA that the plan allocates to
+the array, its bias and its logic.
 
 Planted fault
 -------------
 
 The fault allpass_cap_halved halves the area of C on both sides, in the schematic and the
-layout alike. In ``signoff run signoff/tap.toml`` it takes group_delay_min to 58.4 ps at
-ff_cold, against 65.4 ps without the fault, so the fault is caught with 1.6 ps to spare.
-Only the fast corners (ff_cold and ff_hot) fall below 60 ps, and the other five corners
-still read 63 to 67 ps.
+layout alike. In ``signoff run signoff/tap.toml`` it takes group_delay_min to 57.3 ps at
+ff_cold, against 65.3 ps without the fault, so the fault is caught with 2.7 ps to spare.
+Only the fast corners (ff_cold 57.3 ps and ff_hot 57.9 ps) fall below 60 ps, and the
+other five corners still read 61.2 to 65.0 ps.
 
 The reason is the share of the delay that C controls. Halving C removes the lattice zero's
-half and a third of the C1 pole term, which is about 7 ps at the fast corners, because the
+half and part of the C1 pole term, which is about 8 ps at the fast corners, because the
 follower's input capacitance and the follower pole set most of the rest. For the fault to
 fail at the slow corners, the least delay there (about 1.2 times the fast-corner figure,
 which must stay above 60 ps) would have to fall by at least 20 %, which needs the
@@ -305,3 +327,171 @@ tt, ss_hot and ff_cold.
      - 320
      - The lowest halved-C figure at the worst corner was 62.5 ps, at a point whose own
        least delay at ff_cold was 57.1 ps, below the row.
+
+Wire resistance and well junctions
+----------------------------------
+
+The tap is extracted with wire resistance and capacitance (``parasitics = "rc"``). At
+2 GHz the lattice nodes sit at about a kilohm, so the wiring's resistance adds a few
+picoseconds to the delay, which is one reason why the cell had to be re-centred.
+
+Each follower sits in an n-well of its own, tied to its source ``nx``. The well's junction
+to the substrate loads ``nx``, but the kit's Magic rules extract no well capacitance and
+the PMOS model holds no well junction. The layout generator therefore writes every well
+that carries a signal beside the GDS (``build/gds/tap.wells.spice``) as the kit's
+``ddnwpsub`` diode with the drawn area and perimeter, and every bench includes it. The
+follower well is 7.45 um x 8.62 um (64.2 um2, 32.1 um). With the model's area,
+sidewall and corner terms at 27 C and xd = 0,
+
+C = 70.13 aF/um2 A / (1 + V/0.3357)^0.3874 + 471.3 aF/um P / (1 + V/0.6372)^0.2843
++ 389.8 aF/um x 14.4 um / (1 + V/0.51)^0.3029,
+
+which at 0.5 V of reverse bias gives 3.16 + 12.85 + 4.56 = 20.6 fF. ``tests/test_wells.py``
+compares this with an AC run of the written diode (20.575 fF both) and the written sizes
+with the drawn wells. signoff/pending holds the row extraction:well_junctions, whose
+reason starts with 'tool:', for the part that signoff's extraction cannot see.
+
+Floorplan
+---------
+
+The p and n halves of the signal row are mirror images about the cell's centre line. From
+the axis outward each half holds the lattice capacitor and resistor, C1 and Rb, the
+follower MF and its source MS. The row lies below the main channel, and the bias row and
+the decoupling row lie above it. The follower bias line ``vbp`` comes down from its
+decoupling bank on the centre line, so both halves see the same wire, and the bias row's
+own stub into ``vbp`` carries only the reference current.
+
+The channel has four bands, from the top: nets of the bias row only, nets that both rows
+share (vdd three rows wide, ``vbp``), vss three rows wide, and the signal nets. vss thus
+runs between every bias line and every signal track. Every signal track is the mirror
+image of its partner. The cross connections ``a_p`` and ``a_n`` overlap at the centre, so
+they take two rows of their own between two narrow vss shields, and the lower side's
+stubs rise on to the upper side's row. Each side then has a shield on one face and its
+partner on the other, and each side's stubs cross the other's track once. Before the
+stubs were evened out, the upper side read 0.21 fF (2.5 %) more to vss.
+
+The Gm array and the sign switches of the next release go below the signal row, fed by
+``nx`` from the followers at the outer ends, and mirrored about the same line. The cell
+is 126.5 um x 61.9 um (7833 um2) now.
+
+Symmetry figure
+---------------
+
+``make symmetry`` reads the netlist that signoff extracted and sets, for each pair (in,
+a, o and nx), the capacitance of the p side to every other net against that of the n side
+to the mirror net. A row or the total fails when the sides differ by more than 2 % of the
+larger value, and a signal net fails when it couples more than 1 fF into a bias net. A
+row under 1 % of its pair's total is judged together with the other such rows, on the sum
+of their differences. The resistor bodies under the rppd and rhigh marker layers come out
+of the extraction as floating nets. They are folded into the series capacitance between
+their neighbours, Ci Cj / sum(C), which is exact for a node that carries only capacitors.
+The inner joints of the resistor chains carry no label, because the kit's KLayout LVS
+deck takes every labelled net for a port, so they come out unnamed. They are judged as
+one row for each side, and a signal net's coupling into any one of them is held to the
+1 fF bias bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - p side (fF)
+     - n side (fF)
+     - Largest row (fF)
+   * - in
+     - 2.23
+     - 2.23
+     - vss 1.40
+   * - a
+     - 10.54
+     - 10.54
+     - vss 8.37
+   * - o
+     - 8.54
+     - 8.55
+     - vss 5.14
+   * - nx
+     - 22.41
+     - 22.41
+     - vss 16.25
+
+The largest coupling of a signal net into a bias net is 0.95 fF from ``nx`` into ``vbp``.
+It grows in proportion to the width of MS (1.20 fF at 40 um and 0.86 fF at 30 um), which
+points to the drain strips of MS beside its gate fingers, so MS was narrowed to 32 um.
+
+Re-centring
+-----------
+
+With R and C extraction, the well junctions and the mirrored floorplan, the sizes of the
+previous release read 72.6 to 95.6 ps with a spread of 15.4 % at ss_hot, and the halved
+capacitor read 65.1 ps. The point was moved by hand in short steps. Each step built the
+schematic and the layout in a copy of the project and ran ``signoff sim`` of the delay,
+supply and start-up benches at all seven corners on the extracted netlist, with the
+delay bench again on the copy with C halved. The script that ran the steps is not part of
+the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Least (ps)
+     - Largest (ps)
+     - Spread (%)
+     - Halved C (ps)
+     - Ripple (dB)
+   * - Sizes of the previous release
+     - 72.6
+     - 95.6
+     - 15.4
+     - 65.1
+     - -35.4
+   * - MS 30 um, MP3 3 um, R 2.9 um, C1 5.5 um
+     - 65.2
+     - 85.6
+     - 13.2
+     - 58.4
+     - -33.3
+   * - MS 32 um, MP3 4 um (16 times the reference)
+     - 65.0
+     - 85.9
+     - 15.6
+     - 58.0
+     - -36.1
+   * - MP3 3.6 um, R 3.25 um, C1 4.5 um
+     - 65.2
+     - 86.1
+     - 13.1
+     - 57.6
+     - -35.3
+   * - Supply tracks three rows wide
+     - 65.0
+     - 85.8
+     - 12.8
+     - 57.5
+     - -35.7
+   * - MF 80 um in 10 fingers, MP3 3.7 um, R 3.15 um
+     - 64.6
+     - 85.4
+     - 13.3
+     - 57.0
+     - -36.1
+   * - Rb in rhigh, R 3.3 um
+     - 65.3
+     - 86.5
+     - 13.0
+     - 57.3
+     - -35.9
+   * - Shields on both faces of ``a``, decoupling in 8 fingers (this release)
+     - 65.3
+     - 86.4
+     - 13.0
+     - 57.3
+     - -36.1
+
+Least is the least delay at the worst corner (ff_cold in every step), largest and spread
+are at ss_hot, and ripple is the worst side at ss_hot. The follower current trades the
+spread against the ripple. More current shortens the follower pole, which sets most of
+the spread at the slow corners, but the source MS, held to 32 um by the coupling bound,
+then runs closer to saturation at ss_hot, and its output conductance raises the ripple.
+A smaller C1 loads the follower less and narrows the spread. Each row keeps at least 5 %
+of margin at every corner in the last step, and the halved capacitor reads 1.7 ps below
+the 59 ps that the margin asks for.

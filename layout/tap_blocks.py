@@ -58,6 +58,7 @@ class Block:
     pins: list
     kind: str
     well: bool = False
+    junctions: list = dataclasses.field(default_factory=list)
 
     def box(self):
         return self.cell.dbbox()
@@ -171,18 +172,20 @@ def mos(kit, device):
             for box in kit.boxes(tap, "NWell", db.DTrans(x, active.bottom)):
                 well += box
         kit.rect(cell, "NWell", well.left, well.bottom, well.right, well.top)
+        junctions = [(device.nets["b"], well)]
 
         # Cover the tap's nBuLay and the well's with one rectangle, because the deck grows nBuLay
         # 1 um inside a wide well and the two pieces would otherwise meet in a neck that fails NBL.a.
         if well.width() > 3.0 and well.height() > 3.0:
             kit.rect(cell, "nBuLay", well.left + 1.0, min(-0.24, well.bottom + 1.0), well.right - 1.0 if len(places) > 1 else well.right, well.top - 1.0)
     else:
+        junctions = []
         places = [tap_x]
         kit.place(cell, kit.pcell("ptap1", w="1u", l="1u"), tap_x, 0)
     for x in places:
         kit.via(cell, "Metal1", "Metal2", x + 0.5, 0.5)
         pins.append(Pin(device.nets["b"], x + 0.5, 0.5))
-    return Block(device.name, cell, pins, "mos", well=device.model == "sg13_lv_pmos")
+    return Block(device.name, cell, pins, "mos", well=device.model == "sg13_lv_pmos", junctions=junctions)
 
 
 def capacitor(kit, device):
@@ -209,17 +212,17 @@ def capacitor(kit, device):
 
 
 def resistors(kit, name, segments):
-    """A column of equal rppd bars in series, drawn horizontally; segments is [(device, near net, far net)]."""
+    """A column of equal resistor bars in series, drawn horizontally; segments is [(device, near net, far net)]."""
     first = segments[0][0]
     width, length = microns(first.params["w"]), microns(first.params["l"])
     pitch = snap(width + 0.9)
-    primitive = kit.pcell("rppd", model="res_rppd", w=first.params["w"], l=first.params["l"], b="0", m="1")
+    primitive = kit.pcell(first.model, model=f"res_{first.model}", w=first.params["w"], l=first.params["l"], b="0", m="1")
     cell = kit.layout.create_cell(f"tap_{name}")
     for index in range(len(segments)):
         kit.place(cell, primitive, length, index * pitch, rotation=1)
     pads = sorted(kit.boxes(primitive, "Metal1", db.DTrans(1, False, length, 0)), key=lambda box: box.left)
     if len(pads) != 2:
-        raise ValueError(f"{first.name}: the rppd PCell drew {len(pads)} contact pads")
+        raise ValueError(f"{first.name}: the {first.model} PCell drew {len(pads)} contact pads")
     left, right = pads
 
     # join neighbours at alternate ends

@@ -23,11 +23,15 @@ TRACK_SPACE = 0.5
 TRACK_LENGTH = 0.8
 CHANNEL_TOP = -0.8
 SHIELD = "vss"
+
+# The supplies run three rows wide, because their wire resistance moves the reference and the follower
+# sources with the supply and shows as ripple at the follower outputs.
+SUPPLY_ROWS = {"vdd": 3, "vss": 3}
 SIDE_GROUPS = ("attenuator", "lattice", "follower")
 
-# Block order, signal path from the axis outward and bias from the left edge. MS stands outermost,
-# so that its vdd and vbp stubs cross no lattice track.
-HALF_ORDER = ("CL", "RL", "MF", "C1", "RB", "MS")
+# Block order, signal path from the axis outward and bias from the left edge. The lattice sits between
+# the halves, each follower beside its current source, and the attenuator outermost next to its input.
+HALF_ORDER = ("CL", "RL", "C1", "RB", "MF", "MS")
 BIAS_ORDER = ("RS", "MP2", "MP1", "MST", "RC", "MNC", "MN", "MP3")
 ROWS = ("tap_signal", "tap_bias", "tap_decap", "tap_decap_row")
 CHANNEL_GAP = 0.8
@@ -47,18 +51,18 @@ def rank(name, order):
 
 def check_models(devices):
     for device in devices:
-        if device.model not in (*blocks.MOS, "rppd", "cap_cmim"):
+        if device.model not in (*blocks.MOS, *design.RESISTORS, "cap_cmim"):
             raise ValueError(f"{device.name}: model {device.model} has no PCell in the kit")
-        if device.model == "rppd" and int(device.params.get("b", 0)):
+        if device.model in design.RESISTORS and int(device.params.get("b", 0)):
             raise ValueError(f"{device.name}: bent resistors are not drawn, set b=0")
         if device.model == "sg13_lv_nmos" and device.nets["b"] != "vss":
             raise ValueError(f"{device.name}: an NMOS body must be vss, the substrate")
 
 
 def chains(resistors, uses):
-    """Series runs of equal rppd bars joined by nets that nothing else touches."""
+    """Series runs of equal resistor bars joined by nets that nothing else touches."""
     inner = {net for net, count in uses.items() if count == 2 and net not in design.PORTS}
-    size = lambda one: (one.params["w"], one.params["l"])
+    size = lambda one: (one.model, one.params["w"], one.params["l"])
     ends = lambda one: (one.nets["plus"], one.nets["minus"])
     left = list(resistors)
     found = []
@@ -89,7 +93,7 @@ def build(kit, devices, uses):
             built.append(blocks.mos(kit, device))
         elif device.model == "cap_cmim":
             built.append(blocks.capacitor(kit, device))
-    for run in chains([one for one in devices if one.model == "rppd"], uses):
+    for run in chains([one for one in devices if one.model in design.RESISTORS], uses):
         name = run[0][0].name if len(run) == 1 else f"{run[0][0].name}_{run[-1][0].name}"
         built.append(blocks.resistors(kit, name, run))
     return built
@@ -139,6 +143,14 @@ def group(net, upper, lower):
     return 0 if net not in lower else 1
 
 
+def mate(net):
+    """The net's mirror image in the other half, or the net itself when it has no side."""
+    for side, other in (("_p", "_n"), ("_n", "_p")):
+        if net.endswith(side):
+            return net[: -len(side)] + other
+    return net
+
+
 def spans_of(pins):
     spans = {}
     for pin in pins:
@@ -147,8 +159,19 @@ def spans_of(pins):
     return spans
 
 
-def assign_tracks(upper, lower, straps=None):
-    """Tracks of the main channel; straps {net: x} stretch a net's track to where a strap lands."""
+@dataclasses.dataclass
+class Channel:
+    tracks: dict
+    shields: list
+    raised: dict
+    count: int
+
+
+def assign_tracks(upper, lower, straps=None, axis=None):
+    """Tracks of the main channel; straps {net: x} stretch a net's track to where a strap lands, and with an
+    axis the tracks of the signal row's nets are laid out as mirror images about it. Returns a Channel of
+    the tracks {net: (row, low, high)}, the extra vss shields [(row, low, high)], the rows {net: row} up to
+    which a net's stubs rise past its own track, and the row count."""
     spans = spans_of(upper + lower)
     for net, x in (straps or {}).items():
         if net not in spans:
@@ -164,9 +187,77 @@ def assign_tracks(upper, lower, straps=None):
         low, high = spans[SHIELD]
         spans[SHIELD] = (min(low, *(span[0] for span in signal)), max(high, *(span[1] for span in signal)))
 
+    # make every track that the signal row reaches a mirror image of its partner's
+    if axis is not None:
+        for net in sorted(bottom_nets | {SHIELD} & set(spans)):
+            low, high = spans[net]
+            if mate(net) == net:
+                spans[net] = (min(low, 2 * axis - high), max(high, 2 * axis - low))
+            elif mate(net) not in spans:
+                raise RuntimeError(f"{net} has no partner {mate(net)} in the signal row")
+            else:
+                other = spans[mate(net)]
+                if abs(other[0] - (2 * axis - high)) > 1e-3 or abs(other[1] - (2 * axis - low)) > 1e-3:
+                    raise RuntimeError(f"the terminals of {net} and {mate(net)} do not mirror about x={axis:.3f}")
+
     # pack each band into rows of its own
     bands = [[net for net in spans if group(net, top_nets, bottom_nets) == band] for band in range(4)]
-    return pack(spans, bands)
+    if axis is None:
+        tracks, count = pack(spans, bands, SUPPLY_ROWS)
+        return Channel(tracks, [], {}, count)
+    tracks, count = pack(spans, bands[:3], SUPPLY_ROWS)
+    signal_tracks, shields, raised, count = pack_mirrored(spans, bands[3], count)
+    tracks.update(signal_tracks)
+    return Channel(tracks, shields, raised, count)
+
+
+def extent(span):
+    low, high = span[0] - STUB / 2, span[1] + STUB / 2
+    if high - low < TRACK_LENGTH:
+        middle = (low + high) / 2
+        low, high = middle - TRACK_LENGTH / 2, middle + TRACK_LENGTH / 2
+    return low, high
+
+
+def pack_mirrored(spans, members, first):
+    """Rows of the signal band from row `first` down. A pair whose tracks overlap, as the lattice's cross
+    connections do, takes two rows of its own between two narrow vss shields, so that each side has a
+    shield on one face and its partner on the other. The lower side's stubs rise on to the upper side's
+    row, so that each side's stubs cross the other's track once and are as long. Every other pair shares
+    a row with its mirror image."""
+    tracks, shields, raised, rows = {}, [], {}, []
+    pairs = sorted({tuple(sorted((net, mate(net)))) for net in members}, key=lambda pair: (pair[0][:-2], pair))
+    overlaps = lambda one, other: not (one[1] + TRACK_SPACE <= other[0] or other[1] + TRACK_SPACE <= one[0])
+    crossing = [pair for pair in pairs if len(set(pair)) == 2 and overlaps(extent(spans[pair[0]]), extent(spans[pair[1]]))]
+    cover = [extent(spans[net]) for pair in crossing for net in pair]
+    row = first
+    if crossing:
+        shields.append((row, min(one[0] for one in cover), max(one[1] for one in cover)))
+        row += 1
+    for pair in crossing:
+        upper, lower = sorted(pair, key=lambda net: not net.endswith("_p"))
+        tracks[upper] = (row, *extent(spans[upper]))
+        tracks[lower] = (row + 1, *extent(spans[lower]))
+        raised[lower] = row
+        row += 2
+    if crossing:
+        shields.append((row, min(one[0] for one in cover), max(one[1] for one in cover)))
+        row += 1
+
+    # pack the other pairs, shortest first, a pair a row at a time
+    start = row
+    for pair in sorted((pair for pair in pairs if pair not in crossing), key=lambda pair: (spans[pair[0]][1] - spans[pair[0]][0], pair)):
+        pieces = [extent(spans[net]) for net in pair]
+        for index in range(len(rows)):
+            if all(not overlaps(piece, taken) for piece in pieces for taken in rows[index]):
+                break
+        else:
+            index = len(rows)
+            rows.append([])
+        rows[index] += pieces
+        for net in pair:
+            tracks[net] = (start + index, *extent(spans[net]))
+    return tracks, shields, raised, start + len(rows)
 
 
 def check_stubs(pins):
@@ -179,16 +270,19 @@ def check_stubs(pins):
                 raise RuntimeError(f"stubs of {pin.net} and {other.net} collide at x={pin.x:.3f}")
 
 
-def pack(spans, bands):
-    """Rows of tracks, each band of nets in rows of its own, shortest nets first; returns {net: (row, low, high)} and the row count."""
+def pack(spans, bands, wide=None):
+    """Rows of tracks, each band of nets in rows of its own, shortest nets first; returns {net: (row, low, high)} and the row count.
+    A net in wide takes that many rows of its own, an odd number, and its track row is the middle one."""
     rows, tracks = [], {}
     for members in bands:
         first = len(rows)
         for net in sorted(members, key=lambda net: (spans[net][1] - spans[net][0], net)):
-            low, high = spans[net][0] - STUB / 2, spans[net][1] + STUB / 2
-            if high - low < TRACK_LENGTH:
-                middle = (low + high) / 2
-                low, high = middle - TRACK_LENGTH / 2, middle + TRACK_LENGTH / 2
+            low, high = extent(spans[net])
+            count = (wide or {}).get(net, 1)
+            if count > 1:
+                tracks[net] = (len(rows) + count // 2, low, high)
+                rows += [[(float("-inf"), float("inf"))] for _ in range(count)]
+                continue
             for index in range(first, len(rows)):
                 if all(high + TRACK_SPACE <= start or low >= end + TRACK_SPACE for start, end in rows[index]):
                     break
@@ -200,15 +294,39 @@ def pack(spans, bands):
     return tracks, len(rows)
 
 
-def route(kit, top, upper, lower, tracks):
+def route(kit, top, upper, lower, channel):
+    tracks, shields = channel.tracks, channel.shields
     check_stubs(upper)
     check_stubs(lower)
     track_y = lambda net: CHANNEL_TOP - tracks[net][0] * TRACK_PITCH
 
-    # draw one Metal3 track per net
+    # draw one Metal3 track per net, the supplies over several rows
     for net, (row, low, high) in tracks.items():
         y = track_y(net)
-        kit.rect(top, "Metal3", low, y - TRACK / 2, high, y + TRACK / 2)
+        half = TRACK / 2 + SUPPLY_ROWS.get(net, 1) // 2 * TRACK_PITCH
+        kit.rect(top, "Metal3", low, y - half, high, y + half)
+
+    # Draw the extra shields, each tied up to the vss track by a Metal4 jumper past both of its ends,
+    # where no track of the rows between reaches, and to every vss stub that rises through it.
+    main_y = track_y(SHIELD)
+    for row, low, high in shields:
+        y = CHANNEL_TOP - row * TRACK_PITCH
+        between = [(low_, high_) for net, (row_, low_, high_) in tracks.items() if tracks[SHIELD][0] < row_ < row]
+        reach = max([STUB / 2 + TRACK_SPACE] + [high_ + TRACK_SPACE + STUB / 2 - high for low_, high_ in between if high_ > high - STUB])
+        ends = [snap(low - reach), snap(high + reach)]
+        for x in ends:
+            clash = [pin for pin in lower if abs(pin.x - x) < STUB + STUB_SPACE]
+            if clash:
+                raise RuntimeError(f"the shield jumper at x={x:.3f} meets the stub of {clash[0].net}")
+            if not (tracks[SHIELD][1] <= x - STUB / 2 and x + STUB / 2 <= tracks[SHIELD][2]):
+                raise RuntimeError(f"the shield jumper at x={x:.3f} misses the vss track")
+            kit.rect(top, "Metal4", x - STUB / 2, y - TRACK / 2, x + STUB / 2, main_y + TRACK / 2)
+            kit.via(top, "Metal3", "Metal4", x, y)
+            kit.via(top, "Metal3", "Metal4", x, main_y)
+        kit.rect(top, "Metal3", ends[0] - STUB / 2, y - TRACK / 2, ends[1] + STUB / 2, y + TRACK / 2)
+        for pin in lower:
+            if pin.net == SHIELD and ends[0] < pin.x < ends[1]:
+                kit.via(top, "Metal3", "Metal4", pin.x, y)
 
     # drop a Metal2 stub from each bias-row terminal onto its track
     for pin in upper:
@@ -224,13 +342,23 @@ def route(kit, top, upper, lower, tracks):
             for layer in ("Metal2", "Metal3"):
                 kit.rect(top, layer, pin.x - STUB / 2, pin.y - PAD / 2, pin.x + STUB / 2, pin.y + PAD / 2)
             kit.via(top, "Metal2", "Metal4", pin.x, pin.y)
-        kit.rect(top, "Metal4", pin.x - STUB / 2, pin.y, pin.x + STUB / 2, y + TRACK / 2)
+        end = CHANNEL_TOP - channel.raised[pin.net] * TRACK_PITCH if pin.net in channel.raised else y
+        kit.rect(top, "Metal4", pin.x - STUB / 2, pin.y, pin.x + STUB / 2, end + TRACK / 2)
         kit.via(top, "Metal3", "Metal4", pin.x, y)
 
 
-def strap_places(pins, left):
-    """One strap a decap net, left of every other terminal, where no Metal4 stub stands."""
-    return {net: snap(left - STRAP_PITCH * index) for index, net in enumerate(sorted({pin.net for pin in pins}))}
+def strap_places(pins, left, axis=None, shared=(), lower=()):
+    """One strap a decap net. A net that the signal row shares, the follower bias line, lands on the axis so
+    that both halves see the same wire from its decoupling; the others go left of every terminal."""
+    places = {}
+    for index, net in enumerate(sorted({pin.net for pin in pins} - set(shared if axis is not None else ()))):
+        places[net] = snap(left - STRAP_PITCH * index)
+    for net in sorted({pin.net for pin in pins} & set(shared if axis is not None else ())):
+        clash = [pin for pin in lower if abs(pin.x - axis) < STUB + STUB_SPACE]
+        if clash:
+            raise RuntimeError(f"the strap of {net} on the axis meets the stub of {clash[0].net} at x={clash[0].x:.3f}")
+        places[net] = snap(axis)
+    return places
 
 
 def route_decaps(kit, top, row, pins, base, tracks, straps):
@@ -265,6 +393,8 @@ def route_decaps(kit, top, row, pins, base, tracks, straps):
 
 
 def label(kit, top, tracks):
+    """Pin and name every port on its track. Inner nets carry no label, because the kit's KLayout LVS
+    deck would take a labelled net for a top-level port."""
     for port in design.PORTS:
         if port not in tracks:
             raise RuntimeError(f"port {port} reaches no device")
@@ -315,10 +445,10 @@ def generate(out, design_path=None):
     mirrored |= {block.name for block in halves["n"] if not block.name.startswith(FLIPPED)}
     lower, lefts = place_row(signal_row, members, mirrored)
     inner_p, inner_n = halves["p"][0], halves["n"][0]
-    axis = lefts[inner_p.name] + lefts[inner_n.name] + inner_n.box().width()
-    for mate, block in zip(halves["p"], halves["n"]):
-        if abs(lefts[mate.name] + lefts[block.name] + block.box().width() - axis) > 1e-3:
-            raise RuntimeError(f"{mate.name} and {block.name} do not mirror about the axis")
+    axis = (lefts[inner_p.name] + lefts[inner_n.name] + inner_n.box().width()) / 2
+    for partner, block in zip(halves["p"], halves["n"]):
+        if abs(lefts[partner.name] + lefts[block.name] + block.box().width() - 2 * axis) > 1e-3:
+            raise RuntimeError(f"{partner.name} and {block.name} do not mirror about the axis")
 
     # put the bias row above the channel, centred on the signal row
     width = signal_row.dbbox().width()
@@ -335,14 +465,16 @@ def generate(out, design_path=None):
         decaps, _ = place_row(decap_row, decap)
         shift = snap((width - decap_row.dbbox().width()) / 2)
         decaps = [dataclasses.replace(pin, x=round(pin.x + shift, 4)) for pin in decaps]
-        straps = strap_places(decaps, snap(min(pin.x for pin in upper + lower + decaps) - STRAP_PITCH))
+        shared = {pin.net for pin in lower} - {"vdd", "vss"}
+        straps = strap_places(decaps, snap(min(pin.x for pin in upper + lower + decaps) - STRAP_PITCH), axis, shared, lower)
 
     # flip the signal row below the channel, terminals up
-    tracks, count = assign_tracks(upper, lower, straps)
-    below = snap(CHANNEL_TOP - (count - 1) * TRACK_PITCH + CHANNEL_TOP)
+    channel = assign_tracks(upper, lower, straps, axis)
+    tracks = channel.tracks
+    below = snap(CHANNEL_TOP - (channel.count - 1) * TRACK_PITCH + CHANNEL_TOP)
     top.insert(db.DCellInstArray(signal_row.cell_index(), db.DTrans(0, True, 0, below)))
     lower = [dataclasses.replace(pin, y=round(below - pin.y, 4)) for pin in lower]
-    route(kit, top, upper, lower, tracks)
+    route(kit, top, upper, lower, channel)
 
     # lift the decap row over a channel of its own
     if decap:
@@ -351,9 +483,32 @@ def generate(out, design_path=None):
         route_decaps(kit, top, holder, decaps, bias_row.dbbox().top, tracks, straps)
     label(kit, top, tracks)
     layout.write(str(out))
+    write_junctions(Path(out).with_suffix(".wells.spice"), [block for blocks_ in (bias, decap, *halves.values()) for block in blocks_])
     box = top.dbbox()
     print(f"tap: {len(devices)} devices, {len(tracks)} tracks, {box.width():.2f} x {box.height():.2f} um = {box.area():.0f} um2")
     return layout
+
+
+def write_junctions(path, built):
+    """Write the n-well junctions that carry a signal as the kit's well-to-substrate diode, because the
+    kit's Magic rules extract no well capacitance and the PMOS model holds no well junction."""
+    wells = sorted((net, block.name, box) for block in built for net, box in block.junctions if net not in ("vdd", "vss"))
+    nets = [port for port in design.PORTS if port in {net for net, _, _ in wells}]
+    outside = sorted({net for net, _, _ in wells} - set(design.PORTS))
+    if outside:
+        raise RuntimeError(f"the wells on {', '.join(outside)} are not on a port, so a bench cannot reach them")
+    lines = [
+        "* Well junctions of the tap layout, written by layout/tap_layout.py with the GDS; do not edit",
+        "* net, device, well width and height (um), area (um2) and perimeter (um)",
+    ]
+    for net, name, box in wells:
+        lines.append(f"* {net} {name} {box.width():.3f} {box.height():.3f} {box.area():.4f} {2 * (box.width() + box.height()):.3f}")
+    lines.append(f".subckt tap_wells {' '.join(nets)} vss")
+    for net, name, box in wells:
+        area, perimeter = box.area(), 2 * (box.width() + box.height())
+        lines.append(f"Xwell_{name} {net} vss ddnwpsub w={box.width():.3f}u l={box.height():.3f}u ab={area:.4f}p pb={perimeter:.3f}u")
+    lines.append(".ends tap_wells")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # Run from klayout -zz with -rd out=PATH and, for another design point, -rd point=PATH.

@@ -13,6 +13,7 @@ from densetap import corners, design, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+WELLS = "$ROOT/build/gds/tap.wells.spice"
 STEP_V = 0.05
 
 
@@ -22,6 +23,7 @@ def header(corner):
         f".lib {folder}/cornerMOSlv.lib mos_{corner['process']}",
         f".lib {folder}/cornerRES.lib res_{corner.get('res', 'typ')}",
         f".lib {folder}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f".lib {folder}/cornerDIO.lib dio_tt",
         f".temp {corner['temp']}",
     ]
 
@@ -45,9 +47,10 @@ def simulate(folder, name, lines):
     return done.stdout
 
 
-def bench_deck(bench, point, corner):
-    """A bench deck from benches/, on the schematic netlist of the design point at one corner."""
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+def bench_deck(bench, point, corner, wells):
+    """A bench deck from benches/, on the schematic netlist of the design point at one corner, with the
+    well junctions that the layout generator wrote."""
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().replace(WELLS, str(wells)).splitlines()
     return [body[0], *header(corner), design.spice(point).strip(), *body[1:]]
 
 
@@ -64,10 +67,22 @@ def point():
 
 
 @pytest.fixture(scope="module")
-def supply_run(point, tmp_path_factory):
+def wells(tmp_path_factory):
+    """The well junction file that the layout generator writes beside a GDS drawn for the test."""
+    out = tmp_path_factory.mktemp("gds") / "tap.gds"
+    print("\ndrawing the layout for its well junctions")
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    done = subprocess.run(["klayout", "-zz", "-rd", f"out={out}", "-r", str(ROOT / "layout" / "tap_layout.py")], cwd=ROOT,
+                          capture_output=True, text=True, env=dict(os.environ, KLAYOUT_PATH=str(kit)), timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return out.with_suffix(".wells.spice")
+
+
+@pytest.fixture(scope="module")
+def supply_run(point, wells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("supply")
     print("\nsupply bench on the schematic netlist at tt")
-    simulate(folder, "supply", bench_deck("supply", point, TT))
+    simulate(folder, "supply", bench_deck("supply", point, TT, wells))
     return measure.read_vectors(folder / "supply.txt", 2)
 
 
@@ -128,9 +143,9 @@ def test_startup_copies_have_the_source_size(point):
     assert int(match[3]) == int(size["ng"])
 
 
-def test_startup_margin_against_the_drawn_source(point, tmp_path):
+def test_startup_margin_against_the_drawn_source(point, wells, tmp_path):
     print("margin of the bench's copies at tt against the model's own value for MSP and MSN after the same ramp")
-    lines = bench_deck("startup", point, TT)
+    lines = bench_deck("startup", point, TT, wells)
     extra = ["let drawn_p = @n.xtap.xmsp.nsg13_lv_pmos[vsat][length(time) - 1]", 'echo "drawn_p = $&drawn_p"',
              "let drawn_n = @n.xtap.xmsn.nsg13_lv_pmos[vsat][length(time) - 1]", 'echo "drawn_n = $&drawn_n"']
     at = lines.index(".endc")

@@ -125,7 +125,7 @@ def test_attenuator_chain_is_one_run():
         for pin, net in device.nets.items():
             if pin != "body":
                 uses[net] = uses.get(net, 0) + 1
-    bars = [device for device in devices if device.group == "attenuator_p" and device.model == "rppd"]
+    bars = [device for device in devices if device.group == "attenuator_p" and device.model in design.RESISTORS]
     runs = tap_layout.chains(bars, uses)
     print([[device.name for device, _, _ in run] for run in runs])
     assert len(runs) == 1
@@ -138,9 +138,40 @@ def test_vss_shields_the_signal_tracks():
     Pin = tap_layout.blocks.Pin
     upper = [Pin("vbp", 10.0, 1.0), Pin("vbp", 60.0, 1.0), Pin("vdd", 5.0, 1.0), Pin("vdd", 70.0, 1.0), Pin("ng", 20.0, 1.0), Pin("ng", 30.0, 1.0)]
     lower = [Pin("a_p", 30.0, -9.0), Pin("a_p", 50.0, -9.0), Pin("vdd", 40.0, -9.0), Pin("vss", 45.0, -9.0), Pin("vss", 46.0, -9.0)]
-    tracks, count = tap_layout.assign_tracks(upper, lower)
+    channel = tap_layout.assign_tracks(upper, lower)
+    tracks, count = channel.tracks, channel.count
     print({net: track[0] for net, track in tracks.items()}, count)
     assert tracks["a_p"][0] == count - 1
-    assert tracks["vss"][0] == count - 2
+    assert tracks["vss"][0] + tap_layout.SUPPLY_ROWS["vss"] // 2 == count - 2
     assert max(tracks[net][0] for net in ("vbp", "vdd", "ng")) < tracks["vss"][0]
     assert tracks["vss"][1] <= tracks["a_p"][1] and tracks["vss"][2] >= tracks["a_p"][2]
+
+
+def test_crossing_pair_is_mirrored_between_shields():
+    print("a_p and a_n cross the axis at x = 50: two rows between two vss shields, the lower side's stubs rise to")
+    print("the upper row, and o_p and o_n share one row as mirror images")
+    Pin = tap_layout.blocks.Pin
+    upper = [Pin("vdd", 10.0, 1.0), Pin("vdd", 90.0, 1.0)]
+    lower = [Pin("a_p", 20.0, -9.0), Pin("a_p", 55.0, -9.0), Pin("a_n", 80.0, -9.0), Pin("a_n", 45.0, -9.0),
+             Pin("o_p", 30.0, -9.0), Pin("o_p", 40.0, -9.0), Pin("o_n", 70.0, -9.0), Pin("o_n", 60.0, -9.0),
+             Pin("vss", 10.0, -9.0), Pin("vss", 90.0, -9.0), Pin("vdd", 12.0, -9.0), Pin("vdd", 88.0, -9.0)]
+    channel = tap_layout.assign_tracks(upper, lower, axis=50.0)
+    tracks = channel.tracks
+    print({net: track for net, track in tracks.items()}, channel.shields, channel.raised)
+    rows = sorted(row for row, _, _ in channel.shields)
+    assert rows == [tracks["a_p"][0] - 1, tracks["a_n"][0] + 1]
+    assert tracks["a_n"][0] == tracks["a_p"][0] + 1
+    assert channel.raised == {"a_n": tracks["a_p"][0]}
+    assert tracks["o_p"][0] == tracks["o_n"][0]
+    for net in ("a", "o"):
+        low, high = tracks[f"{net}_p"][1:]
+        assert tracks[f"{net}_n"][1:] == pytest.approx((100.0 - high, 100.0 - low))
+    assert tracks["vss"][1] == pytest.approx(100.0 - tracks["vss"][2])
+
+
+def test_unmirrored_terminals_fail():
+    print("o_n one micron off the mirror image of o_p stops the router")
+    Pin = tap_layout.blocks.Pin
+    lower = [Pin("o_p", 30.0, -9.0), Pin("o_p", 40.0, -9.0), Pin("o_n", 71.0, -9.0), Pin("o_n", 60.0, -9.0), Pin("vss", 10.0, -9.0)]
+    with pytest.raises(RuntimeError, match="do not mirror"):
+        tap_layout.assign_tracks([Pin("vss", 5.0, 1.0)], lower, axis=50.0)

@@ -223,3 +223,20 @@ def test_make_netlist(tmp_path):
     ports, elements = parse_deck((build / "netlist" / "tap.spice").read_text())
     assert ports == list(d.PORTS), "make netlist wrote no .subckt tap line with the reference ports"
     assert len(elements) == len(DEVICES)
+
+
+@pytest.mark.parametrize("model, width, length, hand", [
+    # 70 ohm um / 1 um + 260 ohm x 3.3 um / 1.006 um
+    ("rppd", "1u", "3.3u", 70.0 + 260.0 * 3.3 / 1.006),
+    # 160 ohm um / 0.5 um + 1360 ohm x 13 um / 0.46 um
+    ("rhigh", "0.5u", "13u", 320.0 + 1360.0 * 13.0 / 0.46),
+])
+def test_resistor_value_against_hand_calculation(model, width, length, hand):
+    text = schematic._resistor_value(model, {"w": width, "l": length, "b": 0, "m": 1})
+    print(f"{model} {width} x {length}: {text} against {hand:.1f} ohm by hand")
+    assert float(text.rstrip("k")) * 1e3 == pytest.approx(hand, rel=1e-5)
+
+
+def test_unknown_resistor_model_fails():
+    with pytest.raises(ValueError, match="nokit"):
+        d._res("RX", "a", "b", {"w": 1.0, "l": 2.0, "model": "nokit"}, "bias")

@@ -1,6 +1,6 @@
 # densetap-sizer
 
-densetap-sizer sizes, draws and signs off one tap of an analog FIR self-interference canceller on IHP SG13G2 1.2 V devices, for a 1.7 to 2.2 GHz full-duplex receiver. The tap follows the RF canceller of the Zhang dissertation (section 4.4.1) and ISSCC 2017 paper 18.1. In this release the tap holds its delay cell: a series cap_cmim attenuator C1 per side, an RC-CR all-pass lattice of rppd and cap_cmim, a PMOS source follower per side that drives the next tap (nx_p, nx_n), and a constant-gm bias reference with a cascoded NMOS mirror, its start-up and a follower bias line that is decoupled to vdd, so that supply ripple stays below −35 dB at the follower outputs. The 7-bit inverter-based Gm stage comes in the next release step, together with the five-tap canceller and the polyphase quadrature generator later.
+densetap-sizer sizes, draws and signs off one tap of an analog FIR self-interference canceller on IHP SG13G2 1.2 V devices, for a 1.7 to 2.2 GHz full-duplex receiver. The tap follows the RF canceller of the Zhang dissertation (section 4.4.1) and ISSCC 2017 paper 18.1. In this release the tap holds its delay cell: a series cap_cmim attenuator C1 per side with an rhigh bias resistor to vss, an RC-CR all-pass lattice of rppd and cap_cmim, a PMOS source follower per side that drives the next tap (nx_p, nx_n), and a constant-gm bias reference with a cascoded NMOS mirror, its start-up and a follower bias line that is decoupled to vdd, so that supply ripple stays below −35 dB at the follower outputs. The p and n halves of the layout are mirror images about the cell's centre line, with the lattice between them. The 7-bit inverter-based Gm stage comes in the next release step, together with the five-tap canceller and the polyphase quadrature generator later.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -12,7 +12,7 @@ The design point is design/tap.yaml, and doc/hand_calculation.rst derives it. Fr
 
 ## Set-up and use
 
-You need a machine of the project's kind, with ngspice, xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk) and the `signoff` command. Both commands below create the Python environment in build/venv first (numpy, PyYAML and pytest from PyPI).
+You need a machine of the project's kind, with ngspice, xschem, KLayout, Magic, Netgen, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk) and the `signoff` command. Both commands below create the Python environment in build/venv first (numpy, PyYAML, matplotlib and pytest from PyPI).
 
 Run the main job, which builds the schematic, the netlist and the layout from source and signs off the tap on the default specification:
 
@@ -22,11 +22,11 @@ Run the tests:
 
     make check
 
-`.ci/run` does both, builds every view anew and prints signoff/pending at the end.
+`.ci/run` does both, builds every view anew, prints the symmetry table of the extracted netlist (`make symmetry`) and prints signoff/pending at the end.
 
 ## Sign-off
 
-The project needs the tool `signoff`, which is installed and tested on the machine (read `signoff help`). It is configured in signoff/tap.toml, which includes the locked specification signoff/tap.limits.toml. `signoff run signoff/tap.toml` runs the kit's KLayout DRC, LVS and extraction with Magic and Netgen, the project's benches (benches/*.sp) on the extracted netlist at all seven corners, the goals and the planted faults. The benches are the delay bench, the start-up bench (supply current after a ramp from 0 V and the saturation margin of each follower current source) and the supply bench (vdd ripple at nx_p and nx_n from 10 kHz to 100 MHz). Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, fault and part that is not met or not built yet, with its reason.
+The project needs the tool `signoff`, which is installed and tested on the machine (read `signoff help`). It is configured in signoff/tap.toml, which includes the locked specification signoff/tap.limits.toml. `signoff run signoff/tap.toml` runs the kit's KLayout DRC, LVS with Magic and Netgen, extraction of wire resistance and capacitance with Magic, the project's benches (benches/*.sp) on the extracted netlist at all seven corners, the goals and the planted faults. Magic's rules for the kit extract no well capacitance, so the layout generator writes each follower's n-well junction to the substrate as the kit's ddnwpsub diode beside the GDS (build/gds/tap.wells.spice), and every bench includes it. signoff/pending records this gap in the row extraction:well_junctions. The benches are the delay bench, the start-up bench (supply current after a ramp from 0 V and the saturation margin of each follower current source) and the supply bench (vdd ripple at nx_p and nx_n from 10 kHz to 100 MHz). Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, fault and part that is not met or not built yet, with its reason.
 
 The locked files are copied into the project by command:
 
@@ -41,6 +41,8 @@ The locked files are copied into the project by command:
 | `make gds` | draws build/gds/tap.gds |
 | `make corners` | prints the operating point at every corner on the schematic netlist, with the reference current's sensitivity to vdd and the follower current sources' saturation margin |
 | `make study` | prints the first-order all-pass delay of 500 ohm and 160 fF beside the dissertation's 65 ps, and the project's own cell (doc/first_order_study.rst) |
+| `make symmetry` | prints, for each differential pair, the capacitance of each side to every other net in the netlist of the last sign-off, and fails when the sides differ by more than 2 % or a signal net couples more than 1 fF into a bias net |
+| `make plot` | draws doc/group_delay.png from the delay bench of the last sign-off |
 | `signoff sim signoff/tap.toml delay --schematic` | runs the delay bench on the schematic netlist at every corner |
 
 ## Packages
