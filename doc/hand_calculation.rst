@@ -103,6 +103,12 @@ model does not hold. The extracted cell reads 65.3 to 86.4 ps over the corners w
 spread of at most 13.0 % (``signoff run`` of the closing note, with R and C extraction and
 the well junctions).
 
+.. figure:: group_delay.png
+   :alt: Group delay against frequency at the seven corners
+
+   Group delay of the extracted tap at the seven corners, from the delay bench of
+   ``signoff run signoff/tap.toml`` at commit 403b543, drawn by ``make plot``.
+
 Gm array stand-in
 -----------------
 
