@@ -30,7 +30,8 @@ SUPPLY_ROWS = {"vdd": 3, "vss": 3}
 SIDE_GROUPS = ("attenuator", "lattice", "follower")
 
 # Block order, signal path from the axis outward and bias from the left edge. The lattice sits between
-# the halves, each follower beside its current source, and the attenuator outermost next to its input.
+# the halves and each follower beside its current source. MS stands outermost, so that its vdd and vbp
+# stubs cross no lattice track.
 HALF_ORDER = ("CL", "RL", "C1", "RB", "MF", "MS")
 BIAS_ORDER = ("RS", "MP2", "MP1", "MST", "RC", "MNC", "MN", "MP3")
 ROWS = ("tap_signal", "tap_bias", "tap_decap", "tap_decap_row")
@@ -189,7 +190,7 @@ def assign_tracks(upper, lower, straps=None, axis=None):
 
     # make every track that the signal row reaches a mirror image of its partner's
     if axis is not None:
-        for net in sorted(bottom_nets | {SHIELD} & set(spans)):
+        for net in sorted((bottom_nets | {SHIELD}) & set(spans)):
             low, high = spans[net]
             if mate(net) == net:
                 spans[net] = (min(low, 2 * axis - high), max(high, 2 * axis - low))
