@@ -11,7 +11,7 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BUILD = build
 DESIGN = design/tap.yaml
 
-.PHONY: all venv schematic netlist gds corners klvs signoff symmetry plot study test check clean
+.PHONY: all venv schematic netlist gds corners klvs signoff symmetry gain plot study test check clean
 
 all: netlist gds
 
@@ -25,13 +25,13 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # schematics from the design point
-schematic: xschem/tap.sch
+schematic: xschem/tap.sch xschem/whole/tap.sch
 
-xschem/tap.sch xschem/tap.sym: $(DESIGN) densetap/design.py densetap/schematic.py
+xschem/tap.sch xschem/tap.sym xschem/whole/tap.sch xschem/whole/tap.sym: $(DESIGN) densetap/design.py densetap/schematic.py
 	$(PYTHON) -m densetap.schematic --out xschem
 
 # netlists from the schematic, for simulation and for the kit's LVS deck
-netlist: $(BUILD)/netlist/tap.spice $(BUILD)/netlist/tap.cdl
+netlist: $(BUILD)/netlist/tap.spice $(BUILD)/netlist/tap.cdl $(BUILD)/netlist/whole/tap.spice
 
 $(BUILD)/netlist/tap.spice: LVS_NETLIST = 0
 $(BUILD)/netlist/tap.cdl: LVS_NETLIST = 1
@@ -42,6 +42,15 @@ $(BUILD)/netlist/tap.spice $(BUILD)/netlist/tap.cdl: xschem/tap.sch xschem/tap.s
 	  --tcl 'set top_is_subckt 1; set lvs_netlist $(LVS_NETLIST); set undo_type memory' \
 	  -o $(abspath $(BUILD)/netlist) -N $(notdir $@) tap.sch
 	grep -q '^\.subckt tap ' $@
+
+# the whole tap, gain stage included, simulated from its schematic until its layout is drawn
+$(BUILD)/netlist/whole/tap.spice: xschem/whole/tap.sch xschem/whole/tap.sym
+	mkdir -p $(BUILD)/netlist/whole $(BUILD)/xschem-home/.xschem
+	cd xschem/whole && HOME=$(abspath $(BUILD)/xschem-home) $(XSCHEM) -n -s -q -x \
+	  --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+	  --tcl 'set top_is_subckt 1; set lvs_netlist 0; set undo_type memory' \
+	  -o $(abspath $(BUILD)/netlist/whole) -N tap.spice tap.sch
+	grep -q '^\.subckt tap in_p in_n nx_p nx_n out_p out_n ' $@
 
 # layout from the design point
 gds: $(BUILD)/gds/tap.gds
@@ -66,6 +75,17 @@ klvs: netlist gds
 # capacitive symmetry of the extracted netlist of the last sign-off
 symmetry:
 	$(PYTHON) -m densetap.symmetry $(BUILD)/signoff/tap/netlists/tap.spice
+
+# The whole tap's benches on its schematic, until the gain stage's layout is drawn. The codes bench
+# runs at tt only and the ripple bench without its samples, because each code needs a fresh operating
+# point and the full set takes over an hour on two cores; GAIN_CORNERS and GAIN_SAMPLES widen them.
+# Each step fails while one of its rows is missed on the schematic.
+GAIN_CORNERS ?= tt
+GAIN_SAMPLES ?= 0
+gain: venv netlist gds
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/tap_whole.toml delay power --schematic --samples 0 --out $(BUILD)/signoff/whole.delay
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/tap_whole.toml codes --schematic --samples 0 --corner $(GAIN_CORNERS) --out $(BUILD)/signoff/whole.codes
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/tap_whole.toml ripple --schematic --samples $(GAIN_SAMPLES) --out $(BUILD)/signoff/whole.ripple
 
 # group delay of the last sign-off at every corner, for the documents
 plot: venv

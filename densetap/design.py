@@ -8,6 +8,11 @@ import yaml
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "tap.yaml"
 PORTS = ("in_p", "in_n", "nx_p", "nx_n", "vdd", "vss")
+
+# The whole tap adds the gain stage. It is simulated from its schematic until its layout is drawn.
+BITS = 6
+CONTROLS = ("sign", *(f"b{bit}" for bit in reversed(range(BITS))))
+WHOLE_PORTS = ("in_p", "in_n", "nx_p", "nx_n", "out_p", "out_n", *CONTROLS, "vdd", "vss")
 SIDES = ("p", "n")
 PINS = {
     "sg13_lv_pmos": ("d", "g", "s", "b"),
@@ -131,9 +136,110 @@ def devices(point):
     return found
 
 
-def spice(point, name="tap"):
-    lines = [f".subckt {name} {' '.join(PORTS)}"]
-    for device in devices(point):
+def whole_devices(point):
+    if not isinstance(point.get("gain"), dict):
+        raise ValueError("the design point has no gain section")
+    return devices(point) + gain_devices(point)
+
+
+def centroid_order(bits=BITS, end_dummies=1):
+    """Slice of every unit position in a row, from left to right, None for a dummy. The positions pair
+    off about the centre, the central pair holds the one-unit slice and a dummy, and the other pairs
+    follow the ruler sequence, so that every slice of 2^k units has its centroid at the centre."""
+    pairs = 2 ** (bits - 1)
+    half = [None] * pairs
+    half[0] = 0
+    for index in range(1, pairs):
+        trailing = (index & -index).bit_length() - 1
+        half[index] = bits - 1 - trailing
+    left = list(reversed(half))
+    right = [None] + half[1:]
+    return [None] * end_dummies + left + right + [None] * end_dummies
+
+
+def _scaled(size, times):
+    return dict(size, w=float(size["w"]) * times, ng=int(size.get("ng", 1)) * times)
+
+
+def gain_devices(point):
+    gain, bias = point["gain"], point["bias"]
+    found = []
+    order = centroid_order(BITS, int(gain.get("end_dummies", 1)))
+
+    for side in SIDES:
+        other = "n" if side == "p" else "p"
+        up = side.upper()
+        group = f"gain_{side}"
+
+        # sign switch sets, named by the polarity they give; the inverter inverts, so the non-inverting set crosses
+        found.append(_mos(f"MNONINVN{up}", "sg13_lv_nmos", f"sig_{side}", "sign_b", f"nx_{other}", "vss", gain["switch_n"], group))
+        found.append(_mos(f"MNONINVP{up}", "sg13_lv_pmos", f"sig_{side}", "sign", f"nx_{other}", "vdd", gain["switch_p"], group))
+        found.append(_mos(f"MINVN{up}", "sg13_lv_nmos", f"sig_{side}", "sign", f"nx_{side}", "vss", gain["switch_n"], group))
+        found.append(_mos(f"MINVP{up}", "sg13_lv_pmos", f"sig_{side}", "sign_b", f"nx_{side}", "vdd", gain["switch_p"], group))
+
+        # NMOS gates, low coupling corner
+        coupling = gain["coupling_n"]
+        found.append(_cap(f"CN{up}", f"gn_{side}", f"sig_{side}", coupling["c"], group))
+        found += _chain(f"RN{up}", f"gn_{side}", "vbn", coupling["r"], group)
+
+        # PMOS gates, a high-pass ladder. Its first node is tied to vss, so that the ladder couples no vdd into
+        # the follower output, its middle nodes to vdd, and its last node, the gates, to vbpg.
+        stages = gain["coupling_p"]
+        previous = f"sig_{side}"
+        for index, stage in enumerate(stages, 1):
+            last = index == len(stages)
+            node = f"gp_{side}" if last else f"x{index}_{side}"
+            found.append(_cap(f"CP{index}{up}", node, previous, stage["c"], group))
+            found += _chain(f"RP{index}{up}", node, "vbpg" if last else ("vss" if index == 1 else "vdd"), stage["r"], group)
+            previous = node
+
+        # unit rows, common-centroid with dummies; a dummy has its drain on its source
+        for position, bit in enumerate(order):
+            drain_n = "vss" if bit is None else f"dn{bit}_{side}"
+            drain_p = "vdd" if bit is None else f"dp{bit}_{side}"
+            found.append(_mos(f"MUN{up}{position:02d}", "sg13_lv_nmos", drain_n, f"gn_{side}", "vss", "vss", gain["unit_n"], f"array_n_{side}"))
+            found.append(_mos(f"MUP{up}{position:02d}", "sg13_lv_pmos", drain_p, f"gp_{side}", "vdd", "vdd", gain["unit_p"], f"array_p_{side}"))
+
+        # slice cascodes, which turn a slice off through their gate lines
+        for bit in range(BITS):
+            found.append(_mos(f"MCN{bit}{up}", "sg13_lv_nmos", f"out_{side}", f"cn{bit}", f"dn{bit}_{side}", "vss", _scaled(gain["cascode_n"], 2 ** bit), group))
+            found.append(_mos(f"MCP{bit}{up}", "sg13_lv_pmos", f"out_{side}", f"cp{bit}", f"dp{bit}_{side}", "vdd", _scaled(gain["cascode_p"], 2 ** bit), group))
+
+    # unit bias lines, diodes of the unit devices fed by copies of the reference
+    group = "gain_bias"
+    found.append(_mos("MBN", "sg13_lv_nmos", "vbn", "vbn", "vss", "vss", gain["diode_n"], group))
+    found.append(_mos("MBNS", "sg13_lv_pmos", "vbn", "pg", "vdd", "vdd", _times(bias["core_p"], int(gain["source_copies"])), group))
+    found.append(_mos("MBP", "sg13_lv_pmos", "vbpg", "vbpg", "vdd", "vdd", gain["diode_p"], group))
+    found.append(_mos("MBPC", "sg13_lv_nmos", "vbpg", "nc", "nm4", "vss", _times(bias["cascode_n"], int(gain["sink_copies"])), group))
+    found.append(_mos("MBPS", "sg13_lv_nmos", "nm4", "ng", "vss", "vss", _times(bias["core_n"], int(gain["sink_copies"])), group))
+    found.append(_mos("MBB", "sg13_lv_nmos", "vbnc", "vbnc", "vss", "vss", gain["cascode_diode_n"], group))
+    found.append(_mos("MBBS", "sg13_lv_pmos", "vbnc", "pg", "vdd", "vdd", bias["core_p"], group))
+    found.append(_mos("MBC", "sg13_lv_pmos", "vbpc", "vbpc", "vdd", "vdd", gain["cascode_diode_p"], group))
+    found.append(_mos("MBCC", "sg13_lv_nmos", "vbpc", "nc", "nm5", "vss", bias["cascode_n"], group))
+    found.append(_mos("MBCS", "sg13_lv_nmos", "nm5", "ng", "vss", "vss", bias["core_n"], group))
+
+    # control logic, static levels; each cascode line swings between its rail and its bias line
+    logic_n, logic_p = gain["logic_n"], gain["logic_p"]
+    found.append(_mos("MLSN", "sg13_lv_nmos", "sign_b", "sign", "vss", "vss", logic_n, group))
+    found.append(_mos("MLSP", "sg13_lv_pmos", "sign_b", "sign", "vdd", "vdd", logic_p, group))
+    for bit in range(BITS):
+        found.append(_mos(f"MLAN{bit}", "sg13_lv_nmos", f"bb{bit}", f"b{bit}", "vss", "vss", logic_n, group))
+        found.append(_mos(f"MLAP{bit}", "sg13_lv_pmos", f"bb{bit}", f"b{bit}", "vdd", "vdd", logic_p, group))
+        found.append(_mos(f"MLBN{bit}", "sg13_lv_nmos", f"cn{bit}", f"bb{bit}", "vss", "vss", logic_n, group))
+        found.append(_mos(f"MLBP{bit}", "sg13_lv_pmos", f"cn{bit}", f"bb{bit}", "vbnc", "vdd", logic_p, group))
+        found.append(_mos(f"MLCN{bit}", "sg13_lv_nmos", f"cp{bit}", f"b{bit}", "vbpc", "vss", logic_n, group))
+        found.append(_mos(f"MLCP{bit}", "sg13_lv_pmos", f"cp{bit}", f"b{bit}", "vdd", "vdd", logic_p, group))
+
+    # decoupling of the gain stage's bias lines
+    for name, model, rail, net, size in (("MDG", "sg13_lv_pmos", "vdd", "vbpg", gain["decap_p"]), ("MDC", "sg13_lv_pmos", "vdd", "vbpc", gain["decap_p"]),
+                                         ("MDN", "sg13_lv_nmos", "vss", "vbn", gain["decap_n"]), ("MDB", "sg13_lv_nmos", "vss", "vbnc", gain["decap_n"])):
+        found.append(_mos(name, model, rail, net, rail, rail, size, "gain_decap"))
+    return found
+
+
+def spice(point, name="tap", whole=False):
+    lines = [f".subckt {name} {' '.join(WHOLE_PORTS if whole else PORTS)}"]
+    for device in (whole_devices(point) if whole else devices(point)):
         words = [f"X{device.name}", *device.pin_nets(), device.model]
         words += [f"{key}={value}" for key, value in device.params.items() if not (device.model in RESISTORS and key == "m")]
         lines.append(" ".join(words))

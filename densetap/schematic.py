@@ -35,6 +35,9 @@ PORT_SYMBOLS = {
     "in_n": "ipin",
     "nx_p": "opin",
     "nx_n": "opin",
+    "out_p": "opin",
+    "out_n": "opin",
+    **{control: "ipin" for control in design.CONTROLS},
     "vdd": "iopin",
     "vss": "iopin",
 }
@@ -137,7 +140,7 @@ def _source_name(path):
         return path.name
 
 
-def schematic(devices, source="design/tap.yaml", library=None):
+def schematic(devices, source="design/tap.yaml", library=None, ports=design.PORTS):
     library = Path(library) if library else kit_symbols()
     pins = {}
     names = set()
@@ -157,7 +160,7 @@ def schematic(devices, source="design/tap.yaml", library=None):
 
     # place the ports
     lines.append(_text("ports", -400, TOP - 80, 0.4))
-    for index, port in enumerate(design.PORTS):
+    for index, port in enumerate(ports):
         kind = PORT_SYMBOLS[port]
         x = -300 if kind == "ipin" else -360
         lines.append(f"C {{{kind}.sym}} {x} {TOP + index * PORT_PITCH} 0 0 {{name=p{index + 1} lab={port}}}")
@@ -191,13 +194,13 @@ def schematic(devices, source="design/tap.yaml", library=None):
     return "\n".join(lines) + "\n"
 
 
-def symbol(source="design/tap.yaml"):
+def symbol(source="design/tap.yaml", ports=design.PORTS):
     notice = NOTICE.format(source=source)
-    left = [port for port in design.PORTS if PORT_SYMBOLS[port] == "ipin"]
-    right = [port for port in design.PORTS if PORT_SYMBOLS[port] == "opin"]
-    top = [port for port in design.PORTS if port == "vdd"]
-    bottom = [port for port in design.PORTS if port == "vss"]
-    if sorted(left + right + top + bottom) != sorted(design.PORTS):
+    left = [port for port in ports if PORT_SYMBOLS[port] == "ipin"]
+    right = [port for port in ports if PORT_SYMBOLS[port] == "opin"]
+    top = [port for port in ports if port == "vdd"]
+    bottom = [port for port in ports if port == "vss"]
+    if sorted(left + right + top + bottom) != sorted(ports):
         raise ValueError("tap ports do not fit the symbol outline")
 
     lines = [
@@ -207,11 +210,11 @@ def symbol(source="design/tap.yaml"):
         "V {}",
         "S {}",
         "E {}",
-        "L 4 -80 -60 80 -60 {}",
-        "L 4 80 -60 80 60 {}",
-        "L 4 80 60 -80 60 {}",
-        "L 4 -80 60 -80 -60 {}",
     ]
+
+    # draw the outline tall enough for the longer pin column
+    low = max(60, 40 * max(len(left), len(right)) - 20)
+    lines += [f"L 4 -80 -60 80 -60 {{}}", f"L 4 80 -60 80 {low} {{}}", f"L 4 80 {low} -80 {low} {{}}", f"L 4 -80 {low} -80 -60 {{}}"]
 
     # draw the pin boxes in port order
     places = {}
@@ -222,8 +225,8 @@ def symbol(source="design/tap.yaml"):
     for port in top:
         places[port] = (0, -80, -60, "top")
     for port in bottom:
-        places[port] = (0, 80, 60, "bottom")
-    for port in design.PORTS:
+        places[port] = (0, low + 20, low, "bottom")
+    for port in ports:
         x, y, edge, side = places[port]
         direction = PORT_DIRECTIONS[PORT_SYMBOLS[port]]
         lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction}}}")
@@ -240,9 +243,13 @@ def symbol(source="design/tap.yaml"):
     return "\n".join(lines) + "\n"
 
 
-def write(point, out, source="design/tap.yaml", library=None):
-    sheet = schematic(design.devices(point), source, library)
-    outline = symbol(source)
+def write(point, out, source="design/tap.yaml", library=None, whole=False):
+    if whole:
+        sheet = schematic(design.whole_devices(point), source, library, design.WHOLE_PORTS)
+        outline = symbol(source, design.WHOLE_PORTS)
+    else:
+        sheet = schematic(design.devices(point), source, library)
+        outline = symbol(source)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "tap.sch").write_text(sheet)
@@ -258,6 +265,10 @@ def main(argv=None):
     try:
         point = design.load(args.design)
         written = write(point, args.out, _source_name(args.design))
+
+        # The whole tap, gain stage included, goes to a folder of its own under the same cell name.
+        if "gain" in point:
+            written += write(point, Path(args.out) / "whole", _source_name(args.design), whole=True)
     except (ValueError, KeyError, TypeError, OSError) as error:
         print(f"densetap.schematic: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,8 @@ densetap-sizer builds one tap of an analog FIR self-interference canceller for a
 dissertation (section 4.4.1) and ISSCC 2017 paper 18.1. This release contains the delay
 cell of the tap, which is made of the C1 attenuator, the RC-CR all-pass lattice, the PMOS
 source-follower buffer and the constant-gm bias. The 7-bit inverter-based Gm stage (sign
-and 6-bit magnitude) comes in the next release step.
+and 6-bit magnitude) is designed at schematic level and simulated, but not laid out, so
+the signed-off cell is still the delay cell.
 
 The plan was reviewed once before design work by reviewers who had no part in it. Each
 finding was worked as a concrete failing case, and the plan was fixed before design
@@ -14,8 +15,9 @@ started. No limit of the specification was eased. The cgg figure of R5 and the k
 mismatch figures behind R1 were checked with a short ngspice run and a read of the kit's
 mismatch library. The other numbers come from hand calculations and small nodal models.
 
-A second review of the plan added cases S1 to S3. They were found by reading the plan and
-were not simulated, because the gain stage is not built.
+A second review of the plan added cases S1 to S3. They were found by reading the plan. The
+ripple bench of the whole tap's schematic now implements S1 and S3, and the codes bench
+checks S2.
 
 Findings
 --------
@@ -47,8 +49,9 @@ there in ``signoff/pending``, which CI prints at the end of every run.
      - Ripple bench in 20-sample Monte Carlo at codes +1 to +63. A unit test compares the
        ripple fraction of the PMOS bias network at 100 MHz from a hand calculation with an
        AC run.
-     - Not run yet. The gain stage is not built, and the bench and the unit test come in
-       the next issue (tap:spec:ripple_rejection).
+     - Ripple bench on the whole tap's schematic (``make gain``). The unit test in
+       ``tests/test_gain_stage.py`` reads 0.0043 by hand and 0.0036 in the AC run at
+       100 MHz. The row is still missed (G4) and stays on tap:spec:ripple_rejection.
    * - R2
      - Delay bench at code +63 and tt. The follower drives 0.35 to 0.65 pF (the Gm array
        through its coupling capacitors, the next tap's C1 and lattice, the switches, the
@@ -117,7 +120,8 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        reports the worst.
      - Delay bench at every corner. Its post-processing (``densetap/measure.py``,
        ``tests/test_measure.py``) already reports the worst over several cases.
-     - Not run yet at several codes. Comes with the gain stage.
+     - Run on the whole tap's schematic at codes 0, +63 and −63 (``make gain``), where
+       the delay moves by less than 0.1 ps with the code. Not yet in the signed-off cell.
    * - R8
      - Sign set mapping. The split-gate inverter inverts, so the straight switch set gives
        a negative transconductance at 100 MHz. With sign 0 closing the straight set, every
@@ -127,8 +131,10 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        set, which crosses the wires.
      - Codes bench, a unit test of the chain sign at 100 MHz against a hand calculation,
        and ``[[fault]] sign_switch_swapped`` failing spec:gain_sign.
-     - Not run yet. Comes with the gain stage (tap:spec:gain_sign,
-       unbuilt:fault:sign_switch_swapped).
+     - Codes bench on the whole tap's schematic: no wrong sign at six corners; at
+       ss_cold the sign of +63 at 100 MHz is undecided (phase outside 20°). The unit
+       test of the chain sign passes. The fault waits for the gain stage's layout
+       (unbuilt:fault:sign_switch_swapped).
    * - R9
      - Large input at ss_cold. The follower charges its load only with its bias current
        (about 160 µA), so it slews above about 32 mV of output at 2 GHz. IIP3 lands near
@@ -163,7 +169,8 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        for both codes, as the in-band transconductance. The narrowed-PMOS fault must be
        sized with the same definition.
      - Ripple bench and ``[[fault]] pmos_narrowed``.
-     - Not built yet. Carried by tap:spec:ripple_rejection.
+     - The ripple bench takes abs(Y(c) − Y(0)) (``densetap/gain_measure.py``). The fault
+       waits for the layout. Carried by tap:spec:ripple_rejection.
    * - S2
      - At code 0 all 63 units per side are off but their gates carry the signal, which
        leaks about 1.2 mS at 1.95 GHz (about 12 LSB) against 6 mS full scale. Code 0 sits
@@ -177,7 +184,10 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        side to the opposite output. The codes bench must also check that abs(Y(+0)) and
        abs(Y(−0)) at 1.95 GHz stay below one LSB.
      - Codes bench.
-     - Not built yet. Carried by tap:spec:gain_monotonic.
+     - The slices are turned off through their cascodes (G1), so an off unit reaches the
+       output only through a cascode that is off. The codes bench prints
+       ``zero_leak_lsb``, 0.007 LSB or less at six corners on the schematic, without
+       neutralising devices. The row stays on tap:spec:gain_monotonic until the layout.
    * - S3
      - Monte Carlo runs only at tt. Take a tap whose worst sample reads 31 dB there. At
        ss_hot R·C rises 21 %, the high-pass corner falls and the ripple fraction at
@@ -188,7 +198,9 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        current of each side times a fixed 3σ unit mismatch, and report the lower of the
        two figures as psrr_min_db.
      - Ripple bench at every corner.
-     - Not built yet. Carried by tap:spec:ripple_rejection.
+     - The ripple bench reports the lower of the nominal and the 3σ figure, with the 3σ
+       unit mismatch of ``doc/hand_calculation.rst`` (0.95). Carried by
+       tap:spec:ripple_rejection.
 
 Findings on the built delay cell
 --------------------------------
@@ -331,6 +343,92 @@ junctions, and from ``make symmetry`` on its extracted netlist.
      - Area test in ``tests/test_layout.py`` and the delay bench at every corner, which
        holds the corner through the rhigh temperature coefficient.
      - Changed from the plan. The tap is 7833 µm².
+
+Findings on the gain stage's schematic
+--------------------------------------
+
+The gain stage exists at schematic level in this release (``xschem/whole/tap.sch``) and
+is simulated with ``make gain``, which runs ``signoff sim signoff/tap_whole.toml`` on its
+schematic netlist. These cases were found while it was designed. G1 changes the
+architecture and has had no review by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 11 25 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+     - Status in this release
+   * - G1
+     - Per-slice gate networks. Turning a slice off through its own gate bias lines needs
+       a coupling capacitor and a bias resistor per slice and side. With the NMOS
+       coupling corner near 15 MHz and about 2 fF of gate per unit, the one-unit slice
+       needs about 5 MΩ, which cannot be drawn in rhigh.
+     - Blocks the layout of the plan's gain stage
+     - All units of a side share one NMOS gate network and one PMOS gate network, and
+       each slice is turned off through the gate lines of its own cascodes (NMOS to vss,
+       PMOS to vdd). The gates stay on the same network at every code. This departs from
+       the plan and waits for review.
+     - Delay bench of the whole tap at codes 0, +63 and −63 (``make gain``).
+     - Built at schematic level. The delay moves by less than 0.1 ps between the
+       codes at tt.
+   * - G2
+     - NMOS cascode gates driven to vdd. The cascode then works as a triode switch whose
+       source follows vdd, the unit's drain voltage moves 0.28 V/V, and the unit
+       current moves 33 %/V. At code +1 the ripple current of a side read 0.8 µS from
+       10 kHz, more than the signal.
+     - Blocks ripple_rejection
+     - The NMOS cascode line swings between vss and ``vbnc``, a vss-referenced level
+       from a diode fed by the reference, so the unit current follows the reference
+       alone and tracks the PMOS unit current, which follows the same reference.
+     - Ripple bench (``make gain``).
+     - Fixed at schematic level. The ripple current of a side at code +1 reads
+       0.004 µS at 10 kHz.
+   * - G3
+     - PMOS ladder nodes tied to vdd. The first coupling capacitor then couples vdd into
+       the follower output, and the ripple at ``nx`` rose from −36.8 dB to −28.4 dB.
+     - Blocks ripple_rejection through the NMOS path
+     - The first ladder node is tied to vss, the middle nodes to vdd and the gates to
+       ``vbpg``. The ripple fraction across the PMOS gates is then set by the stages
+       after the first.
+     - Ripple bench; ``tests/test_gain_stage.py`` compares the ladder's ripple fraction
+       at 100 MHz with an ideal-element calculation.
+     - Fixed at schematic level. −36.8 dB at ``nx`` at tt.
+   * - G4
+     - Supply ripple through the bias lines between 1 and 30 MHz at code +1. The NMOS
+       and PMOS unit currents both follow the reference, and the reference moves
+       6.7 %/V, so at low frequency the two changes cancel in each output. Above about
+       1 MHz the decoupling of ``vbpg`` to vdd and of ``vbn`` to vss filter the two
+       changes differently, and the reference's ripple reaches each output as about
+       0.2 µS per unit, against an in-band transconductance of 0.7 µS at code +1.
+     - Blocks ripple_rejection
+     - None yet. The two unit bias lines must follow the reference with the same time
+       constant, or the reference current must stop moving with vdd in that band.
+     - Ripple bench in ``make gain``.
+     - Open. The 3σ figure at code +1 is far below 30 dB at every corner
+       (``doc/hand_calculation.rst``).
+   * - G5
+     - Delay with the real array. The array loads each follower partly through
+       resistors of the PMOS ladder, which lowers the follower's output time constant.
+       On the schematic the least delay falls from 60.4 ps with the 47 fF stand-in to
+       50.7 ps at tt and 46.4 ps at ff_cold.
+     - Blocks group_delay_min once the gain stage is in the signed-off cell
+     - None yet. The delay cell must be re-centred with the real array as its load.
+     - Delay bench of the whole tap (``make gain``).
+     - Open.
+   * - G6
+     - PMOS coupling corner. Four ladder sections of 97 fF and 2.9 kΩ (562 MHz each)
+       load one another and the gates, so the ladder is 3 dB below its high-frequency
+       value at 1.92 GHz and not between 0.5 and 1 GHz as the plan asks.
+     - Degrades gain, and departs from the plan
+     - None yet. A corner inside the plan's range with the ripple fraction of G3 needs
+       a different ladder, which waits for G4.
+     - ``tests/test_gain_stage.py`` (ripple fraction); the corner is computed in
+       ``doc/hand_calculation.rst``.
+     - Open.
 
 Not reviewed
 ------------

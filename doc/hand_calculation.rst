@@ -501,3 +501,181 @@ then runs closer to saturation at ss_hot, and its output conductance raises the 
 A smaller C1 loads the follower less and narrows the spread. Each row keeps at least 5 %
 of margin at every corner in the last step, and the halved capacitor reads 1.7 ps below
 the 59 ps that the margin asks for.
+
+Gain stage
+----------
+
+The gain stage is designed at schematic level in this release. ``make schematic`` writes
+it with the delay cell into ``xschem/whole/tap.sch``, and ``make gain`` runs the whole
+tap's benches on that schematic with ``signoff sim signoff/tap_whole.toml``. Its layout
+is not drawn, so the signed-off cell is still the delay cell with its 47 fF stand-in,
+and the rows of the gain stage stay on signoff/pending.
+
+Circuit
+~~~~~~~
+
+Each side has two sign switch sets, a shared NMOS gate network, a shared PMOS gate
+network, a row of 66 unit positions and six slice cascodes of each type.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices (each side unless noted)
+     - Size
+   * - Non-inverting set (MNONINVN, MNONINVP)
+     - transmission gate from the other side's ``nx`` to ``sig``, closed by sign 0
+     - NMOS 4 / 0.13, PMOS 8 / 0.13
+   * - Inverting set (MINVN, MINVP)
+     - transmission gate from the own side's ``nx`` to ``sig``, closed by sign 1
+     - as above
+   * - NMOS gate network
+     - CN from ``sig`` to ``gn``, RN from ``gn`` to ``vbn``
+     - 2 x 2 um (6.3 fF), rhigh 4 x 0.5 x 15 um (179 kohm)
+   * - PMOS gate network
+     - four sections CP and RP from ``sig`` to ``gp``; RP1 to vss, RP2 and RP3 to vdd,
+       RP4 to ``vbpg``
+     - 8 x 8 um (97.3 fF), rppd 1 x 11 um (2.91 kohm)
+   * - Units (MUN, MUP)
+     - 63 units and 3 dummies, gates on ``gn`` and ``gp``, drains to the slice lines
+       ``dn0`` to ``dn5`` and ``dp0`` to ``dp5``
+     - NMOS 0.6 / 0.13 and PMOS 0.6 / 0.18, 2 fingers each
+   * - Slice cascodes (MCN, MCP)
+     - from the slice line to ``out``, gates on ``cn`` and ``cp`` of the slice
+     - 0.3 / 0.13 per unit of the slice
+   * - Unit bias (shared)
+     - diodes MBN (``vbn``) and MBP (``vbpg``), each five units wide, fed with the
+       reference current by a copy of MP1 and by a cascoded copy of MN1
+     - 3.0 / 0.13 and 3.0 / 0.18, 10 fingers
+   * - Cascode bias (shared)
+     - diodes MBB (``vbnc``) and MBC (``vbpc``) fed with the reference current
+     - 0.5 / 3 and 1.5 / 1
+   * - Logic (shared)
+     - an inverter for ``sign`` and three for each bit; the ``cn`` inverter pulls up to
+       ``vbnc`` and the ``cp`` inverter pulls down to ``vbpc``
+     - NMOS 0.3 / 0.13, PMOS 0.6 / 0.13
+   * - Decoupling (shared)
+     - ``vbpg`` and ``vbpc`` to vdd, ``vbn`` and ``vbnc`` to vss
+     - PMOS 80 / 2, NMOS 10 / 2
+
+Every unit is biased at every code, and a slice is turned off through the gate lines of
+its cascodes, NMOS to vss and PMOS to vdd. The gates then keep the same network at every
+code, so the follower load does not change with the code. This departs from the plan,
+which turns the units off through their own gate bias lines (design review, G1).
+
+The unit positions of a side pair off about the centre of the row. The central pair
+holds the one-unit slice and a dummy, and the other 31 pairs follow the ruler sequence
+5, 4, 5, 3, 5, 4, 5, 2 and so on, so that each slice of 2 to 32 units has its centroid
+on the centre, and one dummy closes each end. ``design.centroid_order`` gives the order
+and ``tests/test_gain_stage.py`` checks it.
+
+Gate networks
+~~~~~~~~~~~~~
+
+The 66 NMOS units present 132 fingers of 0.3 um, 60.6 fF at the review's 1.53 fF/um, so
+CN passes alpha_n = 6.3 / (6.3 + 60.6) = 0.094 of the signal (0.096 in the AC run at
+1.95 GHz). RN sets the NMOS coupling corner at 1 / (2 pi 179 kohm 67 fF) = 13 MHz.
+
+Each PMOS ladder section has its own corner at 1 / (2 pi 2.91 kohm 97.3 fF) = 562 MHz.
+The sections load one another and the 60.6 fF of PMOS gate, so the ladder passes 0.29 of
+the signal at high frequency and 0.20 at 1.95 GHz, and it is 3 dB below its
+high-frequency value at 1.92 GHz. That corner is above the plan's range of 0.5 to
+1 GHz (G6).
+
+The ripple fraction across the PMOS gates and sources is 1 minus the gates' voltage over
+vdd with the signal side held still. With the first ladder node on vss, the middle nodes
+on vdd and the gates' bias line ideal, the nodal equations of the ladder give 0.0043 at
+100 MHz, and an AC run of the same ladder with the kit's rppd, cap_cmim and the PMOS array
+gives 0.0036 (``tests/test_gain_stage.py``). Both are far below the plan's 0.09. In the
+whole tap ``vbpg`` does not follow vdd exactly, and the fraction at the gates reads
+0.0026 at 100 MHz and up to 0.007 near 20 MHz at tt.
+
+Unit mismatch
+~~~~~~~~~~~~~
+
+The kit's mismatch library gives threshold mismatch coefficients of 3.9 mV um for the lv
+NMOS and 2.2 mV um for the lv PMOS. The unit NMOS (0.6 um x 0.13 um) then has 13.96 mV
+at 1 sigma and the unit PMOS (0.6 um x 0.18 um) 6.69 mV. At the units' gm/ID of about 16
+and 12, the unit currents differ between the two sides by 31.6 % and 11.4 % at 1 sigma.
+The fixed 3-sigma unit mismatch of the ripple bench is the larger of the two,
+M = 3 x 0.316 = 0.95, and a code with N units per side takes M / sqrt(N). This is
+conservative for the PMOS part of the ripple current.
+
+Ripple budget
+~~~~~~~~~~~~~
+
+At code c both the in-band transconductance and the ripple current of a side grow with
+c, while the mismatch falls with sqrt(c). The 3-sigma rejection of code c is therefore
+that of code +1 plus 10 log10(c), so code +1 sets the row and +63 has 18 dB more.
+
+At code +1 and tt the in-band transconductance abs(Y(+1) − Y(+0)) is 0.69 uS. For 30 dB
+at 3 sigma the ripple current of a side may then be at most 0.69 / (31.6 x 0.95) =
+0.023 uS. The AC runs of the whole tap's schematic give the terms below for one unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Ripple current of a side at code +1, tt
+   * - NMOS and PMOS unit currents following the reference (10 kHz, they cancel)
+     - 0.004 uS
+   * - The same above 1 MHz, where the two bias lines' decoupling separates them (G4)
+     - about 0.22 uS, largest near 20 MHz
+   * - PMOS gate ripple fraction times gm of the PMOS unit (26 uS)
+     - 0.07 uS at 100 MHz, 0.18 uS near 20 MHz
+   * - NMOS gate, ripple at ``nx`` (−36.8 dB) times alpha_n times gm (40 uS)
+     - 0.06 uS
+   * - Allowed for 30 dB at 3 sigma
+     - 0.023 uS
+
+The largest term is the reference's own supply sensitivity, 6.7 %/V of 2.46 uA per unit,
+which reaches the output once the NMOS and PMOS bias lines stop tracking each other
+above about 1 MHz. The ripple must fall by about 20 dB before the row can be met at
+3 sigma.
+
+The ripple bench on the whole tap's schematic (``signoff sim signoff/tap_whole.toml
+ripple --schematic --samples 0`` on this release's design point) reads the figures below.
+Code +1 decides at every corner. The nominal figures of a symmetric schematic are above
+170 dB and show only that the two sides are equal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - sf
+     - fs
+   * - 3-sigma rejection at code +1 (dB)
+     - 6.2
+     - −9.0
+     - −11.4
+     - 7.8
+     - 0.6
+     - 5.6
+     - 6.7
+
+The 20-sample Monte Carlo at tt (the same command without ``--samples 0``) reads 7.9 to
+22.1 dB from the sampled mismatch alone and 2.1 to 8.1 dB for the row's figure.
+
+Follower load and delay
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The array loads each follower through the closed switch set: CN in series with the NMOS
+gates (5.8 fF), the PMOS ladder, whose first section is partly resistive in the band,
+and the junctions of both switch sets. The delay bench of the whole tap reads 50.7 to
+56.0 ps at tt on the schematic, against 60.4 to 67.6 ps with the 47 fF stand-in and 54.3
+to 58.0 ps with no load at all, so the ladder's resistance lowers the follower's output
+time constant. The least delay falls to 46.4 ps at ff_cold, and the delay cell must be
+re-centred with the real array as its load (G5). The delay moves by less than 0.1 ps
+between codes 0, +63 and −63.
+
+Power
+~~~~~
+
+The gain stage draws the four bias branches of 12.3 uA each at tt and about 2.2 uA per
+unit, 0.28 mA at full scale. The power bench of the whole tap's schematic reads
+0.942 mW at tt and 1.339 mW at ff_hot, both at full scale and 1.2 V, against 1.5 mW.

@@ -1,0 +1,80 @@
+densetap tap supply ripple rejection testbench
+* For each code, the in-band transconductance at 1.95 GHz from the input, and
+* the transconductance from an AC source on vdd to the output currents from
+* 10 kHz to 100 MHz. The zero codes of both sign bits are run too, because the
+* in-band figure is taken as Y(c) - Y(0).
+
+.param vdd=1.2
+
+Vdd vdd 0 dc {vdd} ac 0
+Vin drive 0 dc 0 ac 1
+Edrive_p src_p 0 drive 0 0.5
+Edrive_n src_n 0 drive 0 -0.5
+Rsource_p src_p in_p 4.5
+Rsource_n src_n in_n 4.5
+
+Xtap in_p in_n nx_p nx_n out_p out_n sign b5 b4 b3 b2 b1 b0 vdd 0 tap
+
+* the follower wells' junctions to the substrate, drawn by the layout generator
+.include $ROOT/build/gds/tap.wells.spice
+Xwells nx_p nx_n 0 tap_wells
+
+* receiver input
+Vreceiver receiver 0 0.6
+Vsense_p out_p load_p 0
+Vsense_n out_n load_n 0
+Rload_p load_p receiver 25
+Rload_n load_n receiver 25
+
+Vsign sign 0 dc 0
+Vb5 b5 0 dc 0
+Vb4 b4 0 dc 0
+Vb3 b3 0 dc 0
+Vb2 b2 0 dc 0
+Vb1 b1 0 dc 0
+Vb0 b0 0 dc 0
+
+.control
+* Loop variables are strings, because a vector lives only in the plot of the analysis that made it.
+* The code number carries the sign bit as its hundreds.
+set appendwrite
+op
+let supply_level = v(vdd)
+set level = "$&supply_level"
+foreach code 0 1 2 4 8 16 32 63 100 163
+  let code_sign = floor($code / 100)
+  let code_magnitude = $code - 100 * code_sign
+  set sgn = "$&code_sign"
+  set mag = "$&code_magnitude"
+  alter vsign dc = $level * $sgn
+  alter vb5 dc = $level * (floor($mag / 32) - 2 * floor($mag / 64))
+  alter vb4 dc = $level * (floor($mag / 16) - 2 * floor($mag / 32))
+  alter vb3 dc = $level * (floor($mag / 8) - 2 * floor($mag / 16))
+  alter vb2 dc = $level * (floor($mag / 4) - 2 * floor($mag / 8))
+  alter vb1 dc = $level * (floor($mag / 2) - 2 * floor($mag / 4))
+  alter vb0 dc = $level * ($mag - 2 * floor($mag / 2))
+
+  * in-band transconductance
+  alter vin ac = 1
+  alter vdd ac = 0
+  ac lin 1 1.95g 1.95g
+  let y = (i(vsense_p) - i(vsense_n)) / (v(in_p) - v(in_n))
+  let code_sign = 0 * y + $sgn
+  let code_magnitude = 0 * y + $mag
+  wrdata ripple_signal.txt y code_sign code_magnitude
+
+  * supply transconductance to each output
+  alter vin ac = 0
+  alter vdd ac = 1
+  ac dec 10 10k 100meg
+  let yd = (i(vsense_p) - i(vsense_n)) / v(vdd)
+  let yp = i(vsense_p) / v(vdd)
+  let yn = i(vsense_n) / v(vdd)
+  let code_sign = 0 * yd + $sgn
+  let code_magnitude = 0 * yd + $mag
+  wrdata ripple_supply.txt yd yp yn code_sign code_magnitude
+  echo "code $code done"
+end
+.endc
+
+.end
