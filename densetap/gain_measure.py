@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import SUPPLY_BAND_HZ, MeasureError, in_band
+from .measure import SUPPLY_BAND_HZ, MeasureError, in_band, read_rows, report
 
 LOAD_OHM = 25
 SIGN_HZ = 1e8
@@ -58,39 +58,6 @@ def parse_code(sign, magnitude, where):
 
 def near(frequency, target):
     return abs(frequency - target) <= FREQUENCY_RTOL * target
-
-
-def read_rows(path, count):
-    """Rows of an ngspice wrdata file of `count` vectors, in file order: line number, frequency and the complex vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    columns = 3 * count
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(values) != columns:
-            raise MeasureError(f"{path}:{number}: expected {columns} columns, frequency, real and imaginary part per vector, found {len(values)}")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
-
-        # check every vector's frequency column against the first
-        frequency = values[0]
-        for index in range(1, count):
-            if not math.isclose(values[3 * index], frequency, rel_tol=1e-9, abs_tol=0):
-                raise MeasureError(f"{path}:{number}: the frequency column of vector {index + 1} disagrees with the first")
-
-        vectors = [complex(values[3 * index + 1], values[3 * index + 2]) for index in range(count)]
-        rows.append((number, frequency, vectors))
-    if not rows:
-        raise MeasureError(f"{path}: no rows")
-    return rows
 
 
 def row_code(path, number, sign, magnitude):
@@ -400,19 +367,12 @@ def main(argv=None):
     power_parser = commands.add_parser("power", help="largest power over the codes from the power bench")
     power_parser.add_argument("file")
     args = parser.parse_args(argv)
-    try:
-        if args.command == "codes":
-            figures = codes(args.file)
-        elif args.command == "ripple":
-            figures = ripple(args.signal_file, args.supply_file, args.mismatch)
-        else:
-            figures = power(args.file)
-    except MeasureError as error:
-        print(f"gain_measure: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    commands = {
+        "codes": lambda: codes(args.file),
+        "ripple": lambda: ripple(args.signal_file, args.supply_file, args.mismatch),
+        "power": lambda: power(args.file),
+    }
+    return report("gain_measure", commands[args.command])
 
 
 if __name__ == "__main__":

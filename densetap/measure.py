@@ -16,8 +16,8 @@ class MeasureError(ValueError):
     pass
 
 
-def read_vectors(path, count):
-    """Frequency and `count` complex vectors from an ngspice wrdata file, which repeats the frequency for each vector."""
+def read_rows(path, count):
+    """Rows of an ngspice wrdata file of `count` vectors, in file order: line number, frequency and the complex vectors."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -33,22 +33,31 @@ def read_vectors(path, count):
             raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
         if len(values) != columns:
             raise MeasureError(f"{path}:{number}: expected {columns} columns, frequency, real and imaginary part per vector, found {len(values)}")
-        rows.append(values)
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+
+        # check every vector's frequency column against the first
+        frequency = values[0]
+        for index in range(1, count):
+            if not math.isclose(values[3 * index], frequency, rel_tol=1e-9, abs_tol=0):
+                raise MeasureError(f"{path}:{number}: the frequency column of vector {index + 1} disagrees with the first")
+
+        vectors = [complex(values[3 * index + 1], values[3 * index + 2]) for index in range(count)]
+        rows.append((number, frequency, vectors))
+    if not rows:
+        raise MeasureError(f"{path}: 0 points, the file holds no rows")
+    return rows
+
+
+def read_vectors(path, count):
+    """Frequency and `count` complex vectors from an ngspice wrdata file, which repeats the frequency for each vector."""
+    rows = read_rows(path, count)
     if len(rows) < 3:
         raise MeasureError(f"{path}: {len(rows)} points, at least 3 are needed")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
-
-    # check the frequency columns
-    frequency = table[:, 0]
+    frequency = np.array([row[1] for row in rows])
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequencies do not rise")
-    for index in range(1, count):
-        if not np.allclose(table[:, 3 * index], frequency, rtol=1e-9, atol=0):
-            raise MeasureError(f"{path}: the frequency column of vector {index + 1} disagrees with the first")
-
-    return frequency, [table[:, 3 * index + 1] + 1j * table[:, 3 * index + 2] for index in range(count)]
+    return frequency, [np.array([row[2][index] for row in rows]) for index in range(count)]
 
 
 def read_transfer(path):
@@ -144,13 +153,15 @@ def main(argv=None):
     supply_parser = commands.add_parser("supply", help="supply ripple figures from the wrdata file of the supply bench (rp rn)")
     supply_parser.add_argument("file")
     args = parser.parse_args(argv)
+    return report("measure", lambda: supply(args.file) if args.command == "supply" else delay(args.files))
+
+
+def report(prefix, compute):
+    """Print the figures that compute returns as name = value lines, or its error, and return the exit code."""
     try:
-        if args.command == "supply":
-            figures = supply(args.file)
-        else:
-            figures = delay(args.files)
+        figures = compute()
     except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
+        print(f"{prefix}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
