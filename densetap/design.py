@@ -157,10 +157,6 @@ def centroid_order(bits=BITS, end_dummies=1):
     return [None] * end_dummies + left + right + [None] * end_dummies
 
 
-def _scaled(size, times):
-    return dict(size, w=float(size["w"]) * times, ng=int(size.get("ng", 1)) * times)
-
-
 def gain_devices(point):
     gain, bias = point["gain"], point["bias"]
     found = []
@@ -202,8 +198,8 @@ def gain_devices(point):
 
         # slice cascodes, which turn a slice off through their gate lines
         for bit in range(BITS):
-            found.append(_mos(f"MCN{bit}{up}", "sg13_lv_nmos", f"out_{side}", f"cn{bit}", f"dn{bit}_{side}", "vss", _scaled(gain["cascode_n"], 2 ** bit), group))
-            found.append(_mos(f"MCP{bit}{up}", "sg13_lv_pmos", f"out_{side}", f"cp{bit}", f"dp{bit}_{side}", "vdd", _scaled(gain["cascode_p"], 2 ** bit), group))
+            found.append(_mos(f"MCN{bit}{up}", "sg13_lv_nmos", f"out_{side}", f"cn{bit}", f"dn{bit}_{side}", "vss", _times(gain["cascode_n"], 2 ** bit), group))
+            found.append(_mos(f"MCP{bit}{up}", "sg13_lv_pmos", f"out_{side}", f"cp{bit}", f"dp{bit}_{side}", "vdd", _times(gain["cascode_p"], 2 ** bit), group))
 
     # unit bias lines, diodes of the unit devices fed by copies of the reference
     group = "gain_bias"
