@@ -83,9 +83,11 @@ symmetry:
 GAIN_CORNERS ?= tt
 GAIN_SAMPLES ?= 0
 gain: venv netlist gds
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/tap_whole.toml delay power --schematic --samples 0 --out $(BUILD)/signoff/whole.delay
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/tap_whole.toml codes --schematic --samples 0 --corner $(GAIN_CORNERS) --out $(BUILD)/signoff/whole.codes
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/tap_whole.toml ripple --schematic --samples $(GAIN_SAMPLES) --out $(BUILD)/signoff/whole.ripple
+	export PATH=$(abspath $(VENV))/bin:$$PATH; status=0; \
+	signoff sim signoff/tap_whole.toml delay power --schematic --samples 0 --out $(BUILD)/signoff/whole.delay || status=1; \
+	signoff sim signoff/tap_whole.toml codes --schematic --samples 0 --corner $(GAIN_CORNERS) --out $(BUILD)/signoff/whole.codes || status=1; \
+	signoff sim signoff/tap_whole.toml ripple --schematic --samples $(GAIN_SAMPLES) --out $(BUILD)/signoff/whole.ripple || status=1; \
+	exit $$status
 
 # group delay of the last sign-off at every corner, for the documents
 plot: venv

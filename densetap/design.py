@@ -208,9 +208,14 @@ def gain_devices(point):
     found.append(_mos("MBP", "sg13_lv_pmos", "vbpg", "vbpg", "vdd", "vdd", gain["diode_p"], group))
     found.append(_mos("MBPC", "sg13_lv_nmos", "vbpg", "nc", "nm4", "vss", _times(bias["cascode_n"], int(gain["sink_copies"])), group))
     found.append(_mos("MBPS", "sg13_lv_nmos", "nm4", "ng", "vss", "vss", _times(bias["core_n"], int(gain["sink_copies"])), group))
-    found.append(_mos("MBB", "sg13_lv_nmos", "vbnc", "vbnc", "vss", "vss", gain["cascode_diode_n"], group))
+
+    # Cascode lines, a diode at the cascodes' current density plus the drop of a resistor, so that the
+    # slice lines sit at that drop from their rail at every corner.
+    found.append(_mos("MBB", "sg13_lv_nmos", "yb", "yb", "vss", "vss", gain["cascode_diode_n"], group))
+    found += _chain("RBB", "vbnc", "yb", gain["cascode_offset_n"], group)
     found.append(_mos("MBBS", "sg13_lv_pmos", "vbnc", "pg", "vdd", "vdd", bias["core_p"], group))
-    found.append(_mos("MBC", "sg13_lv_pmos", "vbpc", "vbpc", "vdd", "vdd", gain["cascode_diode_p"], group))
+    found.append(_mos("MBC", "sg13_lv_pmos", "yc", "yc", "vdd", "vdd", gain["cascode_diode_p"], group))
+    found += _chain("RBC", "yc", "vbpc", gain["cascode_offset_p"], group)
     found.append(_mos("MBCC", "sg13_lv_nmos", "vbpc", "nc", "nm5", "vss", bias["cascode_n"], group))
     found.append(_mos("MBCS", "sg13_lv_nmos", "nm5", "ng", "vss", "vss", bias["core_n"], group))
 

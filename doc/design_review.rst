@@ -429,6 +429,38 @@ architecture and has had no review by a reviewer who had no part in it.
      - ``tests/test_gain_stage.py`` (ripple fraction); the corner is computed in
        ``doc/hand_calculation.rst``.
      - Open.
+   * - G7
+     - NMOS cascode line from a plain diode (0.5 µm × 3 µm). At ss_cold the NMOS slice
+       lines fell to 0.10 V and the NMOS units left saturation.
+     - Degrades gain and mirror accuracy at ss_cold
+     - Each cascode line is a diode at the cascodes' current density plus an rhigh
+       offset (0.35 V and 0.28 V at tt), so the slice lines stay near 0.3 V and
+       vdd − 0.25 V at every corner.
+     - Operating point at every corner on the whole tap's schematic.
+     - Fixed at schematic level (0.29 to 0.32 V).
+   * - G8
+     - Sign switches at ss_cold. ``nx`` sits at 0.56 V, so with 1.08 V on the gates at
+       −40 °C the NMOS of each transmission gate has 0.52 V of gate-source voltage, below
+       its threshold, and the PMOS 0.56 V, barely above. The closed set's resistance and
+       the array's load put a pole near 100 MHz. At +63 the phase at 100 MHz is −52°, so
+       the sign cannot be decided, and the in-band transconductance is 4 µS against
+       45 µS at tt.
+     - Blocks gain_sign and gain_monotonic at ss_cold
+     - None yet. A PMOS eight times wider brings the phase to −24° and costs 20 % of the
+       in-band gain at tt. The switch must see a lower signal level or a larger drive.
+     - Codes bench at ss_cold (``make gain GAIN_CORNERS=ss_cold``).
+     - Open.
+   * - G9
+     - Area. Drawn with the delay cell's blocks (a tap per device, a well per PMOS, a
+       channel between every two rows), the gain stage's blocks take 1125 µm of row
+       length, about 18000 µm² at the cell's width of 126 µm, and the tap would exceed
+       the area row's 20000 µm².
+     - Blocks area once the gain stage is drawn
+     - None yet. The unit rows, cascodes and logic need a denser style with shared
+       wells and taps.
+     - Block sizes from the layout generator's own blocks (``layout/tap_blocks.py``),
+       summed by an exploration script that is not part of the project.
+     - Open.
 
 Not reviewed
 ------------

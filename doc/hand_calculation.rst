@@ -548,8 +548,9 @@ network, a row of 66 unit positions and six slice cascodes of each type.
        reference current by a copy of MP1 and by a cascoded copy of MN1
      - 3.0 / 0.13 and 3.0 / 0.18, 10 fingers
    * - Cascode bias (shared)
-     - diodes MBB (``vbnc``) and MBC (``vbpc``) fed with the reference current
-     - 0.5 / 3 and 1.5 / 1
+     - diodes MBB and MBC at the cascodes' current density, each with an rhigh offset
+       RBB or RBC, fed with the reference current; they give ``vbnc`` and ``vbpc``
+     - 1.5 / 0.13 in 5 fingers; 0.5 x 9.5 um (28.4 kohm) and 0.5 x 7.6 um (22.8 kohm)
    * - Logic (shared)
      - an inverter for ``sign`` and three for each bit; the ``cn`` inverter pulls up to
        ``vbnc`` and the ``cp`` inverter pulls down to ``vbpc``
@@ -557,6 +558,17 @@ network, a row of 66 unit positions and six slice cascodes of each type.
    * - Decoupling (shared)
      - ``vbpg`` and ``vbpc`` to vdd, ``vbn`` and ``vbnc`` to vss
      - PMOS 80 / 2, NMOS 10 / 2
+
+The cascode lines sit one cascode gate-source voltage plus the offset drop (0.35 V and
+0.28 V at tt) from their rails, so the NMOS slice lines stay near 0.3 V and the PMOS
+slice lines near vdd − 0.25 V at every corner. A first version took ``vbnc`` from a plain
+0.5 / 3 diode, and at ss_cold the NMOS slice lines fell to 0.10 V and the NMOS units left
+saturation (design review, G7).
+
+The sign switches are transmission gates at the follower's output level, 0.47 V at tt and
+0.56 V at ss_cold. At ss_cold and 1.08 V their NMOS is below its threshold and their PMOS
+barely above it, so the closed set forms a pole near 100 MHz with the array's load, and
+the codes bench cannot decide the sign there (G8).
 
 Every unit is biased at every code, and a slice is turned off through the gate lines of
 its cascodes, NMOS to vss and PMOS to vdd. The gates then keep the same network at every
@@ -608,29 +620,33 @@ At code c both the in-band transconductance and the ripple current of a side gro
 c, while the mismatch falls with sqrt(c). The 3-sigma rejection of code c is therefore
 that of code +1 plus 10 log10(c), so code +1 sets the row and +63 has 18 dB more.
 
-At code +1 and tt the in-band transconductance abs(Y(+1) − Y(+0)) is 0.69 uS. For 30 dB
-at 3 sigma the ripple current of a side may then be at most 0.69 / (31.6 x 0.95) =
-0.023 uS. The AC runs of the whole tap's schematic give the terms below for one unit.
+At code +1 and tt the in-band transconductance abs(Y(+1) − Y(+0)) is 0.77 uS. For 30 dB
+at 3 sigma the ripple current of a side may then be at most 0.77 / (31.6 x 0.95) =
+0.026 uS. The AC runs of the whole tap's schematic give the terms below for one unit.
 
 .. list-table::
    :header-rows: 1
 
    * - Path
      - Ripple current of a side at code +1, tt
-   * - NMOS and PMOS unit currents following the reference (10 kHz, they cancel)
-     - 0.004 uS
-   * - The same above 1 MHz, where the two bias lines' decoupling separates them (G4)
-     - about 0.22 uS, largest near 20 MHz
+   * - Unit currents following the reference, from 10 kHz. The NMOS and PMOS changes
+       cancel only in part, because the offset drop of each cascode line moves with the
+       reference and shifts the slice lines.
+     - 0.20 uS
+   * - The same above 1 MHz, where the decoupling of ``vbpg`` to vdd and of ``vbn`` to
+       vss stop the two unit currents following the reference at different
+       frequencies (G4)
+     - up to 0.51 uS, largest near 16 MHz
    * - PMOS gate ripple fraction times gm of the PMOS unit (26 uS)
      - 0.07 uS at 100 MHz, 0.18 uS near 20 MHz
    * - NMOS gate, ripple at ``nx`` (−36.8 dB) times alpha_n times gm (40 uS)
      - 0.06 uS
    * - Allowed for 30 dB at 3 sigma
-     - 0.023 uS
+     - 0.026 uS
 
-The largest term is the reference's own supply sensitivity, 6.7 %/V of 2.46 uA per unit,
-which reaches the output once the NMOS and PMOS bias lines stop tracking each other
-above about 1 MHz. The ripple must fall by about 20 dB before the row can be met at
+The largest terms come from the reference's own supply sensitivity, 6.7 %/V of 2.46 uA
+per unit at tt, which reaches the outputs wherever the NMOS and PMOS bias paths stop
+tracking each other. The ripple must fall by about 26 dB before the row can be met at
 3 sigma.
 
 The ripple bench on the whole tap's schematic (``signoff sim signoff/tap_whole.toml
@@ -650,16 +666,70 @@ Code +1 decides at every corner. The nominal figures of a symmetric schematic ar
      - sf
      - fs
    * - 3-sigma rejection at code +1 (dB)
-     - 6.2
-     - −9.0
-     - −11.4
-     - 7.8
-     - 0.6
-     - 5.6
-     - 6.7
+     - 4.1
+     - −7.6
+     - −20.1
+     - 6.1
+     - 5.2
+     - 3.0
+     - 5.0
 
-The 20-sample Monte Carlo at tt (the same command without ``--samples 0``) reads 7.9 to
-22.1 dB from the sampled mismatch alone and 2.1 to 8.1 dB for the row's figure.
+The 20-sample Monte Carlo at tt (the same command without ``--samples 0``) reads 7.0 to
+20.5 dB from the sampled mismatch alone and −0.02 to 5.5 dB for the row's figure.
+
+Attempts on the ripple row
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt below was an AC run of the whole tap's schematic at tt with the exploration
+scripts of this release, which are not part of the project. The side ripple is the
+largest code-dependent ripple current of one side at code +1 from 10 kHz to 100 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - In band at +1 (uS)
+     - Side ripple (uS)
+     - Outcome
+   * - Three ladder sections, every inner node on vdd
+     - 0.58
+     - 0.95
+     - The first coupling capacitor carried vdd into ``nx`` (−28.4 dB, G3)
+   * - Three sections, first node on vss
+     - 0.97
+     - 1.37
+     - Ripple fraction 0.050 at 100 MHz, PMOS gate ripple dominant
+   * - Four sections, first node on vss, larger ``vbpg`` decoupling
+     - 0.69
+     - 0.26
+     - Reference ripple dominant (G4); 3-sigma figure 6.2 dB at tt. The cascode lines of
+       G7 were added afterwards, and the ripple of the offset resistors' drop took the
+       figure to 4.1 dB (this release)
+   * - Four sections of 193 fF and 3.95 kohm, corner 0.64 GHz as the plan asks
+     - 1.09
+     - 0.93
+     - Ripple fraction 0.031 at 100 MHz and ``nx`` at −31.8 dB; not kept
+   * - PMOS cascodes on MP1 and MP2 of the reference
+     - 
+     - 
+     - Reference sensitivity 6.7 to 4.1 %/V at tt and 9.3 to 4.4 %/V at ss_hot, short of
+       the 1 %/V that the row needs; not kept
+   * - The four unit bias lines filtered below 10 kHz through a PMOS of 0.15 um x 2 um
+       held at zero gate-source voltage
+     - 0.03
+     - 0.04
+     - Leakage into the filtered lines took ``vbn`` from 0.50 V to 0.07 V and turned
+       the units off; not kept
+
+The reference's sensitivity sets a floor that no sizing of the gain stage removes. In
+weak inversion a unit's current moves by the same fraction S as the reference whatever
+its threshold offset, so the two sides' currents differ by S I times their mismatch. For
+30 dB at 3 sigma with M = 0.95 and 0.77 uS in band, S I M must stay below 0.026 uA/V,
+which with 2.46 uA per unit asks for S below 1.1 %/V. The constant-gm reference gives
+6.7 %/V at tt and 9.3 %/V at ss_hot. Larger NMOS units (lower M) and more signal at the
+PMOS gates (more in-band transconductance) each buy a factor of 2 to 3, and both cost
+delay-cell load or the ladder's corner. With the present delay cell and reference the
+row is out of reach.
 
 Follower load and delay
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -679,3 +749,26 @@ Power
 The gain stage draws the four bias branches of 12.3 uA each at tt and about 2.2 uA per
 unit, 0.28 mA at full scale. The power bench of the whole tap's schematic reads
 0.942 mW at tt and 1.339 mW at ff_hot, both at full scale and 1.2 V, against 1.5 mW.
+
+Planted faults of the gain stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both faults are patches of ``densetap/design.py`` in ``tests/faults/``. They wait for the
+gain stage's layout before they become ``[[fault]]`` entries of the sign-off, and
+``tests/test_gain_faults.py`` runs each on a patched copy of the whole tap's schematic
+at tt.
+
+``sign_switch_swapped.patch`` exchanges the gate nets of the two switch sets, so sign 0
+closes the straight set. The split-gate inverter then inverts the signal, and the codes
+bench reads −0.56 uS at +1 and −29.7 uS at +63 at 100 MHz, the opposite of the clean
+schematic.
+
+``pmos_narrowed.patch`` draws the p side's b0 PMOS at 0.3 um instead of 0.6 um. At code
++1 only that unit and its partner on the n side carry current, and with equal devices
+their ripple currents cancel in the differential output. A PMOS that loses a fraction d
+of its current leaves d times the PMOS part of a side's ripple current, about 0.2 uS at
+tt (the PMOS gate ripple and the PMOS share of the reference's ripple in the table
+above), against 0.77 uS in band. The nominal rejection therefore falls below 30 dB once
+d exceeds 0.77 / (31.6 x 0.2) = 0.12, that is below 0.53 um of width. At half width it
+should read 20 log10(0.77 / (0.5 x 0.2)) = 17.7 dB. The ripple bench reads 16.3 dB on the
+patched schematic at tt, against 204 dB on the clean one.
