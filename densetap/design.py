@@ -167,11 +167,15 @@ def gain_devices(point):
         up = side.upper()
         group = f"gain_{side}"
 
+        # Couple the follower output onto a node held at vss, so that the sign switches are NMOS with the whole
+        # supply on their gates. At the follower's own level they barely conduct at ss_cold.
+        coupling = gain["coupling_s"]
+        found.append(_cap(f"CS{up}", f"u_{side}", f"nx_{side}", coupling["c"], group))
+        found += _chain(f"RU{up}", f"u_{side}", "vss", coupling["r"], group)
+
         # sign switch sets, named by the polarity they give; the inverter inverts, so the non-inverting set crosses
-        found.append(_mos(f"MNONINVN{up}", "sg13_lv_nmos", f"sig_{side}", "sign_b", f"nx_{other}", "vss", gain["switch_n"], group))
-        found.append(_mos(f"MNONINVP{up}", "sg13_lv_pmos", f"sig_{side}", "sign", f"nx_{other}", "vdd", gain["switch_p"], group))
-        found.append(_mos(f"MINVN{up}", "sg13_lv_nmos", f"sig_{side}", "sign", f"nx_{side}", "vss", gain["switch_n"], group))
-        found.append(_mos(f"MINVP{up}", "sg13_lv_pmos", f"sig_{side}", "sign_b", f"nx_{side}", "vdd", gain["switch_p"], group))
+        found.append(_mos(f"MNONINV{up}", "sg13_lv_nmos", f"sig_{side}", "sign_b", f"u_{other}", "vss", gain["switch_n"], group))
+        found.append(_mos(f"MINV{up}", "sg13_lv_nmos", f"sig_{side}", "sign", f"u_{side}", "vss", gain["switch_n"], group))
 
         # NMOS gates, low coupling corner
         coupling = gain["coupling_n"]

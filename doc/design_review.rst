@@ -109,7 +109,11 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        calculation shows takes code +1 below 30 dB at the nominal corners.
      - ``[[fault]] pmos_narrowed`` failing spec:ripple_rejection, with the hand
        calculation beside it in the test.
-     - Not run yet. Comes with the gain stage (unbuilt:fault:pmos_narrowed).
+     - The patch halves the p side's b0 PMOS (0.3 µm against the 0.53 µm that the hand
+       calculation allows). ``tests/test_gain_faults.py`` reads 16.3 dB at code +1 and
+       tt on the patched schematic (17.7 dB by hand) against 204 dB on the clean one.
+       The ``[[fault]]`` waits for the layout, and it can only be caught once
+       ripple_rejection passes (unbuilt:fault:pmos_narrowed).
    * - R7
      - Delay bench with no gain code set. Switching unit gates to the rails changes the
        follower load with the code, and the cell delay moves by up to 26 ps between codes
@@ -131,10 +135,10 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        set, which crosses the wires.
      - Codes bench, a unit test of the chain sign at 100 MHz against a hand calculation,
        and ``[[fault]] sign_switch_swapped`` failing spec:gain_sign.
-     - Codes bench on the whole tap's schematic: no wrong sign at six corners; at
-       ss_cold the sign of +63 at 100 MHz is undecided (phase outside 20°). The unit
-       test of the chain sign passes. The fault waits for the gain stage's layout
-       (unbuilt:fault:sign_switch_swapped).
+     - Codes bench on the whole tap's schematic: no wrong sign at any of the seven
+       corners. The unit test of the chain sign passes, and ``tests/test_gain_faults.py``
+       shows the swapped sets inverting every code on the schematic. The ``[[fault]]``
+       waits for the gain stage's layout (unbuilt:fault:sign_switch_swapped).
    * - R9
      - Large input at ss_cold. The follower charges its load only with its bias current
        (about 160 µA), so it slews above about 32 mV of output at 2 GHz. IIP3 lands near
@@ -186,7 +190,7 @@ there in ``signoff/pending``, which CI prints at the end of every run.
      - Codes bench.
      - The slices are turned off through their cascodes (G1), so an off unit reaches the
        output only through a cascode that is off. The codes bench prints
-       ``zero_leak_lsb``, 0.007 LSB or less at six corners on the schematic, without
+       ``zero_leak_lsb``, 0.008 LSB or less at every corner on the schematic, without
        neutralising devices. The row stays on tap:spec:gain_monotonic until the layout.
    * - S3
      - Monte Carlo runs only at tt. Take a tap whose worst sample reads 31 dB there. At
@@ -414,7 +418,7 @@ architecture and has had no review by a reviewer who had no part in it.
      - Delay with the real array. The array loads each follower partly through
        resistors of the PMOS ladder, which lowers the follower's output time constant.
        On the schematic the least delay falls from 60.4 ps with the 47 fF stand-in to
-       50.7 ps at tt and 46.4 ps at ff_cold.
+       52.5 ps at tt and 47.1 ps at ff_cold.
      - Blocks group_delay_min once the gain stage is in the signed-off cell
      - None yet. The delay cell must be re-centred with the real array as its load.
      - Delay bench of the whole tap (``make gain``).
@@ -446,10 +450,12 @@ architecture and has had no review by a reviewer who had no part in it.
        the sign cannot be decided, and the in-band transconductance is 4 µS against
        45 µS at tt.
      - Blocks gain_sign and gain_monotonic at ss_cold
-     - None yet. A PMOS eight times wider brings the phase to −24° and costs 20 % of the
-       in-band gain at tt. The switch must see a lower signal level or a larger drive.
-     - Codes bench at ss_cold (``make gain GAIN_CORNERS=ss_cold``).
-     - Open.
+     - Each follower output is coupled through CS (151 fF) onto a node held at vss by
+       RU, and the switch sets are NMOS with the whole supply on their gates. A PMOS
+       eight times wider had only brought the phase to −24° and cost 20 % of the in-band
+       gain at tt.
+     - Codes bench at every corner (``make gain GAIN_CORNERS=...``).
+     - Fixed at schematic level.
    * - G9
      - Area. Drawn with the delay cell's blocks (a tap per device, a well per PMOS, a
        channel between every two rows), the gain stage's blocks take 1125 µm of row

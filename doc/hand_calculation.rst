@@ -523,15 +523,18 @@ network, a row of 66 unit positions and six slice cascodes of each type.
    * - Part
      - Devices (each side unless noted)
      - Size
-   * - Non-inverting set (MNONINVN, MNONINVP)
-     - transmission gate from the other side's ``nx`` to ``sig``, closed by sign 0
-     - NMOS 4 / 0.13, PMOS 8 / 0.13
-   * - Inverting set (MINVN, MINVP)
-     - transmission gate from the own side's ``nx`` to ``sig``, closed by sign 1
+   * - Switch coupling
+     - CS from ``nx`` to ``u``, RU from ``u`` to vss
+     - 10 x 10 um (151 fF), rhigh 6 x 0.5 x 15 um (268 kohm)
+   * - Non-inverting set (MNONINV)
+     - NMOS from the other side's ``u`` to ``sig``, closed by sign 0
+     - 2 / 0.13 in 2 fingers
+   * - Inverting set (MINV)
+     - NMOS from the own side's ``u`` to ``sig``, closed by sign 1
      - as above
    * - NMOS gate network
      - CN from ``sig`` to ``gn``, RN from ``gn`` to ``vbn``
-     - 2 x 2 um (6.3 fF), rhigh 4 x 0.5 x 15 um (179 kohm)
+     - 2 x 2 um (6.3 fF), rhigh 6 x 0.5 x 15 um (268 kohm)
    * - PMOS gate network
      - four sections CP and RP from ``sig`` to ``gp``; RP1 to vss, RP2 and RP3 to vdd,
        RP4 to ``vbpg``
@@ -565,10 +568,14 @@ slice lines near vdd − 0.25 V at every corner. A first version took ``vbnc`` f
 0.5 / 3 diode, and at ss_cold the NMOS slice lines fell to 0.10 V and the NMOS units left
 saturation (design review, G7).
 
-The sign switches are transmission gates at the follower's output level, 0.47 V at tt and
-0.56 V at ss_cold. At ss_cold and 1.08 V their NMOS is below its threshold and their PMOS
-barely above it, so the closed set forms a pole near 100 MHz with the array's load, and
-the codes bench cannot decide the sign there (G8).
+Each follower output reaches its switches through CS onto a node ``u`` that RU holds at
+vss, so the sign switches are NMOS devices with the whole supply on their gates at every
+corner. A first version switched ``nx`` itself with transmission gates. At the
+follower's level of 0.56 V at ss_cold and 1.08 V their NMOS stayed below its threshold
+and their PMOS barely above it, the closed set formed a pole near 100 MHz with the
+array's load, and the codes bench could not decide the sign there (G8). RU against CS
+and the ``sig`` load puts another high-pass corner near 3 MHz, so the chain phase at
+100 MHz stays within 13 degrees at every corner.
 
 Every unit is biased at every code, and a slice is turned off through the gate lines of
 its cascodes, NMOS to vss and PMOS to vdd. The gates then keep the same network at every
@@ -586,7 +593,7 @@ Gate networks
 
 The 66 NMOS units present 132 fingers of 0.3 um, 60.6 fF at the review's 1.53 fF/um, so
 CN passes alpha_n = 6.3 / (6.3 + 60.6) = 0.094 of the signal (0.096 in the AC run at
-1.95 GHz). RN sets the NMOS coupling corner at 1 / (2 pi 179 kohm 67 fF) = 13 MHz.
+1.95 GHz). RN sets the NMOS coupling corner at 1 / (2 pi 268 kohm 67 fF) = 8.9 MHz.
 
 Each PMOS ladder section has its own corner at 1 / (2 pi 2.91 kohm 97.3 fF) = 562 MHz.
 The sections load one another and the 60.6 fF of PMOS gate, so the ladder passes 0.29 of
@@ -666,16 +673,18 @@ Code +1 decides at every corner. The nominal figures of a symmetric schematic ar
      - sf
      - fs
    * - 3-sigma rejection at code +1 (dB)
-     - 4.1
-     - −7.6
-     - −20.1
-     - 6.1
-     - 5.2
-     - 3.0
-     - 5.0
+     - 5.8
+     - −0.7
+     - 1.6
+     - 7.1
+     - 5.7
+     - 4.3
+     - 7.1
 
-The 20-sample Monte Carlo at tt (the same command without ``--samples 0``) reads 7.0 to
-20.5 dB from the sampled mismatch alone and −0.02 to 5.5 dB for the row's figure.
+The 20-sample Monte Carlo at tt (the same command without ``--samples 0``) reads 5.3 to
+22.9 dB from the sampled mismatch alone and 0.8 to 7.0 dB for the row's figure. The codes
+bench's 10-sample Monte Carlo at tt finds no wrong sign and no falling step in any
+sample.
 
 Attempts on the ripple row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -704,7 +713,8 @@ largest code-dependent ripple current of one side at code +1 from 10 kHz to 100 
      - 0.26
      - Reference ripple dominant (G4); 3-sigma figure 6.2 dB at tt. The cascode lines of
        G7 were added afterwards, and the ripple of the offset resistors' drop took the
-       figure to 4.1 dB (this release)
+       figure to 4.1 dB; the switch coupling of G8 brought it back to 5.8 dB (this
+       release)
    * - Four sections of 193 fF and 3.95 kohm, corner 0.64 GHz as the plan asks
      - 1.09
      - 0.93
@@ -734,21 +744,21 @@ row is out of reach.
 Follower load and delay
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The array loads each follower through the closed switch set: CN in series with the NMOS
-gates (5.8 fF), the PMOS ladder, whose first section is partly resistive in the band,
-and the junctions of both switch sets. The delay bench of the whole tap reads 50.7 to
-56.0 ps at tt on the schematic, against 60.4 to 67.6 ps with the 47 fF stand-in and 54.3
-to 58.0 ps with no load at all, so the ladder's resistance lowers the follower's output
-time constant. The least delay falls to 46.4 ps at ff_cold, and the delay cell must be
-re-centred with the real array as its load (G5). The delay moves by less than 0.1 ps
-between codes 0, +63 and −63.
+The array loads each follower through CS and the closed switch set: CN in series with the
+NMOS gates (5.8 fF) and the PMOS ladder, whose first section is partly resistive in the
+band. The delay bench of the whole tap reads 52.5 to 58.0 ps at tt on the schematic,
+against 60.4 to 67.6 ps with the 47 fF stand-in and 54.3 to 58.0 ps with no load at all,
+so the ladder's resistance lowers the follower's output time constant. The least delay
+falls to 47.1 ps at ff_cold and the largest is 64.2 ps at ss_hot, with a spread of at most
+10.7 %. The delay cell must be re-centred with the real array as its load (G5). The delay
+moves by less than 0.1 ps between codes 0, +63 and −63.
 
 Power
 ~~~~~
 
 The gain stage draws the four bias branches of 12.3 uA each at tt and about 2.2 uA per
 unit, 0.28 mA at full scale. The power bench of the whole tap's schematic reads
-0.942 mW at tt and 1.339 mW at ff_hot, both at full scale and 1.2 V, against 1.5 mW.
+0.960 mW at tt and 1.330 mW at ff_hot, both at full scale and 1.2 V, against 1.5 mW.
 
 Planted faults of the gain stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

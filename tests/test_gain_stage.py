@@ -57,19 +57,18 @@ def test_sign_sets_are_named_by_polarity_and_exactly_one_is_closed():
     print("the non-inverting set crosses, and sign 0 closes it; the inverting set runs straight")
     for side, other in (("p", "n"), ("n", "p")):
         up = side.upper()
-        for kind in "NP":
-            assert BY_NAME[f"MNONINV{kind}{up}"].nets["s"] == f"nx_{other}"
-            assert BY_NAME[f"MINV{kind}{up}"].nets["s"] == f"nx_{side}"
+        assert BY_NAME[f"CS{up}"].nets == {"plus": f"u_{side}", "minus": f"nx_{side}"}
+        assert BY_NAME[f"MNONINV{up}"].nets["s"] == f"u_{other}"
+        assert BY_NAME[f"MINV{up}"].nets["s"] == f"u_{side}"
+        for name in ("MNONINV", "MINV"):
+            assert BY_NAME[f"{name}{up}"].model == "sg13_lv_nmos" and BY_NAME[f"{name}{up}"].nets["d"] == f"sig_{side}"
 
     # evaluate every switch at both sign values
     for sign in (0, 1):
         levels = {"sign": sign, "sign_b": 1 - sign}
         closed = set()
         for name in ("MNONINV", "MINV"):
-            states = []
-            for side in "PN":
-                states.append(levels[BY_NAME[f"{name}N{side}"].nets["g"]] == 1)
-                states.append(levels[BY_NAME[f"{name}P{side}"].nets["g"]] == 0)
+            states = [levels[BY_NAME[f"{name}{side}"].nets["g"]] == 1 for side in "PN"]
             assert len(set(states)) == 1, f"{name} is half closed at sign {sign}"
             if states[0]:
                 closed.add(name)
@@ -167,7 +166,8 @@ def test_pmos_ripple_fraction_against_ac_run(tmp_path):
 
 def test_chain_sign_at_code_63_against_hand_calculation(wells, tmp_path):
     """At 100 MHz the lattice passes k = C1 / (C1 + 4 C + C_gd of the follower), the follower passes about 0.95,
-    sign 0 crosses the wires and the NMOS units invert, so Y(+63) is 63 g_m alpha_n A and positive."""
+    the switch coupling CS passes nearly all, sign 0 crosses the wires and the NMOS units invert, so Y(+63) is
+    63 g_m alpha_n A and positive."""
     attenuator, lattice = POINT["attenuator"], POINT["lattice"]
     c1, c = mim(attenuator["c1"]), mim(lattice["c"])
     follower_gd = 0.3e-15 * POINT["follower"]["device"]["w"]
@@ -176,8 +176,15 @@ def test_chain_sign_at_code_63_against_hand_calculation(wells, tmp_path):
     gate = units * GAIN["unit_n"]["w"] * GATE_PER_UM
     alpha = mim(GAIN["coupling_n"]["c"]) / (mim(GAIN["coupling_n"]["c"]) + gate)
     unit_current = 12.3e-6 * int(GAIN["source_copies"]) * GAIN["unit_n"]["w"] / GAIN["diode_n"]["w"]
-    hand = 63 * 16 * unit_current * alpha * chain
-    print(f"hand: A {chain:.3f}, alpha_n {alpha:.3f}, unit {unit_current * 1e6:.2f} uA at gm/ID 16, Y(+63) = +{hand * 1e6:.1f} uS")
+
+    # At 100 MHz the ladder's first node is close to vss through its resistor, so the sig node carries the
+    # first ladder capacitor, and CS divides against it.
+    coupling = mim(GAIN["coupling_s"]["c"])
+    load = mim(GAIN["coupling_p"][0]["c"]) + mim(GAIN["coupling_n"]["c"]) * gate / (mim(GAIN["coupling_n"]["c"]) + gate)
+    switch = coupling / (coupling + load)
+    hand = 63 * 16 * unit_current * alpha * chain * switch
+    print(f"hand: A {chain:.3f}, CS divider {switch:.3f}, alpha_n {alpha:.3f}, unit {unit_current * 1e6:.2f} uA at gm/ID 16, "
+          f"Y(+63) = +{hand * 1e6:.1f} uS")
 
     # the codes bench itself, cut to code +63
     body = (ROOT / "benches" / "codes.sp").read_text().replace(WELLS, str(wells))
@@ -191,4 +198,8 @@ def test_chain_sign_at_code_63_against_hand_calculation(wells, tmp_path):
     print(f"codes bench at +63 and 100 MHz: {reading.real * 1e6:.1f} {reading.imag * 1e6:+.1f}j uS, phase {math.degrees(math.atan2(reading.imag, reading.real)):.1f} deg")
     assert low[4] == 0 and low[7] == 63
     assert reading.real > 0, "the chain gives the wrong sign at code +63"
-    assert 0.55 < reading.real / hand < 1.8
+
+    # The hand figure reads high, because it takes the unit current from the diode ratio and the gate from
+    # 1.53 fF/um, and at +63 the units run at a lower drain voltage than their diode. The window still fails
+    # a reading half or twice as large.
+    assert 0.45 < reading.real / hand < 1.0
