@@ -366,6 +366,20 @@ def ripple_supply(nominal=None, sigma=None, nominal_at="middle", sigma_at="middl
     return SWEEP, supply
 
 
+def edit_row(path, index, change):
+    """Replace one word of a file's row, given as (column, text), or cut the row to a number of words."""
+    if change is None:
+        return
+    lines = path.read_text().splitlines()
+    words = lines[index].split()
+    if isinstance(change, int):
+        words = words[:change]
+    else:
+        words[change[0]] = change[1]
+    lines[index] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def write_signal(path, signal, skip=(), extra=()):
     rows = [wrdata_row(1.95e9, [value], *code) for code, value in signal.items() if code not in skip]
     path.write_text("\n".join(rows + list(extra)) + "\n")
@@ -533,16 +547,7 @@ def test_faulty_signal_file_fails(tmp_path, fault, reason):
         skip = ((0, 8),)
         extra = (wrdata_row(1.9e9, [signal[(0, 8)]], 0, 8),)
     path = write_signal(tmp_path / "signal.txt", signal, skip, extra)
-    lines = path.read_text().splitlines()
-    words = lines[2].split()
-    if fault == "garbled":
-        words[2] = "0.0.1"
-    elif fault == "short_row":
-        words = words[:8]
-    elif fault == "not_finite":
-        words[1] = "NaN"
-    lines[2] = " ".join(words)
-    path.write_text("\n".join(lines) + "\n")
+    edit_row(path, 2, {"garbled": (2, "0.0.1"), "short_row": 8, "not_finite": (1, "NaN")}.get(fault))
     supply_path = write_supply(tmp_path / "supply.txt", *ripple_supply())
     with pytest.raises(MeasureError, match=reason):
         gain_measure.ripple(path, supply_path, MISMATCH)
@@ -582,16 +587,7 @@ def test_faulty_supply_file_fails(tmp_path, fault, reason):
         extra = tuple((tmp_path / "shifted.txt").read_text().splitlines())
         skip = tuple(((0, 1), index) for index in range(SWEEP.size))
     path = write_supply(tmp_path / "supply.txt", frequency, supply, skip=skip, extra=extra)
-    lines = path.read_text().splitlines()
-    words = lines[5].split()
-    if fault == "garbled":
-        words[4] = "1,5e-3"
-    elif fault == "short_row":
-        words = words[:14]
-    elif fault == "not_finite":
-        words[7] = "-inf"
-    lines[5] = " ".join(words)
-    path.write_text("\n".join(lines) + "\n")
+    edit_row(path, 5, {"garbled": (4, "1,5e-3"), "short_row": 14, "not_finite": (7, "-inf")}.get(fault))
     signal_path = write_signal(tmp_path / "signal.txt", ripple_signal())
     with pytest.raises(MeasureError, match=reason):
         gain_measure.ripple(signal_path, path, MISMATCH)
