@@ -110,8 +110,8 @@ there in ``signoff/pending``, which CI prints at the end of every run.
      - ``[[fault]] pmos_narrowed`` failing spec:ripple_rejection, with the hand
        calculation beside it in the test.
      - The patch halves the p side's b0 PMOS (0.3 µm against the 0.53 µm that the hand
-       calculation allows). ``tests/test_gain_faults.py`` reads 16.3 dB at code +1 and
-       tt on the patched schematic (17.7 dB by hand) against 204 dB on the clean one.
+       calculation allows). ``tests/test_gain_faults.py`` reads 16.1 dB at code +1 and
+       tt on the patched schematic (17.6 dB by hand) against 176 dB on the clean one.
        The ``[[fault]]`` waits for the layout, and it can only be caught once
        ripple_rejection passes (unbuilt:fault:pmos_narrowed).
    * - R7
@@ -389,8 +389,9 @@ architecture and has had no review by a reviewer who had no part in it.
        from a diode fed by the reference, so the unit current follows the reference
        alone and tracks the PMOS unit current, which follows the same reference.
      - Ripple bench (``make gain``).
-     - Fixed at schematic level. The ripple current of a side at code +1 reads
-       0.004 µS at 10 kHz.
+     - Fixed at schematic level. The ripple current of a side at code +1 read
+       0.004 µS at 10 kHz. The cascode lines of G7 move with the reference through
+       their offset drop, and it now reads 0.20 µS.
    * - G3
      - PMOS ladder nodes tied to vdd. The first coupling capacitor then couples vdd into
        the follower output, and the ripple at ``nx`` rose from −36.8 dB to −28.4 dB.
@@ -400,14 +401,15 @@ architecture and has had no review by a reviewer who had no part in it.
        after the first.
      - Ripple bench; ``tests/test_gain_stage.py`` compares the ladder's ripple fraction
        at 100 MHz with an ideal-element calculation.
-     - Fixed at schematic level. −36.8 dB at ``nx`` at tt.
+     - Fixed at schematic level. −36.8 dB at ``nx`` at tt, and −40.6 dB once the
+       switches sit behind CS (G8).
    * - G4
      - Supply ripple through the bias lines between 1 and 30 MHz at code +1. The NMOS
        and PMOS unit currents both follow the reference, and the reference moves
        6.7 %/V, so at low frequency the two changes cancel in each output. Above about
        1 MHz the decoupling of ``vbpg`` to vdd and of ``vbn`` to vss filter the two
-       changes differently, and the reference's ripple reaches each output as about
-       0.2 µS per unit, against an in-band transconductance of 0.7 µS at code +1.
+       changes differently, and the reference's ripple reaches each output as up to
+       0.41 µS per unit, against an in-band transconductance of 0.76 µS at code +1.
      - Blocks ripple_rejection
      - None yet. The two unit bias lines must follow the reference with the same time
        constant, or the reference current must stop moving with vdd in that band.

@@ -627,33 +627,33 @@ At code c both the in-band transconductance and the ripple current of a side gro
 c, while the mismatch falls with sqrt(c). The 3-sigma rejection of code c is therefore
 that of code +1 plus 10 log10(c), so code +1 sets the row and +63 has 18 dB more.
 
-At code +1 and tt the in-band transconductance abs(Y(+1) − Y(+0)) is 0.77 uS. For 30 dB
-at 3 sigma the ripple current of a side may then be at most 0.77 / (31.6 x 0.95) =
-0.026 uS. The AC runs of the whole tap's schematic give the terms below for one unit.
+At code +1 and tt the in-band transconductance abs(Y(+1) − Y(+0)) is 0.76 uS. For 30 dB
+at 3 sigma the ripple current of a side may then be at most 0.76 / (31.6 x 0.95) =
+0.025 uS. The AC runs of the whole tap's schematic at tt give the terms below.
 
 .. list-table::
    :header-rows: 1
 
    * - Path
      - Ripple current of a side at code +1, tt
-   * - Unit currents following the reference, from 10 kHz. The NMOS and PMOS changes
-       cancel only in part, because the offset drop of each cascode line moves with the
-       reference and shifts the slice lines.
+   * - Unit currents following the reference, read at 10 kHz. The NMOS and PMOS
+       changes cancel only in part, because the offset drop of each cascode line moves
+       with the reference and shifts the slice lines.
      - 0.20 uS
    * - The same above 1 MHz, where the decoupling of ``vbpg`` to vdd and of ``vbn`` to
        vss stop the two unit currents following the reference at different
        frequencies (G4)
-     - up to 0.51 uS, largest near 16 MHz
-   * - PMOS gate ripple fraction times gm of the PMOS unit (26 uS)
-     - 0.07 uS at 100 MHz, 0.18 uS near 20 MHz
-   * - NMOS gate, ripple at ``nx`` (−36.8 dB) times alpha_n times gm (40 uS)
-     - 0.06 uS
+     - 0.41 uS near 13 MHz, the largest
+   * - PMOS gate ripple fraction (0.0026 at 100 MHz) times gm of the PMOS unit (26 uS)
+     - 0.07 uS at 100 MHz; the side's total there reads 0.043 uS
+   * - NMOS gate, ripple at ``nx`` (−40.6 dB) times alpha_n times gm (40 uS)
+     - 0.04 uS
    * - Allowed for 30 dB at 3 sigma
-     - 0.026 uS
+     - 0.025 uS
 
 The largest terms come from the reference's own supply sensitivity, 6.7 %/V of 2.46 uA
 per unit at tt, which reaches the outputs wherever the NMOS and PMOS bias paths stop
-tracking each other. The ripple must fall by about 26 dB before the row can be met at
+tracking each other. The ripple must fall by about 24 dB before the row can be met at
 3 sigma.
 
 The ripple bench on the whole tap's schematic (``signoff sim signoff/tap_whole.toml
@@ -734,7 +734,7 @@ largest code-dependent ripple current of one side at code +1 from 10 kHz to 100 
 The reference's sensitivity sets a floor that no sizing of the gain stage removes. In
 weak inversion a unit's current moves by the same fraction S as the reference whatever
 its threshold offset, so the two sides' currents differ by S I times their mismatch. For
-30 dB at 3 sigma with M = 0.95 and 0.77 uS in band, S I M must stay below 0.026 uA/V,
+30 dB at 3 sigma with M = 0.95 and 0.76 uS in band, S I M must stay below 0.025 uA/V,
 which with 2.46 uA per unit asks for S below 1.1 %/V. The constant-gm reference gives
 6.7 %/V at tt and 9.3 %/V at ss_hot. Larger NMOS units (lower M) and more signal at the
 PMOS gates (more in-band transconductance) each buy a factor of 2 to 3, and both cost
@@ -770,7 +770,7 @@ at tt.
 
 ``sign_switch_swapped.patch`` exchanges the gate nets of the two switch sets, so sign 0
 closes the straight set. The split-gate inverter then inverts the signal, and the codes
-bench reads −0.56 uS at +1 and −29.7 uS at +63 at 100 MHz, the opposite of the clean
+bench reads −0.32 uS at +1 and −17.1 uS at +63 at 100 MHz, the opposite of the clean
 schematic.
 
 ``pmos_narrowed.patch`` draws the p side's b0 PMOS at 0.3 um instead of 0.6 um. At code
@@ -778,7 +778,7 @@ schematic.
 their ripple currents cancel in the differential output. A PMOS that loses a fraction d
 of its current leaves d times the PMOS part of a side's ripple current, about 0.2 uS at
 tt (the PMOS gate ripple and the PMOS share of the reference's ripple in the table
-above), against 0.77 uS in band. The nominal rejection therefore falls below 30 dB once
-d exceeds 0.77 / (31.6 x 0.2) = 0.12, that is below 0.53 um of width. At half width it
-should read 20 log10(0.77 / (0.5 x 0.2)) = 17.7 dB. The ripple bench reads 16.3 dB on the
-patched schematic at tt, against 204 dB on the clean one.
+above), against 0.76 uS in band. The nominal rejection therefore falls below 30 dB once
+d exceeds 0.76 / (31.6 x 0.2) = 0.12, that is below 0.53 um of width. At half width it
+should read 20 log10(0.76 / (0.5 x 0.2)) = 17.6 dB. The ripple bench reads 16.1 dB on the
+patched schematic at tt, against 176 dB on the clean one.
