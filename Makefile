@@ -78,7 +78,7 @@ symmetry:
 
 # The whole tap's benches on its schematic, until the gain stage's layout is drawn. The codes bench
 # runs at tt only and the ripple bench without its samples, because each code needs a fresh operating
-# point and the full set takes over an hour on two cores; GAIN_CORNERS and GAIN_SAMPLES widen them.
+# point and one codes run takes two to three minutes; GAIN_CORNERS and GAIN_SAMPLES widen them.
 # Each step fails while one of its rows is missed on the schematic.
 GAIN_CORNERS ?= tt
 GAIN_SAMPLES ?= 0
