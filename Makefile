@@ -11,7 +11,7 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BUILD = build
 DESIGN = design/tap.yaml
 
-.PHONY: all venv schematic netlist gds corners klvs signoff symmetry gain plot study test check clean
+.PHONY: all venv tables schematic netlist gds corners klvs signoff schematic-delay symmetry gain plot figures study test check clean
 
 all: netlist gds
 
@@ -23,6 +23,12 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --upgrade pip
 	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
 	touch $@
+
+# gm/ID and mismatch tables, swept again only when the kit's model files change
+TABLE_JOBS ?= $(shell nproc)
+tables: venv
+	$(VENV)/bin/python -m densetap.tables build --out $(BUILD)/tables --jobs $(TABLE_JOBS)
+	$(VENV)/bin/python -m densetap.mismatch build --jobs $(TABLE_JOBS)
 
 # schematics from the design point
 schematic: xschem/tap.sch xschem/whole/tap.sch
@@ -64,6 +70,12 @@ $(BUILD)/gds/tap.gds: $(DESIGN) densetap/design.py $(wildcard layout/*.py)
 signoff: venv netlist gds
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/tap.toml
 
+# The delay bench on the schematic netlist, for the study. It misses group_delay_min at the fast
+# corners because the schematic holds no wiring, so only a missing values table fails here.
+schematic-delay: venv netlist gds
+	-PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/tap.toml delay --schematic
+	test -s $(BUILD)/signoff/tap.sim.delay/spec/values.csv
+
 # operating point and follower headroom at every corner
 corners:
 	$(PYTHON) -m densetap.corners
@@ -93,11 +105,17 @@ gain: venv netlist gds
 plot: venv
 	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) -m densetap.plot --run $(BUILD)/signoff/tap --out doc/group_delay.png
 
-study: venv
-	$(PYTHON) -m densetap.cli study
+# the delay model beside the schematic and extracted benches of the last runs
+study: venv tables gds
+	$(VENV)/bin/python -m densetap.cli study --require
+
+# device, mismatch and model pictures of doc/
+FIGURES_OUT ?= doc
+figures: venv tables gds
+	$(VENV)/bin/python -m densetap.figures --out $(FIGURES_OUT)
 
 # the tests
-check: venv
+check: venv tables gds
 	PATH=$(abspath $(VENV))/bin:$$PATH $(VENV)/bin/python -m pytest -v
 
 test: check

@@ -10,6 +10,8 @@ def main(argv=None):
     study = commands.add_parser("study", help="first-order all-pass delay beside the dissertation's figure")
     study.add_argument("--report", default="build/signoff/tap/spec/values.csv", help="values table of a signoff run, with the extracted delay figures")
     study.add_argument("--loaded", default="build/signoff/tap.sim.delay/spec/values.csv", help="values table of the delay bench on the schematic netlist")
+    study.add_argument("--netlist", default="build/signoff/tap/netlists/tap.spice", help="extracted netlist whose wiring the model takes")
+    study.add_argument("--require", action="store_true", help="fail when a values table is missing")
     netlist = commands.add_parser("netlist", help="print the tap as a plain SPICE subcircuit")
     netlist.add_argument("--design", default=None)
     args = parser.parse_args(argv)

@@ -6,12 +6,16 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import delay, design
+from . import corners, delay, design, model, tables
 
 LIMITS = design.ROOT / "signoff" / "tap.limits.toml"
 TABLE_HZ = (1.7e9, 1.95e9, 2.0e9, 2.2e9)
 FIGURES = ("delay.gd_min_ps", "delay.gd_max_ps", "delay.gd_spread_pct")
 ROWS = {"group_delay_min": "delay.gd_min_ps", "group_delay_max": "delay.gd_max_ps", "delay_spread": "delay.gd_spread_pct"}
+NAMES = {"delay.gd_min_ps": "least", "delay.gd_max_ps": "largest", "delay.gd_spread_pct": "spread"}
+JUDGED_CORNERS = ("tt", "ss_hot", "ff_cold")
+JUDGED_FIGURES = ("delay.gd_min_ps", "delay.gd_max_ps")
+AGREEMENT_PCT = 5.0
 
 # Dissertation cell (Zhang dissertation, section 4.4.1; ISSCC 2017 paper 18.1, body text)
 PAPER_RESISTANCE = 500.0
@@ -164,15 +168,71 @@ def cell_study(point, bounds, corner="tt"):
     return band
 
 
-def measured_study(found, model, label):
+def _modelled(prediction):
+    return {"delay.gd_min_ps": prediction.least, "delay.gd_max_ps": prediction.largest, "delay.gd_spread_pct": prediction.spread_pct}
+
+
+def difference_pct(modelled, simulated):
+    return 100 * (modelled - simulated) / simulated
+
+
+def agreement(found, predictions, corners=JUDGED_CORNERS, figures=JUDGED_FIGURES, bound=AGREEMENT_PCT):
+    """Rows of corner, figure, model, simulation and difference in percent, with the ones past the bound."""
+    rows, outside = [], []
+    for corner in corners:
+        if corner not in predictions:
+            raise ReportError(f"the model has no figures at {corner}")
+        for figure in figures:
+            values = dict(found[figure])
+            if corner not in values:
+                raise ReportError(f"the table has no {figure} at {corner}")
+            modelled = _modelled(predictions[corner])[figure]
+            change = difference_pct(modelled, values[corner])
+            rows.append((corner, figure, modelled, values[corner], change))
+            if not abs(change) <= bound:
+                outside.append(rows[-1])
+    return rows, outside
+
+
+def measured_study(found, predictions, label, wiring):
+    """The model beside one netlist's delay figures at every corner that both hold."""
     if found is None:
         print(f"  {label}: not run yet")
         return
-    modelled = {"delay.gd_min_ps": model.least, "delay.gd_max_ps": model.largest, "delay.gd_spread_pct": model.spread_pct}
-    print(f"  {'figure':<20} {'corner':<24} {label:>10} {'model, tt':>10}")
-    for name in FIGURES:
-        for where, value in found[name]:
-            print(f"  {name:<20} {where:<24} {value:>10.2f} {modelled[name]:>10.2f}")
+    print(f"  model with {wiring} wiring against the {label} netlist")
+    print(f"  {'corner':<8} {'figure':<8} {'model':>8} {label:>10} {'difference':>10}")
+    for corner, prediction in predictions.items():
+        for figure in FIGURES:
+            values = dict(found[figure])
+            if corner not in values:
+                continue
+            modelled = _modelled(prediction)[figure]
+            unit = "ps" if figure != "delay.gd_spread_pct" else "%"
+            print(f"  {corner:<8} {NAMES[figure]:<8} {modelled:>5.2f} {unit:<2} {values[corner]:>7.2f} {unit:<2} "
+                  f"{difference_pct(modelled, values[corner]):>+8.1f} %")
+    corners_here = [corner for corner in JUDGED_CORNERS if corner in dict(found["delay.gd_min_ps"])]
+    _, outside = agreement(found, predictions, corners_here)
+    judged = ", ".join(corners_here) or "no corner"
+    if outside:
+        for corner, figure, modelled, value, change in outside:
+            print(f"  {NAMES[figure]} delay at {corner}: model {modelled:.2f} ps against {value:.2f} ps, {change:+.1f} %, outside {AGREEMENT_PCT:g} %")
+    else:
+        print(f"  least and largest delay within {AGREEMENT_PCT:g} % at {judged}")
+
+
+def model_study(point, netlist):
+    print("Small-signal model: kit elements at each corner, follower from the gm/ID tables, wells from the kit's diode")
+    characterised = model.characterise(point)
+    unloaded = model.model_all(point, wiring="none", characterised=characterised)
+    wiring = "extracted" if Path(netlist).is_file() else "estimate"
+    loaded = model.model_all(point, wiring=wiring, netlist=netlist, characterised=characterised)
+    print(f"  {'corner':<8} {'R ohm':>7} {'C fF':>6} {'C1 fF':>6} {'gm mS':>6} {'cgs fF':>7} {'cgd fF':>7} {'well fF':>7}  least, largest and spread, no wiring and {wiring}")
+    for name, (parts, source, well, prediction) in unloaded.items():
+        wired = loaded[name][3]
+        print(f"  {name:<8} {1 / parts['r'].conductance:7.0f} {parts['c'].capacitance * 1e15:6.2f} {parts['c1'].capacitance * 1e15:6.2f} "
+              f"{source.gm * 1e3:6.2f} {source.cgs * 1e15:7.1f} {source.cgd * 1e15:7.1f} {well * 1e15:7.2f}  "
+              f"{prediction.least:.1f} {prediction.largest:.1f} {prediction.spread_pct:.1f} %, {wired.least:.1f} {wired.largest:.1f} {wired.spread_pct:.1f} %")
+    return {name: result[3] for name, result in unloaded.items()}, {name: result[3] for name, result in loaded.items()}, wiring
 
 
 def main(args):
@@ -185,19 +245,30 @@ def main(args):
 
     progress(f"three-term model of {design.DESIGN.relative_to(design.ROOT)}")
     try:
-        model = cell_study(design.load(), bounds)
+        cell_study(design.load(), bounds)
     except (KeyError, TypeError, ValueError) as error:
         print(f"study: cannot use the design point: {error!r}", file=sys.stderr)
         return 1
 
-    for label, path, netlist in (("loaded", Path(args.loaded), "schematic"), ("extracted", Path(args.report), "layout")):
+    progress(f"small-signal model of {design.DESIGN.relative_to(design.ROOT)} at every corner")
+    try:
+        unloaded, loaded, wiring = model_study(design.load(), args.netlist)
+    except (model.ModelError, tables.TableError, corners.CornerError, ValueError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+
+    for label, path, netlist, predictions, kind in (("schematic", Path(args.loaded), "schematic", unloaded, "no"),
+                                                   ("extracted", Path(args.report), "layout", loaded, wiring)):
         progress(f"{label} figures from {path}")
         try:
             found = read_values(path, netlist)
         except ReportError as error:
             print(f"study: {error}", file=sys.stderr)
             return 1
-        measured_study(found, model, label)
+        if found is None and args.require:
+            print(f"study: {path}: no values table, run the bench first", file=sys.stderr)
+            return 1
+        measured_study(found, predictions, label, kind)
 
     progress("done")
     return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from densetap import study
+from densetap import model, study
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 def _study(report, loaded=None):
     command = [sys.executable, "-m", "densetap.cli", "study", "--report", str(report)]
     command += ["--loaded", str(loaded if loaded is not None else Path(report).with_name("absent_loaded.csv"))]
-    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
 
 
 def test_study_without_report(tmp_path):
@@ -24,7 +24,7 @@ def test_study_without_report(tmp_path):
     print(run.stdout)
     assert run.returncode == 0, run.stderr
     assert "extracted: not run yet" in run.stdout
-    assert "loaded: not run yet" in run.stdout
+    assert "schematic: not run yet" in run.stdout
     assert "79.6 ps" in run.stdout
     assert "65 ps" in run.stdout
 
@@ -35,10 +35,10 @@ def test_study_with_values():
     print(run.stdout)
     assert run.returncode == 0, run.stderr
     assert "not run yet" not in run.stdout
-    for figure in study.FIGURES:
-        assert figure in run.stdout
-    assert "61.00" in run.stdout
-    assert "58.00" in run.stdout
+    for name in study.NAMES.values():
+        assert name in run.stdout
+    assert "61.00 ps" in run.stdout
+    assert "58.00 ps" in run.stdout
 
 
 def test_values_per_corner_and_netlist():
@@ -74,3 +74,44 @@ def test_kit_corners_move_tau():
     for corner, change in (("bcs", -0.19), ("wcs", 0.21)):
         factor = (study.SHEET_RESISTANCE[corner] / study.SHEET_RESISTANCE["typ"]) * (study.AREA_CAPACITANCE[corner] / study.AREA_CAPACITANCE["typ"])
         assert factor - 1 == pytest.approx(change, abs=1e-9)
+
+
+def _prediction(least, largest):
+    return model.Prediction(None, None, least, largest, 100 * (largest - least) / ((least + largest) / 2))
+
+
+@pytest.mark.parametrize("least, largest, outside", [
+    (60.0 * 1.049, 70.0, []),
+    (60.0 * 1.051, 70.0, [("tt", "delay.gd_min_ps")]),
+    (60.0, 70.0 * 0.949, [("tt", "delay.gd_max_ps")]),
+    (60.0 * 0.951, 70.0 * 1.049, []),
+])
+def test_agreement_bound_just_inside_and_past(least, largest, outside):
+    print(f"model {least:.3f} and {largest:.3f} ps against 60 and 70 ps: outside 5 % {outside}")
+    found = {"delay.gd_min_ps": [("tt", 60.0)], "delay.gd_max_ps": [("tt", 70.0)], "delay.gd_spread_pct": [("tt", 15.4)]}
+    rows, missed = study.agreement(found, {"tt": _prediction(least, largest)}, corners=("tt",))
+    assert len(rows) == 2
+    assert [(row[0], row[1]) for row in missed] == outside
+
+
+def test_difference_has_its_sense():
+    print("a model above the simulation reads positive, below reads negative, in both orders")
+    assert study.difference_pct(63.0, 60.0) == pytest.approx(5.0)
+    assert study.difference_pct(60.0, 63.0) == pytest.approx(-100 * 3 / 63)
+
+
+def test_agreement_needs_every_judged_corner():
+    print("a judged corner that the values table does not hold is an error, not a pass")
+    found = {"delay.gd_min_ps": [("tt", 60.0)], "delay.gd_max_ps": [("tt", 70.0)], "delay.gd_spread_pct": [("tt", 15.4)]}
+    with pytest.raises(study.ReportError, match="ss_hot"):
+        study.agreement(found, {"tt": _prediction(60, 70), "ss_hot": _prediction(60, 70)}, corners=("tt", "ss_hot"))
+
+
+def test_require_fails_without_tables(tmp_path):
+    print("study --require exits non-zero when a values table is missing")
+    command = [sys.executable, "-m", "densetap.cli", "study", "--require", "--report", str(tmp_path / "values.csv"),
+               "--loaded", str(tmp_path / "loaded.csv")]
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    print(run.stderr)
+    assert run.returncode != 0
+    assert "no values table" in run.stderr
