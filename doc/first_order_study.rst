@@ -15,8 +15,11 @@ figure, and then evaluates the three-term model of the project's own cell from
 
    python3 -m densetap.cli study
 
-``make study`` runs the same. The study also reads two values tables that signoff
-writes: ``build/signoff/tap.sim.delay/spec/values.csv`` from
+``make study`` runs the same with ``--require``, which fails when a values table is
+missing. After the three-term model it prints the small-signal model of
+doc/device_tables.rst at every corner beside both values tables, with the difference in
+percent. The two values tables are those that signoff writes:
+``build/signoff/tap.sim.delay/spec/values.csv`` from
 ``signoff sim signoff/tap.toml delay --schematic`` (the loaded cell, simulated on the
 schematic netlist with its real loads) and ``build/signoff/tap/spec/values.csv`` from
 ``signoff run signoff/tap.toml`` (the extracted cell). ``--loaded`` and ``--report``

@@ -2,8 +2,9 @@ Hand calculation of the delay cell
 ==================================
 
 The tap's delay cell is sized here from the kit's sheet values, the first-order equations
-of the architecture and short schematic runs. The gm/ID sizer does not exist yet, so every
-size in design/tap.yaml comes from this page. The figures that signoff measures on the
+of the architecture and short schematic runs. The gm/ID and mismatch tables and the
+small-signal delay model now exist (doc/device_tables.rst), but no size has been chosen
+with them yet, so every size in design/tap.yaml comes from this page. The figures that signoff measures on the
 extracted netlist are in its report, and the closing figures of each release are quoted
 with the run that made them.
 
@@ -95,7 +96,8 @@ about 0.11 pF: the Gm array stand-in (47 fF), the next tap's input (C1 in series
 the lattice node, about 17 fF), the follower's own n-well (20.6 fF at 0.5 V, below), the
 drain of MS (about 8 fF) and the wiring of ``nx`` (22.4 fF on the extracted netlist).
 This gives tau_b = 32 ps. ``make study`` prints the three-term model with these two
-estimates.
+estimates, and beside it the small-signal model of doc/device_tables.rst, which holds the
+follower's input capacitance, the wells and the wiring that the three terms leave out.
 
 The follower's input capacitance loads the lattice output. Its gate-drain capacitance is
 not bootstrapped because the drain is on vss. This adds a nearly flat part of about 25 ps to the delay that the three-term
