@@ -4,13 +4,12 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import design
+from . import design, spice
 
 LIMITS = design.ROOT / "signoff" / "tap.limits.toml"
 HEADROOM_MIN_V = 0.15
@@ -106,17 +105,7 @@ def run(point, corner, folder, vdd=None):
     init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     shutil.copy(init, folder / ".spiceinit")
     (folder / "op.sp").write_text(deck(point, corner, vdd))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, env=environment, timeout=300)
-    except FileNotFoundError:
-        raise CornerError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CornerError(f"ngspice did not finish at {corner['name']}") from None
-    (folder / "op.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        raise CornerError(f"ngspice failed at {corner['name']}, see {folder / 'op.log'}")
-    return parse(done.stdout, corner["vdd"] if vdd is None else vdd)
+    return parse(spice.run(folder, "op.sp", CornerError), corner["vdd"] if vdd is None else vdd)
 
 
 def misses(rows, key, least=None, most=None):

@@ -7,7 +7,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
@@ -15,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design
+from . import design, spice
 
 TABLE = design.ROOT / "build" / "tables" / "mismatch.npz"
 DEVICES = ("nmos", "pmos")
@@ -273,19 +272,7 @@ def run(device, l, w, pairs, seed, folder, process=PROCESS, sweep=SWEEP_V, root=
     shutil.copy(kit(root) / ".spiceinit", folder / ".spiceinit")
     (folder / "sweep.txt").unlink(missing_ok=True)
     (folder / "deck.sp").write_text(deck(device, l, w, pairs, seed, process, sweep, root))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    if root is not None:
-        environment["PDK_ROOT"] = str(root)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise MismatchError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MismatchError(f"ngspice did not finish within {TIMEOUT_S} s in {folder}") from None
-    (folder / "deck.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        raise MismatchError(f"ngspice failed, see {folder / 'deck.log'}")
+    spice.run(folder, "deck.sp", MismatchError, TIMEOUT_S, environment=None if root is None else {"PDK_ROOT": str(root)})
     output = folder / "sweep.txt"
     if not output.is_file():
         raise MismatchError(f"ngspice wrote no {output}")

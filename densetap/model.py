@@ -5,7 +5,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import corners, design, measure, symmetry, tables
+from . import corners, design, measure, spice, symmetry, tables
 from .delay import BAND_HZ
 
 FREQUENCY_HZ = 1.95e9
@@ -137,7 +136,8 @@ def kit_deck(point, corner, wells_text, kit=None):
             measures.append(f"y_{name}_{driven}{driven} = -i(v{here})")
             measures.append(f"y_{name}_{3 - driven}{driven} = -i(v{there})")
 
-    probes = [f"v(nx_{side})" for side in SIDES] + ["v(xtap.o_p)", "v(xtap.vbp)", "@n.xtap.xmfp.nsg13_lv_pmos[ids]", "@n.xtap.xmsp.nsg13_lv_pmos[ids]"]
+    probes = [f"v(nx_{side})" for side in SIDES] + ["v(xtap.o_p)", "v(xtap.vbp)", "@n.xtap.xmfp.nsg13_lv_pmos[ids]", "@n.xtap.xmsp.nsg13_lv_pmos[ids]",
+                                                                "@n.xtap.xmfp.nsg13_lv_pmos[gm]"]
     lines += [".control", "op", *(f"print {probe}" for probe in probes), f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}"]
     for text in measures:
         name, value = (part.strip() for part in text.split("="))
@@ -193,17 +193,7 @@ def run_kit(point, corner, folder, wells=WELLS, kit=None):
     shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     deck, probes, measures = kit_deck(point, corner, _wells_subcircuit(wells), kit)
     (folder / "kit.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "kit.sp"], cwd=folder, capture_output=True, text=True, env=environment, timeout=300)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"ngspice did not finish the kit deck at {corner['name']}") from None
-    (folder / "kit.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        raise ModelError(f"ngspice failed on the kit deck at {corner['name']}, see {folder / 'kit.log'}")
-    return parse_kit(done.stdout, probes, measures)
+    return parse_kit(spice.run(folder, "kit.sp", ModelError), probes, measures)
 
 
 def _density_gate(table, length, current_per_um, vds):

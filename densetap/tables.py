@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design
+from . import design, spice
 
 LIMITS = design.ROOT / "signoff" / "tap.limits.toml"
 FOLDER = "build/tables"
@@ -309,19 +309,9 @@ def sweep(entry, device, length, runs, files, flavour="schematic"):
     folder.mkdir(parents=True)
     shutil.copy(files[0], folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck(entry, device, length, files[1].parent, flavour))
-    environment = dict(os.environ, PDK_ROOT=str(kit_folder().parents[2]), PDK=KIT, OMP_NUM_THREADS="1")
     start = time.monotonic()
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise TableError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TableError(f"ngspice did not finish {name} within {TIMEOUT_S} s") from None
+    spice.run(folder, "deck.sp", TableError, TIMEOUT_S, "ngspice.log", {"PDK_ROOT": str(kit_folder().parents[2])})
     seconds = time.monotonic() - start
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error", log):
-        raise TableError(f"ngspice failed on {name}, see {folder / 'ngspice.log'}")
     try:
         op_text, ac_text = (folder / "op.txt").read_text(), (folder / "ac.txt").read_text()
     except OSError as error:

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from densetap import corners, delay, design, measure, model
+from test_wells import by_hand
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -108,6 +109,13 @@ def test_kit_printout_gives_elements():
     assert parts["c1"].capacitance == pytest.approx(31.1e-15, rel=0.01)
     assert parts["rb"].conductance == 0 and parts["rb"].leak_first > 0
     assert values["v(nx_p)"] == pytest.approx(0.474, abs=1e-3)
+
+    print("hand value of the lattice resistor from 260 ohm/sq and 70 ohm um of heads: 928 ohm for 1 um x 3.3 um")
+    assert 260 * 3.3 / 1.0 + 70 / 1.0 == pytest.approx(1 / parts["r"].conductance, rel=0.02)
+
+    print("hand value of the well from the kit's ddnwpsub coefficients at the follower source, 20.7 fF")
+    well = admittances["y_well_p"].imag / (2 * math.pi * model.FREQUENCY_HZ)
+    assert by_hand(64.219, 32.14, values["v(nx_p)"]) == pytest.approx(well, rel=0.02)
 
     print("hand values of the cmim elements from the kit's 1.5 fF/um2 and 40 aF/um: C 21.7 fF, C1 31.1 fF")
     assert 1.5e-15 * 3.75 ** 2 + 40e-18 * 4 * 3.75 == pytest.approx(parts["c"].capacitance, rel=0.01)
@@ -236,3 +244,18 @@ def test_array_load_slows_the_follower(tmp_path):
     print(f"largest delay {light.largest:.2f}, {heavy.largest:.2f} and {screened.largest:.2f} ps")
     assert heavy.largest > light.largest + 1
     assert screened.largest < heavy.largest
+
+
+def test_follower_gm_against_the_operating_point(tmp_path):
+    print("the follower's gm from the table at its current density against the PSP operating point, within 3 %")
+    point = design.load()
+    corner, values, parts, well = model.characterise(point, ["tt"], folder=tmp_path)["tt"]
+    source = model.follower(point, corner, values)
+    printed = values["@n.xtap.xmfp.nsg13_lv_pmos[gm]"]
+    print(f"table {source.gm * 1e3:.3f} mS, operating point {printed * 1e3:.3f} mS at {source.current * 1e6:.1f} uA")
+    assert source.gm == pytest.approx(printed, rel=0.03)
+
+    print("the layout flavour carries the same current and gm but less gate capacitance")
+    layout = model.follower(point, corner, values, flavour="layout")
+    assert layout.gm == pytest.approx(source.gm, rel=0.03)
+    assert layout.cgs + layout.cgd < 0.85 * (source.cgs + source.cgd)
