@@ -71,8 +71,8 @@ device, one per gate voltage in each of three groups that take the AC excitation
 gate, the drain or the source, and a control loop steps the shared drain and bulk sources.
 Each ngspice run has its own folder under ``build/tables/runs`` and one thread, and as many
 runs go in parallel as the machine has cores (``TABLE_JOBS``). The sweep prints each run
-and its total time. The two flavours hold 122,976 points in all and took 120 s with 6 jobs
-on an 8-core machine (``make tables`` during this release's work, not judged).
+and its total time. The two flavours hold 122,976 points in all and took 84 s with 8 jobs
+on an 8-core machine in the CI run of commit 05f12c5 (printed, not judged).
 
 ``tables.load(corner, device, flavour=...)`` returns a table. ``Table.at(l, vgs, vds, vsb)``
 interpolates with a cubic in VGS through the logarithm of id_w, gm_w and gds_w and linearly
@@ -87,7 +87,7 @@ id and gm, so a device that matters is best sized at a grid length.
 
    gm/ID against current density of sg13_lv_nmos and sg13_lv_pmos at tt and VDS 0.6 V,
    drawn by ``make figures`` (``python3 -m densetap.figures``) from the tables of
-   ``make tables`` at commit b69283e.
+   ``make tables`` at commit e02e0a3.
 
 .. figure:: ft_gmid.png
    :alt: fT against gm/ID for both lv devices at tt
@@ -104,7 +104,8 @@ holds 200 pairs of single-finger devices at a common gate and a drain at 0.6 V a
 the gate from 0 to 1.5 V in 5 mV steps. The seed is fixed (``.option seed``), and a deck's
 seed follows from the base seed and its place in the list, so two builds give the same
 table. The table gives the 1σ relative difference of ID and of gm between the two devices
-of a pair at gm/ID from 6 to 22. The 48 decks took 96 s with 3 jobs.
+of a pair at gm/ID from 6 to 22. The 48 decks took 28 s with 8 jobs in the CI run of commit
+05f12c5.
 
 The kit's threshold coefficient is recovered from the pairs by a fit of
 σ(ΔID/ID)² = (gm/ID)² s_VT² + s_β² over gm/ID for each size, with A_VT = s_VT √(WL) / √2.
@@ -144,7 +145,7 @@ gain stage takes σ of gm from this table, not the current figure.
 
    3σ gm difference of a pair of identical units against gm/ID at tt for a few unit sizes
    of both devices, drawn by ``make figures`` from the mismatch table of ``make tables`` at
-   commit b69283e.
+   commit e02e0a3.
 
 Delay model
 -----------
@@ -192,7 +193,7 @@ flavour.
 
 ``make study`` prints the model beside the delay bench on the schematic netlist
 (``make schematic-delay``) and on the extracted netlist of the last sign-off run at every
-corner. The figures below come from ``make study`` on the sign-off run of commit b69283e.
+corner. The figures below come from ``make study`` in the CI run of commit 05f12c5.
 
 .. list-table:: Model against the extracted netlist (ps)
    :header-rows: 1
@@ -261,4 +262,4 @@ committed).
 
    Group delay of the model with the extracted wiring (dashed) against the extracted delay
    bench (solid) at tt, ss_hot and ff_cold, drawn by ``make figures`` from the sign-off
-   run of commit b69283e.
+   run of commit e02e0a3.
