@@ -1,4 +1,5 @@
 densetap tap gain code testbench
+.option num_threads=1
 * Every signed code at 100 MHz and at 1.95 GHz. The input is driven from the
 * 9 ohm differential source and each output is loaded by 25 ohm to 0.6 V, the
 * receiver input. Y is the differential output current, taken out of the tap,

@@ -1,4 +1,5 @@
 densetap tap delay testbench
+.option num_threads=1
 * Two taps in cascade, the second loading nx_p and nx_n of the first.
 * Until the gain stage exists, carray stands in for the Gm array input
 * capacitance on every follower output (see doc/hand_calculation.rst).

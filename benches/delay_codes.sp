@@ -1,4 +1,5 @@
 densetap whole tap delay testbench
+.option num_threads=1
 * Two whole taps in cascade, the second loading nx_p and nx_n of the first, at
 * codes +0, +63 and -63. Each code's transfer goes to a file of its own
 * (delay_0, delay_63 and delay_163).

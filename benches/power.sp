@@ -1,4 +1,5 @@
 densetap tap power testbench
+.option num_threads=1
 * Operating point at codes +0, +63 and -63, with the outputs held by the
 * receiver loads. Each line of power.txt holds the sign bit, the magnitude, the
 * current drawn from vdd and vdd.

@@ -1,4 +1,5 @@
 densetap tap supply ripple rejection testbench
+.option num_threads=1
 * For each code, the in-band transconductance at 1.95 GHz from the input, and
 * the transconductance from an AC source on vdd to the output currents from
 * 10 kHz to 100 MHz. The zero codes of both sign bits are run too, because the

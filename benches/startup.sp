@@ -1,4 +1,5 @@
 densetap tap start-up testbench
+.option num_threads=1
 * The supply ramps from 0 V, so every node starts at zero current.
 * Figures are taken 50 us after the ramp ends.
 * Xcopy_p and Xcopy_n repeat the follower current sources MSP and MSN at their

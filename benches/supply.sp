@@ -1,4 +1,5 @@
 densetap tap supply ripple testbench
+.option num_threads=1
 * An AC source of 1 V on vdd and the input held at 0 V through the 9 ohm source.
 * 47 fF on each follower output stands in for the Gm array input.
 

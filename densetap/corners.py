@@ -49,6 +49,7 @@ def deck(point, corner, vdd=None):
     supply = corner["vdd"] if vdd is None else vdd
     lines = [
         f"* tap operating point at {corner['name']}",
+        ".option num_threads=1",
         f".lib {folder}/cornerMOSlv.lib mos_{corner['process']}",
         f".lib {folder}/cornerRES.lib res_{corner.get('res', 'typ')}",
         f".lib {folder}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",

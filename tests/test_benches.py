@@ -20,6 +20,7 @@ STEP_V = 0.05
 def header(corner):
     folder = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/models"
     return [
+        ".option num_threads=1",
         f".lib {folder}/cornerMOSlv.lib mos_{corner['process']}",
         f".lib {folder}/cornerRES.lib res_{corner.get('res', 'typ')}",
         f".lib {folder}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",

@@ -69,6 +69,7 @@ def deck(size):
     device = f"sg13_lv_pmos w={float(size['w']):g}u l={float(size['l']):g}u ng={int(size.get('ng', 1))}"
     lines = [
         "* follower current source, op and output sweep",
+        ".option num_threads=1",
         f".lib {folder}/cornerMOSlv.lib mos_tt",
         ".temp 27",
         f"Vs s 0 {SUPPLY_V}",
