@@ -244,7 +244,7 @@ def follower(point, corner, values, folder=TABLES, flavour="schematic"):
 Wiring = namedtuple("Wiring", "resistors capacitors attach")
 
 
-def _default_attach(fingers=1):
+def _default_attach():
     attach = {}
     for side in SIDES:
         other = "n" if side == "p" else "p"
@@ -252,7 +252,7 @@ def _default_attach(fingers=1):
         attach[("rb", side)] = (f"a_{side}", "0")
         attach[("r", side)] = (f"a_{side}", f"o_{side}")
         attach[("c", side)] = (f"a_{other}", f"o_{side}")
-        attach[("mf", side)] = [(f"o_{side}", f"nx_{side}", 1.0 / fingers)] * fingers
+        attach[("mf", side)] = [(f"o_{side}", f"nx_{side}", 1.0)]
         attach[("ms", side)] = [(f"nx_{side}", 1.0)]
     return attach
 

@@ -176,10 +176,10 @@ def difference_pct(modelled, simulated):
     return 100 * (modelled - simulated) / simulated
 
 
-def agreement(found, predictions, corners=JUDGED_CORNERS, figures=JUDGED_FIGURES, bound=AGREEMENT_PCT):
+def agreement(found, predictions, judged=JUDGED_CORNERS, figures=JUDGED_FIGURES, bound=AGREEMENT_PCT):
     """Rows of corner, figure, model, simulation and difference in percent, with the ones past the bound."""
     rows, outside = [], []
-    for corner in corners:
+    for corner in judged:
         if corner not in predictions:
             raise ReportError(f"the model has no figures at {corner}")
         for figure in figures:
@@ -262,13 +262,12 @@ def main(args):
         progress(f"{label} figures from {path}")
         try:
             found = read_values(path, netlist)
+            if found is None and args.require:
+                raise ReportError(f"{path}: no values table, run the bench first")
+            measured_study(found, predictions, label, kind)
         except ReportError as error:
             print(f"study: {error}", file=sys.stderr)
             return 1
-        if found is None and args.require:
-            print(f"study: {path}: no values table, run the bench first", file=sys.stderr)
-            return 1
-        measured_study(found, predictions, label, kind)
 
     progress("done")
     return 0

@@ -89,7 +89,7 @@ def _prediction(least, largest):
 def test_agreement_bound_just_inside_and_past(least, largest, outside):
     print(f"model {least:.3f} and {largest:.3f} ps against 60 and 70 ps: outside 5 % {outside}")
     found = {"delay.gd_min_ps": [("tt", 60.0)], "delay.gd_max_ps": [("tt", 70.0)], "delay.gd_spread_pct": [("tt", 15.4)]}
-    rows, missed = study.agreement(found, {"tt": _prediction(least, largest)}, corners=("tt",))
+    rows, missed = study.agreement(found, {"tt": _prediction(least, largest)}, judged=("tt",))
     assert len(rows) == 2
     assert [(row[0], row[1]) for row in missed] == outside
 
@@ -104,7 +104,7 @@ def test_agreement_needs_every_judged_corner():
     print("a judged corner that the values table does not hold is an error, not a pass")
     found = {"delay.gd_min_ps": [("tt", 60.0)], "delay.gd_max_ps": [("tt", 70.0)], "delay.gd_spread_pct": [("tt", 15.4)]}
     with pytest.raises(study.ReportError, match="ss_hot"):
-        study.agreement(found, {"tt": _prediction(60, 70), "ss_hot": _prediction(60, 70)}, corners=("tt", "ss_hot"))
+        study.agreement(found, {"tt": _prediction(60, 70), "ss_hot": _prediction(60, 70)}, judged=("tt", "ss_hot"))
 
 
 def test_require_fails_without_tables(tmp_path):
@@ -115,3 +115,11 @@ def test_require_fails_without_tables(tmp_path):
     print(run.stderr)
     assert run.returncode != 0
     assert "no values table" in run.stderr
+
+
+def test_study_fails_on_a_table_without_a_judged_corner():
+    print("a values table that holds least delays at tt but no largest delay there fails the study, not a traceback")
+    run = _study(CASES / "study_values_no_largest_at_tt.csv", CASES / "study_values_valid.csv")
+    print(run.stderr)
+    assert run.returncode == 1
+    assert "study: " in run.stderr and "Traceback" not in run.stderr
