@@ -11,7 +11,7 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BUILD = build
 DESIGN = design/tap.yaml
 
-.PHONY: all venv tables schematic netlist gds corners klvs signoff schematic-delay symmetry gain plot figures study test check clean
+.PHONY: all venv tables schematic netlist gds corners klvs signoff schematic-delay symmetry gain gain-tt plot figures study test check clean
 
 all: netlist gds
 
@@ -96,10 +96,21 @@ GAIN_CORNERS ?= tt
 GAIN_SAMPLES ?= 0
 gain: venv netlist gds
 	export PATH=$(abspath $(VENV))/bin:$$PATH; status=0; \
-	signoff sim signoff/tap_whole.toml delay power --schematic --samples 0 --out $(BUILD)/signoff/whole.delay || status=1; \
+	signoff sim signoff/tap_whole.toml delay power bias --schematic --samples 0 --out $(BUILD)/signoff/whole.delay || status=1; \
 	signoff sim signoff/tap_whole.toml codes --schematic --samples 0 --corner $(GAIN_CORNERS) --out $(BUILD)/signoff/whole.codes || status=1; \
 	signoff sim signoff/tap_whole.toml ripple --schematic --samples $(GAIN_SAMPLES) --out $(BUILD)/signoff/whole.ripple || status=1; \
 	exit $$status
+
+# The gain stage's rows at tt, which CI runs: codes, ripple and bias on the whole tap's schematic, with the
+# rows' own Monte Carlo samples, because signoff sim judges a sampled row only then. signoff sim exits 1 on
+# any missed row, so its own verdicts are read instead: a row it missed fails here unless signoff/pending
+# holds it open, and a row it could not measure or a failed ngspice run always fails.
+gain-tt: venv netlist gds
+	mkdir -p $(BUILD)/signoff
+	-PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/tap_whole.toml codes ripple bias --schematic --corner tt \
+	  --out $(BUILD)/signoff/whole.tt > $(BUILD)/signoff/whole.tt.txt 2>&1
+	cat $(BUILD)/signoff/whole.tt.txt
+	$(VENV)/bin/python -m densetap.open_rows $(BUILD)/signoff/whole.tt.txt signoff/pending
 
 # group delay of the last sign-off at every corner, for the documents
 plot: venv

@@ -3,7 +3,11 @@ densetap tap supply ripple rejection testbench
 * For each code, the in-band transconductance at 1.95 GHz from the input, and
 * the transconductance from an AC source on vdd to the output currents from
 * 10 kHz to 100 MHz. The zero codes of both sign bits are run too, because the
-* in-band figure is taken as Y(c) - Y(0).
+* in-band figure is taken as Y(c) - Y(0). The same sweep writes the terminal
+* ripple of every slice's p-side units (ripple_units.txt), and each code's
+* operating point writes the small-signal values of the slices' first units
+* (ripple_gm.txt, sign, magnitude, then gm_n ids_n gds_n gmb_n gm_p ids_p gds_p
+* for slices 0 to 5).
 
 .param vdd=1.2
 
@@ -55,6 +59,21 @@ foreach code 0 1 2 4 8 16 32 63 100 163
   alter vb1 dc = $level * (floor($mag / 2) - 2 * floor($mag / 4))
   alter vb0 dc = $level * ($mag - 2 * floor($mag / 2))
 
+  * probe each slice's first units
+  op
+  set units = ""
+  foreach position 32 16 08 04 02 01
+    let gm_n = @n.xtap.xmunp{$position}.nsg13_lv_nmos[gm]
+    let ids_n = @n.xtap.xmunp{$position}.nsg13_lv_nmos[ids]
+    let gds_n = @n.xtap.xmunp{$position}.nsg13_lv_nmos[gds]
+    let gmb_n = @n.xtap.xmunp{$position}.nsg13_lv_nmos[gmb]
+    let gm_p = @n.xtap.xmupp{$position}.nsg13_lv_pmos[gm]
+    let ids_p = @n.xtap.xmupp{$position}.nsg13_lv_pmos[ids]
+    let gds_p = @n.xtap.xmupp{$position}.nsg13_lv_pmos[gds]
+    set units = "$units $&gm_n $&ids_n $&gds_n $&gmb_n $&gm_p $&ids_p $&gds_p"
+  end
+  echo "$sgn $mag$units" >> ripple_gm.txt
+
   * in-band transconductance
   alter vin ac = 1
   alter vdd ac = 0
@@ -74,6 +93,16 @@ foreach code 0 1 2 4 8 16 32 63 100 163
   let code_sign = 0 * yd + $sgn
   let code_magnitude = 0 * yd + $mag
   wrdata ripple_supply.txt yd yp yn code_sign code_magnitude
+
+  * write the units' terminal ripple
+  foreach slice 0 1 2 3 4 5
+    let vn{$slice} = v(xtap.gn_p) - v(xtap.tn{$slice})
+    let vp{$slice} = v(xtap.tp{$slice}) - v(xtap.gp_p)
+    let dn{$slice} = v(xtap.d{$slice}_p) - v(xtap.tn{$slice})
+    let bn{$slice} = 0 - v(xtap.tn{$slice})
+    let dp{$slice} = v(xtap.tp{$slice}) - v(xtap.d{$slice}_p)
+  end
+  wrdata ripple_units.txt vn0 vn1 vn2 vn3 vn4 vn5 vp0 vp1 vp2 vp3 vp4 vp5 dn0 dn1 dn2 dn3 dn4 dn5 bn0 bn1 bn2 bn3 bn4 bn5 dp0 dp1 dp2 dp3 dp4 dp5 code_sign code_magnitude
   echo "code $code done"
 end
 .endc

@@ -157,8 +157,40 @@ def centroid_order(bits=BITS, end_dummies=1):
     return [None] * end_dummies + left + right + [None] * end_dummies
 
 
+def slice_probe(bit, side="p", kind="n", end_dummies=1):
+    """Name of the first unit of a slice on one side, whose operating point stands for the slice's units."""
+    position = centroid_order(BITS, end_dummies).index(bit)
+    return f"MU{kind.upper()}{side.upper()}{position:02d}"
+
+
+def _nand(name, out, first, second, size_n, size_p, group):
+    return [
+        _mos(f"{name}P1", "sg13_lv_pmos", out, first, "vdd", "vdd", size_p, group),
+        _mos(f"{name}P2", "sg13_lv_pmos", out, second, "vdd", "vdd", size_p, group),
+        _mos(f"{name}N1", "sg13_lv_nmos", out, first, f"{name.lower()}x", "vss", size_n, group),
+        _mos(f"{name}N2", "sg13_lv_nmos", f"{name.lower()}x", second, "vss", "vss", size_n, group),
+    ]
+
+
+def _inverter(name, out, gate, size_n, size_p, group):
+    return [
+        _mos(f"{name}P", "sg13_lv_pmos", out, gate, "vdd", "vdd", size_p, group),
+        _mos(f"{name}N", "sg13_lv_nmos", out, gate, "vss", "vss", size_n, group),
+    ]
+
+
+def _gate(name, plus, minus, size, group):
+    """Transmission gate, the NMOS closed by plus high and the PMOS by minus low. The PMOS sits in a well on
+    its slice-side terminal, because with its well on vdd the body effect leaves it barely on at the receiver's
+    level of 0.6 V at ss_cold."""
+    return lambda a, b: [
+        _mos(f"{name}N", "sg13_lv_nmos", a, plus, b, "vss", size["n"], group),
+        _mos(f"{name}P", "sg13_lv_pmos", a, minus, b, b, size["p"], group),
+    ]
+
+
 def gain_devices(point):
-    gain, bias = point["gain"], point["bias"]
+    gain = point["gain"]
     found = []
     order = centroid_order(BITS, int(gain.get("end_dummies", 1)))
 
@@ -167,78 +199,118 @@ def gain_devices(point):
         up = side.upper()
         group = f"gain_{side}"
 
-        # Couple the follower output onto a node held at vss, so that the sign switches are NMOS with the whole
-        # supply on their gates. At the follower's own level they barely conduct at ss_cold.
-        coupling = gain["coupling_s"]
-        found.append(_cap(f"CS{up}", f"u_{side}", f"nx_{side}", coupling["c"], group))
-        found += _chain(f"RU{up}", f"u_{side}", "vss", coupling["r"], group)
+        # gate drive straight from the follower, one coupling capacitor per device type
+        for kind, line in (("n", "vbn"), ("p", "vbpg")):
+            coupling = gain[f"coupling_{kind}"]
+            found.append(_cap(f"C{kind.upper()}{up}", f"g{kind}_{side}", f"nx_{side}", coupling["c"], group))
+            found += _chain(f"R{kind.upper()}{up}", f"g{kind}_{side}", line, coupling["r"], group)
 
-        # sign switch sets, named by the polarity they give; the inverter inverts, so the non-inverting set crosses
-        found.append(_mos(f"MNONINV{up}", "sg13_lv_nmos", f"sig_{side}", "sign_b", f"u_{other}", "vss", gain["switch_n"], group))
-        found.append(_mos(f"MINV{up}", "sg13_lv_nmos", f"sig_{side}", "sign", f"u_{side}", "vss", gain["switch_n"], group))
-
-        # NMOS gates, low coupling corner
-        coupling = gain["coupling_n"]
-        found.append(_cap(f"CN{up}", f"gn_{side}", f"sig_{side}", coupling["c"], group))
-        found += _chain(f"RN{up}", f"gn_{side}", "vbn", coupling["r"], group)
-
-        # PMOS gates, a high-pass ladder. Its first node is tied to vss, so that the ladder couples no vdd into
-        # the follower output, its middle nodes to vdd, and its last node, the gates, to vbpg.
-        stages = gain["coupling_p"]
-        previous = f"sig_{side}"
-        for index, stage in enumerate(stages, 1):
-            last = index == len(stages)
-            node = f"gp_{side}" if last else f"x{index}_{side}"
-            found.append(_cap(f"CP{index}{up}", node, previous, stage["c"], group))
-            found += _chain(f"RP{index}{up}", node, "vbpg" if last else ("vss" if index == 1 else "vdd"), stage["r"], group)
-            previous = node
-
-        # unit rows, common-centroid with dummies; a dummy has its drain on its source
+        # Unit rows, common-centroid with dummies. The two sides of a slice share its tails, and every PMOS
+        # unit sits in its slice's own well on the tail node, so that no unit junction loads that node from vdd.
         for position, bit in enumerate(order):
-            drain_n = "vss" if bit is None else f"dn{bit}_{side}"
-            drain_p = "vdd" if bit is None else f"dp{bit}_{side}"
-            found.append(_mos(f"MUN{up}{position:02d}", "sg13_lv_nmos", drain_n, f"gn_{side}", "vss", "vss", gain["unit_n"], f"array_n_{side}"))
-            found.append(_mos(f"MUP{up}{position:02d}", "sg13_lv_pmos", drain_p, f"gp_{side}", "vdd", "vdd", gain["unit_p"], f"array_p_{side}"))
+            if bit is None:
+                found.append(_mos(f"MUN{up}{position:02d}", "sg13_lv_nmos", "vss", "vss", "vss", "vss", gain["unit_n"], f"array_n_{side}"))
+                found.append(_mos(f"MUP{up}{position:02d}", "sg13_lv_pmos", "vdd", "vdd", "vdd", "vdd", gain["unit_p"], f"array_p_{side}"))
+                continue
+            found.append(_mos(f"MUN{up}{position:02d}", "sg13_lv_nmos", f"d{bit}_{side}", f"gn_{side}", f"tn{bit}", "vss", gain["unit_n"], f"array_n_{side}"))
+            found.append(_mos(f"MUP{up}{position:02d}", "sg13_lv_pmos", f"d{bit}_{side}", f"gp_{side}", f"tp{bit}", f"tp{bit}", gain["unit_p"], f"array_p_{side}"))
 
-        # slice cascodes, which turn a slice off through their gate lines
+        # Steering at the output. The inverter inverts, so sign 0 (non-inverting) takes the crossed gates, and an
+        # off slice goes to its side's dump node.
         for bit in range(BITS):
-            found.append(_mos(f"MCN{bit}{up}", "sg13_lv_nmos", f"out_{side}", f"cn{bit}", f"dn{bit}_{side}", "vss", _times(gain["cascode_n"], 2 ** bit), group))
-            found.append(_mos(f"MCP{bit}{up}", "sg13_lv_pmos", f"out_{side}", f"cp{bit}", f"dp{bit}_{side}", "vdd", _times(gain["cascode_p"], 2 ** bit), group))
+            size = {kind: _times(gain[f"steer_{kind}"], 2 ** bit) for kind in ("n", "p")}
+            group = f"steer_{side}"
+            found += _gate(f"MSS{bit}{up}", f"ss{bit}", f"ss{bit}_b", size, group)(f"out_{side}", f"d{bit}_{side}")
+            found += _gate(f"MSC{bit}{up}", f"sc{bit}", f"sc{bit}_b", size, group)(f"out_{other}", f"d{bit}_{side}")
+            found += _gate(f"MSD{bit}{up}", f"sd{bit}", f"sd{bit}_b", size, group)(f"dump_{side}", f"d{bit}_{side}")
 
-    # unit bias lines, diodes of the unit devices fed by copies of the reference
-    group = "gain_bias"
-    found.append(_mos("MBN", "sg13_lv_nmos", "vbn", "vbn", "vss", "vss", gain["diode_n"], group))
-    found.append(_mos("MBNS", "sg13_lv_pmos", "vbn", "pg", "vdd", "vdd", _times(bias["core_p"], int(gain["source_copies"])), group))
-    found.append(_mos("MBP", "sg13_lv_pmos", "vbpg", "vbpg", "vdd", "vdd", gain["diode_p"], group))
-    found.append(_mos("MBPC", "sg13_lv_nmos", "vbpg", "nc", "nm4", "vss", _times(bias["cascode_n"], int(gain["sink_copies"])), group))
-    found.append(_mos("MBPS", "sg13_lv_nmos", "nm4", "ng", "vss", "vss", _times(bias["core_n"], int(gain["sink_copies"])), group))
-
-    # Cascode lines, a diode at the cascodes' current density plus the drop of a resistor, so that the
-    # slice lines sit at that drop from their rail at every corner.
-    found.append(_mos("MBB", "sg13_lv_nmos", "yb", "yb", "vss", "vss", gain["cascode_diode_n"], group))
-    found += _chain("RBB", "vbnc", "yb", gain["cascode_offset_n"], group)
-    found.append(_mos("MBBS", "sg13_lv_pmos", "vbnc", "pg", "vdd", "vdd", bias["core_p"], group))
-    found.append(_mos("MBC", "sg13_lv_pmos", "yc", "yc", "vdd", "vdd", gain["cascode_diode_p"], group))
-    found += _chain("RBC", "yc", "vbpc", gain["cascode_offset_p"], group)
-    found.append(_mos("MBCC", "sg13_lv_nmos", "vbpc", "nc", "nm5", "vss", bias["cascode_n"], group))
-    found.append(_mos("MBCS", "sg13_lv_nmos", "nm5", "ng", "vss", "vss", bias["core_n"], group))
-
-    # control logic, static levels; each cascode line swings between its rail and its bias line
-    logic_n, logic_p = gain["logic_n"], gain["logic_p"]
-    found.append(_mos("MLSN", "sg13_lv_nmos", "sign_b", "sign", "vss", "vss", logic_n, group))
-    found.append(_mos("MLSP", "sg13_lv_pmos", "sign_b", "sign", "vdd", "vdd", logic_p, group))
+    # slice tails, one NMOS to vss and one PMOS from vdd for the two sides of a slice
+    group = "gain_tail"
     for bit in range(BITS):
-        found.append(_mos(f"MLAN{bit}", "sg13_lv_nmos", f"bb{bit}", f"b{bit}", "vss", "vss", logic_n, group))
-        found.append(_mos(f"MLAP{bit}", "sg13_lv_pmos", f"bb{bit}", f"b{bit}", "vdd", "vdd", logic_p, group))
-        found.append(_mos(f"MLBN{bit}", "sg13_lv_nmos", f"cn{bit}", f"bb{bit}", "vss", "vss", logic_n, group))
-        found.append(_mos(f"MLBP{bit}", "sg13_lv_pmos", f"cn{bit}", f"bb{bit}", "vbnc", "vdd", logic_p, group))
-        found.append(_mos(f"MLCN{bit}", "sg13_lv_nmos", f"cp{bit}", f"b{bit}", "vbpc", "vss", logic_n, group))
-        found.append(_mos(f"MLCP{bit}", "sg13_lv_pmos", f"cp{bit}", f"b{bit}", "vdd", "vdd", logic_p, group))
+        found.append(_mos(f"MTN{bit}", "sg13_lv_nmos", f"tn{bit}", "vbnt", "vss", "vss", _times(gain["tail_n"], 2 ** bit), group))
+        found.append(_mos(f"MTP{bit}", "sg13_lv_pmos", f"tp{bit}", "vbpt", "vdd", "vdd", _times(gain["tail_p"], 2 ** bit), group))
 
-    # decoupling of the gain stage's bias lines
-    for name, model, rail, net, size in (("MDG", "sg13_lv_pmos", "vdd", "vbpg", gain["decap_p"]), ("MDC", "sg13_lv_pmos", "vdd", "vbpc", gain["decap_p"]),
-                                         ("MDN", "sg13_lv_nmos", "vss", "vbn", gain["decap_n"]), ("MDB", "sg13_lv_nmos", "vss", "vbnc", gain["decap_n"])):
-        found.append(_mos(name, model, rail, net, rail, rail, size, "gain_decap"))
+    # Constant-gm reference of the gain stage. The PMOS diode is a low-voltage cascode whose cascode gate gpc
+    # comes from its own branch, so that no offset drop sits in the reference branches. The NMOS diode is a plain
+    # cascode stack, so that every NMOS mirror output sits at the diode's own drain voltage.
+    reference = gain["reference"]
+    group = "gain_reference"
+    wide_p = _times(reference["core_p"], int(reference["core_p_ratio"]))
+    found.append(_mos("MGP1", "sg13_lv_pmos", "ga1", "gpg", "vdd", "vdd", reference["core_p"], group))
+    found.append(_mos("MGPC1", "sg13_lv_pmos", "gpg", "gpc", "ga1", "vdd", reference["cascode_p"], group))
+    found.append(_mos("MGNC1", "sg13_lv_nmos", "gpg", "gnc", "ga2", "vss", reference["cascode_n"], group))
+    found.append(_mos("MGN1", "sg13_lv_nmos", "ga2", "gng", "vss", "vss", reference["core_n"], group))
+    found += _chain("RGS", "vdd", "grs", reference["rs"], group)
+    found.append(_mos("MGP2", "sg13_lv_pmos", "gb1", "gpg", "grs", "vdd", wide_p, group))
+    found.append(_mos("MGPC2", "sg13_lv_pmos", "gnc", "gpd", "gb1", "vdd", reference["cascode_p"], group))
+    found.append(_mos("MGNC2", "sg13_lv_nmos", "gnc", "gnc", "gng", "vss", reference["cascode_n"], group))
+    found.append(_mos("MGN2", "sg13_lv_nmos", "gng", "gng", "vss", "vss", reference["core_n"], group))
+
+    # PMOS cascode gates, a diode at the cascodes' density plus offset drops from a copy of the reference current
+    found.append(_mos("MGPB", "sg13_lv_pmos", "gpb", "gpb", "vdd", "vdd", reference["cascode_p"], group))
+    found += _chain("RGP", "gpb", "gpc", reference["offset_p"], group)
+    found += _chain("RGD", "gpc", "gpd", reference["offset_d"], group)
+    found.append(_mos("MGNB", "sg13_lv_nmos", "gpd", "gng", "vss", "vss", reference["core_n"], group))
+
+    # Start-up. While gnc is low the weak MGST2 raises gst, and MGST1 pulls the PMOS cascode gates down and
+    # feeds the NMOS diode. Once the loop runs MGST3 holds gst at vss, so that any leakage of MGST2 goes to vss
+    # and none enters the loop.
+    found.append(_mos("MGST1", "sg13_lv_nmos", "gpd", "gst", "gnc", "vss", reference["startup"], group))
+    found.append(_mos("MGST2", "sg13_lv_pmos", "gst", "gnc", "gpd", "vdd", reference["startup_sense"], group))
+    found.append(_mos("MGST3", "sg13_lv_nmos", "gst", "gng", "vss", "vss", reference["startup_hold"], group))
+
+    # Tail lines. Cascoded copies of the reference feed a diode at the tails' current density, so that the
+    # tails copy a current that does not move with vdd; the tails themselves see drains held by the gate lines.
+    group = "gain_bias"
+    found.append(_mos("MGP3", "sg13_lv_pmos", "gc1", "gpg", "vdd", "vdd", reference["core_p"], group))
+    found.append(_mos("MGPC3", "sg13_lv_pmos", "vbnt", "gpc", "gc1", "vdd", reference["cascode_p"], group))
+    found.append(_mos("MLN", "sg13_lv_nmos", "vbnt", "vbnt", "vss", "vss", gain["tail_n"], group))
+    found.append(_mos("MGNC3", "sg13_lv_nmos", "vbpt", "gnc", "gc2", "vss", reference["cascode_n"], group))
+    found.append(_mos("MGN3", "sg13_lv_nmos", "gc2", "gng", "vss", "vss", reference["core_n"], group))
+    found.append(_mos("MLP", "sg13_lv_pmos", "vbpt", "vbpt", "vdd", "vdd", gain["tail_p"], group))
+
+    # Gate lines. A replica of one unit finger sits on an offset resistor, so that its source is at the tail
+    # node's level. Only the replica's current comes from an uncascoded copy, because the line is within a few
+    # hundred mV of the far rail at ss; a cascoded copy into the resistor carries the rest.
+    replica = float(gain["replica_units"])
+    found.append(_mos("MGP4", "sg13_lv_pmos", "vbn", "gpg", "vdd", "vdd", reference["line_p"], group))
+    found.append(_mos("MRN", "sg13_lv_nmos", "vbn", "vbn", "yn", "vss", _times(gain["unit_n"], replica), group))
+    found.append(_mos("MGP5", "sg13_lv_pmos", "gd1", "gpg", "vdd", "vdd", reference["core_p"], group))
+    found.append(_mos("MGPC5", "sg13_lv_pmos", "yn", "gpc", "gd1", "vdd", reference["cascode_p"], group))
+    found += _chain("RNO", "yn", "vss", gain["offset_n"], group)
+    found += _chain("RPO", "vdd", "yp", gain["offset_p"], group)
+    found.append(_mos("MRP", "sg13_lv_pmos", "vbpg", "vbpg", "yp", "yp", _times(gain["unit_p"], replica), group))
+    found.append(_mos("MGNC5", "sg13_lv_nmos", "yp", "gnc", "gd2", "vss", reference["cascode_n"], group))
+    found.append(_mos("MGN5", "sg13_lv_nmos", "gd2", "gng", "vss", "vss", reference["core_n"], group))
+    found.append(_mos("MGN4", "sg13_lv_nmos", "vbpg", "gng", "vss", "vss", reference["line_n"], group))
+
+    # Dump node, tied to both outputs through RD so that an off slice's drains sit at the receiver's level, and
+    # reached from each side through RE, the receiver's own 25 ohm, so that they see the same impedance on or off.
+    # The off slices' common-mode ripple flows through RD to the outputs, so RD are drawn large to match well and
+    # the dump's bank takes most of that ripple.
+    for side in SIDES:
+        found += _chain(f"RD{side.upper()}", f"out_{side}", "dump", gain["dump_r"], group)
+        found += _chain(f"RE{side.upper()}", f"dump_{side}", "dump", gain["dump_load"], group)
+
+    # control logic, static levels
+    logic_n, logic_p = gain["logic_n"], gain["logic_p"]
+    group = "gain_logic"
+    found += _inverter("MLS", "sign_b", "sign", logic_n, logic_p, group)
+    for bit in range(BITS):
+        found += _nand(f"MLST{bit}", f"ss{bit}_b", f"b{bit}", "sign", logic_n, logic_p, group)
+        found += _inverter(f"MLSI{bit}", f"ss{bit}", f"ss{bit}_b", logic_n, logic_p, group)
+        found += _nand(f"MLCR{bit}", f"sc{bit}_b", f"b{bit}", "sign_b", logic_n, logic_p, group)
+        found += _inverter(f"MLCI{bit}", f"sc{bit}", f"sc{bit}_b", logic_n, logic_p, group)
+        found += _inverter(f"MLDM{bit}", f"sd{bit}", f"b{bit}", logic_n, logic_p, group)
+        found += _inverter(f"MLDI{bit}", f"sd{bit}_b", f"sd{bit}", logic_n, logic_p, group)
+
+    # Decoupling, NMOS lines to vss and PMOS lines to vdd. Each tail line's bank is sized to its diode's gm,
+    # so that the two lines follow the reference with the same time constant.
+    group = "gain_decap"
+    for name, model, rail, net, size in (("MDTN", "sg13_lv_nmos", "vss", "vbnt", gain["decap_tail_n"]), ("MDTP", "sg13_lv_pmos", "vdd", "vbpt", gain["decap_tail_p"]),
+                                         ("MDGN", "sg13_lv_nmos", "vss", "vbn", gain["decap_gate_n"]), ("MDGP", "sg13_lv_pmos", "vdd", "vbpg", gain["decap_gate_p"]),
+                                         ("MDD", "sg13_lv_nmos", "vss", "dump", gain["decap_dump"])):
+        found.append(_mos(name, model, rail, net, rail, rail, size, group))
     return found
 
 

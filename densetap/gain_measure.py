@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -14,12 +15,18 @@ SIGN_HZ = 1e8
 CARRIER_HZ = 1.95e9
 FREQUENCY_RTOL = 1e-6
 SIGN_WINDOW_DEG = 20
-FULL_SCALE = 63
+BITS = 6
+FULL_SCALE = 2 ** BITS - 1
+FULL_CODE = (0, FULL_SCALE)
+ARRAY_HZ = 1e8
 
 # signed codes from -63 to -0, then +0 to +63, as (sign bit, magnitude)
 CODE_ORDER = [(1, magnitude) for magnitude in range(FULL_SCALE, -1, -1)] + [(0, magnitude) for magnitude in range(FULL_SCALE + 1)]
 RIPPLE_CODES = [(0, 0), (0, 1), (0, 2), (0, 4), (0, 8), (0, 16), (0, 32), (0, 63), (1, 0), (1, 63)]
 POWER_CODES = [(0, 0), (0, 63), (1, 63)]
+BIAS_CASES = ("full", "zero", "step")
+BIAS_ROLES = ("supply", "source", "unit", "steer", "tail")
+TAIL_CAPACITANCES = ("cjd", "cgdol", "cgd")
 
 
 def label(code):
@@ -184,7 +191,7 @@ def codes(path):
     }
 
 
-def read_signal(path):
+def read_signal(path, codes=RIPPLE_CODES):
     """Y of each ripple-bench code at 1.95 GHz, as a dict by code."""
     signal = {}
     for number, frequency, (transfer, sign, magnitude) in read_rows(path, 3):
@@ -194,22 +201,24 @@ def read_signal(path):
         if code in signal:
             raise MeasureError(f"{path}:{number}: code {label(code)} appears twice")
         signal[code] = transfer
-    require_codes(path, signal, RIPPLE_CODES)
+    require_codes(path, signal, codes)
     return signal
 
 
-def read_supply(path):
-    """Common frequency and, by code, the sweeps of yd, yp and yn from the ripple bench."""
+def read_sweeps(path, count, codes, reference=None):
+    """Common frequency and, by code, an array (vectors, points) of the `count` vectors that precede the
+    sign and magnitude columns of a ripple-bench wrdata file. Each sweep must rise, cover the band and
+    match the first code's sweep, or the reference sweep when one is given."""
     sweeps = {}
-    for number, frequency, (total, side_p, side_n, sign, magnitude) in read_rows(path, 5):
-        code = row_code(path, number, sign, magnitude)
-        sweeps.setdefault(code, []).append((frequency, total, side_p, side_n))
-    require_codes(path, sweeps, RIPPLE_CODES)
+    for number, frequency, vectors in read_rows(path, count + 2):
+        code = row_code(path, number, vectors[-2], vectors[-1])
+        sweeps.setdefault(code, []).append((frequency, vectors[:-2]))
+    require_codes(path, sweeps, codes)
 
-    # check each sweep against the band and against +0
-    supply = {}
-    reference = None
-    for code in RIPPLE_CODES:
+    # check each sweep against the band and the first
+    table = {}
+    against = "that of " + label(codes[0]) if reference is None else "that of the supply file"
+    for code in codes:
         frequency = np.array([row[0] for row in sweeps[code]])
         if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
             raise MeasureError(f"{path}: the frequencies of code {label(code)} do not rise")
@@ -220,110 +229,375 @@ def read_supply(path):
         if reference is None:
             reference = frequency
         elif frequency.size != reference.size or not np.allclose(frequency, reference, rtol=FREQUENCY_RTOL, atol=0):
-            raise MeasureError(f"{path}: the sweep of code {label(code)} differs from that of +0")
-        supply[code] = tuple(np.array([row[index] for row in sweeps[code]]) for index in (1, 2, 3))
-    return reference, supply
+            raise MeasureError(f"{path}: the sweep of code {label(code)} differs from {against}")
+        table[code] = np.array([row[1] for row in sweeps[code]]).T
+    return reference, table
 
 
-def parse_mismatch(value):
+def read_supply(path, codes=RIPPLE_CODES):
+    """Common frequency and, by code, the sweeps of yd, yp and yn from the ripple bench."""
+    frequency, table = read_sweeps(path, 3, codes)
+    return frequency, {code: tuple(vectors) for code, vectors in table.items()}
+
+
+def read_units(path, frequency, codes=RIPPLE_CODES):
+    """Small-signal terminal ripple of the p-side units of every slice, by code, each an array (slices, points):
+    NMOS gate-source, drain-source and bulk-source, and PMOS source-gate and source-drain."""
+    _, table = read_sweeps(path, 5 * BITS, codes, frequency)
+    return {code: {"n": (vectors[:BITS], vectors[2 * BITS:3 * BITS], vectors[3 * BITS:4 * BITS]),
+                   "p": (vectors[BITS:2 * BITS], vectors[4 * BITS:])} for code, vectors in table.items()}
+
+
+def read_gm(path, codes=RIPPLE_CODES):
+    """Small-signal parameters and current of the first unit of every slice and device type, by code: for the
+    NMOS gm, ids, gds and gmb, for the PMOS gm, ids and gds, each an array over the slices."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    columns = 2 + 7 * BITS
+    table = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text:
+            continue
+        where = f"{path}:{number}"
+        try:
+            values = [float(word) for word in text.split()]
+        except ValueError:
+            raise MeasureError(f"{where}: not a row of numbers: {text!r}") from None
+        if len(values) != columns:
+            raise MeasureError(f"{where}: expected {columns} columns, sign, magnitude, then gm, ids, gds and gmb of the n unit "
+                               f"and gm, ids and gds of the p unit of {BITS} slices, found {len(values)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{where}: a value is not finite")
+
+        code = parse_code(values[0], values[1], where)
+        if code in table:
+            raise MeasureError(f"{where}: code {label(code)} appears twice")
+        gm_n, ids_n, gds_n, gmb_n, gm_p, ids_p, gds_p = np.array(values[2:]).reshape(BITS, 7).T
+        for kind, gm, ids, gds in (("n", gm_n, ids_n, gds_n), ("p", gm_p, ids_p, gds_p)):
+            for bit in range(BITS):
+                if gm[bit] <= 0:
+                    raise MeasureError(f"{where}: gm of the {kind} unit of slice {bit} is {gm[bit]:.6g} S, not positive")
+                if gds[bit] < 0:
+                    raise MeasureError(f"{where}: gds of the {kind} unit of slice {bit} is {gds[bit]:.6g} S, negative")
+                if ids[bit] == 0:
+                    raise MeasureError(f"{where}: the {kind} unit of slice {bit} carries no current")
+        table[code] = {"n": (gm_n, np.abs(ids_n), gds_n, gmb_n), "p": (gm_p, np.abs(ids_p), gds_p)}
+    if not table:
+        raise MeasureError(f"{path}: the file holds no rows")
+    require_codes(path, table, codes)
+    return table
+
+
+def unit_currents(ripple, operating):
+    """Ripple current of one unit of each slice and device type over the sweep, in A/V: gm times the
+    gate-source ripple plus gds times the drain-source ripple, and for the NMOS gmb times the bulk-source ripple.
+    A gate-source ripple that only offsets the drain's pull on a tail-fed unit so carries no current."""
+    gm_n, _, gds_n, gmb_n = operating["n"]
+    gate_n, drain_n, bulk_n = ripple["n"]
+    gm_p, _, gds_p = operating["p"]
+    gate_p, drain_p = ripple["p"]
+    return {"n": gm_n[:, None] * gate_n + gds_n[:, None] * drain_n + gmb_n[:, None] * bulk_n,
+            "p": gm_p[:, None] * gate_p + gds_p[:, None] * drain_p}
+
+
+def parse_sigma(value, name):
     try:
-        mismatch = float(value)
+        sigma = float(value)
     except (TypeError, ValueError):
-        raise MeasureError(f"the mismatch {value!r} is not a number") from None
-    if not 0 < mismatch < 1:
-        raise MeasureError(f"the mismatch {value!r} must lie between 0 and 1")
-    return mismatch
+        raise MeasureError(f"{name} {value!r} is not a number") from None
+    if not 0 < sigma < 1:
+        raise MeasureError(f"{name} {value!r} must lie strictly between 0 and 1")
+    return sigma
 
 
-def code_rejection(transconductance, frequency, ripple, zero_ripple, mismatch, units):
-    """Nominal and 3-sigma ripple rejection of one code in dB, where each peaks, and the one that decides."""
+def parse_sigmas(sigma_n, sigma_p):
+    return {"n": parse_sigma(sigma_n, "sigma_n"), "p": parse_sigma(sigma_p, "sigma_p")}
+
+
+def slices(magnitude):
+    return [bit for bit in range(BITS) if magnitude >> bit & 1]
+
+
+def sigma_terms(magnitude, ripple, operating, sigmas):
+    """1-sigma differential ripple current of each device type over the sweep in A/V, the code's slices
+    added in quadrature, each slice of 2^k units with its own unit ripple current."""
+    currents = unit_currents(ripple, operating)
+    terms = {}
+    for kind in ("n", "p"):
+        power = sum(2 ** bit * (sigmas[kind] * np.abs(currents[kind][bit])) ** 2 for bit in slices(magnitude))
+        terms[kind] = np.sqrt(power)
+    return terms
+
+
+def code_rejection(transconductance, frequency, total, terms):
+    """Nominal and 3-sigma ripple rejection of one code in dB, where each peaks, the 3-sigma terms of each
+    device type at that peak, and the figure that decides."""
     if transconductance == 0:
         raise MeasureError("the in-band transconductance is zero, so the rejection has no level in dB")
     inside = in_band(frequency, SUPPLY_BAND_HZ)
     band = frequency[inside]
-    total, side_p, side_n = (vector[inside] for vector in ripple)
-    _, zero_p, zero_n = (vector[inside] for vector in zero_ripple)
 
     # nominal, from the differential ripple
-    level = np.abs(total)
+    level = np.abs(total[inside])
     nominal_index = int(np.argmax(level))
     if level[nominal_index] == 0:
         raise MeasureError("the differential ripple is zero over the band, so the rejection has no level in dB")
     nominal_db = 20 * math.log10(transconductance / level[nominal_index])
 
-    # 3-sigma, from the code-dependent ripple of the worse side
-    sides = {"p": np.abs(side_p - zero_p), "n": np.abs(side_n - zero_n)}
-    side = max(sides, key=lambda name: np.max(sides[name]))
-    sigma_index = int(np.argmax(sides[side]))
-    denominator = mismatch / math.sqrt(units) * sides[side][sigma_index]
-    if denominator == 0:
-        raise MeasureError("the code-dependent ripple is zero over the band, so the rejection has no level in dB")
-    sigma_db = 20 * math.log10(transconductance / denominator)
+    # 3-sigma, NMOS and PMOS terms in quadrature
+    term_n, term_p = 3 * terms["n"][inside], 3 * terms["p"][inside]
+    noise = np.hypot(term_n, term_p)
+    sigma_index = int(np.argmax(noise))
+    if noise[sigma_index] == 0:
+        raise MeasureError("the units' ripple current is zero over the band, so the 3-sigma rejection has no level in dB")
+    sigma_db = 20 * math.log10(transconductance / noise[sigma_index])
 
     nominal_decides = nominal_db <= sigma_db
     return {
+        "in_band_s": transconductance,
         "nominal_db": nominal_db,
         "nominal_hz": float(band[nominal_index]),
         "sigma_db": sigma_db,
         "sigma_hz": float(band[sigma_index]),
-        "side": side,
+        "term_n": float(term_n[sigma_index]),
+        "term_p": float(term_p[sigma_index]),
+        "limited_by": "NMOS" if term_n[sigma_index] >= term_p[sigma_index] else "PMOS",
         "rejection_db": min(nominal_db, sigma_db),
         "decided_by": "nominal" if nominal_decides else "3-sigma",
         "worst_hz": float(band[nominal_index] if nominal_decides else band[sigma_index]),
     }
 
 
-def ripple_table(signal, frequency, supply, mismatch):
+def ripple_table(signal, frequency, supply, units, operating, sigmas, codes=RIPPLE_CODES):
     """Rejection of every nonzero ripple-bench code, as a dict by code in bench order."""
-    mismatch = parse_mismatch(mismatch)
     table = {}
-    for code in RIPPLE_CODES:
+    for code in codes:
         sign, magnitude = code
         if magnitude == 0:
             continue
-        zero = (sign, 0)
+        terms = sigma_terms(magnitude, units[code], operating[code], sigmas)
         try:
-            table[code] = code_rejection(abs(signal[code] - signal[zero]), frequency, supply[code], supply[zero], mismatch, magnitude)
+            table[code] = code_rejection(abs(signal[code] - signal[(sign, 0)]), frequency, supply[code][0], terms)
         except MeasureError as error:
             raise MeasureError(f"code {label(code)}: {error}") from None
     return table
 
 
-def ripple_figures(table):
+def array_change(frequency, ripple, operating):
+    """Change of the array's current at 100 MHz per volt of vdd in %/V for each device type, every slice on,
+    from the units' ripple currents over their current."""
+    index = np.flatnonzero(np.abs(frequency - ARRAY_HZ) <= FREQUENCY_RTOL * ARRAY_HZ)
+    if index.size != 1:
+        raise MeasureError(f"the supply sweep holds no point at {ARRAY_HZ:.6g} Hz")
+    currents = unit_currents(ripple, operating)
+    change = {}
+    for kind in ("n", "p"):
+        ids = operating[kind][1]
+        moved = sum(2 ** (bit + 1) * abs(currents[kind][bit][index[0]]) for bit in range(BITS))
+        drawn = sum(2 ** (bit + 1) * ids[bit] for bit in range(BITS))
+        change[kind] = 100 * moved / drawn
+    return change
+
+
+def code_name(code):
+    sign, magnitude = code
+    return f"{'m' if sign else 'p'}{magnitude}"
+
+
+def ripple_figures(table, change):
     worst = min(table, key=lambda code: table[code]["rejection_db"])
-    return {
+    sigma_worst = min(table, key=lambda code: table[code]["sigma_db"])
+    figures = {
         "psrr_min_db": table[worst]["rejection_db"],
         "psrr_nominal_db": min(row["nominal_db"] for row in table.values()),
-        "psrr_3sigma_db": min(row["sigma_db"] for row in table.values()),
+        "psrr_3sigma_db": table[sigma_worst]["sigma_db"],
         "worst_code": signed(worst),
         "worst_freq_hz": table[worst]["worst_hz"],
+        "sigma_worst_code": signed(sigma_worst),
+        "sigma_worst_freq_hz": table[sigma_worst]["sigma_hz"],
+        "sigma_term_n_a_v": table[sigma_worst]["term_n"],
+        "sigma_term_p_a_v": table[sigma_worst]["term_p"],
+        "array_ac_n_pct_v": change["n"],
+        "array_ac_p_pct_v": change["p"],
     }
+    for code, row in table.items():
+        figures[f"psrr_nominal_{code_name(code)}_db"] = row["nominal_db"]
+        figures[f"psrr_3sigma_{code_name(code)}_db"] = row["sigma_db"]
+    return figures
 
 
-def ripple(signal_path, supply_path, mismatch):
-    mismatch = parse_mismatch(mismatch)
+def ripple(signal_path, supply_path, units_path, gm_path, sigma_n, sigma_p):
+    sigmas = parse_sigmas(sigma_n, sigma_p)
     signal = read_signal(signal_path)
     frequency, supply = read_supply(supply_path)
-    print(f"* {signal_path}, {supply_path}: {len(RIPPLE_CODES)} codes, {frequency.size} points from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, 3-sigma unit mismatch {mismatch:.4g}", flush=True)
+    units = read_units(units_path, frequency)
+    operating = read_gm(gm_path)
+    print(f"* {signal_path}, {supply_path}, {units_path}, {gm_path}: {len(RIPPLE_CODES)} codes, {frequency.size} points "
+          f"from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, 1-sigma unit gm mismatch {sigmas['n']:.4g} (NMOS) and {sigmas['p']:.4g} (PMOS)", flush=True)
 
-    table = ripple_table(signal, frequency, supply, mismatch)
+    table = ripple_table(signal, frequency, supply, units, operating, sigmas)
     for code, row in table.items():
         print(f"* {label(code)}: nominal {row['nominal_db']:.2f} dB at {row['nominal_hz']:.4g} Hz, "
-              f"3-sigma {row['sigma_db']:.2f} dB at {row['sigma_hz']:.4g} Hz on side {row['side']}, {row['decided_by']} decides", flush=True)
-    return ripple_figures(table)
+              f"3-sigma {row['sigma_db']:.2f} dB at {row['sigma_hz']:.4g} Hz (NMOS {row['term_n']:.3g} A/V, PMOS {row['term_p']:.3g} A/V, "
+              f"{row['limited_by']} limits), {row['decided_by']} decides", flush=True)
+
+    change = array_change(frequency, units[FULL_CODE], operating[FULL_CODE])
+    print(f"* array current at {ARRAY_HZ:.4g} Hz and code +63: NMOS {change['n']:.3g} %/V, PMOS {change['p']:.3g} %/V", flush=True)
+    return ripple_figures(table, change)
+
+
+def data_lines(path):
+    """(where, text) of every line of a bench's text file that is neither blank nor a comment."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if text and not text.startswith("*"):
+            yield f"{path}:{number}", text
+
+
+def read_bias(path):
+    """Values of the bias bench by (case, role, device, quantity)."""
+    values = {}
+    for where, text in data_lines(path):
+        words = text.split()
+        if len(words) != 5:
+            raise MeasureError(f"{where}: expected 5 words, case, role, device, quantity and value, found {len(words)}: {text!r}")
+        case, role, device, quantity, word = words
+        if case not in BIAS_CASES:
+            raise MeasureError(f"{where}: the case {case!r} is not one of {', '.join(BIAS_CASES)}")
+        if role not in BIAS_ROLES:
+            raise MeasureError(f"{where}: the role {role!r} is not one of {', '.join(BIAS_ROLES)}")
+        try:
+            value = float(word)
+        except ValueError:
+            raise MeasureError(f"{where}: the value {word!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{where}: the value is not finite")
+        key = (case, role, device, quantity)
+        if key in values:
+            raise MeasureError(f"{where}: {case} {role} {device} {quantity} appears twice")
+        values[key] = value
+    if not values:
+        raise MeasureError(f"{path}: the file holds no rows")
+    return values
+
+
+def bias_devices(path, values, case, role, quantities):
+    """Device names of one role and case, each required to hold every one of the quantities."""
+    devices = sorted({device for (found, kind, device, _) in values if found == case and kind == role})
+    if not devices:
+        raise MeasureError(f"{path}: no {role} device in case {case}")
+    for device in devices:
+        for quantity in quantities:
+            if (case, role, device, quantity) not in values:
+                raise MeasureError(f"{path}: no {quantity} of {role} device {device} in case {case}")
+    return devices
+
+
+def supply_level(path, values, case):
+    key = (case, "supply", "vdd", "v")
+    if key not in values:
+        raise MeasureError(f"{path}: no supply level in case {case}")
+    if values[key] <= 0:
+        raise MeasureError(f"{path}: vdd is {values[key]:.6g} V in case {case}, not a positive supply")
+    return values[key]
+
+
+def closed_gates(path, values, devices):
+    """Steering devices whose gate drive is positive, with one closed gate, NMOS and PMOS, on every slice output."""
+    closed = [device for device in devices if values[("full", "steer", device, "vgs")] > 0]
+    outputs = {}
+    for device in devices:
+        match = re.fullmatch(r"ms([scd])(\d)([pn])([np])", device)
+        if not match:
+            raise MeasureError(f"{path}: the steering device {device!r} is not named MS<set><slice><side><type>")
+        gate, bit, side, _ = match.groups()
+        if device in closed:
+            outputs.setdefault((int(bit), side), []).append(gate)
+    for bit in range(BITS):
+        for side in "pn":
+            found = outputs.get((bit, side), [])
+            if len(found) != 2 or found[0] != found[1]:
+                raise MeasureError(f"{path}: slice {bit} side {side} does not have exactly one closed gate at +63 "
+                                   f"(closed devices of sets {', '.join(found) or 'none'})")
+    return closed
+
+
+def bias(path):
+    values = read_bias(path)
+    levels = {case: supply_level(path, values, case) for case in BIAS_CASES}
+    step = levels["step"] - levels["full"]
+    if step <= 0:
+        raise MeasureError(f"{path}: vdd of the step case ({levels['step']:.6g} V) is not above that of the full case ({levels['full']:.6g} V)")
+    print(f"* {path}: vdd {levels['full']:.4g} V, step {step * 1e3:.4g} mV", flush=True)
+
+    # find the least margins at both codes
+    sources = bias_devices(path, values, "full", "source", ("vsat", "ids"))
+    for case in ("zero", "step"):
+        others = bias_devices(path, values, case, "source", ("vsat", "ids"))
+        if others != sources:
+            raise MeasureError(f"{path}: the current sources of case {case} differ from those of case full")
+    margins = {(case, device): values[(case, "source", device, "vsat")] for case in ("full", "zero") for device in sources}
+    case, device = min(margins, key=margins.get)
+    print(f"* least current source margin {margins[(case, device)]:.4g} V on {device.upper()} at code {'+63' if case == 'full' else '0'}", flush=True)
+    stack = {key: margin for key, margin in margins.items() if re.fullmatch(r"mt[np]\d+", key[1])}
+    if not stack:
+        raise MeasureError(f"{path}: no MTN or MTP tail among the current sources")
+    tail_case, tail_device = min(stack, key=stack.get)
+    print(f"* least tail margin {stack[(tail_case, tail_device)]:.4g} V on {tail_device.upper()} at code {'+63' if tail_case == 'full' else '0'}", flush=True)
+    units = bias_devices(path, values, "full", "unit", ("vsat",))
+    if bias_devices(path, values, "zero", "unit", ("vsat",)) != units:
+        raise MeasureError(f"{path}: the probe units of case zero differ from those of case full")
+    unit_margins = {(case, unit): values[(case, "unit", unit, "vsat")] for case in ("full", "zero") for unit in units}
+    unit_case, unit = min(unit_margins, key=unit_margins.get)
+    print(f"* least unit margin {unit_margins[(unit_case, unit)]:.4g} V on {unit.upper()} at code {'+63' if unit_case == 'full' else '0'}", flush=True)
+
+    # find the largest steering drop
+    steering = bias_devices(path, values, "full", "steer", ("vds", "vgs"))
+    closed = closed_gates(path, values, steering)
+    drop = max(closed, key=lambda device: abs(values[("full", "steer", device, "vds")]))
+    print(f"* {len(closed)} closed steering devices at +63, the largest drop {abs(values[('full', 'steer', drop, 'vds')]) * 1e3:.4g} mV on {drop.upper()}", flush=True)
+
+    # sum the tails at both supplies
+    totals = {}
+    for kind in ("n", "p"):
+        tails = [device for device in sources if re.fullmatch(rf"mt{kind}\d+", device)]
+        if len(tails) != BITS:
+            raise MeasureError(f"{path}: {len(tails)} MT{kind.upper()} tails among the current sources, not {BITS}")
+        totals[kind] = {case: sum(abs(values[(case, "source", device, "ids")]) for device in tails) for case in ("full", "step")}
+        if totals[kind]["full"] == 0:
+            raise MeasureError(f"{path}: the MT{kind.upper()} tails carry no current at +63")
+    sensitivity = {kind: abs(total["step"] / total["full"] - 1) / step * 100 for kind, total in totals.items()}
+    print(f"* tail current at +63: NMOS {totals['n']['full'] * 1e6:.4g} uA, PMOS {totals['p']['full'] * 1e6:.4g} uA, "
+          f"moving {sensitivity['n']:.3g} and {sensitivity['p']:.3g} %/V", flush=True)
+
+    # add up the b0 tail node to vdd
+    tail = [values.get(("full", "tail", "mtp0", quantity)) for quantity in TAIL_CAPACITANCES]
+    if None in tail:
+        raise MeasureError(f"{path}: the b0 PMOS tail needs {', '.join(TAIL_CAPACITANCES)} of MTP0 in case full")
+    print("* b0 PMOS tail node: " + ", ".join(f"{quantity} {value * 1e15:.3g} fF" for quantity, value in zip(TAIL_CAPACITANCES, tail)), flush=True)
+
+    return {
+        "margin_min_v": margins[(case, device)],
+        "tail_margin_min_v": stack[(tail_case, tail_device)],
+        "steer_drop_mv": abs(values[("full", "steer", drop, "vds")]) * 1e3,
+        "unit_margin_min_v": unit_margins[(unit_case, unit)],
+        "array_ua": totals["p"]["full"] * 1e6,
+        "sensitivity_pct_v": max(sensitivity.values()),
+        "sensitivity_n_pct_v": sensitivity["n"],
+        "sensitivity_p_pct_v": sensitivity["p"],
+        "tail_c_ff": sum(tail) * 1e15,
+    }
 
 
 def read_power(path):
     """Supply current and vdd of each power-bench code, as a dict by code."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
     table = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        where = f"{path}:{number}"
+    for where, text in data_lines(path):
         try:
             values = [float(word) for word in text.split()]
         except ValueError:
@@ -360,16 +634,22 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     codes_parser = commands.add_parser("codes", help="sign, monotonicity, zero leak and full-scale gain from the wrdata file of the codes bench")
     codes_parser.add_argument("file")
-    ripple_parser = commands.add_parser("ripple", help="ripple rejection from the wrdata files of the ripple bench (signal at 1.95 GHz, supply sweep)")
+    ripple_parser = commands.add_parser("ripple", help="nominal and 3-sigma ripple rejection from the files of the ripple bench")
     ripple_parser.add_argument("signal_file")
     ripple_parser.add_argument("supply_file")
-    ripple_parser.add_argument("--mismatch", required=True, help="3-sigma relative gm difference of one unit between the sides")
+    ripple_parser.add_argument("units_file")
+    ripple_parser.add_argument("gm_file")
+    ripple_parser.add_argument("--sigma-n", required=True, help="1-sigma relative gm difference between the two sides' NMOS units")
+    ripple_parser.add_argument("--sigma-p", required=True, help="1-sigma relative gm difference between the two sides' PMOS units")
+    bias_parser = commands.add_parser("bias", help="current source margins, steering drop, tail sensitivity and tail capacitance from the bias bench")
+    bias_parser.add_argument("file")
     power_parser = commands.add_parser("power", help="largest power over the codes from the power bench")
     power_parser.add_argument("file")
     args = parser.parse_args(argv)
     commands = {
         "codes": lambda: codes(args.file),
-        "ripple": lambda: ripple(args.signal_file, args.supply_file, args.mismatch),
+        "ripple": lambda: ripple(args.signal_file, args.supply_file, args.units_file, args.gm_file, args.sigma_n, args.sigma_p),
+        "bias": lambda: bias(args.file),
         "power": lambda: power(args.file),
     }
     return report("gain_measure", commands[args.command])

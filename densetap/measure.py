@@ -103,13 +103,34 @@ def worst(cases):
     }
 
 
+def code_move(frequency, delays, band=BAND):
+    """Largest spread of the group delay across the cases at any one frequency in the band, in ps."""
+    inside = in_band(frequency, band)
+    stacked = np.array([delay[inside] for delay in delays]) * 1e12
+    spread = np.max(stacked, axis=0) - np.min(stacked, axis=0)
+    index = int(np.argmax(spread))
+    return float(spread[index]), float(frequency[inside][index])
+
+
 def delay(paths):
-    cases = []
+    cases, delays, reference = [], [], None
     for path in paths:
         frequency, transfer = read_transfer(path)
-        cases.append(band_figures(frequency, group_delay(frequency, transfer)))
+        if reference is None:
+            reference = frequency
+        elif frequency.size != reference.size or not np.allclose(frequency, reference, rtol=1e-9, atol=0):
+            raise MeasureError(f"{path}: the frequencies differ from those of {paths[0]}")
+        delays.append(group_delay(frequency, transfer))
+        cases.append(band_figures(frequency, delays[-1]))
         print(f"* {path}: " + ", ".join(f"{name} {value:.2f}" for name, value in cases[-1].items()), flush=True)
-    return worst(cases)
+    figures = worst(cases)
+
+    # Several cases are the whole tap at several codes, whose delay must not depend on the code.
+    if len(paths) > 1:
+        move, where = code_move(reference, delays)
+        print(f"* largest move between the cases: {move:.3f} ps at {where:.4g} Hz", flush=True)
+        figures["gd_code_move_ps"] = move
+    return figures
 
 
 def ripple_peak(frequency, transfer, band=SUPPLY_BAND_HZ):

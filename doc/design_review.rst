@@ -46,12 +46,13 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        and the signal reaches them through a high-pass with its corner between 0.5 and
        1 GHz. The ripple fraction across a PMOS gate and source must stay below 0.09 at
        100 MHz. Rejection is budgeted code by code from the kit's mismatch, code +1 first.
-     - Ripple bench in 20-sample Monte Carlo at codes +1 to +63. A unit test compares the
-       ripple fraction of the PMOS bias network at 100 MHz from a hand calculation with an
-       AC run.
-     - Ripple bench on the whole tap's schematic (``make gain``). The unit test in
-       ``tests/test_gain_stage.py`` reads 0.0043 by hand and 0.0036 in the AC run at
-       100 MHz. The row is still missed (G4) and stays on tap:spec:ripple_rejection.
+     - Ripple bench in 20-sample Monte Carlo at codes +1 to +63, and the fixed 3σ figure at
+       every corner (S3).
+     - The revised gain stage (tail-fed slices, gate drive of 0.72 to 0.76, see GR1 to GR5)
+       reads 22.0 to 25.4 dB at 3σ at code +1 on the schematic, limited by the PMOS tail's
+       output admittance at 100 MHz. ``tests/test_ripple_sigma.py`` checks the figure against
+       a run with a 3σ threshold shift on the b0 units (ratios 1.10 and 1.09). The row stays on
+       tap:spec:ripple_rejection.
    * - R2
      - Delay bench at code +63 and tt. The follower drives 0.35 to 0.65 pF (the Gm array
        through its coupling capacitors, the next tap's C1 and lattice, the switches, the
@@ -190,10 +191,11 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        side to the opposite output. The codes bench must also check that abs(Y(+0)) and
        abs(Y(−0)) at 1.95 GHz stay below one LSB.
      - Codes bench.
-     - The slices are turned off through their cascodes (G1), so an off unit reaches the
-       output only through a cascode that is off. The codes bench prints
-       ``zero_leak_lsb``, 0.008 LSB or less at every corner on the schematic, without
-       neutralising devices. The row stays on tap:spec:gain_monotonic until the layout.
+     - Every unit stays biased and an off slice is steered to the dump node, whose two sides
+       meet in one node, so the off slices' signal cancels there and reaches the outputs only
+       as common mode. The codes bench reads ``zero_leak_lsb`` below 2e-10 LSB at every corner on
+       the schematic, and a goal of the whole tap bounds it at 1 LSB. The row stays on
+       tap:spec:gain_monotonic until the layout.
    * - S3
      - Monte Carlo runs only at tt. Take a tap whose worst sample reads 31 dB there. At
        ss_hot R·C rises 21 %, the high-pass corner falls and the ripple fraction at
@@ -204,23 +206,10 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        current of each side times a fixed 3σ unit mismatch, and report the lower of the
        two figures as psrr_min_db.
      - Ripple bench at every corner.
-     - The ripple bench reports the lower of the nominal and the 3σ figure, with the 3σ
-       unit mismatch of ``doc/hand_calculation.rst`` (0.95). Carried by
+     - The ripple bench reports the lower of the nominal and the 3σ figure. The 3σ figure now
+       takes each device type's unit ripple current with its own mismatch (0.232 NMOS, 0.107
+       PMOS) and adds the types in quadrature (``doc/hand_calculation.rst``). Carried by
        tap:spec:ripple_rejection.
-
-Findings on the built delay cell
---------------------------------
-
-A review of the built delay cell found cases D1 to D6. D3, D5 and D6 concern the bias,
-and D1, D2 and D4 the floorplan and the extraction. D7 to D10 were found while D1, D2
-and D4 were repaired. The figures in the status column come from ``signoff run
-signoff/tap.toml`` of the CI run of this release, with R and C extraction and the well
-junctions, and from ``make symmetry`` on its extracted netlist.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 11 25 18 12
-
    * - ID
      - Failing case
      - Severity
@@ -355,8 +344,9 @@ Findings on the gain stage's schematic
 
 The gain stage exists at schematic level in this release (``xschem/whole/tap.sch``) and
 is simulated with ``make gain``, which runs ``signoff sim signoff/tap_whole.toml`` on its
-schematic netlist. These cases were found while it was designed. G1 changes the
-architecture and has had no review by a reviewer who had no part in it.
+schematic netlist. These cases were found while the first gain stage was designed. The
+revised plan that answers them was reviewed (GR1 to GR5 below), and the status column gives
+the state of the revised stage.
 
 .. list-table::
    :header-rows: 1
@@ -379,8 +369,9 @@ architecture and has had no review by a reviewer who had no part in it.
        PMOS to vdd). The gates stay on the same network at every code. This departs from
        the plan and waits for review.
      - Delay bench of the whole tap at codes 0, +63 and −63 (``make gain``).
-     - Built at schematic level. The delay moves by less than 0.1 ps between the
-       codes at tt.
+     - Superseded by the revised plan (rule 6), whose review found GR5: every unit stays
+       biased and an off slice is steered to the dump node. The delay of the whole tap's
+       schematic moves by at most 0.16 ps between codes 0, +63 and −63 at every corner.
    * - G2
      - NMOS cascode gates driven to vdd. The cascode then works as a triode switch whose
        source follows vdd, the unit's drain voltage moves 0.28 V/V, and the unit
@@ -416,8 +407,10 @@ architecture and has had no review by a reviewer who had no part in it.
      - None yet. The two unit bias lines must follow the reference with the same time
        constant, or the reference current must stop moving with vdd in that band.
      - Ripple bench in ``make gain``.
-     - Open. The 3σ figure at code +1 is far below 30 dB at every corner
-       (``doc/hand_calculation.rst``).
+     - Fixed by the revision. The slices are tail-fed, the gain stage has its own reference
+       (0.26 to 0.64 %/V), the array's current moves at most 2.72 %/V, and the two tail lines
+       follow the reference with time constants of 205 and 213 ns at tt. The NMOS term of the
+       3σ figure is now 28 to 32 nA/V. The row is still missed through the PMOS tail (R1).
    * - G5
      - Delay with the real array. The array loads each follower partly through
        resistors of the PMOS ladder, which lowers the follower's output time constant.
@@ -436,7 +429,8 @@ architecture and has had no review by a reviewer who had no part in it.
        a different ladder, which waits for G4.
      - ``tests/test_gain_stage.py`` (ripple fraction); the corner is computed in
        ``doc/hand_calculation.rst``.
-     - Open.
+     - Closed by the revision: the ladder is gone, and CP passes a_p = 0.72 at 1.95 GHz with
+       its bias corner at 1.7 MHz (``tests/test_gain_stage.py``).
    * - G7
      - NMOS cascode line from a plain diode (0.5 µm × 3 µm). At ss_cold the NMOS slice
        lines fell to 0.10 V and the NMOS units left saturation.
@@ -459,7 +453,10 @@ architecture and has had no review by a reviewer who had no part in it.
        eight times wider had only brought the phase to −24° and cost 20 % of the in-band
        gain at tt.
      - Codes bench at every corner (``make gain GAIN_CORNERS=...``).
-     - Fixed at schematic level.
+     - Closed by the revision: no switch stands in the input path. The steering gates at the
+       output sit at the receiver's 0.6 V, so each of their PMOS sits in a well on its slice
+       output, and the codes bench finds every sign right and every step rising at the seven
+       corners.
    * - G9
      - Area. Drawn with the delay cell's blocks (a tap per device, a well per PMOS, a
        channel between every two rows), the gain stage's blocks take 1125 µm of row
@@ -471,6 +468,83 @@ architecture and has had no review by a reviewer who had no part in it.
      - Block sizes from the layout generator's own blocks (``layout/tap_blocks.py``),
        summed by an exploration script that is not part of the project.
      - Open.
+
+Findings of the gain stage revision
+-----------------------------------
+
+The plan's gain stage was revised after the first design missed the ripple row (ripple
+budget, tail-fed slices or a quiet rail, a reference within 3 %/V, polarity at the output).
+One reviewer who had no part in it read the requirements and the revised plan and worked
+cases by hand. The plan carries each fix, and the revised stage was built at schematic
+level in this release with option A, tail-fed slices. The figures come from ``signoff sim
+signoff/tap_whole.toml`` on the whole tap's schematic (``make gain`` at every corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 11 25 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status in this release
+   * - GR1
+     - Headroom at ss_hot. With the receiver at 0.6 V and vdd at 1.08 V the PMOS side has
+       0.48 V, and a cascoded PMOS source plus a unit needs about 0.49 V at ss_cold and
+       0.62 V at ss_hot at the saturation floor, before any switch drop.
+     - Blocks ripple_rejection at the slow corners
+     - Size the stack at ss_hot first: single long tails, steering devices that drop tens of
+       millivolts, the 3 %/V met inside the reference, every device in saturation, and the
+       tails' impedance at frequency carried in the budget.
+     - Bias bench at every corner (``benches/bias.sp``): tail margin, every current source's
+       margin, the units' margin and the steering drop.
+     - Tails hold 0.101 V (MTP0) and more at ss_hot and ss_cold, units stay in saturation
+       (0.014 V at least), steering gates drop at most 0.4 mV. The bias lines' copies reach
+       only 0.032 V (tap:whole:current_source_margin), and saturated steering devices do not
+       fit by analysis (tap:whole:steering_saturation).
+   * - GR2
+     - Power. 0.90 mA at 1.2 V rising 1.37 times gives 1.48 mW at ff_hot, and a shunt rail or
+       a faster follower takes the tap past 1.5 mW.
+     - Blocks power
+     - Hold the tap to 0.867 mA at tt (1.425 mW at ff_hot). Let the follower pole sit near 45
+       to 50 ps and re-centre the delay cell on the real load.
+     - Power bench at every corner at 1.2 V, with a goal of 1.425 mW (power_margin).
+     - Met on the schematic: 0.760 mA and 0.913 mW at tt, 1.243 mW at ff_hot. Option B was
+       not built (``doc/hand_calculation.rst``, options table).
+   * - GR3
+     - Narrowed-PMOS fault. With option A the tail's low-frequency change alone leaves
+       38.5 dB, so the fault falls below 30 dB only through the 100 MHz path, if at all.
+     - Degrades a required fault
+     - The fault's hand calculation carries the b0 tail node's capacitance to vdd; a miss
+       stays a listed miss and the design is not weakened.
+     - ``tests/test_gain_faults.py`` on a patched copy of the schematic at tt, with the hand
+       calculation in its docstring.
+     - Caught on the schematic: 9.8 dB at code +1 against 10.2 dB by hand, from 7/9 of the b0
+       tail's |gds + j omega C| = 2.26 µA/V at 100 MHz (C = 3.31 fF). It becomes a
+       ``[[fault]]`` with the layout (unbuilt:fault:pmos_narrowed).
+   * - GR4
+     - Option A at 100 MHz. The tail's impedance there is 1/(omega C) of its node's
+       capacitance to vdd. With the first units 1 fF leaves 36 dB and 2.45 fF takes the
+       rejection to 30 dB, and a DC step of vdd cannot see it.
+     - Blocks ripple_rejection from 2.45 fF
+     - Budget the tail impedance at frequency, read the array's current in an AC run at
+       100 MHz, and keep the b0 tail node below 1 fF to vdd.
+     - Ripple bench (the 3σ figure uses the units' ripple currents from AC node voltages, and
+       reports the array's change at 100 MHz); bias bench (``tail_c_ff``).
+     - Open. The b0 PMOS tail node has 3.4 to 4.0 fF to vdd, the PMOS array moves 44 to
+       62 %/V at 100 MHz, and the row reads 22.0 to 25.4 dB
+       (tap:whole:tail_node_capacitance, tap:spec:ripple_rejection).
+   * - GR5
+     - Slices turned off at their tails lose about 23 fF of intrinsic gate capacitance a
+       side, and the delay moves 1.4 to 2.4 ps between codes.
+     - Degrades, and blocks group_delay_min at the fast corners
+     - Keep every unit biased and steer an off slice's current to a dump node near the
+       receiver's level.
+     - Delay bench of the whole tap at codes 0, +63 and −63 at every corner, with a goal of
+       1 ps on the largest move (``gd_code_move_ps``).
+     - Met on the schematic: at most 0.16 ps. The dump node sits at 0.600 to 0.610 V, and
+       each side reaches it through 25 ohm, the receiver's own load.
 
 Not reviewed
 ------------

@@ -507,17 +507,83 @@ the 59 ps that the margin asks for.
 Gain stage
 ----------
 
-The gain stage is designed at schematic level in this release. ``make schematic`` writes
-it with the delay cell into ``xschem/whole/tap.sch``, and ``make gain`` runs the whole
-tap's benches on that schematic with ``signoff sim signoff/tap_whole.toml``. Its layout
-is not drawn, so the signed-off cell is still the delay cell with its 47 fF stand-in,
-and the rows of the gain stage stay on signoff/pending.
+The gain stage is designed at schematic level in this release. ``make schematic`` writes it
+with the delay cell into ``xschem/whole/tap.sch``, and ``make gain`` runs the whole tap's
+benches on that schematic with ``signoff sim signoff/tap_whole.toml``. Its layout is not
+drawn, so the signed-off cell is still the delay cell with its 47 fF stand-in, and the rows
+of the gain stage stay on signoff/pending. This section describes the revised stage, which
+follows the gain stage section of the plan (ripple budget and rules 1 to 6). The first
+design and its attempts are summarised at the end.
+
+Unless a figure names another run, the figures below come from ``signoff sim
+signoff/tap_whole.toml`` on the schematic of this release's design point (``make gain`` with
+every corner, and the Monte Carlo runs at tt with ``--samples 20`` for the ripple bench and
+``--samples 10`` for the codes bench).
+
+Supply isolation options
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan allows two ways to keep vdd away from the PMOS units (rule 2): (A) tail-fed
+slices, whose p-side and n-side inverters share an NMOS tail to vss and a PMOS tail from
+vdd, and (B) a quiet rail that feeds the array's PMOS sources through a cascoded PMOS source
+and holds them with a shunt element. Option A was built. Option B was worked on paper with
+the tables and the terms measured on A's schematic (``study/gain_options.py``, which takes
+H, a and the follower outputs' common-mode ripple from ``study/gain_ac.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term, code +1
+     - (A) tail-fed slices, built
+     - (B) quiet rail, on paper
+   * - H at 1.95 GHz (tt, ss_hot, ss_cold)
+     - 0.147, 0.143, 0.140
+     - the same delay cell
+   * - a_n, a_p at 1.95 GHz (tt)
+     - 0.76, 0.72
+     - the same coupling
+   * - g_n, g_p of one unit (tt, op)
+     - 33.9 µS, 35.6 µS at 2.0 µA
+     - the same units
+   * - sigma_n, sigma_p (mismatch table, gm at gm/ID 17)
+     - 0.232, 0.107
+     - 0.232, 0.107
+   * - v_n, v_p
+     - a unit's ripple current over its gm. The common-mode terms stop at the shared
+       tail, and what is left is the tail's own output admittance at frequency: the PMOS
+       b0 tail moves 2.26 µA/V at 100 MHz (gds 0.87 µS, 3.3 fF of drain junction and
+       overlap to vdd), so v_p = 0.032 there, and v_n = 0.0013 (from the bench's terms)
+     - v_n = a_n times the follower outputs' common-mode ripple, 0.010 at tt and 0.015 at
+       ss_hot; v_p = the rail's −40 dB, 0.010
+   * - 3-sigma rejection at code +1 (tt, ss_hot, ss_cold)
+     - 25.3, 24.2, 22.0 dB (bench, worst at 100 MHz)
+     - 27.5, 25.5, 25.5 dB; 33 dB needs sigma_n at most 0.106 to 0.142, NMOS units three
+       to five times larger
+   * - Stack at 1.08 V with the receiver at 0.6 V (PMOS side 0.48 V)
+     - tail with 0.1 V margin and unit: 0.46 V at ss_hot (bias bench), fits
+     - cascoded feed with 0.1 V margin on each device and unit: 0.79 V, does not fit
+   * - Power at ff_hot and 1.2 V
+     - 1.243 mW, 0.760 mA at tt
+     - about 0.04 mA more at tt for the shunt and the rail's bias, near the 0.867 mA
+       ceiling
+   * - Follower load
+     - a_n C_gate,n + a_p C_gate,p, about 117 fF a side
+     - the same, and three to five times the NMOS gate capacitance for sigma_n
+
+Option A was chosen. Option B does not fit the PMOS side's headroom at ss_hot even without
+margins (GR1), its NMOS units would still see the follower's common-mode ripple and would
+have to grow three to five times, and its shunt current eats the power that the revision
+has left.
 
 Circuit
 ~~~~~~~
 
-Each side has two sign switch sets, a shared NMOS gate network, a shared PMOS gate
-network, a row of 66 unit positions and six slice cascodes of each type.
+Each slice k has 2^k units a side. The p-side and n-side units of a slice share an NMOS
+tail MTNk to vss and a PMOS tail MTPk from vdd, both copies of the gain stage's own
+reference. The PMOS units of a slice sit in a well on the slice's tail node, so that no
+unit junction loads that node from vdd. The drains of a side's units meet on the slice
+output ``dk_p`` or ``dk_n``, which three transmission gates connect to the straight
+output, the crossed output or the dump node of that side.
 
 .. list-table::
    :header-rows: 1
@@ -525,143 +591,208 @@ network, a row of 66 unit positions and six slice cascodes of each type.
    * - Part
      - Devices (each side unless noted)
      - Size
-   * - Switch coupling
-     - CS from ``nx`` to ``u``, RU from ``u`` to vss
-     - 10 x 10 um (151 fF), rhigh 6 x 0.5 x 15 um (268 kohm)
-   * - Non-inverting set (MNONINV)
-     - NMOS from the other side's ``u`` to ``sig``, closed by sign 0
-     - 2 / 0.13 in 2 fingers
-   * - Inverting set (MINV)
-     - NMOS from the own side's ``u`` to ``sig``, closed by sign 1
-     - as above
-   * - NMOS gate network
-     - CN from ``sig`` to ``gn``, RN from ``gn`` to ``vbn``
-     - 2 x 2 um (6.3 fF), rhigh 6 x 0.5 x 15 um (268 kohm)
-   * - PMOS gate network
-     - four sections CP and RP from ``sig`` to ``gp``; RP1 to vss, RP2 and RP3 to vdd,
-       RP4 to ``vbpg``
-     - 8 x 8 um (97.3 fF), rppd 1 x 11 um (2.91 kohm)
+   * - Gate coupling
+     - CN from ``nx`` to ``gn``, RN from ``gn`` to ``vbn``; CP from ``nx`` to ``gp``, RP
+       from ``gp`` to ``vbpg``
+     - 11 x 11 um (183 fF) and 13 x 13 um (256 fF); rhigh 6 x 0.5 x 15 um (268 kohm)
    * - Units (MUN, MUP)
-     - 63 units and 3 dummies, gates on ``gn`` and ``gp``, drains to the slice lines
-       ``dn0`` to ``dn5`` and ``dp0`` to ``dp5``
-     - NMOS 0.6 / 0.13 and PMOS 0.6 / 0.18, 2 fingers each
-   * - Slice cascodes (MCN, MCP)
-     - from the slice line to ``out``, gates on ``cn`` and ``cp`` of the slice
-     - 0.3 / 0.13 per unit of the slice
-   * - Unit bias (shared)
-     - diodes MBN (``vbn``) and MBP (``vbpg``), each five units wide, fed with the
-       reference current by a copy of MP1 and by a cascoded copy of MN1
-     - 3.0 / 0.13 and 3.0 / 0.18, 10 fingers
-   * - Cascode bias (shared)
-     - diodes MBB and MBC at the cascodes' current density, each with an rhigh offset
-       RBB or RBC, fed with the reference current; they give ``vbnc`` and ``vbpc``
-     - 1.5 / 0.13 in 5 fingers; 0.5 x 9.5 um (28.4 kohm) and 0.5 x 7.6 um (22.8 kohm)
+     - 63 units and 3 dummies in the common-centroid row; dummies sit off on their rails
+     - NMOS 0.6 / 0.13 and PMOS 1.2 / 0.13, 2 fingers each
+   * - Tails (MTN, MTP, shared by both sides)
+     - 2^k copies per slice, gates on ``vbnt`` and ``vbpt``
+     - NMOS 2 / 1 and PMOS 4 / 1 per unit pair
+   * - Steering (MSS, MSC, MSD)
+     - one transmission gate per slice to the straight output, the crossed output and
+       ``dump_p`` or ``dump_n``; each PMOS in a well on its slice output
+     - NMOS 1 / 0.13 and PMOS 4 / 0.13 per unit of the slice
+   * - Dump node (shared)
+     - RD from each output to ``dump``, RE from ``dump_p`` and ``dump_n`` to ``dump``,
+       and an NMOS bank to vss (12 pF at tt)
+     - rppd 4 x 30 um (2.0 kohm) and 10 x 0.7 um (25 ohm)
+   * - Reference (shared)
+     - constant-gm core MGP1, MGP2 (9 times wider, RGS in its source), MGN1, MGN2, with
+       PMOS cascodes whose gates come from their own branch (MGPB, RGP, RGD, MGNB),
+       plain NMOS cascodes of 8 um length, and a gated start-up (MGST1 to MGST3)
+     - PMOS 16 / 2 and 32 / 1, NMOS 16 / 8, RGS rppd 4 x 0.5 x 10.8 um
+   * - Tail lines (shared)
+     - cascoded copies MGP3/MGPC3 and MGNC3/MGN3 into the diodes MLN (``vbnt``) and MLP
+       (``vbpt``), each a tail of one unit pair
+     - banks of 12.1 pF (``vbnt`` to vss) and 9.9 pF (``vbpt`` to vdd) at tt
+   * - Gate lines (shared)
+     - a replica of half a unit on an offset resistor: MRN on RNO gives ``vbn``, MRP on
+       RPO gives ``vbpg``; a cascoded copy carries most of each resistor's current
+     - rhigh 2 x 0.5 x 7.9 um and 2 x 0.5 x 7.85 um
    * - Logic (shared)
-     - an inverter for ``sign`` and three for each bit; the ``cn`` inverter pulls up to
-       ``vbnc`` and the ``cp`` inverter pulls down to ``vbpc``
+     - for each bit two NAND gates with sign and its complement, their inverters, and
+       two inverters for the dump gates
      - NMOS 0.3 / 0.13, PMOS 0.6 / 0.13
-   * - Decoupling (shared)
-     - ``vbpg`` and ``vbpc`` to vdd, ``vbn`` and ``vbnc`` to vss
-     - PMOS 80 / 2, NMOS 10 / 2
 
-The cascode lines sit one cascode gate-source voltage plus the offset drop (0.35 V and
-0.28 V at tt) from their rails, so the NMOS slice lines stay near 0.3 V and the PMOS
-slice lines near vdd − 0.25 V at every corner. A first version took ``vbnc`` from a plain
-0.5 / 3 diode, and at ss_cold the NMOS slice lines fell to 0.10 V and the NMOS units left
-saturation (design review, G7).
+Sign 0 is non-inverting. A tail-fed split-gate unit inverts, so sign 0 closes the crossed
+gates (``ss`` and ``sc`` lines of the logic). With both inputs of a slice's NAND gates
+low, the dump gates close. ``tests/test_gain_stage.py`` settles the logic at switch level
+from the device list and checks that exactly one gate closes for each slice, side, sign
+and bit, and that no device but CN and CP touches the follower outputs.
 
-Each follower output reaches its switches through CS onto a node ``u`` that RU holds at
-vss, so the sign switches are NMOS devices with the whole supply on their gates at every
-corner. A first version switched ``nx`` itself with transmission gates. At the
-follower's level of 0.56 V at ss_cold and 1.08 V their NMOS stayed below its threshold
-and their PMOS barely above it, the closed set formed a pole near 100 MHz with the
-array's load, and the codes bench could not decide the sign there (G8). RU against CS
-and the ``sig`` load puts another high-pass corner near 3 MHz, so the chain phase at
-100 MHz stays within 13 degrees at every corner.
+Gate drive
+~~~~~~~~~~
 
-Every unit is biased at every code, and a slice is turned off through the gate lines of
-its cascodes, NMOS to vss and PMOS to vdd. The gates then keep the same network at every
-code, so the follower load does not change with the code. This departs from the plan,
-which turns the units off through their own gate bias lines (design review, G1).
+No divider stands ahead of the gates (rule 1). The 63 NMOS units present 58.9 fF of gate
+at their operating point (the tables' cgg at vgs and vds of the b0 unit at tt), so CN
+passes a_n = 183.3 / (183.3 + 58.9) = 0.757, and the PMOS units present 99.1 fF, so CP
+passes a_p = 255.6 / (255.6 + 99.1) = 0.721. An AC run of the whole tap at 1.95 GHz reads
+0.761 and 0.718 (``tests/test_gain_stage.py``). CN and CP are 3.1 and 2.6 times the gate
+capacitance, and RN and RP put the bias corner at 2.5 MHz and 1.7 MHz.
 
-The unit positions of a side pair off about the centre of the row. The central pair
-holds the one-unit slice and a dummy, and the other 31 pairs follow the ruler sequence
-5, 4, 5, 3, 5, 4, 5, 2 and so on, so that each slice of 2 to 32 units has its centroid
-on the centre, and one dummy closes each end. ``design.centroid_order`` gives the order
-and ``tests/test_gain_stage.py`` checks it.
+The follower sees a_n C_n + a_p C_p, about 45 fF plus 71 fF a side. The delay of the whole
+tap's schematic is 55.8 ps at ff_cold and 63.6 ps at ss_hot at the least, and the spread
+reaches 18.3 % at ss_hot, so the delay cell must be re-centred on this load (G5, the next
+issue).
 
-Gate networks
-~~~~~~~~~~~~~
+Reference and bias lines
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 66 NMOS units present 132 fingers of 0.3 um, 60.6 fF at the review's 1.53 fF/um, so
-CN passes alpha_n = 6.3 / (6.3 + 60.6) = 0.094 of the signal (0.096 in the AC run at
-1.95 GHz). RN sets the NMOS coupling corner at 1 / (2 pi 268 kohm 67 fF) = 8.9 MHz.
-
-Each PMOS ladder section has its own corner at 1 / (2 pi 2.91 kohm 97.3 fF) = 562 MHz.
-The sections load one another and the 60.6 fF of PMOS gate, so the ladder passes 0.29 of
-the signal at high frequency and 0.20 at 1.95 GHz, and it is 3 dB below its
-high-frequency value at 1.92 GHz. That corner is above the plan's range of 0.5 to
-1 GHz (G6).
-
-The ripple fraction across the PMOS gates and sources is 1 minus the gates' voltage over
-vdd with the signal side held still. With the first ladder node on vss, the middle nodes
-on vdd and the gates' bias line ideal, the nodal equations of the ladder give 0.0043 at
-100 MHz, and an AC run of the same ladder with the kit's rppd, cap_cmim and the PMOS array
-gives 0.0036 (``tests/test_gain_stage.py``). Both are far below the plan's 0.09. In the
-whole tap ``vbpg`` does not follow vdd exactly, and the fraction at the gates reads
-0.0026 at 100 MHz and up to 0.007 near 20 MHz at tt.
-
-Unit mismatch
-~~~~~~~~~~~~~
-
-The kit's mismatch library gives threshold mismatch coefficients of 3.9 mV um for the lv
-NMOS and 2.2 mV um for the lv PMOS. The unit NMOS (0.6 um x 0.13 um) then has 13.96 mV
-at 1 sigma and the unit PMOS (0.6 um x 0.18 um) 6.69 mV. At the units' gm/ID of about 16
-and 12, the unit currents differ between the two sides by 31.6 % and 11.4 % at 1 sigma.
-The fixed 3-sigma unit mismatch of the ripple bench is the larger of the two,
-M = 3 x 0.316 = 0.95, and a code with N units per side takes M / sqrt(N). This is
-conservative for the PMOS part of the ripple current.
-
-Ripple budget
-~~~~~~~~~~~~~
-
-At code c both the in-band transconductance and the ripple current of a side grow with
-c, while the mismatch falls with sqrt(c). The 3-sigma rejection of code c is therefore
-that of code +1 plus 10 log10(c), so code +1 sets the row and +63 has 18 dB more.
-
-At code +1 and tt the in-band transconductance abs(Y(+1) − Y(+0)) is 0.76 uS. For 30 dB
-at 3 sigma the ripple current of a side may then be at most 0.76 / (31.6 x 0.95) =
-0.025 uS. The AC runs of the whole tap's schematic at tt give the terms below.
+The delay cell's reference moves 6.7 %/V at tt and 9.6 %/V at ss_cold, and it is part of
+the signed-off cell, so the gain stage has a reference of its own. Its PMOS core and
+cascodes keep their drain voltages referenced to vdd and its NMOS side is a cascode stack of
+long devices, so its current moves 0.26 to 0.64 %/V at the seven corners
+(``study/gain_supply.py``). The tails copy it through cascoded copies and diodes at their
+own density. The NMOS tails' drains follow the NMOS gate line, which sits on vss, and the
+PMOS tails' drains follow the PMOS gate line, which follows vdd through its bank. The
+bias bench reads the change of the summed tail currents for a 10 mV step of vdd at code
++63:
 
 .. list-table::
    :header-rows: 1
 
-   * - Path
-     - Ripple current of a side at code +1, tt
-   * - Unit currents following the reference, read at 10 kHz. The NMOS and PMOS
-       changes cancel only in part, because the offset drop of each cascode line moves
-       with the reference and shifts the slice lines.
-     - 0.20 uS
-   * - The same above 1 MHz, where the decoupling of ``vbpg`` to vdd and of ``vbn`` to
-       vss stop the two unit currents following the reference at different
-       frequencies (G4)
-     - 0.41 uS near 13 MHz, the largest
-   * - PMOS gate ripple fraction (0.0026 at 100 MHz) times gm of the PMOS unit (26 uS)
-     - 0.07 uS at 100 MHz; the side's total there reads 0.043 uS
-   * - NMOS gate, ripple at ``nx`` (−40.6 dB) times alpha_n times gm (40 uS)
-     - 0.04 uS
-   * - Allowed for 30 dB at 3 sigma
-     - 0.025 uS
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - sf
+     - fs
+   * - PMOS tails (%/V)
+     - 2.05
+     - 2.51
+     - 2.72
+     - 2.21
+     - 2.12
+     - 1.98
+     - 2.08
+   * - NMOS tails (%/V)
+     - 0.71
+     - 1.57
+     - 1.39
+     - 0.52
+     - 0.34
+     - 0.74
+     - 0.73
 
-The largest terms come from the reference's own supply sensitivity, 6.7 %/V of 2.46 uA
-per unit at tt, which reaches the outputs wherever the NMOS and PMOS bias paths stop
-tracking each other. The ripple must fall by about 24 dB before the row can be met at
-3 sigma.
+The PMOS tails move more because the PMOS units' drain-induced barrier lowering moves the
+tail node by about 0.05 V per volt of vdd, which no diode replica follows. The 4 / 1 PMOS
+tail keeps that within 3 %/V. A 1.5 / 0.5 tail read 3.0 to 4.6 %/V. The bias bench's figure
+agrees with the slope of a DC sweep of vdd from 1.15 to 1.25 V within 1 %
+(``tests/test_gain_measure.py``).
 
-The ripple bench on the whole tap's schematic (``signoff sim signoff/tap_whole.toml
-ripple --schematic --samples 0`` on this release's design point) reads the figures below.
-Code +1 decides at every corner. The nominal figures of a symmetric schematic are above
-170 dB and show only that the two sides are equal.
+Each tail line's bank is sized to its diode's gm, so that both lines follow the reference
+with the same time constant (rule 3): 205 ns (``vbnt``) and 213 ns (``vbpt``) at tt, 231 and
+224 ns at ss_hot, and 212 and 222 ns at ss_cold (bank cgg over diode gm from the operating
+point). The reference starts from a vdd ramp of 10 us at every corner within 30 us
+(transient runs of the exploration work, not part of the project).
+
+Steering and dump node
+~~~~~~~~~~~~~~~~~~~~~~
+
+Every unit is biased at every code (rule 6). An off slice's outputs go to ``dump_p`` and
+``dump_n``. Each dump side reaches the common ``dump`` node through 25 ohm, the receiver's
+own load, so a slice output sees the same impedance whether the slice is on or off, and
+``dump`` is tied to both outputs through 2 kohm, so it sits at the receiver's 0.6 V at every
+corner (0.5994 to 0.6101 V). What the dump collects reaches the outputs as common mode.
+
+The off slices' PMOS tails move their current by about half per volt of vdd at 100 MHz
+(see the ripple budget), and that common-mode current flows from the dump node to the
+outputs through RD. A mismatch between the two RD then turns it into differential ripple.
+The first Monte Carlo run at tt, with RD of 1 x 7.5 um and a 1.3 pF bank, read 13.9 dB at
+code +1 in its worst sample, and a deliberate 1 % mismatch of RD read 17.1 dB at 100 MHz.
+With RD drawn 4 x 30 um (16 times the area, so a quarter of the mismatch) and the bank at
+12 pF, which takes most of that current at high frequency, the same 1 % reads 26.2 dB at
+6.3 MHz.
+
+A first dump node held by an NMOS diode sat at 0.55 to 0.67 V, and the delay moved by up to
+1.2 ps between codes. With the node at 0.6 V but without the 25 ohm, the delay still moved
+0.90 to 1.08 ps, because the big slices' outputs saw 25 ohm more when they were on, which
+changes the Miller load of the units' gate-drain capacitance. With both, the delay of the
+whole tap moves by at most 0.16 ps between codes 0, +63 and −63 at every corner.
+
+Each PMOS of a transmission gate sits in a well on its slice output. With its well on vdd
+the body effect left it barely on at 0.6 V at ss_cold (1.08 V, −40 C), and the in-band
+transconductance at code +1 was 1.75 µS there against 6.6 µS at tt. With the well on the
+slice output it reads 4.6 µS. The closed gates carry only the NMOS-minus-PMOS imbalance of
+their slice and drop at most 0.4 mV. Note that these wells will load the slice outputs
+when the layout is drawn.
+
+Headroom
+~~~~~~~~
+
+The receiver holds the outputs at 0.6 V, so at 1.08 V the PMOS side has 0.48 V and the NMOS
+side 0.6 V (GR1). The stack was sized at ss_hot first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device (b0, code +63)
+     - ss_hot: vds / vdsat / margin (V)
+     - ss_cold: vds / vdsat / margin (V)
+   * - PMOS tail MTP0
+     - 0.299 / 0.198 / 0.101
+     - 0.273 / 0.130 / 0.143
+   * - PMOS unit MUPP32
+     - 0.181 / 0.164 / 0.017
+     - 0.207 / 0.115 / 0.092
+   * - NMOS unit MUNP32
+     - 0.301 / 0.154 / 0.147
+     - 0.328 / 0.110 / 0.218
+   * - NMOS tail MTN0
+     - 0.299 / 0.176 / 0.123
+     - 0.273 / 0.111 / 0.162
+   * - Steering gates
+     - below 0.1 mV of drop
+     - below 0.5 mV of drop
+
+Every tail keeps 0.1 V between its drain-source voltage and its saturation voltage at both
+slow corners (least 0.101 V on MTP0 at ss_hot), and every unit stays in saturation (least
+0.014 V on a PMOS unit at ss_hot). The copies in the bias lines reach only 0.032 V (MGP4,
+which feeds the NMOS gate line's replica) to 0.08 V at ss_hot, so the bias bench's row over
+every current source misses. The steering devices cannot be 0.1 V inside saturation. A
+saturated PMOS steering device needs its saturation voltage and 0.1 V, about 0.26 V at
+ss_hot, on top of the tail's 0.30 V and the unit's 0.16 V, which is 0.72 V against the
+PMOS side's 0.48 V. The plan's GR1 fix has them drop tens of millivolts instead, and they
+work as transmission gates.
+
+Ripple budget and figure
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+At each code the fixed 3-sigma figure takes, for every slice that is on and each device
+type, the ripple current of one unit, gm v_gs + gds v_ds (+ gmb v_bs for the NMOS), from
+the op values of the slice's first unit and the AC ripple of its terminals, times that
+type's 1-sigma gm mismatch between the two sides' units. A slice of 2^k units adds 2^k such
+terms in power, and the NMOS and PMOS sums add in quadrature. The NMOS and PMOS ripple of a
+side therefore cannot cancel in the figure. sigma_n = 0.232 and sigma_p = 0.107 come from
+the mismatch table at the units' gm/ID of 17 at tt (``tests/test_gain_measure.py`` checks
+them within 10 %). Taking gm v_gs alone overstated the PMOS term at low frequency, where the
+units' gate-source voltage moves only to offset their own drain's pull and carries no
+current (22.6 dB against 25.3 dB at tt).
+
+A second simulation checks the figure (``tests/test_ripple_sigma.py``). The b0 NMOS unit of
+the p side is given exactly a 3-sigma threshold shift by a DC source in series with its
+gate, 55.8 mV from sqrt(2) A_VT / sqrt(W L), and the ripple bench at code +1 then reads
+2.35e-7 A/V of differential ripple against the figure's NMOS term of 2.14e-7 A/V at its
+worst frequency (ratio 1.10). The b0 PMOS with a 24.3 mV shift reads 4.18e-7 A/V against
+3.85e-7 A/V (ratio 1.09).
+
+The nominal figure of a symmetric schematic is above 149 dB and shows only that the sides
+are equal. Code +1 decides at every corner, at 100 MHz, and the PMOS term limits:
 
 .. list-table::
    :header-rows: 1
@@ -675,25 +806,127 @@ Code +1 decides at every corner. The nominal figures of a symmetric schematic ar
      - sf
      - fs
    * - 3-sigma rejection at code +1 (dB)
-     - 5.8
-     - −0.7
-     - 1.6
-     - 7.1
-     - 5.7
-     - 4.3
-     - 7.1
+     - 25.3
+     - 24.2
+     - 22.0
+     - 25.1
+     - 24.2
+     - 25.4
+     - 25.2
+   * - In-band transconductance at code +1 (µS)
+     - 7.09
+     - 6.21
+     - 4.57
+     - 7.34
+     - 8.27
+     - 7.12
+     - 7.11
+   * - PMOS term (nA/V)
+     - 385
+     - 381
+     - 361
+     - 408
+     - 507
+     - 379
+     - 391
+   * - NMOS term (nA/V)
+     - 30
+     - 30
+     - 28
+     - 31
+     - 32
+     - 29
+     - 30
 
-The 20-sample Monte Carlo at tt (the same command without ``--samples 0``) reads 5.3 to
-22.9 dB from the sampled mismatch alone and 0.8 to 7.0 dB for the row's figure. The codes
-bench's 10-sample Monte Carlo at tt finds no wrong sign and no falling step in any
-sample.
+In 20 Monte Carlo samples at tt the sampled mismatch alone reads 24.6 to 35.6 dB, and the
+row's figure, the lower of that and the fixed 3-sigma figure, reads 24.4 to 25.6 dB.
+
+The row is not met. The term that limits it is the PMOS b0 tail's output admittance at
+100 MHz. Above the gates' bias corner the PMOS gates follow the follower outputs, which are
+quiet, so the tail node stays still while vdd moves the tail's drain-source voltage in
+full. The tail current then moves by gds plus j omega C, where C is the tail's drain
+junction and gate-drain overlap (its gate line follows vdd): 0.87 µS and 3.3 fF, 2.26 µA/V
+or 56 %/V of the b0 tail at 100 MHz at tt. Its split between the two sides follows the
+PMOS mismatch, 3 x 0.107 x 2.26 / 2 = 0.36 µA/V against 7.1 µS in band, 25.9 dB. The b0
+tail node's capacitance to vdd is 3.4 to 4.0 fF at the seven corners (bias bench), against
+the 1 fF that GR4 asks for. A narrower tail lowers it but its saturation voltage then does
+not fit the PMOS side's 0.48 V at ss_hot with 0.1 V of margin, and its higher gds moves the
+array's current by more than 3 %/V. The budget, 33 dB at 3 sigma, would need the PMOS
+term at 0.15 µA/V or less.
 
 Attempts on the ripple row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each attempt below was an AC run of the whole tap's schematic at tt with the exploration
-scripts of this release, which are not part of the project. The side ripple is the
-largest code-dependent ripple current of one side at code +1 from 10 kHz to 100 MHz.
+Each attempt was an AC run of the ripple bench on the whole tap's schematic with
+``study/gain_attempts.py``, which overrides entries of the design point and prints the
+3-sigma figure at code +1. Before the last two rows the figure took gm v_gs alone and the
+switches' PMOS sat on vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Code +1 at tt (dB)
+     - Outcome
+   * - Tail-fed slices with the first reference (6 to 15 %/V)
+     - 20.2
+     - NMOS term from the reference's supply sensitivity near 1 MHz
+   * - Reference with cascodes on both sides and long NMOS devices, PMOS tail 4 / 1
+     - 20.9
+     - Reference within 0.7 %/V, array within 3 %/V; the PMOS term at 100 MHz and a
+       gate-source term near 400 kHz remain
+   * - Tail line banks three times larger
+     - 21.0
+     - The PMOS tail line's deficit against vdd falls; tail gds and drain capacitance stay
+   * - PMOS tail 1.5 / 0.5, banks six and three times larger
+     - 27.4
+     - PMOS term 262 nA/V at 100 MHz, but the array moves 3.0 to 4.6 %/V and an NMOS term
+       of 255 nA/V appears near 800 kHz; not kept
+   * - The same with PMOS units of 2.4 / 0.13 (sigma_p 0.073) and CP 18 x 18 um
+     - 27.3
+     - The PMOS term falls to 177 nA/V, the NMOS term near 800 kHz limits; 100 fF more of
+       follower load; not kept
+   * - Unit ripple current from gm, gds and gmb; PMOS tail 4 / 1 with the large banks
+     - 25.3
+     - This release. PMOS term 385 nA/V at 100 MHz, 22.0 dB at ss_cold
+
+Power
+~~~~~
+
+The power bench of the whole tap's schematic reads 0.913 mW at tt and 1.243 mW at ff_hot,
+both at 1.2 V, against 1.425 mW. The tap draws 0.760 mA at tt, of which the array takes
+0.256 mA and the gain stage's reference and lines about 32 µA.
+
+Planted faults of the gain stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both faults are patches of ``densetap/design.py`` in ``tests/faults/``. They wait for the
+gain stage's layout before they become ``[[fault]]`` entries of the sign-off, and
+``tests/test_gain_faults.py`` runs each on a patched copy of the whole tap's schematic at tt.
+
+``sign_switch_swapped.patch`` exchanges the gate lines of the straight and crossed steering
+gates. Every nonzero code then has the wrong sign: the codes bench reads −9.53 µS at +1 and
+−596 µS at +63 at 100 MHz, and +9.53 µS and +596 µS at −1 and −63.
+
+``pmos_narrowed.patch`` draws the p side's b0 PMOS at the kit's least width, 0.15 um in one
+finger, against 1.2 um on the n side. In weak inversion the shared tail's current then
+splits 1 to 8, so 7/9 of any change of the b0 PMOS tail current reaches the differential
+output, and the tail moves by its output admittance at 100 MHz, |gds + j omega C| =
+|0.87 µS + j 2.08 µS| = 2.26 µA/V with C = 3.31 fF to vdd. The pair's in-band
+transconductance is kept by the tail, so code +1 should read 20 log10(7.1 / (7/9 x 2.26)) =
+10.2 dB. The ripple bench reads 9.8 dB on the patched schematic at 100 MHz, against
+152 dB on the clean one, so the fault is caught at the nominal corner.
+
+First design
+~~~~~~~~~~~~
+
+The first gain stage took the signal through attenuating gate networks (a 6.3 fF capacitor
+to the NMOS gates and a four-section ladder to the PMOS gates), switched the sign in the
+input path and turned slices off through their cascodes. Its units' supply-driven current
+stayed full size while the gates saw 0.056 and 0.116 of the follower's signal, and with
+the first fixed figure (one 3-sigma mismatch of 0.95 on a side's net ripple) it read 5.8 dB
+at tt and −0.7 dB at ss_hot at code +1. The attempts on it were AC runs with exploration
+scripts that are not part of the project.
 
 .. list-table::
    :header-rows: 1
@@ -733,54 +966,3 @@ largest code-dependent ripple current of one side at code +1 from 10 kHz to 100 
      - Leakage into the filtered lines took ``vbn`` from 0.50 V to 0.07 V and turned
        the units off; not kept
 
-The reference's sensitivity sets a floor that no sizing of the gain stage removes. In
-weak inversion a unit's current moves by the same fraction S as the reference whatever
-its threshold offset, so the two sides' currents differ by S I times their mismatch. For
-30 dB at 3 sigma with M = 0.95 and 0.76 uS in band, S I M must stay below 0.025 uA/V,
-which with 2.46 uA per unit asks for S below 1.1 %/V. The constant-gm reference gives
-6.7 %/V at tt and 9.3 %/V at ss_hot. Larger NMOS units (lower M) and more signal at the
-PMOS gates (more in-band transconductance) each buy a factor of 2 to 3, and both cost
-delay-cell load or the ladder's corner. With the present delay cell and reference the
-row is out of reach.
-
-Follower load and delay
-~~~~~~~~~~~~~~~~~~~~~~~
-
-The array loads each follower through CS and the closed switch set: CN in series with the
-NMOS gates (5.8 fF) and the PMOS ladder, whose first section is partly resistive in the
-band. The delay bench of the whole tap reads 52.5 to 58.0 ps at tt on the schematic,
-against 60.4 to 67.6 ps with the 47 fF stand-in and 54.3 to 58.0 ps with no load at all,
-so the ladder's resistance lowers the follower's output time constant. The least delay
-falls to 47.1 ps at ff_cold and the largest is 64.2 ps at ss_hot, with a spread of at most
-10.7 %. The delay cell must be re-centred with the real array as its load (G5). The delay
-moves by less than 0.1 ps between codes 0, +63 and −63.
-
-Power
-~~~~~
-
-The gain stage draws the four bias branches of 12.3 uA each at tt and about 2.2 uA per
-unit, 0.28 mA at full scale. The power bench of the whole tap's schematic reads
-0.960 mW at tt and 1.330 mW at ff_hot, both at full scale and 1.2 V, against 1.5 mW.
-
-Planted faults of the gain stage
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-Both faults are patches of ``densetap/design.py`` in ``tests/faults/``. They wait for the
-gain stage's layout before they become ``[[fault]]`` entries of the sign-off, and
-``tests/test_gain_faults.py`` runs each on a patched copy of the whole tap's schematic
-at tt.
-
-``sign_switch_swapped.patch`` exchanges the gate nets of the two switch sets, so sign 0
-closes the straight set. The split-gate inverter then inverts the signal, and the codes
-bench reads −0.32 uS at +1 and −17.1 uS at +63 at 100 MHz, the opposite of the clean
-schematic.
-
-``pmos_narrowed.patch`` draws the p side's b0 PMOS at 0.3 um instead of 0.6 um. At code
-+1 only that unit and its partner on the n side carry current, and with equal devices
-their ripple currents cancel in the differential output. A PMOS that loses a fraction d
-of its current leaves d times the PMOS part of a side's ripple current, about 0.2 uS at
-tt (the PMOS gate ripple and the PMOS share of the reference's ripple in the table
-above), against 0.76 uS in band. The nominal rejection therefore falls below 30 dB once
-d exceeds 0.76 / (31.6 x 0.2) = 0.12, that is below 0.53 um of width. At half width it
-should read 20 log10(0.76 / (0.5 x 0.2)) = 17.6 dB. The ripple bench reads 16.1 dB on the
-patched schematic at tt, against 176 dB on the clean one.

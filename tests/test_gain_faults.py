@@ -1,6 +1,8 @@
 """Gain-stage fault patches on the whole tap's schematic"""
 
 import importlib.util
+import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,7 +14,7 @@ from test_benches import WELLS, header, simulate, wells  # noqa: F401, the wells
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
-MISMATCH = 0.95
+SIGMAS = {"n": 0.232, "p": 0.107}
 
 
 def patched_design(tmp_path, patch):
@@ -60,17 +62,55 @@ def test_swapped_sign_sets_invert_every_code(wells, tmp_path):
     assert len(low) == 4
 
 
+def tail_admittance(tmp_path, module):
+    """gds, drain junction and gate-drain overlap of the b0 PMOS tail, and its current, at tt and code +1."""
+    point = module.load()
+    names = ("gds", "cjd", "cgdol", "ids")
+    lines = ["* b0 PMOS tail", *header(TT), module.spice(point, whole=True).strip(),
+             "Vdd vdd 0 1.2", "Vin_p in_p 0 0", "Vin_n in_n 0 0",
+             "Xtap in_p in_n nx_p nx_n out_p out_n sign b5 b4 b3 b2 b1 b0 vdd 0 tap",
+             "Vreceiver receiver 0 0.6", "Rload_p out_p receiver 25", "Rload_n out_n receiver 25",
+             "Vsign sign 0 0", "Vb0 b0 0 1.2", *(f"Vb{bit} b{bit} 0 0" for bit in range(1, 6)), ".control", "op",
+             *(f"print @n.xtap.xmtp0.nsg13_lv_pmos[{name}]" for name in names), ".endc", ".end"]
+    text = simulate(tmp_path, "tail", lines)
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^@n\.xtap\.xmtp0\.nsg13_lv_pmos\[{name}\] = (\S+)$", text)
+        assert match, f"MTP0 {name} not printed"
+        found[name] = abs(float(match[1]))
+    return found
+
+
+def ripple_run(folder, patch, wells):
+    module = patched_design(folder, patch)
+    run_bench(folder, module, "ripple", wells)
+    bench = folder / "ripple"
+    frequency, supply = gain_measure.read_supply(bench / "ripple_supply.txt")
+    table = gain_measure.ripple_table(gain_measure.read_signal(bench / "ripple_signal.txt"), frequency, supply,
+                                      gain_measure.read_units(bench / "ripple_units.txt", frequency),
+                                      gain_measure.read_gm(bench / "ripple_gm.txt"), SIGMAS)
+    return module, table[(0, 1)]
+
+
 def test_narrowed_pmos_takes_code_one_below_30_db(wells, tmp_path):
-    """By hand, code +1 falls below 30 dB at a nominal corner once the p side's b0 PMOS loses more than about
-    12 % of its current, and the patch takes half of it (doc/hand_calculation.rst)."""
-    nominal = {}
-    for name, patch in (("clean", None), ("narrowed", "pmos_narrowed.patch")):
-        folder = tmp_path / name
-        module = patched_design(folder, patch)
-        run_bench(folder, module, "ripple", wells)
-        table = gain_measure.ripple_table(gain_measure.read_signal(folder / "ripple" / "ripple_signal.txt"),
-                                          *gain_measure.read_supply(folder / "ripple" / "ripple_supply.txt"), MISMATCH)
-        nominal[name] = table[(0, 1)]["nominal_db"]
-        print(f"{name}: nominal rejection at code +1 {nominal[name]:.1f} dB at {table[(0, 1)]['nominal_hz']:.3g} Hz")
-    assert nominal["clean"] > 30
-    assert nominal["narrowed"] < 30
+    """By hand: the p side's b0 PMOS at 0.15 um against 1.2 um on the n side takes 1/9 of the shared tail's
+    current in weak inversion, so a change of that current splits 1/9 to 8/9 and 7/9 of it reaches the
+    differential output. At 100 MHz the tail current moves by its output admittance, gds + j omega (cjd + cgdol),
+    because the PMOS gates are then held by the follower and the tail node stays still while vdd moves. The
+    pair's in-band transconductance is kept by the tail, so the nominal rejection at code +1 is about
+    20 log10(|Y(+1) - Y(0)| / (7/9 |gds + j omega C|))."""
+    clean_module, clean = ripple_run(tmp_path / "clean", None, wells)
+    tail = tail_admittance(tmp_path / "tail", clean_module)
+    omega = 2 * math.pi * 1e8
+    capacitance = tail["cjd"] + tail["cgdol"]
+    moved = abs(complex(tail["gds"], omega * capacitance))
+    _, narrowed = ripple_run(tmp_path / "narrowed", "pmos_narrowed.patch", wells)
+    in_band = narrowed["in_band_s"]
+    hand = 20 * math.log10(in_band / (7 / 9 * moved))
+    print(f"b0 PMOS tail at tt: gds {tail['gds'] * 1e9:.0f} nS, cjd + cgdol {capacitance * 1e15:.2f} fF to vdd, "
+          f"{moved * 1e6:.2f} uA/V at 100 MHz ({moved / tail['ids'] * 100:.0f} %/V of {tail['ids'] * 1e6:.2f} uA)")
+    print(f"clean: nominal {clean['nominal_db']:.1f} dB; narrowed: nominal {narrowed['nominal_db']:.1f} dB at "
+          f"{narrowed['nominal_hz']:.3g} Hz, by hand {hand:.1f} dB at 100 MHz")
+    assert clean["nominal_db"] > 30
+    assert narrowed["nominal_db"] < 30
+    assert abs(narrowed["nominal_db"] - hand) < 6, "the narrowed PMOS reads more than a factor of 2 from the hand calculation"

@@ -2,15 +2,18 @@
 
 import cmath
 import math
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from densetap import gain_measure
+from densetap import design, gain_measure, mismatch
 from densetap.gain_measure import MeasureError
+from test_benches import TT, WELLS, header, printed, simulate, wells  # noqa: F401, the wells fixture is shared
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -319,12 +322,15 @@ def test_codes_module_runs_and_fails_with_a_reason():
 # ripple bench
 
 SWEEP = np.logspace(4, 8, 41)
-MISMATCH = 0.3
+SIGMAS = {"n": 0.2, "p": 0.1}
+UNIT_GM = {"n": 40e-6, "p": 30e-6}
+UNIT_IDS = {"n": 2.5e-6, "p": 2e-6}
 LEAK = {0: 100 * UNIT * cmath.exp(0.7j), 1: 80 * UNIT * cmath.exp(-2.1j)}
-ZERO_RIPPLE = {
+SIDE_RIPPLE = {
     0: (2e-3 * np.exp(-1j * np.linspace(0, 2, SWEEP.size)), 3e-3 * np.exp(1j * np.linspace(0, 1, SWEEP.size))),
     1: (4e-3 * np.exp(1j * np.linspace(0, 3, SWEEP.size)), 1e-3 * np.exp(-1j * np.linspace(0, 2, SWEEP.size))),
 }
+BITS = gain_measure.BITS
 
 
 def shape(where, frequency=SWEEP):
@@ -344,26 +350,43 @@ def ripple_signal():
     return {(sign, magnitude): LEAK[sign] + (-1 if sign else 1) * magnitude * UNIT * cmath.exp(-0.6j) for sign, magnitude in gain_measure.RIPPLE_CODES}
 
 
-def ripple_supply(nominal=None, sigma=None, nominal_at="middle", sigma_at="middle", side="p", mismatch=MISMATCH):
-    """yd, yp and yn of each code, set so each code reads the given rejections in dB (60 dB unless given)."""
-    nominal, sigma = nominal or {}, sigma or {}
+def ripple_supply(nominal=None, at="middle", frequency=SWEEP):
+    """yd, yp and yn of each code, yd set so each code reads the given nominal rejection in dB (60 unless given)."""
+    nominal = nominal or {}
     supply = {}
-    for sign, magnitude in gain_measure.RIPPLE_CODES:
-        zero_p, zero_n = ZERO_RIPPLE[sign]
+    for code in gain_measure.RIPPLE_CODES:
+        sign, magnitude = code
+        side_p, side_n = (np.interp(frequency, SWEEP, vector.real) + 1j * np.interp(frequency, SWEEP, vector.imag) for vector in SIDE_RIPPLE[sign])
         if magnitude == 0:
-            supply[(sign, 0)] = (1e-3 * shape("start"), zero_p, zero_n)
+            supply[code] = (1e-3 * shape("start", frequency), side_p, side_n)
             continue
-        label = gain_measure.label((sign, magnitude))
-        transconductance = magnitude * UNIT
-        total = transconductance / 10 ** (nominal.get(label, 60) / 20) * shape(nominal_at)
-        peak = transconductance / (mismatch / math.sqrt(magnitude) * 10 ** (sigma.get(label, 60) / 20))
-        louder = peak * shape(sigma_at)
-        quieter = 0.5 * peak * np.exp(-1j * np.linspace(0, 1, SWEEP.size))
-        if side == "p":
-            supply[(sign, magnitude)] = (total, zero_p + louder, zero_n + quieter)
-        else:
-            supply[(sign, magnitude)] = (total, zero_p + quieter, zero_n + louder)
-    return SWEEP, supply
+        total = magnitude * UNIT / 10 ** (nominal.get(gain_measure.label(code), 60) / 20) * shape(at, frequency)
+        supply[code] = (total, side_p, side_n)
+    return frequency, supply
+
+
+def ripple_units(sigma=None, at="middle", share=0.6, frequency=SWEEP, sigmas=SIGMAS):
+    """vn and vp of every code, alike on every slice, set so each nonzero code reads the given 3-sigma rejection
+    in dB (60 unless given) with the NMOS term at `share` of the quadrature sum."""
+    sigma = sigma or {}
+    units = {}
+    for code in gain_measure.RIPPLE_CODES:
+        sign, magnitude = code
+        if magnitude == 0:
+            flat = np.full(frequency.size, 1e-2 + 0j)
+            units[code] = (np.tile(flat, (BITS, 1)), np.tile(-flat, (BITS, 1)))
+            continue
+        noise = magnitude * UNIT / (3 * 10 ** (sigma.get(gain_measure.label(code), 60) / 20))
+        vn = noise * share / (math.sqrt(magnitude) * sigmas["n"] * UNIT_GM["n"]) * shape(at, frequency)
+        vp = -noise * math.sqrt(1 - share ** 2) / (math.sqrt(magnitude) * sigmas["p"] * UNIT_GM["p"]) * shape(at, frequency)
+        units[code] = (np.tile(vn, (BITS, 1)), np.tile(vp, (BITS, 1)))
+    return units
+
+
+def ripple_gm():
+    """gm and ids of the n and p unit of every slice, alike at every code."""
+    return {code: tuple(np.full(BITS, value) for value in (UNIT_GM["n"], UNIT_IDS["n"], UNIT_GM["p"], UNIT_IDS["p"]))
+            for code in gain_measure.RIPPLE_CODES}
 
 
 def edit_row(path, index, change):
@@ -395,12 +418,59 @@ def write_supply(path, frequency, supply, interleaved=False, skip=(), extra=()):
     return path
 
 
-def run_ripple(tmp_path, signal=None, supply=None, mismatch=MISMATCH, interleaved=False):
-    signal = ripple_signal() if signal is None else signal
+def unit_row(unit, index, slices=BITS):
+    """One point of a code's vectors in the order of the units file, zero drain and bulk ripple unless given."""
+    vn, vp, *rest = unit
+    drain_n, bulk_n, drain_p = rest or (np.zeros_like(vn), np.zeros_like(vn), np.zeros_like(vp))
+    return [*vn[:slices, index], *vp[:slices, index], *drain_n[:slices, index], *bulk_n[:slices, index], *drain_p[:slices, index]]
+
+
+def write_units(path, frequency, units, interleaved=False, skip=(), extra=(), slices=BITS):
+    """The wrdata file of vn, vp, the NMOS drain and bulk ripple and the PMOS drain ripple of six slices each
+    (zero unless given), sign and magnitude, or of fewer slices of each."""
+    keys = [(code, index) for code in units for index in range(frequency.size) if (code, index) not in skip]
+    if interleaved:
+        keys.sort(key=lambda key: key[1])
+    rows = []
+    for code, index in keys:
+        rows.append(wrdata_row(frequency[index], unit_row(units[code], index, slices), *code))
+    path.write_text("\n".join(rows + list(extra)) + "\n")
+    return path
+
+
+def gm_row(code, values):
+    gm_n, ids_n, gm_p, ids_p, *rest = values
+    gds_n, gmb_n, gds_p = rest or (np.zeros_like(gm_n), np.zeros_like(gm_n), np.zeros_like(gm_p))
+    words = [*code]
+    for bit in range(len(gm_n)):
+        words += [gm_n[bit], ids_n[bit], gds_n[bit], gmb_n[bit], gm_p[bit], ids_p[bit], gds_p[bit]]
+    return " ".join(f"{word:.6g}" for word in words)
+
+
+def write_gm(path, operating, skip=(), extra=()):
+    rows = [gm_row(code, values) for code, values in operating.items() if code not in skip]
+    path.write_text("\n".join(rows + list(extra)) + "\n")
+    return path
+
+
+def ripple_files(tmp_path, signal=None, supply=None, units=None, operating=None, interleaved=False):
     frequency, supply = ripple_supply() if supply is None else supply
-    signal_path = write_signal(tmp_path / "signal.txt", signal)
-    supply_path = write_supply(tmp_path / "supply.txt", frequency, supply, interleaved)
-    return gain_measure.ripple(signal_path, supply_path, mismatch)
+    return (write_signal(tmp_path / "signal.txt", ripple_signal() if signal is None else signal),
+            write_supply(tmp_path / "supply.txt", frequency, supply, interleaved),
+            write_units(tmp_path / "units.txt", frequency, ripple_units() if units is None else units, interleaved),
+            write_gm(tmp_path / "gm.txt", ripple_gm() if operating is None else operating))
+
+
+def run_ripple(tmp_path, sigmas=SIGMAS, **files):
+    return gain_measure.ripple(*ripple_files(tmp_path, **files), sigmas["n"], sigmas["p"])
+
+
+def read_table(tmp_path, sigmas=SIGMAS, **files):
+    signal_path, supply_path, units_path, gm_path = ripple_files(tmp_path, **files)
+    frequency, supply = gain_measure.read_supply(supply_path)
+    units = gain_measure.read_units(units_path, frequency)
+    operating = gain_measure.read_gm(gm_path)
+    return gain_measure.ripple_table(gain_measure.read_signal(signal_path), frequency, supply, units, operating, sigmas)
 
 
 @pytest.mark.parametrize("interleaved", [False, True])
@@ -411,11 +481,14 @@ def test_even_ripple_reads_60_db(tmp_path, interleaved):
     assert figures["psrr_min_db"] == pytest.approx(60, abs=1e-9)
     assert figures["psrr_nominal_db"] == pytest.approx(60, abs=1e-9)
     assert figures["psrr_3sigma_db"] == pytest.approx(60, abs=1e-9)
+    for name in ("p1", "p2", "p4", "p8", "p16", "p32", "p63", "m63"):
+        assert figures[f"psrr_nominal_{name}_db"] == pytest.approx(60, abs=1e-9)
+        assert figures[f"psrr_3sigma_{name}_db"] == pytest.approx(60, abs=1e-9)
 
 
 def test_nominal_figure_decides(tmp_path):
     print("+63 at 40 dB nominal and 50 dB 3-sigma reads 40 dB, set by the nominal peak at 1 MHz")
-    figures = run_ripple(tmp_path, supply=ripple_supply(nominal={"+63": 40}, sigma={"+63": 50}))
+    figures = run_ripple(tmp_path, supply=ripple_supply(nominal={"+63": 40}), units=ripple_units(sigma={"+63": 50}))
     assert figures["psrr_min_db"] == pytest.approx(40, abs=1e-9)
     assert figures["psrr_nominal_db"] == pytest.approx(40, abs=1e-9)
     assert figures["psrr_3sigma_db"] == pytest.approx(50, abs=1e-9)
@@ -425,11 +498,13 @@ def test_nominal_figure_decides(tmp_path):
 
 def test_three_sigma_figure_decides(tmp_path):
     print("+1 at 50 dB nominal and 35 dB 3-sigma reads 35 dB")
-    figures = run_ripple(tmp_path, supply=ripple_supply(nominal={"+1": 50}, sigma={"+1": 35}))
+    figures = run_ripple(tmp_path, supply=ripple_supply(nominal={"+1": 50}), units=ripple_units(sigma={"+1": 35}))
     assert figures["psrr_min_db"] == pytest.approx(35, abs=1e-9)
     assert figures["psrr_nominal_db"] == pytest.approx(50, abs=1e-9)
     assert figures["psrr_3sigma_db"] == pytest.approx(35, abs=1e-9)
     assert figures["worst_code"] == 1
+    assert figures["sigma_worst_code"] == 1
+    assert figures["psrr_3sigma_p1_db"] == pytest.approx(35, abs=1e-9)
 
 
 @pytest.mark.parametrize("figure", ["nominal", "sigma"])
@@ -437,8 +512,8 @@ def test_three_sigma_figure_decides(tmp_path):
 def test_worst_code_first_and_last(tmp_path, figure, worst, other):
     print(f"{worst} at 41 dB and {other} at 42 dB on the {figure} figure: {worst} is the worst code")
     levels = {worst: 41, other: 42}
-    supply = ripple_supply(nominal=levels) if figure == "nominal" else ripple_supply(sigma=levels)
-    figures = run_ripple(tmp_path, supply=supply)
+    files = {"supply": ripple_supply(nominal=levels)} if figure == "nominal" else {"units": ripple_units(sigma=levels)}
+    figures = run_ripple(tmp_path, **files)
     assert figures["psrr_min_db"] == pytest.approx(41, abs=1e-9)
     assert figures["worst_code"] == int(worst)
 
@@ -448,23 +523,15 @@ def test_worst_code_first_and_last(tmp_path, figure, worst, other):
 def test_worst_frequency_at_the_sweep_ends(tmp_path, figure, where, expected):
     print(f"a {figure} ripple peaking at the {where} of the sweep reads worst_freq_hz {expected:.0e}")
     if figure == "nominal":
-        supply = ripple_supply(nominal={"+8": 35}, nominal_at=where, sigma_at="middle")
+        files = {"supply": ripple_supply(nominal={"+8": 35}, at=where), "units": ripple_units(at="middle")}
     else:
-        supply = ripple_supply(sigma={"+8": 35}, nominal_at="middle", sigma_at=where)
-    figures = run_ripple(tmp_path, supply=supply)
+        files = {"supply": ripple_supply(at="middle"), "units": ripple_units(sigma={"+8": 35}, at=where)}
+    figures = run_ripple(tmp_path, **files)
     assert figures["psrr_min_db"] == pytest.approx(35, abs=1e-9)
     assert figures["worst_code"] == 8
     assert figures["worst_freq_hz"] == pytest.approx(expected)
-
-
-@pytest.mark.parametrize("side", ["p", "n"])
-def test_louder_side_is_picked(tmp_path, side):
-    print(f"a code-dependent ripple louder on side {side} sets the 3-sigma figure from side {side}")
-    frequency, supply = ripple_supply(sigma={"+4": 38}, side=side)
-    table = gain_measure.ripple_table(ripple_signal(), frequency, supply, MISMATCH)
-    assert table[(0, 4)]["side"] == side
-    assert table[(0, 4)]["sigma_db"] == pytest.approx(38, abs=1e-9)
-    assert run_ripple(tmp_path, supply=(frequency, supply))["psrr_3sigma_db"] == pytest.approx(38, abs=1e-9)
+    if figure == "sigma":
+        assert figures["sigma_worst_freq_hz"] == pytest.approx(expected)
 
 
 def test_code_independent_leak_cancels(tmp_path):
@@ -480,48 +547,132 @@ def test_code_independent_leak_cancels(tmp_path):
 
 
 def test_minus_63_takes_minus_zero_as_its_zero(tmp_path):
-    print("-63 is measured against -0, whose leak and ripple differ from those of +0")
-    frequency, supply = ripple_supply(nominal={"-63": 45}, sigma={"-63": 39})
-    table = gain_measure.ripple_table(ripple_signal(), frequency, supply, MISMATCH)
+    print("-63 is measured against -0, whose leak differs from that of +0")
+    table = read_table(tmp_path, supply=ripple_supply(nominal={"-63": 45}), units=ripple_units(sigma={"-63": 39}))
     assert table[(1, 63)]["nominal_db"] == pytest.approx(45, abs=1e-9)
     assert table[(1, 63)]["sigma_db"] == pytest.approx(39, abs=1e-9)
 
 
-def test_mismatch_scales_with_root_of_units(tmp_path):
-    print("a flat 1 uA/V side ripple with M = 0.2 reads 20 log10(N^1.5 * 40e-6 / 0.2e-6): 46.02 dB at +1, 82.14 dB at +16")
-    frequency = SWEEP
-    supply = {}
-    for sign, magnitude in gain_measure.RIPPLE_CODES:
-        zero_p, zero_n = ZERO_RIPPLE[sign]
-        supply[(sign, magnitude)] = (np.full(frequency.size, 1e-12 + 0j), zero_p + (1e-6 if magnitude else 0), zero_n)
-    table = gain_measure.ripple_table(ripple_signal(), frequency, supply, 0.2)
-    assert table[(0, 1)]["sigma_db"] == pytest.approx(46.0206, abs=1e-4)
-    assert table[(0, 16)]["sigma_db"] == pytest.approx(82.1442, abs=1e-4)
-    for (sign, magnitude), row in table.items():
-        assert row["sigma_db"] == pytest.approx(20 * math.log10(magnitude ** 1.5 * 40e-6 / 0.2e-6), abs=1e-9)
-    figures = run_ripple(tmp_path, supply=(frequency, supply), mismatch=0.2)
-    assert figures["psrr_3sigma_db"] == pytest.approx(46.0206, abs=1e-4)
-    assert figures["worst_code"] == 1
+def test_three_sigma_against_hand_calculation(tmp_path):
+    print("flat ripple, slices with their own gm and ripple, sigma_n 0.2 and sigma_p 0.1: +2 and +63 against a hand calculation")
+    units, operating = ripple_units(), ripple_gm()
+    flat = np.ones(SWEEP.size, complex)
+    for code in ((0, 2), (0, 63)):
+        gm_n, ids_n, gm_p, ids_p = (values.copy() for values in operating[code])
+        gm_n[:], gm_p[:] = 40e-6, 30e-6
+        vn = np.array([0.01 * flat] * 5 + [0.02 * flat])
+        vp = np.array([0.02 * flat] * BITS)
+        if code == (0, 2):
+            # slices 0 and 2 to 5 are off at +2, so their loud ripple and small gm must not count
+            vn[[0, 2, 3, 4, 5]] = 0.5
+            gm_n[[0, 2, 3, 4, 5]] = 1e-6
+        units[code] = (vn, vp)
+        operating[code] = (gm_n, ids_n, gm_p, ids_p)
+    table = read_table(tmp_path, units=units, operating=operating)
+
+    # +2, slice 1 of two units: 2 * ((0.2 * 40 uS * 0.01)^2 + (0.1 * 30 uS * 0.02)^2) = 2 * (8e-8^2 + 6e-8^2) = 2e-14
+    noise = math.sqrt(2e-14)
+    hand = 20 * math.log10(2 * 40e-6 / (3 * noise))
+    print(f"+2: hand {hand:.3f} dB, post {table[(0, 2)]['sigma_db']:.3f} dB")
+    assert hand == pytest.approx(45.509, abs=1e-3)
+    assert table[(0, 2)]["sigma_db"] == pytest.approx(hand, abs=1e-9)
+    assert table[(0, 2)]["term_n"] == pytest.approx(3 * math.sqrt(2) * 8e-8)
+    assert table[(0, 2)]["term_p"] == pytest.approx(3 * math.sqrt(2) * 6e-8)
+
+    # +63: (1 + 2 + 4 + 8 + 16) * 8e-8^2 + 32 * 16e-8^2 + 63 * 6e-8^2 = 1.2444e-12
+    noise = math.sqrt(31 * 8e-8 ** 2 + 32 * 16e-8 ** 2 + 63 * 6e-8 ** 2)
+    hand = 20 * math.log10(63 * 40e-6 / (3 * noise))
+    print(f"+63: hand {hand:.3f} dB, post {table[(0, 63)]['sigma_db']:.3f} dB")
+    assert noise ** 2 == pytest.approx(1.2444e-12)
+    assert hand == pytest.approx(57.535, abs=1e-3)
+    assert table[(0, 63)]["sigma_db"] == pytest.approx(hand, abs=1e-9)
+
+
+def test_cancelling_types_read_the_quadrature_sum(tmp_path):
+    print("at +1, g_n vn = -g_p vp = 1.2 uA/V, so a side's net ripple current is zero; the figure still reads 31.88 dB")
+    units, operating = ripple_units(), ripple_gm()
+    flat = np.ones(SWEEP.size, complex)
+    units[(0, 1)] = (np.tile(0.03 * flat, (BITS, 1)), np.tile(-0.04 * flat, (BITS, 1)))
+    net = UNIT_GM["n"] * units[(0, 1)][0][0] + UNIT_GM["p"] * units[(0, 1)][1][0]
+    assert np.max(np.abs(net)) < 1e-18
+    sigmas = {"n": 0.2, "p": 0.2}
+    table = read_table(tmp_path, sigmas=sigmas, units=units, operating=operating)
+
+    # each term 3 * 0.2 * 1.2 uA/V = 0.72 uA/V, in quadrature 1.018 uA/V against 40 uA/V
+    hand = 20 * math.log10(40e-6 / (3 * math.hypot(0.2 * 1.2e-6, 0.2 * 1.2e-6)))
+    row = table[(0, 1)]
+    print(f"hand {hand:.3f} dB, post {row['sigma_db']:.3f} dB, NMOS {row['term_n']:.4g} A/V, PMOS {row['term_p']:.4g} A/V")
+    assert hand == pytest.approx(31.884, abs=1e-3)
+    assert row["sigma_db"] == pytest.approx(hand, abs=1e-9)
+    assert row["term_n"] == pytest.approx(0.72e-6) and row["term_p"] == pytest.approx(0.72e-6)
+    assert run_ripple(tmp_path, sigmas=sigmas, units=units, operating=operating)["psrr_3sigma_db"] == pytest.approx(hand, abs=1e-9)
+
+
+@pytest.mark.parametrize("sigma_n, sigma_p", [(0.3, 0.1), (0.1, 0.3)])
+@pytest.mark.parametrize("louder", ["n", "p"])
+def test_unequal_sigmas_and_the_limiting_type(tmp_path, sigma_n, sigma_p, louder):
+    print(f"sigma_n {sigma_n}, sigma_p {sigma_p}, the {louder.upper()}MOS ripple 50 times the other: {louder.upper()}MOS limits")
+    units, operating = ripple_units(), ripple_gm()
+    quiet, loud = 0.001 * shape("middle"), 0.05 * shape("middle")
+    units[(0, 4)] = (np.tile(loud if louder == "n" else quiet, (BITS, 1)), np.tile(quiet if louder == "n" else loud, (BITS, 1)))
+    sigmas = {"n": sigma_n, "p": sigma_p}
+    table = read_table(tmp_path, sigmas=sigmas, units=units, operating=operating)
+    row = table[(0, 4)]
+    term_n = 3 * sigma_n * UNIT_GM["n"] * (0.05 if louder == "n" else 0.001) * 2
+    term_p = 3 * sigma_p * UNIT_GM["p"] * (0.05 if louder == "p" else 0.001) * 2
+    print(f"NMOS {row['term_n']:.4g} A/V (hand {term_n:.4g}), PMOS {row['term_p']:.4g} A/V (hand {term_p:.4g}), {row['limited_by']} limits")
+    assert row["term_n"] == pytest.approx(term_n)
+    assert row["term_p"] == pytest.approx(term_p)
+    assert row["limited_by"] == ("NMOS" if louder == "n" else "PMOS")
+    assert row["sigma_db"] == pytest.approx(20 * math.log10(4 * UNIT / math.hypot(term_n, term_p)), abs=1e-9)
+
+    # the worst code reports the same terms
+    figures = run_ripple(tmp_path, sigmas=sigmas, units=units, operating=operating)
+    assert figures["sigma_worst_code"] == 4
+    assert figures["sigma_term_n_a_v"] == pytest.approx(term_n)
+    assert figures["sigma_term_p_a_v"] == pytest.approx(term_p)
+
+
+def test_array_change_against_hand_calculation(tmp_path):
+    print("code +63 at 100 MHz: NMOS 81.52 %/V and PMOS 3 %/V by hand")
+    units, operating = ripple_units(), ripple_gm()
+    peak = shape("end")
+    units[(0, 63)] = (np.array([0.01 * (bit + 1) * peak for bit in range(BITS)]), np.tile(-0.002 * peak, (BITS, 1)))
+
+    # NMOS: 40 uS * 0.01 V/V * (2*1 + 4*2 + 8*3 + 16*4 + 32*5 + 64*6) / (126 * 2.5 uA)
+    nmos = 100 * 40e-6 * 0.01 * 642 / (126 * 2.5e-6)
+    pmos = 100 * 30e-6 * 0.002 / 2e-6
+    assert nmos == pytest.approx(81.524, abs=1e-3)
+    figures = run_ripple(tmp_path, units=units, operating=operating)
+    print(f"post: NMOS {figures['array_ac_n_pct_v']:.4f} %/V, PMOS {figures['array_ac_p_pct_v']:.4f} %/V")
+    assert figures["array_ac_n_pct_v"] == pytest.approx(nmos, rel=1e-5)
+    assert figures["array_ac_p_pct_v"] == pytest.approx(pmos, rel=1e-5)
+
+
+def test_array_change_needs_a_point_at_100_mhz(tmp_path):
+    print("a sweep that covers the band without a point at exactly 100 MHz fails the array change")
+    frequency = np.logspace(4, math.log10(1.01e8), 41)
+    with pytest.raises(MeasureError, match="no point at 1e\\+08 Hz"):
+        run_ripple(tmp_path, supply=ripple_supply(frequency=frequency), units=ripple_units(frequency=frequency))
 
 
 @pytest.mark.parametrize("figure", ["nominal", "sigma"])
 @pytest.mark.parametrize("level", [29.99, 30.01])
 def test_rejection_near_30_db_is_resolved(tmp_path, figure, level):
     print(f"+8 at {level} dB on the {figure} figure reads {level} dB, on its own side of 30 dB")
-    supply = ripple_supply(nominal={"+8": level}) if figure == "nominal" else ripple_supply(sigma={"+8": level})
-    figures = run_ripple(tmp_path, supply=supply)
+    files = {"supply": ripple_supply(nominal={"+8": level})} if figure == "nominal" else {"units": ripple_units(sigma={"+8": level})}
+    figures = run_ripple(tmp_path, **files)
     assert figures["psrr_min_db"] == pytest.approx(level, abs=1e-6)
     assert (figures["psrr_min_db"] > 30) == (level > 30)
 
 
-def test_missing_ripple_files_fail(tmp_path):
-    print("a missing signal or supply file fails")
-    signal_path = write_signal(tmp_path / "signal.txt", ripple_signal())
-    supply_path = write_supply(tmp_path / "supply.txt", *ripple_supply())
-    with pytest.raises(MeasureError, match="no such file"):
-        gain_measure.ripple(tmp_path / "absent.txt", supply_path, MISMATCH)
-    with pytest.raises(MeasureError, match="no such file"):
-        gain_measure.ripple(signal_path, tmp_path / "absent.txt", MISMATCH)
+@pytest.mark.parametrize("missing", range(4))
+def test_missing_ripple_files_fail(tmp_path, missing):
+    paths = list(ripple_files(tmp_path))
+    print(f"a missing {paths[missing].name} fails")
+    paths[missing] = tmp_path / "absent.txt"
+    with pytest.raises(MeasureError, match="absent.txt: no such file"):
+        gain_measure.ripple(*paths, SIGMAS["n"], SIGMAS["p"])
 
 
 @pytest.mark.parametrize("fault, reason", [
@@ -546,11 +697,11 @@ def test_faulty_signal_file_fails(tmp_path, fault, reason):
     elif fault == "other_frequency":
         skip = ((0, 8),)
         extra = (wrdata_row(1.9e9, [signal[(0, 8)]], 0, 8),)
-    path = write_signal(tmp_path / "signal.txt", signal, skip, extra)
-    edit_row(path, 2, {"garbled": (2, "0.0.1"), "short_row": 8, "not_finite": (1, "NaN")}.get(fault))
-    supply_path = write_supply(tmp_path / "supply.txt", *ripple_supply())
+    signal_path, *others = ripple_files(tmp_path)
+    write_signal(signal_path, signal, skip, extra)
+    edit_row(signal_path, 2, {"garbled": (2, "0.0.1"), "short_row": 8, "not_finite": (1, "NaN")}.get(fault))
     with pytest.raises(MeasureError, match=reason):
-        gain_measure.ripple(path, supply_path, MISMATCH)
+        gain_measure.ripple(signal_path, *others, SIGMAS["n"], SIGMAS["p"])
 
 
 @pytest.mark.parametrize("fault, reason", [
@@ -586,68 +737,394 @@ def test_faulty_supply_file_fails(tmp_path, fault, reason):
         write_supply(tmp_path / "shifted.txt", np.logspace(4, 8, SWEEP.size - 1), shifted)
         extra = tuple((tmp_path / "shifted.txt").read_text().splitlines())
         skip = tuple(((0, 1), index) for index in range(SWEEP.size))
-    path = write_supply(tmp_path / "supply.txt", frequency, supply, skip=skip, extra=extra)
-    edit_row(path, 5, {"garbled": (4, "1,5e-3"), "short_row": 14, "not_finite": (7, "-inf")}.get(fault))
-    signal_path = write_signal(tmp_path / "signal.txt", ripple_signal())
+    signal_path, supply_path, *others = ripple_files(tmp_path)
+    write_supply(supply_path, frequency, supply, skip=skip, extra=extra)
+    edit_row(supply_path, 5, {"garbled": (4, "1,5e-3"), "short_row": 14, "not_finite": (7, "-inf")}.get(fault))
     with pytest.raises(MeasureError, match=reason):
-        gain_measure.ripple(signal_path, path, MISMATCH)
+        gain_measure.ripple(signal_path, supply_path, *others, SIGMAS["n"], SIGMAS["p"])
+
+
+@pytest.mark.parametrize("fault, reason", [
+    ("empty", "no rows"),
+    ("garbled", "not a row of numbers"),
+    ("missing_slice", "expected 96 columns"),
+    ("short_row", "expected 96 columns"),
+    ("not_finite", "not finite"),
+    ("missing_code", "no row for code \\+8"),
+    ("extra_code", "code \\+3 is not expected"),
+    ("missing_point", "sweep of code -0 differs from that of the supply file"),
+    ("duplicate_point", "frequencies of code \\+63 do not rise"),
+    ("other_sweep", "sweep of code \\+0 differs from that of the supply file"),
+    ("sign_two", "sign bit is 2"),
+])
+def test_faulty_units_file_fails(tmp_path, fault, reason):
+    print(f"a units file with the fault {fault} fails with {reason!r}")
+    units = ripple_units()
+    frequency, slices, skip, extra = SWEEP, BITS, (), ()
+    if fault == "missing_slice":
+        slices = BITS - 1
+    elif fault == "missing_code":
+        del units[(0, 8)]
+    elif fault == "extra_code":
+        extra = tuple(wrdata_row(SWEEP[index], unit_row(units[(0, 2)], index), 0, 3) for index in range(SWEEP.size))
+    elif fault == "missing_point":
+        skip = (((1, 0), 7),)
+    elif fault == "duplicate_point":
+        extra = (wrdata_row(SWEEP[12], unit_row(units[(0, 63)], 12), 0, 63),)
+    elif fault == "other_sweep":
+        frequency = SWEEP.copy()
+        frequency[20] *= 1.001
+    elif fault == "sign_two":
+        extra = (wrdata_row(SWEEP[0], unit_row(units[(0, 1)], 0), 2, 1),)
+    signal_path, supply_path, units_path, gm_path = ripple_files(tmp_path)
+    write_units(units_path, frequency, units, skip=skip, extra=extra, slices=slices)
+    edit_row(units_path, 3, {"garbled": (10, "4.2e-3j"), "short_row": 41, "not_finite": (20, "nan")}.get(fault))
+    if fault == "empty":
+        units_path.write_text("\n")
+    with pytest.raises(MeasureError, match=reason):
+        gain_measure.ripple(signal_path, supply_path, units_path, gm_path, SIGMAS["n"], SIGMAS["p"])
+
+
+@pytest.mark.parametrize("fault, reason", [
+    ("empty", "holds no rows"),
+    ("garbled", "not a row of numbers"),
+    ("missing_slice", "expected 44 columns"),
+    ("long_row", "expected 44 columns"),
+    ("not_finite", "not finite"),
+    ("missing_code", "no row for code -63"),
+    ("extra_code", "code \\+7 is not expected"),
+    ("duplicate", "code \\+16 appears twice"),
+    ("zero_gm", "gm of the n unit of slice 3 is 0 S, not positive"),
+    ("negative_gm", "gm of the p unit of slice 0 is -3e-05 S, not positive"),
+    ("zero_current", "the p unit of slice 5 carries no current"),
+    ("header", "not a row of numbers"),
+])
+def test_faulty_gm_file_fails(tmp_path, fault, reason):
+    print(f"a gm file with the fault {fault} fails with {reason!r}")
+    operating = ripple_gm()
+    skip, extra = (), ()
+    if fault == "missing_code":
+        skip = ((1, 63),)
+    elif fault == "extra_code":
+        extra = (gm_row((0, 7), operating[(0, 8)]),)
+    elif fault == "duplicate":
+        extra = (gm_row((0, 16), operating[(0, 16)]),)
+    elif fault == "missing_slice":
+        operating[(0, 4)] = tuple(values[:-1] for values in operating[(0, 4)])
+    elif fault == "zero_gm":
+        operating[(0, 2)][0][3] = 0
+    elif fault == "negative_gm":
+        operating[(0, 2)][2][0] = -30e-6
+    elif fault == "zero_current":
+        operating[(0, 2)][3][5] = 0
+    signal_path, supply_path, units_path, gm_path = ripple_files(tmp_path)
+    write_gm(gm_path, operating, skip=skip, extra=extra)
+    edit_row(gm_path, 4, {"garbled": (6, "3.5E-O5"), "long_row": (25, "2e-6 1e-6"), "not_finite": (9, "inf")}.get(fault))
+    if fault == "empty":
+        gm_path.write_text("\n\n")
+    elif fault == "header":
+        gm_path.write_text("sign magnitude gm_n ids_n gm_p ids_p\n" + gm_path.read_text())
+    with pytest.raises(MeasureError, match=reason):
+        gain_measure.ripple(signal_path, supply_path, units_path, gm_path, SIGMAS["n"], SIGMAS["p"])
+
+
+def test_committed_gm_cases():
+    print("tests/cases/gain_ripple_gm_tt.txt, from the ripple bench at tt, reads 10 codes; the garbled copy fails on its line 6")
+    operating = gain_measure.read_gm(CASES / "gain_ripple_gm_tt.txt")
+    gm, ids, gds, gmb = operating[(0, 1)]["n"]
+    print(f"+1: b0 NMOS unit {gm[0] * 1e6:.2f} uS at {ids[0] * 1e6:.3f} uA, gm/ID {gm[0] / ids[0]:.2f}, gds {gds[0] * 1e9:.0f} nS, gmb {gmb[0] * 1e6:.2f} uS")
+    assert len(operating) == 10
+    assert 10 < gm[0] / ids[0] < 25
+    with pytest.raises(MeasureError, match="gain_ripple_gm_garbled.txt:6: not a row of numbers"):
+        gain_measure.read_gm(CASES / "gain_ripple_gm_garbled.txt")
 
 
 def test_wider_sweep_is_judged_in_band_only(tmp_path):
     print("a sweep from 1 kHz to 1 GHz with a loud ripple outside 10 kHz to 100 MHz is judged in the band only")
     frequency = np.logspace(3, 9, 61)
     outside = (frequency < 5e3) | (frequency > 1.5e8)
-    supply = {}
-    for sign, magnitude in gain_measure.RIPPLE_CODES:
-        zero_p, zero_n = np.full(frequency.size, 1e-3 + 0j), np.full(frequency.size, 2e-3 + 0j)
-        if magnitude == 0:
-            supply[(sign, 0)] = (np.full(frequency.size, 1e-3 + 0j), zero_p, zero_n)
-            continue
-        total = np.where(outside, 1.0, magnitude * UNIT / 1e3) + 0j
-        supply[(sign, magnitude)] = (total, zero_p + np.where(outside, 1.0, 1e-12), zero_n)
-    figures = run_ripple(tmp_path, supply=(frequency, supply))
+    _, supply = ripple_supply(frequency=frequency)
+    units = ripple_units(frequency=frequency)
+    for code in gain_measure.RIPPLE_CODES:
+        if code[1]:
+            supply[code] = (np.where(outside, 1.0, code[1] * UNIT / 1e3) + 0j, *supply[code][1:])
+            units[code] = tuple(np.where(outside, 1.0, np.abs(vector)) + 0j for vector in units[code])
+    figures = run_ripple(tmp_path, supply=(frequency, supply), units=units)
     assert figures["psrr_nominal_db"] == pytest.approx(60, abs=1e-9)
+    assert figures["psrr_3sigma_db"] < 61
     assert 1e4 <= figures["worst_freq_hz"] <= 1e8
+    assert 1e4 <= figures["sigma_worst_freq_hz"] <= 1e8
 
 
 @pytest.mark.parametrize("fault, reason", [
     ("zero_transconductance", "code \\+2: the in-band transconductance is zero"),
     ("zero_total", "code \\+16: the differential ripple is zero"),
-    ("zero_sides", "code -63: the code-dependent ripple is zero"),
+    ("zero_units", "code -63: the units' ripple current is zero"),
 ])
 def test_zero_levels_fail(tmp_path, fault, reason):
     print(f"{fault.replace('_', ' ')} leaves no level in dB and fails")
     signal = ripple_signal()
     frequency, supply = ripple_supply()
+    units = ripple_units()
     if fault == "zero_transconductance":
         signal[(0, 2)] = signal[(0, 0)]
     elif fault == "zero_total":
         supply[(0, 16)] = (np.zeros(frequency.size, complex), *supply[(0, 16)][1:])
     else:
-        supply[(1, 63)] = (supply[(1, 63)][0], *supply[(1, 0)][1:])
+        units[(1, 63)] = tuple(np.zeros_like(vector) for vector in units[(1, 63)])
     with pytest.raises(MeasureError, match=reason):
-        run_ripple(tmp_path, signal=signal, supply=(frequency, supply))
+        run_ripple(tmp_path, signal=signal, supply=(frequency, supply), units=units)
 
 
-@pytest.mark.parametrize("mismatch", [0, 1, -0.1, 1.5, float("nan"), float("inf"), "abc"])
-def test_mismatch_out_of_range_fails(tmp_path, mismatch):
-    print(f"a mismatch of {mismatch!r} is refused")
-    with pytest.raises(MeasureError, match="mismatch"):
-        run_ripple(tmp_path, mismatch=mismatch)
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("sigma", [0, 1, -0.1, 1.5, float("nan"), float("inf"), "abc"])
+def test_sigma_out_of_range_fails(tmp_path, kind, sigma):
+    print(f"sigma_{kind} of {sigma!r} is refused")
+    with pytest.raises(MeasureError, match=f"sigma_{kind}"):
+        run_ripple(tmp_path, sigmas=dict(SIGMAS, **{kind: sigma}))
 
 
-def test_ripple_command_prints_figures_and_fails_on_bad_mismatch(tmp_path, capsys):
-    print("the ripple command prints a line per code and five figures, and exits 1 on --mismatch 1.2")
-    signal_path = write_signal(tmp_path / "signal.txt", ripple_signal())
-    supply_path = write_supply(tmp_path / "supply.txt", *ripple_supply(nominal={"-63": 33}, nominal_at="end"))
-    assert gain_measure.main(["ripple", str(signal_path), str(supply_path), "--mismatch", "0.3"]) == 0
+def test_ripple_command_prints_figures_and_fails_on_bad_sigma(tmp_path, capsys):
+    print("the ripple command prints a line per code and its figures, and exits 1 on --sigma-p 1.2")
+    paths = [str(path) for path in ripple_files(tmp_path, supply=ripple_supply(nominal={"-63": 33}, at="end"))]
+    assert gain_measure.main(["ripple", *paths, "--sigma-n", "0.2", "--sigma-p", "0.1"]) == 0
     out = capsys.readouterr().out
-    assert "* -63: nominal 33.00 dB at 1e+08 Hz, 3-sigma 60.00 dB at 1e+06 Hz on side p, nominal decides\n" in out
-    assert out.endswith(
-        "psrr_min_db = 33\npsrr_nominal_db = 33\npsrr_3sigma_db = 60\nworst_code = -63\nworst_freq_hz = 1e+08\n"
-    )
-    assert gain_measure.main(["ripple", str(signal_path), str(supply_path), "--mismatch", "1.2"]) == 1
-    assert capsys.readouterr().err.startswith("gain_measure: the mismatch")
+    assert ("* -63: nominal 33.00 dB at 1e+08 Hz, 3-sigma 60.00 dB at 1e+06 Hz (NMOS 1.51e-06 A/V, PMOS 2.02e-06 A/V, "
+            "PMOS limits), nominal decides\n") in out
+    assert "psrr_min_db = 33\npsrr_nominal_db = 33\npsrr_3sigma_db = 60\nworst_code = -63\nworst_freq_hz = 1e+08\n" in out
+    assert "\narray_ac_n_pct_v = " in out and "\npsrr_3sigma_m63_db = 60\n" in out
+    assert gain_measure.main(["ripple", *paths, "--sigma-n", "0.2", "--sigma-p", "1.2"]) == 1
+    assert capsys.readouterr().err.startswith("gain_measure: sigma_p")
+
+
+# bias bench
+
+SOURCES_N = [f"mtn{bit}" for bit in range(BITS)] + ["mgn3", "mgnc3", "mgn5", "mgnc5", "mgn4"]
+SOURCES_P = [f"mtp{bit}" for bit in range(BITS)] + ["mgp3", "mgpc3", "mgp5", "mgpc5", "mgp4"]
+PROBES = [design.slice_probe(bit, kind=kind).lower() for kind in "np" for bit in range(BITS)]
+TOML = ROOT / "signoff" / "tap_whole.toml"
+
+
+def bias_lines(margin=0.3, margin_at=("zero", "mgn3"), sensitivity=1.0, drop=0.02, closed="msc", vdd=1.2, step=0.01):
+    """A bias file of the bench's layout: every current source 0.3 V from saturation but one, the PMOS tails moving
+    `sensitivity` %/V and the NMOS tails half as much, one closed gate a slice and side with the largest drop on b5."""
+    values = {}
+    for case, level in (("full", vdd), ("zero", vdd), ("step", vdd + step)):
+        values[(case, "supply", "vdd", "v")] = level
+        for device in SOURCES_N + SOURCES_P:
+            values[(case, "source", device, "vsat")] = margin if (case, device) == margin_at else 0.3
+            if device[:2] == "mt":
+                current = 4e-6 * 2 ** int(device[3:])
+                moved = sensitivity if device[2] == "p" else sensitivity / 2
+                values[(case, "source", device, "ids")] = current * (1 + moved / 100 * step if case == "step" else 1)
+            else:
+                values[(case, "source", device, "ids")] = 4.2e-6
+        for index, unit in enumerate(PROBES):
+            values[(case, "unit", unit, "vsat")] = 0.15 + 0.001 * index
+    for gate in ("mss", "msc", "msd"):
+        for bit in range(BITS):
+            for side in "pn":
+                for kind in "np":
+                    device = f"{gate}{bit}{side}{kind}"
+                    values[("full", "steer", device, "vgs")] = 0.6 if gate == closed else -0.6
+                    values[("full", "steer", device, "vds")] = drop if (gate, bit) == (closed, 5) else 1e-4
+    for quantity, value in (("cjd", 0.5e-15), ("cgdol", 0.75e-15), ("cgd", 0.05e-15)):
+        values[("full", "tail", "mtp0", quantity)] = value
+    return values
+
+
+def write_bias(path, values, drop=(), extra=()):
+    lines = ["* case role device quantity value"]
+    lines += [f"{' '.join(key)} {value:.10g}" for key, value in values.items() if key not in drop]
+    path.write_text("\n".join(lines + list(extra)) + "\n")
+    return path
+
+
+def goal(name):
+    """The bound of a [[goal]] of signoff/tap_whole.toml, as (figure, min or None, max or None)."""
+    config = tomllib.loads(TOML.read_text())
+    row = next(spec for spec in config["spec"] if spec["name"] == name)
+    bound = next(entry for entry in config["goal"] if entry["figure"] == f"spec.{name}")
+    return row["figure"], bound.get("min"), bound.get("max")
+
+
+def test_committed_bias_case_reads():
+    print("tests/cases/gain_bias_tt.txt, from the bias bench at tt, reads its figures")
+    figures = gain_measure.bias(CASES / "gain_bias_tt.txt")
+    assert figures["margin_min_v"] == pytest.approx(0.0826662)
+    assert figures["tail_margin_min_v"] == pytest.approx(0.10089)
+    assert figures["steer_drop_mv"] == pytest.approx(0.0611727)
+    assert figures["unit_margin_min_v"] == pytest.approx(0.17446)
+    assert figures["array_ua"] == pytest.approx(256.103, abs=1e-3)
+    assert figures["sensitivity_pct_v"] == pytest.approx(2.04878, abs=1e-4)
+    assert figures["tail_c_ff"] == pytest.approx(3.47063, abs=1e-4)
+
+
+def test_synthetic_bias_figures(tmp_path, capsys):
+    print("a synthetic bias file reads its margin, drop, unit margin, current, sensitivity and tail capacitance")
+    figures = gain_measure.bias(write_bias(tmp_path / "bias.txt", bias_lines(margin=0.25, sensitivity=2.0, drop=0.035)))
+    out = capsys.readouterr().out
+    assert "* least current source margin 0.25 V on MGN3 at code 0\n" in out
+    assert "* 24 closed steering devices at +63, the largest drop 35 mV on MSC5NN\n" in out
+    assert figures["margin_min_v"] == pytest.approx(0.25)
+    assert figures["steer_drop_mv"] == pytest.approx(35)
+    assert figures["unit_margin_min_v"] == pytest.approx(0.15)
+    assert figures["array_ua"] == pytest.approx(4 * 63)
+    assert figures["sensitivity_pct_v"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["sensitivity_n_pct_v"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["tail_c_ff"] == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("margin, passes", [(0.099, False), (0.101, True)])
+@pytest.mark.parametrize("where", [("full", "mtp0"), ("zero", "mgpc5"), ("full", "mgn4")])
+def test_margin_just_past_its_goal(tmp_path, margin, passes, where):
+    figure, least, _ = goal("current_source_margin")
+    print(f"{where[1].upper()} at {margin} V in case {where[0]}: {figure} against its goal of {least} V {'holds' if passes else 'fails'}")
+    assert figure == "bias.margin_min_v" and least == 0.1
+    figures = gain_measure.bias(write_bias(tmp_path / "bias.txt", bias_lines(margin=margin, margin_at=where)))
+    assert figures["margin_min_v"] == pytest.approx(margin)
+    assert (figures["margin_min_v"] >= least) == passes
+
+
+@pytest.mark.parametrize("margin, passes", [(0.099, False), (0.101, True)])
+@pytest.mark.parametrize("where", [("full", "mtp0"), ("zero", "mtn5")])
+def test_tail_margin_just_past_its_goal(tmp_path, margin, passes, where):
+    figure, least, _ = goal("tail_margin")
+    print(f"{where[1].upper()} at {margin} V in case {where[0]}: {figure} against its goal of {least} V {'holds' if passes else 'fails'}")
+    assert figure == "bias.tail_margin_min_v" and least == 0.1
+    figures = gain_measure.bias(write_bias(tmp_path / "bias.txt", bias_lines(margin=margin, margin_at=where)))
+    assert figures["tail_margin_min_v"] == pytest.approx(margin)
+    assert (figures["tail_margin_min_v"] >= least) == passes
+
+
+@pytest.mark.parametrize("order", ["tail_first", "copy_first"])
+def test_tail_margin_leaves_the_bias_copies_out(tmp_path, order):
+    print(f"MGN4 at 0.05 V and MTP2 at 0.12 V ({order}): the tail figure reads 0.12 V and the whole figure 0.05 V")
+    values = bias_lines()
+    values[("full", "source", "mgn4", "vsat")] = 0.05
+    values[("full", "source", "mtp2", "vsat")] = 0.12
+    if order == "copy_first":
+        values = dict(sorted(values.items(), key=lambda item: item[0][2] != "mgn4"))
+    figures = gain_measure.bias(write_bias(tmp_path / "bias.txt", values))
+    assert figures["tail_margin_min_v"] == pytest.approx(0.12)
+    assert figures["margin_min_v"] == pytest.approx(0.05)
+
+
+def test_step_case_margin_is_not_judged(tmp_path):
+    print("a source near saturation only at vdd + 10 mV leaves margin_min_v at 0.3 V")
+    figures = gain_measure.bias(write_bias(tmp_path / "bias.txt", bias_lines(margin=0.01, margin_at=("step", "mtn3"))))
+    assert figures["margin_min_v"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("sensitivity, passes", [(3.01, False), (2.99, True)])
+def test_sensitivity_just_past_its_goal(tmp_path, sensitivity, passes):
+    figure, _, most = goal("array_sensitivity")
+    print(f"PMOS tails moving {sensitivity} %/V: {figure} against its goal of {most} %/V {'holds' if passes else 'fails'}")
+    assert figure == "bias.sensitivity_pct_v" and most == 3
+    figures = gain_measure.bias(write_bias(tmp_path / "bias.txt", bias_lines(sensitivity=sensitivity)))
+    assert figures["sensitivity_pct_v"] == pytest.approx(sensitivity, rel=1e-6)
+    assert (figures["sensitivity_pct_v"] <= most) == passes
+
+
+def test_falling_tail_current_reads_positive(tmp_path):
+    print("tails that fall by 3.01 %/V read 3.01 %/V, so a falling current cannot pass a max bound")
+    figures = gain_measure.bias(write_bias(tmp_path / "bias.txt", bias_lines(sensitivity=-3.01)))
+    assert figures["sensitivity_pct_v"] == pytest.approx(3.01, rel=1e-6)
+
+
+def test_missing_and_garbled_bias_files_fail(tmp_path):
+    print("a missing bias file and tests/cases/gain_bias_garbled.txt both fail")
+    with pytest.raises(MeasureError, match="no such file"):
+        gain_measure.bias(tmp_path / "absent.txt")
+    with pytest.raises(MeasureError, match="gain_bias_garbled.txt:4: the value '4.00036E-O6' is not a number"):
+        gain_measure.bias(CASES / "gain_bias_garbled.txt")
+
+
+@pytest.mark.parametrize("fault, reason", [
+    ("empty", "holds no rows"),
+    ("four_words", "expected 5 words"),
+    ("six_words", "expected 5 words"),
+    ("other_case", "case 'half' is not one of"),
+    ("other_role", "role 'mirror' is not one of"),
+    ("not_finite", "not finite"),
+    ("duplicate", "full source mtp2 vsat appears twice"),
+    ("no_step_supply", "no supply level in case step"),
+    ("step_below", "is not above"),
+    ("no_step_ids", "no ids of source device mtp3 in case step"),
+    ("source_missing_at_zero", "no vsat of source device mgp3 in case zero"),
+    ("extra_source_at_step", "current sources of case step differ"),
+    ("no_units", "no unit device in case full"),
+    ("no_steering", "no steer device in case full"),
+    ("no_closed_gate", "slice 0 side p does not have exactly one closed gate"),
+    ("two_closed_gates", "slice 2 side n does not have exactly one closed gate"),
+    ("half_closed_gate", "slice 4 side p does not have exactly one closed gate"),
+    ("odd_steering_name", "is not named"),
+    ("no_tail_cgdol", "needs cjd, cgdol, cgd of MTP0"),
+    ("missing_tail", "5 MTN tails"),
+    ("zero_tail_current", "MTP tails carry no current"),
+])
+def test_faulty_bias_file_fails(tmp_path, fault, reason):
+    print(f"a bias file with the fault {fault} fails with {reason!r}")
+    values = bias_lines()
+    drop, extra = set(), []
+    if fault == "four_words":
+        extra = ["full source mtp0 0.3"]
+    elif fault == "six_words":
+        extra = ["full source mtp0 vsat 0.3 V"]
+    elif fault == "other_case":
+        extra = ["half source mtp0 vsat 0.3"]
+    elif fault == "other_role":
+        extra = ["full mirror mtp0 vsat 0.3"]
+    elif fault == "not_finite":
+        extra = ["full source mtp9 vsat nan"]
+    elif fault == "duplicate":
+        extra = ["full source mtp2 vsat 0.3"]
+    elif fault == "no_step_supply":
+        drop = {("step", "supply", "vdd", "v")}
+    elif fault == "step_below":
+        values[("step", "supply", "vdd", "v")] = 1.19
+    elif fault == "no_step_ids":
+        drop = {("step", "source", "mtp3", "ids")}
+    elif fault == "source_missing_at_zero":
+        drop = {("zero", "source", "mgp3", "vsat")}
+    elif fault == "extra_source_at_step":
+        extra = ["step source mgp9 vsat 0.3", "step source mgp9 ids 4e-6"]
+    elif fault == "no_units":
+        drop = {key for key in values if key[:2] == ("full", "unit")}
+    elif fault == "no_steering":
+        drop = {key for key in values if key[1] == "steer"}
+    elif fault == "no_closed_gate":
+        for kind in "np":
+            values[("full", "steer", f"msc0p{kind}", "vgs")] = -0.6
+    elif fault == "two_closed_gates":
+        for kind in "np":
+            values[("full", "steer", f"msd2n{kind}", "vgs")] = 0.6
+    elif fault == "half_closed_gate":
+        values[("full", "steer", "msc4pp", "vgs")] = -0.6
+    elif fault == "odd_steering_name":
+        extra = ["full steer msx0pn vds 1e-4", "full steer msx0pn vgs -0.6"]
+    elif fault == "no_tail_cgdol":
+        drop = {("full", "tail", "mtp0", "cgdol")}
+    elif fault == "missing_tail":
+        drop = {key for key in values if key[2] == "mtn5"}
+    elif fault == "zero_tail_current":
+        for bit in range(BITS):
+            values[("full", "source", f"mtp{bit}", "ids")] = 0.0
+    path = write_bias(tmp_path / "bias.txt", values, drop, extra)
+    if fault == "empty":
+        path.write_text("* case role device quantity value\n\n")
+    with pytest.raises(MeasureError, match=reason):
+        gain_measure.bias(path)
+
+
+def test_bias_command_prints_figures_and_fails(tmp_path, capsys):
+    print("the bias command prints progress lines and its figures, and exits 1 on the garbled case")
+    assert gain_measure.main(["bias", str(CASES / "gain_bias_tt.txt")]) == 0
+    out = capsys.readouterr().out
+    assert "* least current source margin 0.08267 V on MGP3 at code +63\n" in out
+    assert "\nmargin_min_v = 0.0826662\ntail_margin_min_v = 0.10089\nsteer_drop_mv = 0.0611727\n" in out
+    assert gain_measure.main(["bias", str(CASES / "gain_bias_garbled.txt")]) == 1
+    assert capsys.readouterr().err.startswith("gain_measure: ")
 
 
 # power bench
@@ -719,3 +1196,117 @@ def test_power_command_prints_figures_and_fails(tmp_path, capsys):
     assert out.endswith("power_mw = 1.26\npower_code = -63\n")
     assert gain_measure.main(["power", str(CASES / "gain_power_garbled.txt")]) == 1
     assert capsys.readouterr().err.startswith("gain_measure: ")
+
+
+# benches against the design
+
+def bench_list(text, name):
+    match = re.search(rf"(?m)^set {name} = \( ([a-z0-9 ]+) \)$", text)
+    assert match, f"benches/bias.sp holds no list {name}"
+    return match[1].split()
+
+
+def test_bench_probes_are_the_slices_first_units():
+    ripple_text = (ROOT / "benches" / "ripple.sp").read_text()
+    positions = re.search(r"(?m)^\s*foreach position ([0-9 ]+)$", ripple_text)[1].split()
+    print(f"ripple bench positions {positions}")
+    for kind, unit in (("n", "xmunp{$position}.nsg13_lv_nmos"), ("p", "xmupp{$position}.nsg13_lv_pmos")):
+        assert unit in ripple_text
+        assert [f"MU{kind.upper()}P{position}" for position in positions] == [design.slice_probe(bit, "p", kind) for bit in range(BITS)]
+
+    bias_text = (ROOT / "benches" / "bias.sp").read_text()
+    for kind in "np":
+        units = bench_list(bias_text, f"units_{kind}")
+        print(f"bias bench units_{kind}: {units}")
+        assert units == [design.slice_probe(bit, "p", kind).lower() for bit in range(BITS)]
+
+
+def test_bias_bench_devices_exist_with_their_type():
+    models = {device.name.lower(): device.model for device in design.whole_devices(design.load())}
+    text = (ROOT / "benches" / "bias.sp").read_text()
+    for kind in "np":
+        sources = bench_list(text, f"sources_{kind}")
+        print(f"sources_{kind}: {' '.join(sources)}")
+        assert {f"mt{kind}{bit}" for bit in range(BITS)} <= set(sources)
+        for name in sources + bench_list(text, f"units_{kind}"):
+            assert models.get(name) == f"sg13_lv_{kind}mos", f"{name} is not an sg13_lv_{kind}mos of the whole tap"
+    for gate in ("mss", "msc", "msd"):
+        for bit in range(BITS):
+            for side in "pn":
+                for kind in "np":
+                    assert models.get(f"{gate}{bit}{side}{kind}") == f"sg13_lv_{kind}mos"
+    assert models.get("mtp0") == "sg13_lv_pmos"
+
+
+def whole_deck(bench, wells, cut=()):
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().replace(WELLS, str(wells))
+    for old, new in cut:
+        assert old in body, f"{bench}.sp holds no line {old!r}"
+        body = body.replace(old, new)
+    lines = body.splitlines()
+    return [lines[0], *header(TT), design.spice(design.load(), whole=True).strip(), *lines[1:]]
+
+
+def fixed_circuit(point, supply=1.2):
+    """The whole tap at code +63 with the receiver loads, for decks of the tests' own."""
+    return [design.spice(point, whole=True).strip(), f"Vdd vdd 0 {supply}", "Vin_p in_p 0 0", "Vin_n in_n 0 0",
+            "Xtap in_p in_n nx_p nx_n out_p out_n sign b5 b4 b3 b2 b1 b0 vdd 0 tap",
+            "Vreceiver receiver 0 0.6", "Rload_p out_p receiver 25", "Rload_n out_n receiver 25", "Vsign sign 0 0",
+            *(f"Vb{bit} b{bit} 0 {supply}" for bit in range(BITS))]
+
+
+def post_sigmas():
+    post = next(bench["post"] for bench in tomllib.loads(TOML.read_text())["bench"] if bench["name"] == "ripple")
+    found = {kind: re.search(rf"--sigma-{kind} (\S+)", post) for kind in "np"}
+    assert all(found.values()), f"the ripple post of {TOML.name} gives no --sigma-n and --sigma-p: {post}"
+    return {kind: float(match[1]) for kind, match in found.items()}
+
+
+def test_post_sigmas_match_the_mismatch_table(tmp_path):
+    point = design.load()
+    probes = {kind: design.slice_probe(0, "p", kind).lower() for kind in "np"}
+    lines = ["* b0 units at tt", *header(TT), *fixed_circuit(point), ".control", "op"]
+    for kind, name in probes.items():
+        for quantity in ("gm", "ids"):
+            lines += [f"let {quantity}_{kind} = @n.xtap.x{name}.nsg13_lv_{kind}mos[{quantity}]", f'echo "{quantity}_{kind} = $&{quantity}_{kind}"']
+    lines += [".endc", ".end"]
+    text = simulate(tmp_path, "units", lines)
+
+    try:
+        table = mismatch.load()
+    except mismatch.MismatchError as error:
+        pytest.fail(f"{error}; build it with make tables")
+    posted = post_sigmas()
+    for kind in "np":
+        unit = point["gain"][f"unit_{kind}"]
+        gm_id = printed(text, f"gm_{kind}") / abs(printed(text, f"ids_{kind}"))
+        expected = table.sigma(f"{kind}mos", float(unit["l"]), float(unit["w"]), gm_id, figure="gm")
+        print(f"{kind.upper()}MOS unit {unit['w']}/{unit['l']} um at gm/ID {gm_id:.2f}: table {expected:.4f}, post {posted[kind]:.4f}, "
+              f"ratio {posted[kind] / expected:.3f}")
+        assert posted[kind] == pytest.approx(expected, rel=0.10)
+
+
+def test_sensitivity_against_a_dc_sweep(wells, tmp_path):
+    print("bias bench at tt, then a DC sweep of vdd from 1.15 to 1.25 V at code +63")
+    simulate(tmp_path / "bias", "bias", whole_deck("bias", wells))
+    figures = gain_measure.bias(tmp_path / "bias" / "bias.txt")
+
+    # sweep vdd at code +63
+    point = design.load()
+    tails = {kind: [f"@n.xtap.xmt{kind}{bit}.nsg13_lv_{kind}mos[ids]" for bit in range(BITS)] for kind in "np"}
+    lines = ["* tail currents against vdd", *header(TT), *fixed_circuit(point), ".control",
+             "save " + " ".join(tails["n"] + tails["p"]), "dc vdd 1.15 1.25 0.01"]
+    lines += [f"let tail_{kind} = abs(" + " + ".join(tails[kind]) + ")" for kind in "np"]
+    lines += ["wrdata tails.txt tail_n tail_p", ".endc", ".end"]
+    simulate(tmp_path / "sweep", "sweep", lines)
+    rows = np.array([[float(word) for word in line.split()] for line in (tmp_path / "sweep" / "tails.txt").read_text().splitlines() if line.strip()])
+    assert rows.shape == (11, 4)
+    supply = rows[:, 0]
+    swept = {}
+    for kind, column in (("n", 1), ("p", 3)):
+        slope = np.polyfit(supply, rows[:, column], 1)[0]
+        swept[kind] = abs(slope / np.interp(1.2, supply, rows[:, column])) * 100
+        print(f"{kind.upper()}MOS tails: bench {figures[f'sensitivity_{kind}_pct_v']:.3f} %/V, sweep {swept[kind]:.3f} %/V")
+    ratio = figures["sensitivity_pct_v"] / max(swept.values())
+    print(f"sensitivity_pct_v {figures['sensitivity_pct_v']:.3f} %/V against the sweep's {max(swept.values()):.3f} %/V, ratio {ratio:.3f}")
+    assert 0.8 < ratio < 1.2

@@ -76,6 +76,32 @@ def test_worst_over_cases_in_both_orders(tmp_path, order):
     assert figures["gd_spread_pct"] == pytest.approx(alone["gd_spread_pct"])
 
 
+@pytest.mark.parametrize("order", ["slow_first", "slow_last"])
+def test_code_move_is_the_largest_gap_at_one_frequency(tmp_path, order):
+    print(f"three codes 70, 70.4 and 70.9 ps, {order}: the move is 0.9 ps whatever the order")
+    paths = [write_transfer(tmp_path / f"code{index}.txt", BAND, pure_delay(BAND, seconds))
+             for index, seconds in enumerate((70.4e-12, 70e-12, 70.9e-12))]
+    if order == "slow_last":
+        paths = paths[::-1]
+    figures = measure.delay(paths)
+    assert figures["gd_code_move_ps"] == pytest.approx(0.9, abs=1e-4)
+
+
+def test_code_move_just_past_one_picosecond(tmp_path):
+    print("two codes 1.01 ps apart read 1.01 ps, past the 1 ps goal of the whole tap")
+    paths = [write_transfer(tmp_path / "zero.txt", BAND, pure_delay(BAND, 65e-12)),
+             write_transfer(tmp_path / "full.txt", BAND, pure_delay(BAND, 66.01e-12))]
+    assert measure.delay(paths)["gd_code_move_ps"] == pytest.approx(1.01, abs=1e-4)
+    assert "gd_code_move_ps" not in measure.delay(paths[:1])
+
+
+def test_code_move_refuses_cases_on_other_frequencies(tmp_path):
+    paths = [write_transfer(tmp_path / "zero.txt", BAND, pure_delay(BAND, 65e-12)),
+             write_transfer(tmp_path / "full.txt", BAND * 1.01, pure_delay(BAND * 1.01, 65e-12))]
+    with pytest.raises(measure.MeasureError, match="frequencies differ"):
+        measure.delay(paths)
+
+
 @pytest.mark.parametrize("order", ["rising", "falling"])
 def test_least_and_largest_picked_whatever_the_slope(order):
     print(f"least and largest of a {order} delay")

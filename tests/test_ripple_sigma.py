@@ -1,0 +1,105 @@
+"""Fixed 3-sigma ripple terms against a shifted unit"""
+
+import math
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from densetap import design, gain_measure, mismatch
+from densetap.measure import SUPPLY_BAND_HZ, in_band
+from test_benches import TT, WELLS, header, simulate, wells  # noqa: F401, the wells fixture is shared
+
+ROOT = Path(__file__).resolve().parent.parent
+CODE = (0, 1)
+TYPES = {"n": "NMOS", "p": "PMOS"}
+
+
+def post_sigmas():
+    config = tomllib.loads((ROOT / "signoff" / "tap_whole.toml").read_text())
+    post = next(bench["post"] for bench in config["bench"] if bench["name"] == "ripple")
+    return {kind: float(re.search(rf"--sigma-{kind} (\S+)", post)[1]) for kind in TYPES}
+
+
+def pair_threshold_sigma(table, kind, size):
+    """1-sigma threshold difference of a pair of units in V. The table holds A_VT of one device in mV um, so the
+    pair's sigma is sqrt(2) A_VT / sqrt(W L)."""
+    width, length = float(size["w"]), float(size["l"])
+    if not (table.widths[0] <= width <= table.widths[-1] and table.lengths[0] <= length <= table.lengths[-1]):
+        pytest.fail(f"the {TYPES[kind]} unit {width}/{length} um lies outside the mismatch table")
+    avt = table.avt(f"{kind}mos")
+    along_width = np.array([np.interp(width, table.widths, row) for row in avt])
+    return math.sqrt(2) * float(np.interp(length, table.lengths, along_width)) / math.sqrt(width * length) * 1e-3
+
+
+def shifted_netlist(point, kind, shift):
+    """The whole tap with the b0 unit of one type on the p side moved by `shift` volts of threshold, through a
+    DC source in series with its gate that lowers the NMOS gate or raises the PMOS gate."""
+    text = design.spice(point, whole=True)
+    name = design.slice_probe(0, "p", kind)
+    match = re.search(rf"(?m)^X{name} (\S+) (\S+) (.*)$", text)
+    assert match, f"the whole tap holds no X{name}"
+    drain, gate, rest = match.groups()
+    inner = f"{gate}_shifted"
+    source = f"Vshift {gate} {inner} dc {shift:.6g}" if kind == "n" else f"Vshift {inner} {gate} dc {shift:.6g}"
+    return text.replace(match[0], f"X{name} {drain} {inner} {rest}\n{source}")
+
+
+def code_one_deck(netlist, wells):
+    body = (ROOT / "benches" / "ripple.sp").read_text().replace(WELLS, str(wells))
+    loop = "foreach code 0 1 2 4 8 16 32 63 100 163"
+    assert loop in body, f"benches/ripple.sp holds no line {loop!r}"
+    lines = body.replace(loop, "foreach code 1").splitlines()
+    return [lines[0], *header(TT), netlist.strip(), *lines[1:]]
+
+
+@pytest.fixture(scope="module")
+def runs(wells, tmp_path_factory):
+    """The ripple bench at code +1 and tt on the whole tap, unshifted and with each type's b0 unit shifted by 3 sigma."""
+    point = design.load()
+    try:
+        table = mismatch.load()
+    except mismatch.MismatchError as error:
+        pytest.fail(f"{error}; build it with make tables")
+    shifts = {kind: 3 * pair_threshold_sigma(table, kind, point["gain"][f"unit_{kind}"]) for kind in TYPES}
+    for kind, shift in shifts.items():
+        print(f"\n{TYPES[kind]} b0 unit {design.slice_probe(0, 'p', kind)}: 3-sigma threshold shift {shift * 1e3:.2f} mV")
+    netlists = {"nominal": design.spice(point, whole=True), **{kind: shifted_netlist(point, kind, shift) for kind, shift in shifts.items()}}
+    folder = tmp_path_factory.mktemp("ripple_sigma")
+
+    # run the three decks side by side
+    def run(name):
+        simulate(folder / name, "ripple", code_one_deck(netlists[name], wells))
+        return folder / name
+
+    print("ripple bench at code +1: unshifted, NMOS shifted, PMOS shifted")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        return dict(zip(netlists, pool.map(run, netlists)))
+
+
+@pytest.mark.parametrize("kind", list(TYPES))
+def test_shifted_unit_against_its_three_sigma_term(runs, kind):
+    frequency, supply = gain_measure.read_supply(runs["nominal"] / "ripple_supply.txt", codes=[CODE])
+    units = gain_measure.read_units(runs["nominal"] / "ripple_units.txt", frequency, codes=[CODE])
+    operating = gain_measure.read_gm(runs["nominal"] / "ripple_gm.txt", codes=[CODE])
+    shifted_frequency, shifted = gain_measure.read_supply(runs[kind] / "ripple_supply.txt", codes=[CODE])
+    assert np.allclose(shifted_frequency, frequency, rtol=1e-6, atol=0)
+
+    # find the type's 3-sigma term
+    sigmas = post_sigmas()
+    inside = in_band(frequency, SUPPLY_BAND_HZ)
+    term = 3 * gain_measure.sigma_terms(CODE[1], units[CODE], operating[CODE], sigmas)[kind][inside]
+    worst = int(np.argmax(term))
+
+    # subtract the unshifted ripple
+    nominal = supply[CODE][0][inside]
+    moved = np.abs(shifted[CODE][0][inside] - nominal)
+    ratio = moved[worst] / term[worst]
+    band = frequency[inside]
+    print(f"{TYPES[kind]}: 3-sigma term {term[worst]:.4g} A/V at {band[worst]:.4g} Hz (sigma {sigmas[kind]}), shifted run "
+          f"{moved[worst]:.4g} A/V there (unshifted {abs(nominal[worst]):.3g} A/V), ratio {ratio:.3f}; "
+          f"peaks {term.max():.4g} and {moved.max():.4g} A/V at {band[worst]:.4g} and {band[int(np.argmax(moved))]:.4g} Hz")
+    assert 0.5 < ratio < 2
