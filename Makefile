@@ -37,7 +37,7 @@ xschem/tap.sch xschem/tap.sym xschem/whole/tap.sch xschem/whole/tap.sym: $(DESIG
 	$(PYTHON) -m densetap.schematic --out xschem
 
 # netlists from the schematic, for simulation and for the kit's LVS deck
-netlist: $(BUILD)/netlist/tap.spice $(BUILD)/netlist/tap.cdl $(BUILD)/netlist/whole/tap.spice
+netlist: $(BUILD)/netlist/tap.spice $(BUILD)/netlist/tap.cdl $(BUILD)/netlist/whole/tap.spice $(BUILD)/netlist/whole/tap.nodeset
 
 $(BUILD)/netlist/tap.spice: LVS_NETLIST = 0
 $(BUILD)/netlist/tap.cdl: LVS_NETLIST = 1
@@ -57,6 +57,11 @@ $(BUILD)/netlist/whole/tap.spice: xschem/whole/tap.sch xschem/whole/tap.sym
 	  --tcl 'set top_is_subckt 1; set lvs_netlist 0; set undo_type memory' \
 	  -o $(abspath $(BUILD)/netlist/whole) -N tap.spice tap.sch
 	grep -q '^\.subckt tap in_p in_n nx_p nx_n out_p out_n ' $@
+
+# The whole tap's operating point at tt as the first guess of its benches, which solve one operating point per
+# code and take several times longer from scratch.
+$(BUILD)/netlist/whole/tap.nodeset: $(BUILD)/netlist/whole/tap.spice | venv
+	PATH=$(abspath $(VENV))/bin:$$PATH python3 -m densetap.nodeset $< $@
 
 # layout from the design point
 gds: $(BUILD)/gds/tap.gds

@@ -20,6 +20,9 @@ Xtap in_p in_n nx_p nx_n out_p out_n sign b5 b4 b3 b2 b1 b0 vdd 0 tap
 .include $ROOT/build/gds/tap.wells.spice
 Xwells nx_p nx_n 0 tap_wells
 
+* first guess of the operating point, written by densetap.nodeset from the schematic netlist
+.include $ROOT/build/netlist/whole/tap.nodeset
+
 * receiver input
 Vreceiver receiver 0 0.6
 Vsense_p out_p load_p 0
@@ -34,6 +37,9 @@ Vb3 b3 0 dc 0
 Vb2 b2 0 dc 0
 Vb1 b1 0 dc 0
 Vb0 b0 0 dc 0
+
+* keep only what the loop reads, so that 128 operating points and their AC runs stay small
+.save v(vdd) v(in_p) v(in_n) i(vsense_p) i(vsense_n)
 
 .control
 * Loop variables are strings, because a vector lives only in the plot of the analysis that made it.

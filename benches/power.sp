@@ -16,6 +16,9 @@ Xtap in_p in_n nx_p nx_n out_p out_n sign b5 b4 b3 b2 b1 b0 vdd 0 tap
 .include $ROOT/build/gds/tap.wells.spice
 Xwells nx_p nx_n 0 tap_wells
 
+* first guess of the operating point, written by densetap.nodeset from the schematic netlist
+.include $ROOT/build/netlist/whole/tap.nodeset
+
 * receiver input
 Vreceiver receiver 0 0.6
 Rload_p out_p receiver 25

@@ -10,10 +10,12 @@ import numpy as np
 import pytest
 
 from densetap import corners, design, measure
+from densetap import nodeset as nodeset_module
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
 WELLS = "$ROOT/build/gds/tap.wells.spice"
+NODESET = "$ROOT/build/netlist/whole/tap.nodeset"
 STEP_V = 0.05
 
 
@@ -77,6 +79,18 @@ def wells(tmp_path_factory):
                           capture_output=True, text=True, env=dict(os.environ, KLAYOUT_PATH=str(kit)), timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
     return out.with_suffix(".wells.spice")
+
+
+@pytest.fixture(scope="module")
+def nodeset(tmp_path_factory):
+    """The whole tap's nodesets, as make netlist writes them, from the design point's own netlist."""
+    folder = tmp_path_factory.mktemp("nodeset")
+    netlist = folder / "tap.spice"
+    netlist.write_text(design.spice(design.load(), whole=True))
+    print("\nsolving the whole tap at tt for its nodesets")
+    lines = nodeset_module.nodesets(netlist)
+    (folder / "tap.nodeset").write_text("\n".join(lines) + "\n")
+    return folder / "tap.nodeset"
 
 
 @pytest.fixture(scope="module")

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from densetap import gain_measure
-from test_benches import WELLS, header, simulate, wells  # noqa: F401, the wells fixture is shared
+from test_benches import NODESET, WELLS, header, simulate, nodeset, wells  # noqa: F401, the wells and nodeset fixtures are shared
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
@@ -32,8 +32,8 @@ def patched_design(tmp_path, patch):
     return module
 
 
-def run_bench(tmp_path, module, bench, wells, cut=()):
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().replace(WELLS, str(wells))
+def run_bench(tmp_path, module, bench, wells, nodeset, cut=()):
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().replace(WELLS, str(wells)).replace(NODESET, str(nodeset))
     for old, new in cut:
         assert old in body, f"{bench}.sp holds no line {old!r}"
         body = body.replace(old, new)
@@ -49,10 +49,10 @@ def test_patches_say_they_are_deliberate():
         assert first.startswith("Deliberate test bug")
 
 
-def test_swapped_sign_sets_invert_every_code(wells, tmp_path):
+def test_swapped_sign_sets_invert_every_code(wells, nodeset, tmp_path):
     module = patched_design(tmp_path, "sign_switch_swapped.patch")
     mags = " ".join(str(magnitude) for magnitude in range(64))
-    run_bench(tmp_path, module, "codes", wells, [(f" foreach mag {mags}", " foreach mag 1 63")])
+    run_bench(tmp_path, module, "codes", wells, nodeset, [(f" foreach mag {mags}", " foreach mag 1 63")])
     rows = [[float(word) for word in line.split()] for line in (tmp_path / "codes" / "codes.txt").read_text().splitlines() if line.strip()]
     low = [row for row in rows if row[0] == pytest.approx(1e8)]
     for row in low:
@@ -81,9 +81,9 @@ def tail_admittance(tmp_path, module):
     return found
 
 
-def ripple_run(folder, patch, wells):
+def ripple_run(folder, patch, wells, nodeset):
     module = patched_design(folder, patch)
-    run_bench(folder, module, "ripple", wells)
+    run_bench(folder, module, "ripple", wells, nodeset)
     bench = folder / "ripple"
     frequency, supply = gain_measure.read_supply(bench / "ripple_supply.txt")
     table = gain_measure.ripple_table(gain_measure.read_signal(bench / "ripple_signal.txt"), frequency, supply,
@@ -92,19 +92,19 @@ def ripple_run(folder, patch, wells):
     return module, table[(0, 1)]
 
 
-def test_narrowed_pmos_takes_code_one_below_30_db(wells, tmp_path):
+def test_narrowed_pmos_takes_code_one_below_30_db(wells, nodeset, tmp_path):
     """By hand: the p side's b0 PMOS at 0.15 um against 1.2 um on the n side takes 1/9 of the shared tail's
     current in weak inversion, so a change of that current splits 1/9 to 8/9 and 7/9 of it reaches the
     differential output. At 100 MHz the tail current moves by its output admittance, gds + j omega (cjd + cgdol),
     because the PMOS gates are then held by the follower and the tail node stays still while vdd moves. The
     pair's in-band transconductance is kept by the tail, so the nominal rejection at code +1 is about
     20 log10(|Y(+1) - Y(0)| / (7/9 |gds + j omega C|))."""
-    clean_module, clean = ripple_run(tmp_path / "clean", None, wells)
+    clean_module, clean = ripple_run(tmp_path / "clean", None, wells, nodeset)
     tail = tail_admittance(tmp_path / "tail", clean_module)
     omega = 2 * math.pi * 1e8
     capacitance = tail["cjd"] + tail["cgdol"]
     moved = abs(complex(tail["gds"], omega * capacitance))
-    _, narrowed = ripple_run(tmp_path / "narrowed", "pmos_narrowed.patch", wells)
+    _, narrowed = ripple_run(tmp_path / "narrowed", "pmos_narrowed.patch", wells, nodeset)
     in_band = narrowed["in_band_s"]
     hand = 20 * math.log10(in_band / (7 / 9 * moved))
     print(f"b0 PMOS tail at tt: gds {tail['gds'] * 1e9:.0f} nS, cjd + cgdol {capacitance * 1e15:.2f} fF to vdd, "

@@ -13,7 +13,7 @@ import pytest
 
 from densetap import design, gain_measure, mismatch
 from densetap.gain_measure import MeasureError
-from test_benches import TT, WELLS, header, printed, simulate, wells  # noqa: F401, the wells fixture is shared
+from test_benches import TT, NODESET, WELLS, header, printed, simulate, nodeset, wells  # noqa: F401, the wells and nodeset fixtures are shared
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -1238,8 +1238,8 @@ def test_bias_bench_devices_exist_with_their_type():
     assert models.get("mtp0") == "sg13_lv_pmos"
 
 
-def whole_deck(bench, wells, cut=()):
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().replace(WELLS, str(wells))
+def whole_deck(bench, wells, nodeset, cut=()):
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().replace(WELLS, str(wells)).replace(NODESET, str(nodeset))
     for old, new in cut:
         assert old in body, f"{bench}.sp holds no line {old!r}"
         body = body.replace(old, new)
@@ -1286,9 +1286,9 @@ def test_post_sigmas_match_the_mismatch_table(tmp_path):
         assert posted[kind] == pytest.approx(expected, rel=0.10)
 
 
-def test_sensitivity_against_a_dc_sweep(wells, tmp_path):
+def test_sensitivity_against_a_dc_sweep(wells, nodeset, tmp_path):
     print("bias bench at tt, then a DC sweep of vdd from 1.15 to 1.25 V at code +63")
-    simulate(tmp_path / "bias", "bias", whole_deck("bias", wells))
+    simulate(tmp_path / "bias", "bias", whole_deck("bias", wells, nodeset))
     figures = gain_measure.bias(tmp_path / "bias" / "bias.txt")
 
     # sweep vdd at code +63

@@ -8,7 +8,7 @@ import pytest
 import yaml
 
 from densetap import design, tables
-from test_benches import WELLS, header, simulate, wells  # noqa: F401, the wells fixture is shared
+from test_benches import NODESET, WELLS, header, simulate, nodeset, wells  # noqa: F401, the wells and nodeset fixtures are shared
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
@@ -199,7 +199,7 @@ def test_gate_drive_against_capacitor_ratio(wells, tmp_path):
         assert simulated == pytest.approx(hand[kind], rel=0.10)
 
 
-def test_chain_sign_at_code_63_against_hand_calculation(wells, tmp_path):
+def test_chain_sign_at_code_63_against_hand_calculation(wells, nodeset, tmp_path):
     """Y(+63) = 63 H (a_n g_n + a_p g_p) at 100 MHz, positive: the tail-fed units invert, and sign 0 crosses
     the wires at the output. H is the follower chain at 100 MHz, k = C1 / (C1 + 4 C + C_gd) times about 0.95."""
     point = operating_point(tmp_path / "op")
@@ -210,7 +210,7 @@ def test_chain_sign_at_code_63_against_hand_calculation(wells, tmp_path):
     print(f"hand: H {chain:.3f}, g_n {point['n']['gm'] * 1e6:.1f} uS, g_p {point['p']['gm'] * 1e6:.1f} uS, Y(+63) = +{hand * 1e6:.0f} uS")
 
     # the codes bench itself, cut to code +63
-    body = (ROOT / "benches" / "codes.sp").read_text().replace(WELLS, str(wells))
+    body = (ROOT / "benches" / "codes.sp").read_text().replace(WELLS, str(wells)).replace(NODESET, str(nodeset))
     body = re.sub(r"(?m)^foreach sgn 0 1$", "foreach sgn 0", body)
     body = re.sub(r"(?m)^ foreach mag [0-9 ]+$", " foreach mag 63", body)
     lines = body.splitlines()

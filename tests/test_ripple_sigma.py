@@ -11,7 +11,7 @@ import pytest
 
 from densetap import design, gain_measure, mismatch
 from densetap.measure import SUPPLY_BAND_HZ, in_band
-from test_benches import TT, WELLS, header, simulate, wells  # noqa: F401, the wells fixture is shared
+from test_benches import TT, NODESET, WELLS, header, simulate, nodeset, wells  # noqa: F401, the wells and nodeset fixtures are shared
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE = (0, 1)
@@ -48,8 +48,8 @@ def shifted_netlist(point, kind, shift):
     return text.replace(match[0], f"X{name} {drain} {inner} {rest}\n{source}")
 
 
-def code_one_deck(netlist, wells):
-    body = (ROOT / "benches" / "ripple.sp").read_text().replace(WELLS, str(wells))
+def code_one_deck(netlist, wells, nodeset):
+    body = (ROOT / "benches" / "ripple.sp").read_text().replace(WELLS, str(wells)).replace(NODESET, str(nodeset))
     loop = "foreach code 0 1 2 4 8 16 32 63 100 163"
     assert loop in body, f"benches/ripple.sp holds no line {loop!r}"
     lines = body.replace(loop, "foreach code 1").splitlines()
@@ -57,7 +57,7 @@ def code_one_deck(netlist, wells):
 
 
 @pytest.fixture(scope="module")
-def runs(wells, tmp_path_factory):
+def runs(wells, nodeset, tmp_path_factory):
     """The ripple bench at code +1 and tt on the whole tap, unshifted and with each type's b0 unit shifted by 3 sigma."""
     point = design.load()
     try:
@@ -72,7 +72,7 @@ def runs(wells, tmp_path_factory):
 
     # run the three decks side by side
     def run(name):
-        simulate(folder / name, "ripple", code_one_deck(netlists[name], wells))
+        simulate(folder / name, "ripple", code_one_deck(netlists[name], wells, nodeset))
         return folder / name
 
     print("ripple bench at code +1: unshifted, NMOS shifted, PMOS shifted")

@@ -53,7 +53,7 @@ The locked files are copied into the project by command:
 | Command | What it does |
 |---|---|
 | `make schematic` | writes xschem/tap.sch and xschem/tap.sym from the design point |
-| `make netlist` | netlists the schematic with xschem into build/netlist/tap.spice |
+| `make netlist` | netlists the schematic with xschem into build/netlist/tap.spice, and the whole tap's schematic into build/netlist/whole/tap.spice with the nodesets that its benches take as their first guess (densetap.nodeset, an operating point at tt) |
 | `make gds` | draws build/gds/tap.gds |
 | `make corners` | prints the operating point at every corner on the schematic netlist, with the reference current's sensitivity to vdd and the follower current sources' saturation margin |
 | `make tables` | sweeps the gm/ID tables of both lv devices at every corner and the mismatch table of device pairs into build/tables, skipping a table that was swept from the same kit files (doc/device_tables.rst) |
