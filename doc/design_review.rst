@@ -546,6 +546,87 @@ signoff/tap_whole.toml`` on the whole tap's schematic (``make gain`` at every co
      - Met on the schematic: at most 0.16 ps. The dump node sits at 0.600 to 0.610 V, and
        each side reaches it through 25 ohm, the receiver's own load.
 
+Findings on the revised gain stage's design note
+------------------------------------------------
+
+A reviewer who had no part in the design read the requirements and the gain stage section
+of ``doc/hand_calculation.rst`` and worked five cases by hand, without simulating. V5 found
+two errors in the note, which are mended. The others concern steps that come after this
+release (layout, extraction, long Monte Carlo runs) and stay open with the fix to take.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 11 25 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status in this release
+   * - V1
+     - Extraction of the b0 PMOS tail node. The node runs from MTP0 to the two b0 units at
+       the centre of the unit row, beside vdd and ``vbpt`` (which follows vdd through its
+       bank). About 2 fF more to vdd takes |gds + j omega C| from 2.26 to 3.45 µA/V at
+       100 MHz and the ripple figure down by about 3.7 dB.
+     - Degrades ripple_rejection after extraction
+     - Place each slice's tails beside its units, route the tail node short and shielded by
+       vss, away from vdd and ``vbpt``, draw MTP0 with a shared drain, and feed the
+       extracted capacitance to vdd into the figure.
+     - Bias bench (``tail_c_ff``) and the ripple bench on the extracted netlist, once the
+       gain stage is drawn.
+     - Open, for the layout.
+   * - V2
+     - The fixed 3σ figure against Monte Carlo. At tt the fixed figure is 25.3 dB, and the
+       worst of 20 samples of the sampled mismatch alone reads 24.6 dB. If that is the
+       usual 2.1σ worst of 20, the true 3σ figure would be about 21.6 dB, so the samples
+       may hold a term that the figure leaves out. The mismatch is also taken at tt's gm/ID
+       at every corner, which understates it at ss_cold.
+     - Degrades the printed ripple figure, which is already missed
+     - Run about 200 samples at tt and ss_cold outside CI, switch mismatch on by device group
+       to find any missing term, and take each corner's own gm/ID.
+     - Ripple bench in Monte Carlo (20 samples at tt in this release).
+     - Open. The row's figure reports the lower of the sampled and the fixed figure, 24.4 to
+       25.6 dB in the 20 samples.
+   * - V3
+     - Replica mismatch at ss_hot. The PMOS tail nodes follow ``vbpg`` and the half-unit
+       replica MRP, so its threshold offset (3σ of about 17 mV, 21 mV with the b0 units)
+       moves every tail node at once. At ss_hot the b0 PMOS unit has 0.014 V of margin and
+       MTP0 0.101 V, so one direction puts the unit in triode and the other takes the tail
+       to about 0.08 V.
+     - Degrades the headroom of GR1 and the ripple figure at ss_hot
+     - Build each replica from many units placed in the unit row, lower the PMOS unit's
+       saturation voltage, budget the layout's IR drop, and run the bias bench in Monte Carlo
+       at ss_hot.
+     - Bias bench at every corner, nominal only in this release.
+     - Open.
+   * - V4
+     - Slice output pole at ss_cold. The in-band transconductance at code +1 is 4.57 µS at
+       ss_cold against 7.09 µS at tt, most of it from the transmission gates and the slice
+       output's capacitance. Extraction adds route and well capacitance that does not scale
+       with the slice, so b0 would lag b5 by several degrees, and only codes 0, +63 and −63
+       were compared for the delay.
+     - Degrades gain at ss_cold and the codes' phase match
+     - Place each slice's gates beside its units, size them to keep the output pole well
+       above 2.2 GHz at ss_cold with the extracted capacitance, and compare codes ±1, ±31,
+       ±32 and ±63.
+     - Codes bench at every corner (monotonic steps and signs pass at ss_cold).
+     - Open, for the layout.
+   * - V5
+     - Planted faults. The note's hand check of the narrowed PMOS took the clean in-band
+       transconductance (7.1 µS), but the 1 to 8 split keeps only 0.40 of the PMOS pair's
+       differential gm, and the clean schematic misses the ripple row too, so as a sign-off
+       fault it cannot count as caught yet. The reviewer also took the swapped sign fault
+       for one that passes, because the codes stay monotonic.
+     - Degrades a required fault
+     - Take the patched run's in-band transconductance in the hand check, and list the fault
+       as not caught by its row until the row is met. The sign fault needs no change:
+       gain_sign counts every nonzero code whose sign differs from the sign bit.
+     - ``tests/test_gain_faults.py``
+     - Mended. The hand check reads 10.2 dB with 5.7 µS in band against 9.8 dB on the
+       bench, unbuilt:fault:pmos_narrowed says the fault counts only once the row is met,
+       and the swapped sets turn all four codes of the test to the wrong sign.
+
 Not reviewed
 ------------
 

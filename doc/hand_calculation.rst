@@ -912,10 +912,13 @@ gates. Every nonzero code then has the wrong sign: the codes bench reads −9.53
 finger, against 1.2 um on the n side. In weak inversion the shared tail's current then
 splits 1 to 8, so 7/9 of any change of the b0 PMOS tail current reaches the differential
 output, and the tail moves by its output admittance at 100 MHz, |gds + j omega C| =
-|0.87 µS + j 2.08 µS| = 2.26 µA/V with C = 3.31 fF to vdd. The pair's in-band
-transconductance is kept by the tail, so code +1 should read 20 log10(7.1 / (7/9 x 2.26)) =
-10.2 dB. The ripple bench reads 9.8 dB on the patched schematic at 100 MHz, against
-152 dB on the clean one, so the fault is caught at the nominal corner.
+|0.87 µS + j 2.08 µS| = 2.26 µA/V with C = 3.31 fF to vdd. The 1 to 8 split also
+leaves the PMOS pair only 4 x 1/9 x 8/9 = 0.40 of its differential gm, so the patched
+schematic's in-band transconductance at code +1 falls from 7.1 µS to about 5.7 µS, and code
++1 should read 20 log10(5.7 / (7/9 x 2.26)) = 10.2 dB. The ripple bench reads 9.8 dB on the
+patched schematic at 100 MHz, against 152 dB on the clean one, so the fault is caught at
+the nominal corner. Note that the clean schematic misses the ripple row too, so as a
+``[[fault]]`` of the sign-off it can count as caught only once the row is met.
 
 First design
 ~~~~~~~~~~~~

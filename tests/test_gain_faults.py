@@ -96,9 +96,9 @@ def test_narrowed_pmos_takes_code_one_below_30_db(wells, nodeset, tmp_path):
     """By hand: the p side's b0 PMOS at 0.15 um against 1.2 um on the n side takes 1/9 of the shared tail's
     current in weak inversion, so a change of that current splits 1/9 to 8/9 and 7/9 of it reaches the
     differential output. At 100 MHz the tail current moves by its output admittance, gds + j omega (cjd + cgdol),
-    because the PMOS gates are then held by the follower and the tail node stays still while vdd moves. The
-    pair's in-band transconductance is kept by the tail, so the nominal rejection at code +1 is about
-    20 log10(|Y(+1) - Y(0)| / (7/9 |gds + j omega C|))."""
+    because the PMOS gates are then held by the follower and the tail node stays still while vdd moves. The split
+    also costs the PMOS pair part of its differential gm, so the in-band transconductance is taken from the patched
+    run, and the nominal rejection at code +1 is about 20 log10(|Y(+1) - Y(0)| / (7/9 |gds + j omega C|))."""
     clean_module, clean = ripple_run(tmp_path / "clean", None, wells, nodeset)
     tail = tail_admittance(tmp_path / "tail", clean_module)
     omega = 2 * math.pi * 1e8
@@ -110,7 +110,8 @@ def test_narrowed_pmos_takes_code_one_below_30_db(wells, nodeset, tmp_path):
     print(f"b0 PMOS tail at tt: gds {tail['gds'] * 1e9:.0f} nS, cjd + cgdol {capacitance * 1e15:.2f} fF to vdd, "
           f"{moved * 1e6:.2f} uA/V at 100 MHz ({moved / tail['ids'] * 100:.0f} %/V of {tail['ids'] * 1e6:.2f} uA)")
     print(f"clean: nominal {clean['nominal_db']:.1f} dB; narrowed: nominal {narrowed['nominal_db']:.1f} dB at "
-          f"{narrowed['nominal_hz']:.3g} Hz, by hand {hand:.1f} dB at 100 MHz")
+          f"{narrowed['nominal_hz']:.3g} Hz, by hand {hand:.1f} dB at 100 MHz with the patched in-band {in_band * 1e6:.2f} uS "
+          f"against {clean['in_band_s'] * 1e6:.2f} uS clean")
     assert clean["nominal_db"] > 30
     assert narrowed["nominal_db"] < 30
     assert abs(narrowed["nominal_db"] - hand) < 6, "the narrowed PMOS reads more than a factor of 2 from the hand calculation"
