@@ -109,13 +109,14 @@ gain: venv netlist gds
 # The gain stage's rows at tt, which CI runs: codes, ripple and bias on the whole tap's schematic, with the
 # rows' own Monte Carlo samples, because signoff sim judges a sampled row only then. signoff sim exits 1 on
 # any missed row, so its own verdicts are read instead: a row it missed fails here unless signoff/pending
-# holds it open, and a row it could not measure or a failed ngspice run always fails.
+# holds it open, it is a stretch row without a goal or it lies outside its own corners, and a row it could not
+# measure or a failed ngspice run always fails.
 gain-tt: venv netlist gds
 	mkdir -p $(BUILD)/signoff
 	-PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/tap_whole.toml codes ripple bias --schematic --corner tt \
 	  --out $(BUILD)/signoff/whole.tt > $(BUILD)/signoff/whole.tt.txt 2>&1
 	cat $(BUILD)/signoff/whole.tt.txt
-	$(VENV)/bin/python -m densetap.open_rows $(BUILD)/signoff/whole.tt.txt signoff/pending
+	$(VENV)/bin/python -m densetap.open_rows $(BUILD)/signoff/whole.tt.txt signoff/pending --config signoff/tap_whole.toml
 
 # group delay of the last sign-off at every corner, for the documents
 plot: venv

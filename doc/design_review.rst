@@ -501,8 +501,8 @@ signoff/tap_whole.toml`` on the whole tap's schematic (``make gain`` at every co
        margin, the units' margin and the steering drop.
      - Tails hold 0.101 V (MTP0) and more at ss_hot and ss_cold, units stay in saturation
        (0.014 V at least), steering gates drop at most 0.4 mV. The bias lines' copies reach
-       only 0.032 V (tap:whole:current_source_margin), and saturated steering devices do not
-       fit by analysis (tap:whole:steering_saturation).
+       only 0.032 V, and saturated steering devices do not
+       fit by analysis (both in the reason of tap:spec:gain_monotonic).
    * - GR2
      - Power. 0.90 mA at 1.2 V rising 1.37 times gives 1.48 mW at ff_hot, and a shunt rail or
        a faster follower takes the tap past 1.5 mW.
@@ -534,7 +534,7 @@ signoff/tap_whole.toml`` on the whole tap's schematic (``make gain`` at every co
        reports the array's change at 100 MHz); bias bench (``tail_c_ff``).
      - Open. The b0 PMOS tail node has 3.4 to 4.0 fF to vdd, the PMOS array moves 44 to
        62 %/V at 100 MHz, and the row reads 22.0 to 25.4 dB
-       (tap:whole:tail_node_capacitance, tap:spec:ripple_rejection).
+       (tap:spec:ripple_rejection).
    * - GR5
      - Slices turned off at their tails lose about 23 fF of intrinsic gate capacitance a
        side, and the delay moves 1.4 to 2.4 ps between codes.

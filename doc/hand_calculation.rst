@@ -916,7 +916,7 @@ output, and the tail moves by its output admittance at 100 MHz, |gds + j omega C
 leaves the PMOS pair only 4 x 1/9 x 8/9 = 0.40 of its differential gm, so the patched
 schematic's in-band transconductance at code +1 falls from 7.1 µS to about 5.7 µS, and code
 +1 should read 20 log10(5.7 / (7/9 x 2.26)) = 10.2 dB. The ripple bench reads 9.8 dB on the
-patched schematic at 100 MHz, against 152 dB on the clean one, so the fault is caught at
+patched schematic at 100 MHz, against more than 150 dB on the clean one, so the fault is caught at
 the nominal corner. Note that the clean schematic misses the ripple row too, so as a
 ``[[fault]]`` of the sign-off it can count as caught only once the row is met.
 

@@ -11,7 +11,6 @@ Not a sign-off. Schematic of tap; runs in build/signoff/whole.tt/spec
 """
 PENDING = """tap:spec:ripple_rejection           still short of 30 dB
 tap:spec:gain_sign                  not laid out
-tap:whole:full_scale_gain           stretch row, short of -25 dB
 unbuilt:cell:fir5                   later release
 """
 
@@ -68,8 +67,68 @@ def test_crashed_bench_fails_even_without_a_row(tmp_path):
         open_rows.judge(*files(tmp_path, log))
 
 
-def test_project_rows_of_the_whole_tap_count_as_open(tmp_path):
-    print("full_scale_gain missed is held open by tap:whole:full_scale_gain")
-    log = LOG + "row full_scale_gain, missed on the schematic: -40 dB (at least -25) at tt\n"
-    _, failing = open_rows.judge(*files(tmp_path, log))
-    assert failing == []
+CONFIG = """include = "limits.toml"
+
+[[spec]]
+name = "tail_margin"
+figure = "bias.tail_margin_min_v"
+min = 0.1
+stretch = true
+
+[[goal]]
+figure = "spec.tail_margin"
+min = 0.1
+
+[[spec]]
+name = "current_source_margin"
+figure = "bias.margin_min_v"
+min = 0.1
+stretch = true
+corners = ["ss_hot", "ss_cold"]
+
+[[goal]]
+figure = "spec.current_source_margin"
+min = 0.1
+"""
+LIMITS = """[[spec]]
+name = "full_scale_gain"
+figure = "codes.gain_fs_db"
+min = -25
+stretch = true
+"""
+
+
+def config(tmp_path, text=CONFIG):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "whole.toml").write_text(text)
+    return tmp_path / "whole.toml"
+
+
+@pytest.mark.parametrize("row, fails", [("full_scale_gain", False), ("tail_margin", True)])
+def test_stretch_row_gates_only_with_a_goal(tmp_path, monkeypatch, row, fails):
+    print(f"{row} missed: {'a goal bounds it, so it fails' if fails else 'a stretch row without a goal, left to signoff'}")
+    monkeypatch.chdir(tmp_path)
+    log = LOG + f"row {row}, missed on the schematic: 0 (at least 1) at tt\n"
+    _, failing = open_rows.judge(*files(tmp_path, log), config(tmp_path))
+    assert failing == ([(row, "missed")] if fails else [])
+
+
+def test_missing_or_garbled_config_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(open_rows.OpenRowsError, match="no such file"):
+        open_rows.judge(*files(tmp_path), tmp_path / "absent.toml")
+    with pytest.raises(open_rows.OpenRowsError, match="whole.toml"):
+        open_rows.judge(*files(tmp_path), config(tmp_path, "include = [\n"))
+    (tmp_path / "limits.toml").unlink()
+    (tmp_path / "whole.toml").write_text(CONFIG)
+    with pytest.raises(open_rows.OpenRowsError, match="limits.toml: no such file"):
+        open_rows.judge(*files(tmp_path), tmp_path / "whole.toml")
+
+
+@pytest.mark.parametrize("corner, fails", [("tt", False), ("ss_hot", True)])
+def test_row_outside_its_own_corners_is_not_judged(tmp_path, monkeypatch, corner, fails):
+    print(f"current_source_margin, bounded at ss_hot and ss_cold, missed at {corner}: {'fails' if fails else 'out of its corners'}")
+    monkeypatch.chdir(tmp_path)
+    log = LOG + f"row current_source_margin, missed on the schematic: 0.08 V (at least 0.1) at {corner}\n"
+    _, failing = open_rows.judge(*files(tmp_path, log), config(tmp_path))
+    assert failing == ([("current_source_margin", "missed")] if fails else [])

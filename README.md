@@ -65,7 +65,7 @@ The locked files are copied into the project by command:
 | `make plot` | draws doc/group_delay.png from the delay bench of the last sign-off |
 | `signoff sim signoff/tap.toml delay --schematic` | runs the delay bench on the schematic netlist at every corner |
 | `make gain` | runs the whole tap's benches on its schematic with `signoff sim signoff/tap_whole.toml`: the delay, power and bias benches at every corner, the codes bench at tt and the ripple bench at every corner without its samples (GAIN_CORNERS and GAIN_SAMPLES widen the last two). It exits 1 while a row is missed on the schematic |
-| `make gain-tt` | runs the codes, ripple and bias benches of the whole tap's schematic at tt with their Monte Carlo samples, and fails when signoff misses a row that signoff/pending does not hold open, or cannot measure one (densetap/open_rows.py). CI runs it |
+| `make gain-tt` | runs the codes, ripple and bias benches of the whole tap's schematic at tt with their Monte Carlo samples, and fails when signoff misses a row that signoff/pending does not hold open, or cannot measure one (densetap/open_rows.py); a stretch row that no goal bounds and a row judged outside its own corners are left out, as signoff gates nothing on them. CI runs it |
 | `python3 study/gain_attempts.py --corner tt --set KEY=VALUE` | prints the 3-sigma ripple figure at code +1 for a design point with entries overridden, such as `--set 'gain.tail_p={"w": 1.5, "l": 0.5, "ng": 1}'`; the other scripts in study/ print the gain stage's operating points, supply sensitivity, AC terms and the paper figures of option B |
 
 ## Packages
