@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import shutil
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from densetap import corners, design, spice  # noqa: E402
+sys.path.insert(0, str(ROOT / "study"))
+import gain_op  # noqa: E402
+from densetap import corners, design  # noqa: E402
 
 MODELS = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/models"
 
@@ -53,10 +54,7 @@ def deck(point, corner, codes):
 
 
 def run(point, corner, codes, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(MODELS).parent / ".spiceinit", folder)
-    (folder / "ac.sp").write_text(deck(point, corner, codes))
-    printed = spice.run(folder, "ac.sp", RuntimeError, timeout=900)
+    printed = gain_op.simulate(folder, "ac.sp", deck(point, corner, codes), timeout=900)
     return [line for line in printed.splitlines() if re.match(r"^[pm]\d+_", line)]
 
 

@@ -42,11 +42,16 @@ def deck(point, corner, code, vdd=None):
     return "\n".join(lines) + "\n"
 
 
-def run(point, corner, code, folder):
+def simulate(folder, name, text, timeout=600):
+    """What ngspice printed for one deck in its own folder, with the kit's start-up file beside it."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(MODELS).parent / ".spiceinit", folder)
-    (folder / "op.sp").write_text(deck(point, corner, code))
-    printed = spice.run(folder, "op.sp", RuntimeError, timeout=600)
+    (folder / name).write_text(text)
+    return spice.run(folder, name, RuntimeError, timeout=timeout)
+
+
+def run(point, corner, code, folder):
+    printed = simulate(folder, "op.sp", deck(point, corner, code))
     values = {}
     for line in printed.splitlines():
         match = re.match(r"\s*(\S+)\s*=\s*(\S+)", line)

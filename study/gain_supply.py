@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import shutil
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "study"))
 import gain_op  # noqa: E402
-from densetap import corners, design, spice  # noqa: E402
+from densetap import corners, design  # noqa: E402
 
 STEP = 0.01
 WATCH = ["MGP1", "MGPC1", "MGN1", "MGNC1", "MGP2", "MGPC2", "MGN2", "MGNC2", "MGP3", "MGPC3", "MGN3", "MGNC3", "MTN0", "MTP0", "MUNP32", "MUPP32"]
@@ -23,11 +22,7 @@ def probe(point, corner, folder):
     kinds = {device.name: device.model[-4:] for device in design.whole_devices(point)}
     gain_op.DEVICES = {name: kinds[name] for name in WATCH}
     for vdd in (corner["vdd"], corner["vdd"] + STEP):
-        where = folder / f"{vdd:.3f}"
-        where.mkdir(parents=True, exist_ok=True)
-        shutil.copy(Path(gain_op.MODELS).parent / ".spiceinit", where)
-        (where / "op.sp").write_text(gain_op.deck(point, corner, (0, 63), vdd=vdd))
-        printed = spice.run(where, "op.sp", RuntimeError, timeout=600)
+        printed = gain_op.simulate(folder / f"{vdd:.3f}", "op.sp", gain_op.deck(point, corner, (0, 63), vdd=vdd))
         values[vdd] = {match[1]: float(match[2]) for match in re.finditer(r"^(\S+) = (\S+)$", printed, re.M)}
     low, high = values[corner["vdd"]], values[corner["vdd"] + STEP]
     row = {}
