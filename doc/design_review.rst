@@ -193,7 +193,7 @@ there in ``signoff/pending``, which CI prints at the end of every run.
      - Codes bench.
      - Every unit stays biased and an off slice is steered to the dump node, whose two sides
        meet in one node, so the off slices' signal cancels there and reaches the outputs only
-       as common mode. The codes bench reads ``zero_leak_lsb`` below 2e-10 LSB at every corner on
+       as common mode. The codes bench reads ``zero_leak_lsb`` below 1e-8 LSB at every corner on
        the schematic, and a goal of the whole tap bounds it at 1 LSB. The row stays on
        tap:spec:gain_monotonic until the layout.
    * - S3
