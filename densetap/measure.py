@@ -10,6 +10,9 @@ import numpy as np
 from .delay import BAND_HZ as BAND
 
 SUPPLY_BAND_HZ = (1e4, 1e8)
+GAIN_HZ = 1.95e9
+GAIN_RTOL = 1e-9
+FIRST_DESIGN_GAIN = 0.164
 
 
 class MeasureError(ValueError):
@@ -112,8 +115,18 @@ def code_move(frequency, delays, band=BAND):
     return float(spread[index]), float(frequency[inside][index])
 
 
+def gain_at(frequency, transfer, target=GAIN_HZ):
+    """|H| at the sweep point on the target frequency, refusing a sweep that holds no such point."""
+    index = np.flatnonzero(np.abs(frequency - target) <= GAIN_RTOL * target)
+    if index.size == 0:
+        raise MeasureError(f"the sweep holds no point at {target:.6g} Hz")
+    if index.size > 1:
+        raise MeasureError(f"the sweep holds {index.size} points at {target:.6g} Hz, not one")
+    return float(np.abs(transfer[index[0]]))
+
+
 def delay(paths):
-    cases, delays, reference = [], [], None
+    cases, delays, gains, reference = [], [], [], None
     for path in paths:
         frequency, transfer = read_transfer(path)
         if reference is None:
@@ -123,13 +136,22 @@ def delay(paths):
         delays.append(group_delay(frequency, transfer))
         cases.append(band_figures(frequency, delays[-1]))
         print(f"* {path}: " + ", ".join(f"{name} {value:.2f}" for name, value in cases[-1].items()), flush=True)
+        try:
+            gains.append(gain_at(frequency, transfer))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
     figures = worst(cases)
+
+    # report the least gain of the cases
+    print(f"* cell gain at {GAIN_HZ:.4g} Hz: " + ", ".join(f"{path} {gain:.4f}" for path, gain in zip(paths, gains))
+          + f" (a probe of the first design read {FIRST_DESIGN_GAIN} at tt)", flush=True)
 
     # Several cases are the whole tap at several codes, whose delay must not depend on the code.
     if len(paths) > 1:
         move, where = code_move(reference, delays)
         print(f"* largest move between the cases: {move:.3f} ps at {where:.4g} Hz", flush=True)
         figures["gd_code_move_ps"] = move
+    figures["cell_gain"] = min(gains)
     return figures
 
 

@@ -24,9 +24,9 @@ TABLES = Path("build/tables")
 SIDES = ("p", "n")
 NODES = ("in", "a", "o", "nx")
 
-# Stand-in for the gain stage on every follower output, as in the delay bench
-ARRAY_F = 47e-15
-ARRAY_OHM = 0.0
+# The delay bench, whose equivalent of the gain stage's input loads every follower output
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "delay.sp"
+SCALES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
 
 # Wiring of each signal node when no extracted netlist is at hand: the capacitance to the
 # quiet nets and to each other signal node, in fF, rounded from the extracted netlist of
@@ -53,6 +53,42 @@ Prediction = namedtuple("Prediction", "frequency delay least largest spread_pct"
 
 class ModelError(ValueError):
     pass
+
+
+def spice_value(text):
+    """A SPICE number with an optional scale and unit letters (47f, 1.2k, 3meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text.strip())
+    if not match:
+        raise ModelError(f"{text!r} is not a SPICE number")
+    value, letters = float(match[1]), match[2].lower()
+    for scale, factor in SCALES.items():
+        if letters.startswith(scale):
+            return value * factor
+    if letters and letters[0] in "abcdehijloqrsvwxyz":
+        raise ModelError(f"{text!r} has an unknown scale")
+    return value
+
+
+def bench_array(path=BENCH):
+    """Capacitance and series resistance that the delay bench puts on every follower output for the gain stage."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such bench")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\.param\s+(carray|rarray)\s*=\s*(\S+)\s*", line.strip(), re.IGNORECASE)
+        if not match:
+            continue
+        name = match[1].lower()
+        if name in found:
+            raise ModelError(f"{path}: .param {name} is given twice")
+        found[name] = spice_value(match[2])
+    for name in ("carray", "rarray"):
+        if name not in found:
+            raise ModelError(f"{path}: no .param {name}")
+        if not math.isfinite(found[name]) or found[name] <= 0:
+            raise ModelError(f"{path}: .param {name} is {found[name]!r}, not a positive value")
+    return found["carray"], found["rarray"]
 
 
 def progress(text):
@@ -493,10 +529,14 @@ def add_tap(network, prefix, inputs, outputs, parts, source, wiring):
         network.admittance(node(first), node(second), 0.0, farads)
 
 
-def predict(parts, source, well, wiring, array_f=ARRAY_F, array_ohm=ARRAY_OHM, frequency=None):
+def predict(parts, source, well, wiring, array_f=None, array_ohm=None, frequency=None):
     """Transfer and group delay of the delay bench: two taps in cascade from a 9 ohm source, the second loading the first."""
     if frequency is None:
         frequency = np.linspace(*BAND_HZ, BAND_POINTS)
+    if array_f is None or array_ohm is None:
+        bench_f, bench_ohm = bench_array()
+        array_f = bench_f if array_f is None else array_f
+        array_ohm = bench_ohm if array_ohm is None else array_ohm
     network = Network()
     first = {side: f"in_{side}" for side in SIDES}
     middle = {side: f"mid_{side}" for side in SIDES}
@@ -558,7 +598,7 @@ def characterise(point, names=None, jobs=None, folder=RUNS, wells=WELLS):
     return found
 
 
-def model_all(point, names=None, wiring="extracted", jobs=None, netlist=NETLIST, array_f=ARRAY_F, array_ohm=ARRAY_OHM,
+def model_all(point, names=None, wiring="extracted", jobs=None, netlist=NETLIST, array_f=None, array_ohm=None,
               folder=RUNS, wells=WELLS, table_folder=TABLES, characterised=None):
     """Parts, follower, well and predicted delay at each corner. The layout flavour of the tables goes with any
     wiring, because the extracted fingers leave out the overlap and fringe that the schematic device holds."""
@@ -578,8 +618,8 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="one corner, repeatable; every corner by default")
     parser.add_argument("--wiring", default="extracted", choices=("none", "estimate", "extracted"))
     parser.add_argument("--netlist", default=str(NETLIST))
-    parser.add_argument("--array-f", type=float, default=ARRAY_F, help="capacitance of the gain stage on each follower output")
-    parser.add_argument("--array-ohm", type=float, default=ARRAY_OHM, help="resistance in series with that capacitance")
+    parser.add_argument("--array-f", type=float, default=None, help="capacitance of the gain stage on each follower output, the delay bench's by default")
+    parser.add_argument("--array-ohm", type=float, default=None, help="resistance in series with that capacitance, the delay bench's by default")
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
     try:

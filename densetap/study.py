@@ -198,7 +198,7 @@ def measured_study(found, predictions, label, wiring):
     """The model beside one netlist's delay figures at every corner that both hold."""
     if found is None:
         print(f"  {label}: not run yet")
-        return
+        return None
     print(f"  model with {wiring} wiring against the {label} netlist")
     print(f"  {'corner':<8} {'figure':<8} {'model':>8} {label:>10} {'difference':>10}")
     for corner, prediction in predictions.items():
@@ -218,6 +218,7 @@ def measured_study(found, predictions, label, wiring):
             print(f"  {NAMES[figure]} delay at {corner}: model {modelled:.2f} ps against {value:.2f} ps, {change:+.1f} %, outside {AGREEMENT_PCT:g} %")
     else:
         print(f"  least and largest delay within {AGREEMENT_PCT:g} % at {judged}")
+    return corners_here, outside
 
 
 def model_study(point, netlist):
@@ -264,10 +265,21 @@ def main(args):
             found = read_values(path, netlist)
             if found is None and args.require:
                 raise ReportError(f"{path}: no values table, run the bench first")
-            measured_study(found, predictions, label, kind)
+            judged = measured_study(found, predictions, label, kind)
         except ReportError as error:
             print(f"study: {error}", file=sys.stderr)
             return 1
+
+        # The model is a design tool only while it holds the extracted cell at the judged corners.
+        if args.require and label == "extracted":
+            corners_here, outside = judged
+            missing = [corner for corner in JUDGED_CORNERS if corner not in corners_here]
+            if missing:
+                print(f"study: {path} has no extracted delay at {', '.join(missing)}", file=sys.stderr)
+                return 1
+            if outside:
+                print(f"study: the model lies more than {AGREEMENT_PCT:g} % from the extracted delay in {len(outside)} figures", file=sys.stderr)
+                return 1
 
     progress("done")
     return 0

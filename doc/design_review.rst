@@ -417,9 +417,16 @@ the state of the revised stage.
        On the schematic the least delay falls from 60.4 ps with the 47 fF stand-in to
        52.5 ps at tt and 47.1 ps at ff_cold.
      - Blocks group_delay_min once the gain stage is in the signed-off cell
-     - None yet. The delay cell must be re-centred with the real array as its load.
-     - Delay bench of the whole tap (``make gain``).
-     - Open.
+     - The delay cell is re-centred on the revised array, whose input the delay bench now
+       carries as 110 fF in series with 36 Ω (fitted to the whole tap's schematic within
+       0.86 ps at tt, ss_hot and ff_cold).
+     - Delay bench of the whole tap (``make gain``), the signed-off delay bench, and
+       ``tests/test_array_load.py``.
+     - Partly fixed. The signed-off cell reads 67.1 to 90.0 ps with the array's load, with 5 %
+       of margin on both delay bounds, and the halved-capacitor fault is still caught by
+       1.44 ps. The spread reads 16.9 % at ss_hot, out of reach by analysis and three
+       searches (tap:spec:delay_spread). The whole tap's schematic, which holds no wiring,
+       reads 58.6 ps at ff_cold.
    * - G6
      - PMOS coupling corner. Four ladder sections of 97 fF and 2.9 kΩ (562 MHz each)
        load one another and the gates, so the ladder is 3 dB below its high-frequency
@@ -511,7 +518,9 @@ signoff/tap_whole.toml`` on the whole tap's schematic (``make gain`` at every co
        to 50 ps and re-centre the delay cell on the real load.
      - Power bench at every corner at 1.2 V, with a goal of 1.425 mW (power_margin).
      - Met on the schematic: 0.760 mA and 0.913 mW at tt, 1.243 mW at ff_hot. Option B was
-       not built (``doc/hand_calculation.rst``, options table).
+       not built (``doc/hand_calculation.rst``, options table). With the re-centred delay
+       cell, whose followers carry 229 µA each, the whole tap reads 0.795 mA and 0.954 mW at
+       tt and 1.299 mW at ff_hot.
    * - GR3
      - Narrowed-PMOS fault. With option A the tail's low-frequency change alone leaves
        38.5 dB, so the fault falls below 30 dB only through the 100 MHz path, if at all.
@@ -626,6 +635,78 @@ release (layout, extraction, long Monte Carlo runs) and stay open with the fix t
      - Mended. The hand check reads 10.2 dB with 5.7 µS in band against 9.8 dB on the
        bench, unbuilt:fault:pmos_narrowed says the fault counts only once the row is met,
        and the swapped sets turn all four codes of the test to the wrong sign.
+
+Findings on the re-centring note
+-------------------------------
+
+A reviewer who had no part in the design read the requirements and the note's sections Gain
+stage load, Re-centring on the gain stage and Cell gain, and worked five cases by hand with
+the note's own figures, without simulating. Each finding was then checked against the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 11 25 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status in this release
+   * - D1
+     - Out of reach for the spread. The searches are bounded by the cell current goal, the
+       supply ripple goal and a cell gain floor, which are not rows of the specification, and
+       the best spread still fell as MP3 was narrowed (16.8, 16.2 and 15.7 % at 3.4, 3.2 and
+       3.0 um).
+     - Blocks delay_spread
+     - Say what bounds the claim. The cell current (550 µA at tt) and ripple (-35 dB) goals
+       gate the cell in signoff/tap.toml and are kept, so narrower MP3 is not open. The
+       gain floor only ranks the searches' results.
+     - ``study/delay_search.py`` 1 to 3 and ``study/delay_recentre.py`` on the two best
+       points (563 µA and -34.2 dB, 533 µA and -34.6 dB).
+     - Mended in the note: out of reach within the goals that gate the cell. The row stays in
+       signoff/pending with 16.9 %.
+   * - D2
+     - The last step lowers every delay by about 3 ps, and the halved-capacitor fault is then
+       caught. The whole tap's schematic falls to 58.6 ps at ff_cold and 59.4 ps at ff_hot,
+       under 60 ps, and the catch is 0.63 ps at ff_hot. The 8.5 ps of wiring compared the
+       whole tap with the extracted cell, not like for like (9.3 ps).
+     - Degrades a required fault
+     - Judge the step by the extracted cell's margins: at R 4.05 um they were 16.5 and 6.2 %,
+       at 3.7 um 11.8 and 10.0 %, so the worst margin grew and the gain stage's wiring, which
+       raises every delay, has room. State the schematic figures and the like-for-like wiring.
+     - ``make signoff`` of both steps and ``signoff sim signoff/tap_whole.toml delay``.
+     - Mended in the note. The schematic figures stand in the reason of
+       tap:spec:gain_monotonic, and the catch must be looked at again with the gain stage's
+       layout.
+   * - D3
+     - The load equivalent at ss_cold. Its R is 46 to 57 ohm there, outside the fitted grid,
+       the fit misses 1 ps by 0.5 ps, and the test ran at tt only. With R at 51 ohm the
+       reviewer's hand estimate puts the spread at ss_cold near 17.4 %.
+     - Degrades
+     - Run the whole tap at ss_cold against the bench. It reads 16.4 % against 17.7 % with the
+       equivalent, so the equivalent errs on the safe side there. Extend the test to ss_hot
+       and ff_cold, and keep ss_cold as a listed miss.
+     - ``tests/test_array_load.py`` at tt, ss_hot and ff_cold, ss_cold listed.
+     - Mended.
+   * - D4
+     - The slope analysis. A 73 ps pole and a 20 ps zero can't give the lattice's 93 to 71 ps.
+       With F complex, cgs loads ``o`` through 1 - F as a capacitance and a negative
+       conductance (-0.17 to -0.23 mS against 1/R = 0.98 mS), which the note left out. Two
+       sentences on the model's error and ranking did not match the tables.
+     - Degrades
+     - Rewrite the section with the complex 1 - F and correct the two sentences.
+     - The Cell gain formulas over the band at tt (lattice 89.5 to 76.0 ps, cell 72.1 to
+       60.9 ps against the bench's 73.9 to 62.7 ps).
+     - Mended.
+   * - D5
+     - The cell gain test allowed 10 %. The hand figure and the bench agree within 0.8 %, and
+       a hand figure without the next tap's input reads 7.4 % high and would still pass. The
+       phase was not compared.
+     - Degrades
+     - Hold the magnitude within 3 % and the phase within 3 degrees.
+     - ``tests/test_cell_gain.py`` (0.7 % and 1.8 degrees at tt).
+     - Mended.
 
 Not reviewed
 ------------

@@ -184,7 +184,8 @@ taken as follows.
        per-node estimate; none for the schematic comparison
    * - Array load
      - a capacitance with an optional series resistance on each follower output
-       (``--array-f``, ``--array-ohm``), 47 fF and 0 Ω by default as in the delay bench
+       (``--array-f``, ``--array-ohm``), by default the delay bench's own ``carray`` and
+       ``rarray`` (110 fF and 36 Ω)
 
 The follower's input capacitance is therefore cgd whole plus cgs reduced by the follower's
 own gain, which the nodal solution gives without a separate Miller factor. Without wiring
@@ -193,7 +194,9 @@ flavour.
 
 ``make study`` prints the model beside the delay bench on the schematic netlist
 (``make schematic-delay``) and on the extracted netlist of the last sign-off run at every
-corner. The figures below come from ``make study`` in the CI run of commit 05f12c5.
+corner. The figures below come from ``make study`` after ``make signoff`` on the re-centred
+design point, with the gain stage's load equivalent in the delay bench (Hand calculation of
+the delay cell, section Re-centring on the gain stage).
 
 .. list-table:: Model against the extracted netlist (ps)
    :header-rows: 1
@@ -204,52 +207,54 @@ corner. The figures below come from ``make study`` in the CI run of commit 05f12
      - Largest, model
      - Largest, extracted
    * - tt
-     - 72.05
-     - 70.86 (+1.7 %)
-     - 81.37
-     - 79.26 (+2.7 %)
+     - 72.35
+     - 71.79 (+0.8 %)
+     - 84.95
+     - 83.85 (+1.3 %)
    * - ss_hot
-     - 76.75
-     - 75.85 (+1.2 %)
-     - 88.36
-     - 86.39 (+2.3 %)
+     - 76.31
+     - 75.96 (+0.5 %)
+     - 90.92
+     - 89.99 (+1.0 %)
    * - ss_cold
-     - 76.20
-     - 75.31 (+1.2 %)
-     - 87.48
-     - 85.54 (+2.3 %)
+     - 75.68
+     - 75.40 (+0.4 %)
+     - 90.15
+     - 89.31 (+0.9 %)
    * - ff_cold
-     - 66.71
-     - 65.26 (+2.2 %)
-     - 74.02
-     - 71.85 (+3.0 %)
+     - 67.86
+     - 67.08 (+1.2 %)
+     - 78.63
+     - 77.39 (+1.6 %)
    * - ff_hot
-     - 67.35
-     - 65.86 (+2.3 %)
-     - 74.57
-     - 72.39 (+3.0 %)
+     - 68.70
+     - 67.85 (+1.3 %)
+     - 79.18
+     - 77.91 (+1.6 %)
    * - sf
-     - 71.92
-     - 70.76 (+1.6 %)
-     - 81.35
-     - 79.32 (+2.6 %)
+     - 72.23
+     - 71.66 (+0.8 %)
+     - 84.91
+     - 83.85 (+1.3 %)
    * - fs
-     - 72.20
-     - 70.95 (+1.8 %)
-     - 81.36
-     - 79.16 (+2.8 %)
+     - 72.51
+     - 71.94 (+0.8 %)
+     - 84.99
+     - 83.86 (+1.3 %)
 
-The model reads 1 to 3 % high on the extracted cell. The missing term is the drawn
+The model reads 0.4 to 1.6 % high on the extracted cell. The missing term is the drawn
 junction of the follower fingers. The table's device takes the kit's pre-layout diffusion
 (0.34 µm for each µm of width) where the drawn fingers have 0.19 µm, so the drain junction
-on the follower output is overestimated. The spread reads 12.1 % against 11.2 % at tt.
+on the follower output is overestimated. The spread reads 16.1 % against 15.5 % at tt.
+``make study`` fails when the least or largest delay at tt, ss_hot or ff_cold lies more
+than 5 % from the extracted figure.
 
-Against the schematic netlist the model reads 1 to 4 % low on the least delay and up to
-3 % high on the largest, and its spread reads 13.5 to 16.8 % against 9.7 to 12.8 %. The
-schematic's follower is one device of ten 8 µm fingers, whose gate capacitance per µm is
-about 14 % below that of the table's single 10 µm finger, so the model loads the lattice
-output too heavily there. tests/test_model.py holds the least and largest delay at tt
-within 5 % of an ngspice AC run of the schematic netlist.
+Against the schematic netlist the model reads 3 to 5 % low on the least delay and up to
+2 % low on the largest, and its spread reads 17.8 to 20.4 % against 14.8 to 17.7 %. The
+schematic's follower is one device of eight 8 µm fingers, whose gate capacitance per µm is
+below that of the table's single 10 µm finger, so the model loads the lattice output too
+heavily there. tests/test_model.py holds the least and largest delay at tt within 5 % of
+an ngspice AC run of the schematic netlist.
 
 The rhigh chain, the lattice resistor's own capacitance and the wiring resistance of the
 follower gate all come into the model. On the extracted netlist at tt the wire resistors

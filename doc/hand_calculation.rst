@@ -1,10 +1,11 @@
 Hand calculation of the delay cell
 ==================================
 
-The tap's delay cell is sized here from the kit's sheet values, the first-order equations
-of the architecture and short schematic runs. The gm/ID and mismatch tables and the
-small-signal delay model now exist (doc/device_tables.rst), but no size has been chosen
-with them yet, so every size in design/tap.yaml comes from this page. The figures that signoff measures on the
+The tap's delay cell was first sized from the kit's sheet values, the first-order equations
+of the architecture and short schematic runs. In this release it is re-centred on the gain
+stage's load with the small-signal delay model and the gm/ID tables (doc/device_tables.rst)
+beside the schematic benches (section Re-centring on the gain stage). Every size in
+design/tap.yaml comes from this page. The figures that signoff measures on the
 extracted netlist are in its report, and the closing figures of each release are quoted
 with the run that made them.
 
@@ -22,8 +23,8 @@ source) set the PMOS gate line ``pg``. MN1 and MN2 mirror the current through a
 self-biased cascode. RC drops about 0.13 V between the cascode gate line ``nc`` and the
 NMOS gate line ``ng``, so both lower devices sit at the same drain voltage whatever vdd
 does. A third branch (MN3 and MNC3, two copies of the mirror) feeds the diode MP3, which
-sets ``vbp`` at the current density of MS. MS is 32 µm against MP3's 3.7 µm at the same
-length, so the follower current is 17.3 times the reference current. Three
+sets ``vbp`` at the current density of MS. MS is 32 µm against MP3's 3.4 µm at the same
+length, so the follower current is 18.8 times the reference current. Three
 diode-connected NMOS devices in series (MST1 to MST3) run from ``pg`` to ``nc`` and start
 the loop.
 
@@ -52,17 +53,17 @@ rppd by -10 % and +10 % and cap_cmim by -10 % and +10 %, so R times C moves by -
      - Drawn size (um)
      - Value at tt
    * - C1
-     - 4.5 x 4.5
-     - 31.1 fF
+     - 4.4 x 4.4
+     - 29.7 fF
    * - Rb (rhigh)
      - 4 segments of 0.5 x 13
      - 155 kohm
    * - R
-     - 1.0 x 3.3
-     - 0.92 kohm
+     - 1.0 x 3.7
+     - 1.02 kohm
    * - C
-     - 3.75 x 3.75
-     - 21.7 fF
+     - 3.62 x 3.62
+     - 20.2 fF
    * - RS
      - 5 segments of 1.0 x 10.8
      - 14.4 kohm
@@ -70,11 +71,13 @@ rppd by -10 % and +10 % and cap_cmim by -10 % and +10 %, so R times C moves by -
      - 2 segments of 0.5 x 9.85
      - 10.5 kohm
 
-This gives tau = RC = 20.0 ps and k = C1 / (C1 + 4C) = 0.26, so k tau = 5.3 ps. Rb
+The values at tt are the kit's own, from the model's element decks (``make study``).
+This gives tau = RC = 20.6 ps and k = C1 / (C1 + 4C) = 0.27, so k tau = 5.5 ps. Rb
 against C1 alone would put the input high-pass corner at 33 MHz, but the lattice and
 the wiring add their capacitance at ``a`` to C1. A schematic AC run at tt of the
-differential ``a`` against the input reads the corner at 7.9 MHz, 3 dB under the in-band
-figure, which is below the plan's 20 MHz.
+differential ``a`` against the input read the corner at 7.9 MHz, 3 dB under the in-band
+figure, with the previous release's C1 of 4.5 um, which is below the plan's 20 MHz. It was
+not run again for the 4 % smaller C1 of this release.
 
 Rb is drawn in rhigh rather than the plan's rppd. The rppd chain of 90.9 kohm took
 26 um of width on each side, set the height of the signal row and ran the ``o`` track
@@ -91,36 +94,108 @@ The cell delay is the sum of three first-order terms that all track R times C: t
 zero, the C1 pole and the follower pole (tau_b = CL / gm). The constant-gm reference keeps
 the follower gm close to a fixed multiple of 1/RS, so tau_b follows the rppd corner.
 
-The follower is 80 um wide and carries 212 uA at tt, which gives gm = 3.4 mS. Its load is
-about 0.11 pF: the Gm array stand-in (47 fF), the next tap's input (C1 in series with
-the lattice node, about 17 fF), the follower's own n-well (20.6 fF at 0.5 V, below), the
-drain of MS (about 8 fF) and the wiring of ``nx`` (22.4 fF on the extracted netlist).
-This gives tau_b = 32 ps. ``make study`` prints the three-term model with these two
+The follower is 64 um wide and carries 229 uA at tt, which gives gm = 3.34 mS. Its load is
+about 0.2 pF: the gain stage's input (110 fF in series with 36 ohm, section Gain stage load),
+the next tap's input (about 24 fF), the follower's own n-well (19.4 fF at 0.5 V, below),
+the drain of MS (about 18 fF) and the wiring of ``nx`` (19.1 fF on the extracted netlist).
+This gives tau_b = 57 ps. ``make study`` prints the three-term model with these two
 estimates, and beside it the small-signal model of doc/device_tables.rst, which holds the
 follower's input capacitance, the wells and the wiring that the three terms leave out.
 
 The follower's input capacitance loads the lattice output. Its gate-drain capacitance is
 not bootstrapped because the drain is on vss. This adds a nearly flat part of about 25 ps to the delay that the three-term
-model does not hold. The extracted cell reads 65.3 to 86.4 ps over the corners with a
-spread of at most 13.0 % (``signoff run`` of the closing note, with R and C extraction and
-the well junctions).
+model does not hold. The extracted cell reads 67.1 to 90.0 ps over the corners with a
+spread of at most 16.9 % (``signoff run`` of this release, with R and C extraction, the
+well junctions and the gain stage's load).
 
 .. figure:: group_delay.png
    :alt: Group delay against frequency at the seven corners
 
-   Group delay of the extracted tap at the seven corners, from the delay bench of
-   ``signoff run signoff/tap.toml`` at commit 403b543, drawn by ``make plot``.
+   Group delay of the extracted tap at the seven corners, with the gain stage's load
+   equivalent, from the delay bench of ``signoff run signoff/tap.toml`` on the re-centred
+   design point of this release, drawn by ``make plot``.
 
-Gm array stand-in
------------------
+Gain stage load
+---------------
 
-Until the gain stage exists, benches/delay.sp places 47 fF on every follower output. The
-figure budgets 63 units per side, each with an NMOS and a PMOS of 0.3 um by 0.13 um whose
-gates are coupled through 2 fF each. The AC gate capacitance is 1.53 fF/um (15.3 fF for a
-10 um NMOS in the plan's review), so a gate is 0.46 fF, a gate behind its coupling
-capacitor is 0.37 fF and a unit is 0.75 fF. Note that the gain stage must either keep to
-this load or add a separate follower for the array, because a larger load widens the
-delay spread at the slow corners first.
+Until the gain stage is laid out, the delay bench puts an equivalent of its input on every
+follower output: 110 fF in series with 36 ohm (``carray`` and ``rarray`` in the bench, which
+the supply bench and the delay model read too). The first budget of the plan was 47 fF
+for 63 small units. The revised gain stage couples each follower output into two gate lines
+through CN (11 x 11 um) and CP (13 x 13 um), and the series capacitance of each coupling
+capacitor and its line's 63 gates is what the follower sees.
+
+``python3 study/array_load.py`` holds both follower outputs of the whole tap's schematic at
+their own operating point, drives them in antiphase and takes away the admittance of the
+delay cell alone. What is left is the gain stage's admittance, written as a series R and C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C at 1.7 / 1.95 / 2.2 GHz (fF)
+     - R at 1.7 / 1.95 / 2.2 GHz (ohm)
+   * - tt
+     - 112.3 / 111.9 / 111.4
+     - 35.7 / 32.8 / 30.3
+   * - ss_hot
+     - 113.9 / 113.2 / 112.5
+     - 47.3 / 43.1 / 39.4
+   * - ss_cold
+     - 115.7 / 114.7 / 113.8
+     - 57.0 / 51.1 / 45.9
+   * - ff_cold
+     - 110.8 / 110.5 / 110.2
+     - 27.5 / 25.1 / 23.2
+   * - ff_hot
+     - 109.0 / 108.7 / 108.4
+     - 29.4 / 26.7 / 24.6
+
+The capacitance hardly moves with the corner, because the cap_cmim corner and the gate
+capacitance partly cancel in the series value. The resistance is the channel under the
+unit gates and follows the MOS corner by a factor of two. A fixed R and C therefore can't
+fit every corner. A grid of C from 108 to 118 fF and R from 20 to 45 ohm was run on the
+schematic delay bench of the previous release's sizes against the whole tap's delay bench
+at code +0, and 110 fF with 36 ohm gave the least worst difference of the group delay over
+the band at tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest difference over the band (ps)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - sf
+     - fs
+   * - 110 fF, 36 ohm, previous sizes
+     - 0.36
+     - 0.84
+     - 1.46
+     - 0.84
+     - 0.80
+     - 0.52
+     - 0.25
+   * - 110 fF, 36 ohm, this release's sizes
+     - 0.35
+     - 0.86
+     - 1.51
+     - 0.84
+     - 0.76
+     - 0.51
+     - 0.25
+
+The second row compares ``signoff sim signoff/tap.toml delay --schematic`` with ``signoff
+sim signoff/tap_whole.toml delay --schematic`` at code +0 on the re-centred design point.
+The equivalent meets the 1 ps fit at tt, ss_hot and ff_cold and misses it by 0.5 ps at
+ss_cold, where the channel resistance is largest. There it overstates the spread, which the
+whole tap reads at 16.4 % and the delay bench with the equivalent at 17.7 %, so the
+extracted figure at ss_cold errs on the safe side. ``tests/test_array_load.py`` repeats
+the comparison at tt, ss_hot and ff_cold on every CI run for the design point as it stands,
+and keeps ss_cold as a listed miss. The equivalent
+stays in the benches until the gain stage's layout replaces it.
 
 Follower and bias
 -----------------
@@ -135,11 +210,11 @@ netlist, each corner's own supply) and ``python3 -m densetap.corners --vdd 1.2``
      - Size (um)
      - Operating point at tt
    * - MF (each side)
-     - 80 / 0.13, 10 fingers
-     - 212 uA, gm 3.4 mS
+     - 64 / 0.13, 8 fingers
+     - 229 uA, gm 3.34 mS
    * - MS (each side)
      - 32 / 0.75, 8 fingers
-     - 212 uA, VDSAT 0.30 V, 0.43 V of margin
+     - 229 uA, VDSAT 0.31 V, 0.40 V of margin
    * - MP1, MP2
      - 8 / 2 and 72 / 2
      - 12.3 uA in each branch
@@ -150,7 +225,7 @@ netlist, each corner's own supply) and ``python3 -m densetap.corners --vdd 1.2``
      - 32 / 1 and 16 / 2
      - 24.6 uA
    * - MP3
-     - 3.7 / 0.75
+     - 3.4 / 0.75
      - 24.6 uA
    * - MST1 to MST3
      - 1 / 1
@@ -272,9 +347,10 @@ Saturation margin
 
 MS must keep at least 0.15 V between its drain-source voltage and its saturation voltage
 at every corner. With the follower gate at 0 V, the voltage across MS is vdd minus the
-follower's source-gate voltage, 0.52 V at ss_cold and 0.57 V at ss_hot. MS and MP3 run at
-a current density that gives VDSAT = 0.30 V at tt and 0.33 V at ss_hot, so the margin is
-0.43 V at tt and 0.24 V at ss_hot, the worst corner. The start-up bench reads the margin
+follower's source-gate voltage, 0.51 V at ss_cold and 0.55 V at ss_hot. MS and MP3 run at
+a current density that gives VDSAT = 0.31 V at tt and 0.34 V at ss_hot, so the margin is
+0.40 V at tt and 0.21 V at ss_hot, the worst corner (``make corners``; the start-up bench on
+the extracted netlist reads 0.399 V and 0.210 V). The start-up bench reads the margin
 from the model's operating point on copies of MS at the drawn devices' terminal voltages
 (startup.margin_p_v and startup.margin_n_v), and signoff/tap.toml bounds each at 0.15 V.
 The knee of a DC sweep of MS lies within 9 % of the model's VDSAT (tests/test_margin.py).
@@ -282,9 +358,13 @@ The knee of a DC sweep of MS lies within 9 % of the model's VDSAT (tests/test_ma
 Power budget
 ------------
 
-The delay cell draws 0.465 mA at tt and 1.2 V (0.56 mW, start-up bench on the extracted
-netlist). At ff_hot and 1.2 V the schematic draws 0.651 mA, 1.378 times its 0.473 mA at
-tt, and the reference current rises 1.375 times (12.30 uA to 16.91 uA).
+The re-centred delay cell draws 0.498 mA at tt and 1.2 V (0.60 mW, start-up bench on the
+extracted netlist), within the 0.55 mA that signoff/tap.toml allows it. The previous
+release drew 0.465 mA, and the 34 uA more go to the followers. The whole tap draws 0.795 mA
+at tt (0.954 mW) and 1.299 mW at ff_hot, both at 1.2 V and its worst code (power bench of
+``signoff sim signoff/tap_whole.toml`` on the schematic), within the 0.867 mA and 1.425 mW
+that the revised gain stage keeps. The budget below was set with the previous release's
+figures.
 
 The tap must stay below 1.5 mW at ff_hot and 1.2 V with 5 % margin, so below 1.425 mW or
 1.188 mA. The delay cell takes 0.651 mA of it, which leaves 0.536 mA at ff_hot for the
@@ -296,10 +376,12 @@ Planted fault
 -------------
 
 The fault allpass_cap_halved halves the area of C on both sides, in the schematic and the
-layout alike. In ``signoff run signoff/tap.toml`` it takes group_delay_min to 57.3 ps at
-ff_cold, against 65.3 ps without the fault, so the fault is caught with 2.7 ps to spare.
-Only the fast corners (ff_cold 57.3 ps and ff_hot 57.9 ps) fall below 60 ps, and the
-other five corners still read 61.2 to 65.0 ps.
+layout alike. In ``signoff run signoff/tap.toml`` of the re-centred cell it takes
+group_delay_min to 58.56 ps at ff_cold, against 67.08 ps without the fault, so the fault is
+caught with 1.44 ps to spare. Only the fast corners (ff_cold 58.56 ps and ff_hot 59.37 ps)
+fall below 60 ps, and the other five corners still read 61.68 to 64.73 ps. The previous
+release caught it with 2.7 ps at 57.3 ps, but its least delay of 65.3 ps was taken with the
+47 fF stand-in.
 
 The reason is the share of the delay that C controls. Halving C removes the lattice zero's
 half and part of the C1 pole term, which is about 8 ps at the fast corners, because the
@@ -348,15 +430,16 @@ to the substrate loads ``nx``, but the kit's Magic rules extract no well capacit
 the PMOS model holds no well junction. The layout generator therefore writes every well
 that carries a signal beside the GDS (``build/gds/tap.wells.spice``) as the kit's
 ``ddnwpsub`` diode with the drawn area and perimeter, and every bench includes it. The
-follower well is 7.45 um x 8.62 um (64.2 um2, 32.1 um). With the model's area,
-sidewall and corner terms at 27 C and xd = 0,
+follower well is 6.43 um x 8.62 um (55.4 um2, 30.1 um) around the 64 um follower. With the
+model's area, sidewall and corner terms at 27 C and xd = 0,
 
 C = 70.13 aF/um2 A / (1 + V/0.3357)^0.3874 + 471.3 aF/um P / (1 + V/0.6372)^0.2843
 + 389.8 aF/um x 14.4 um / (1 + V/0.51)^0.3029,
 
-which at 0.5 V of reverse bias gives 3.16 + 12.85 + 4.56 = 20.6 fF. ``tests/test_wells.py``
-compares this with an AC run of the written diode (20.575 fF both) and the written sizes
-with the drawn wells. signoff/pending holds the row extraction:well_junctions, whose
+which at 0.5 V of reverse bias gives 2.73 + 12.03 + 4.56 = 19.3 fF. ``tests/test_wells.py``
+compares this formula with an AC run of the written diode and the written sizes with the
+drawn wells on every CI run. The previous release's 80 um follower had a well of 64.2 um2
+and 20.6 fF. signoff/pending holds the row extraction:well_junctions, whose
 reason starts with 'tool:', for the part that signoff's extraction cannot see.
 
 Floorplan
@@ -396,7 +479,8 @@ their neighbours, Ci Cj / sum(C), which is exact for a node that carries only ca
 The inner joints of the resistor chains carry no label, because the kit's KLayout LVS
 deck takes every labelled net for a port, so they come out unnamed. They are judged as
 one row for each side, and a signal net's coupling into any one of them is held to the
-1 fF bias bound.
+1 fF bias bound. The table holds ``make symmetry`` on the extracted netlist of this
+release's sign-off run, and every pair passes.
 
 .. list-table::
    :header-rows: 1
@@ -406,21 +490,21 @@ one row for each side, and a signal net's coupling into any one of them is held 
      - n side (fF)
      - Largest row (fF)
    * - in
-     - 2.23
-     - 2.23
-     - vss 1.40
+     - 2.21
+     - 2.21
+     - vss 1.38
    * - a
-     - 10.54
-     - 10.54
-     - vss 8.37
+     - 10.42
+     - 10.42
+     - vss 8.39
    * - o
-     - 8.54
-     - 8.55
-     - vss 5.14
+     - 7.75
+     - 7.75
+     - vss 4.95
    * - nx
-     - 22.41
-     - 22.41
-     - vss 16.25
+     - 19.05
+     - 19.06
+     - vss 13.26
 
 The largest coupling of a signal net into a bias net is 0.95 fF from ``nx`` into ``vbp``.
 It grows in proportion to the width of MS (1.20 fF at 40 um and 0.86 fF at 30 um), which
@@ -504,21 +588,341 @@ A smaller C1 loads the follower less and narrows the spread. Each row keeps at l
 of margin at every corner in the last step, and the halved capacitor reads 1.7 ps below
 the 59 ps that the margin asks for.
 
+Re-centring on the gain stage
+-----------------------------
+
+The sizes above were centred with the 47 fF stand-in. With the gain stage's load (section
+Gain stage load) in the delay bench, the same sizes read 65.4 to 88.1 ps on the extracted
+netlist with a spread of 18.2 % at ss_hot, and the whole tap's schematic reads 55.8 ps at
+ff_cold and 18.3 % at ss_hot. This section moves the delay cell's sizes to the new load with
+the small-signal model (Device tables and the delay model, section Delay model) and the gm/ID tables,
+and checks each step on the schematic benches and, for the last steps, on the extracted
+netlist.
+
+Where the slope comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The delay now falls by 11 to 13 ps across the band. The hand formulas of section Cell gain,
+taken over the band with the kit's elements and devices at tt on this release's sizes, split
+it by stage (group delay of each stage's transfer at 1.7 and 2.2 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - 1.7 GHz (ps)
+     - 2.2 GHz (ps)
+   * - Input to ``a`` (attenuator)
+     - -44.3
+     - -33.8
+   * - ``a`` to ``o`` (lattice)
+     - 89.5
+     - 76.0
+   * - ``o`` to ``nx`` (follower)
+     - 26.8
+     - 18.7
+   * - Cell
+     - 72.1
+     - 60.9
+
+The schematic delay bench reads 73.9 and 62.7 ps. The lattice output ``o`` carries the
+follower's input, cgd whole and cgs through 1 - F. With the gain stage's load on ``nx`` the
+follower gain F is complex in the band (1 - F = 0.34 + j0.34 at 1.95 GHz), so cgs (49 fF)
+shows at ``o`` as 14 to 19 fF and as a negative conductance of -0.17 to -0.23 mS from 1.7 to
+2.2 GHz, against 1/R = 0.98 mS. The negative conductance takes about a fifth off the real
+part of the lattice's denominator, which lifts the lattice's delay well above its unloaded
+2 tau and steepens its fall, and it grows with the load through the phase of F. The
+follower's own pole, (cgs + CL) / gm with CL about 0.2 pF, adds the rest of the fall. In the
+model at ss_hot on the previous sizes, half the cgs takes the spread from 22.1 to 17.5 %,
+25 % more gm takes it to 18.0 %, and half the cgd changes nothing. The follower's current is
+held by the goals that gate the cell (550 uA at tt and -35 dB of supply ripple at every
+corner, signoff/tap.toml), and a narrower follower loses gm with its cgs.
+
+Steps
+~~~~~
+
+Each step ran ``python3 study/delay_recentre.py`` with the step's sizes: the model without
+wiring, the schematic delay bench with the gain stage's equivalent, the whole tap's delay
+bench at code +0, and the start-up and supply benches, at all seven corners. The table gives
+the least delay at ff_cold, the largest delay and the spread at ss_hot, which are the worst
+corners in every step. The last two steps were also built and run through
+(``make signoff``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Model (ps, ps, %)
+     - Delay bench (ps, ps, %)
+     - Whole tap (ps, ps, %)
+     - Extracted (ps, ps, %)
+     - Cell current at tt (uA)
+     - Ripple at ss_hot (dB)
+   * - Previous sizes
+     - 52.1, 74.4, 22.1
+     - 55.1, 77.1, 19.1
+     - 55.9, 76.3, 18.3
+     - 65.4, 88.1, 18.2
+     - 473
+     - -37.1
+   * - MP3 3.4 um, 8 % more follower current
+     - 53.3, 75.6, 21.1
+     - 55.8, 77.8, 18.1
+     - 56.6, 77.0, 17.3
+     -
+     - 507
+     - -36.4
+   * - MF 64 um in 8 fingers
+     - 53.8, 75.8, 20.6
+     - 55.9, 77.4, 17.7
+     - 56.7, 76.6, 16.9
+     -
+     - 507
+     - -35.6
+   * - R 1.0 x 4.05, C 3.62, C1 4.4 (best of search 3 within the goals)
+     - 58.6, 82.5, 20.1
+     - 60.6, 84.0, 17.4
+     - 61.5, 83.1, 16.6
+     - 69.9, 93.8, 17.0
+     - 507
+     - -35.6
+   * - R 1.0 x 3.7 (this release)
+     - 55.7, 78.6, 20.4
+     - 57.8, 80.2, 17.5
+     - 58.7, 79.3, 16.7
+     - 67.1, 90.0, 16.9
+     - 507
+     - -35.6
+
+The model without wiring reads 4 to 6 % low on the least delay and 2 to 3 points high on
+the spread, for the reason given in the model's own section. It ranked the steps in the same
+order as the benches on the least and the largest delay. On the spread the last two steps
+differ by 0.1 to 0.3 points, within its error, and the model and the extracted cell rank
+them the other way round. With the wiring estimate it predicted 68.0 ps, 91.7 ps and
+17.6 % for the fourth step and 65.1 ps, 87.8 ps and 17.6 % for the last, against the
+extracted 69.9, 93.8 and 17.0 and 67.1, 90.0 and 16.9. With the extracted wiring of the
+last step (``make study``) it reads 67.9 ps, 90.9 ps and 17.5 %. The cell current and the
+ripple are the schematic start-up and supply benches'. On the extracted netlist the last
+step draws 498 uA at tt and its worst ripple is -35.15 dB at ss_hot.
+
+The fourth step left the halved-capacitor fault above 60 ps at every corner (61.7 ps at
+ff_hot), so the fault was no longer caught. The last step shortens R to lower every delay
+by about 3 ps. It puts the extracted cell's two margins level, 11.8 % above 60 ps at ff_cold
+and 10.0 % below 100 ps at ss_hot, and the fault then reads 58.56 ps at ff_cold.
+
+Searches
+~~~~~~~~
+
+Three random searches (``python3 study/delay_search.py N``, seeds 1 to 3) ran the schematic
+delay bench with the gain stage's equivalent at tt, ss_hot and ff_cold, with the follower
+wells of the drawn 64 um follower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Ranges (um)
+     - Sizings
+     - Least spread at ss_hot
+     - Least spread with MP3 3.4 um
+   * - 1
+     - R 2 to 7, C 3 to 7, C1 4 to 10, MF 48 to 96, MP3 3.4 and 3.7
+     - 120
+     - 17.3 % (gain 0.098)
+     - 17.3 %
+   * - 2
+     - R 2 to 7, C 3 to 7, C1 2.5 to 6, MF 48 to 96, MP3 3.0 to 3.4
+     - 150
+     - 15.7 % (MP3 3.0 um, gain 0.058)
+     - 17.0 % (gain 0.119)
+   * - 3
+     - R 3.3 to 5.5, C 3 to 4.3, C1 3.8 to 5.5, MF 40 to 64, MP3 3.2 and 3.4
+     - 150
+     - 16.2 % (MP3 3.2 um, gain 0.113)
+     - 16.8 % (gain 0.113)
+
+No sizing reaches 15 % at ss_hot. The few below 16.5 % take MP3 down to 3.0 or 3.2 um,
+which puts the follower current 15 to 23 % above the previous release's. The best of search 2
+(MP3 3.0 um) draws 563 uA at tt against the cell's 550 uA and reads -34.2 dB of ripple at
+ss_hot, with a cell gain of 0.058 through its small C1. The best of search 3 (MP3 3.2 um)
+draws 533 uA and reads -34.6 dB (``study/delay_recentre.py`` on both points). Among the sizings with MP3 3.4 um, a cell
+gain of 0.137 or more and a largest delay that leaves the extracted cell inside 95 ps, the
+best reads 17.3 %.
+
+What is out of reach
+~~~~~~~~~~~~~~~~~~~~
+
+The spread row is out of reach for the delay cell's sizes within the goals that gate the
+cell, the 550 uA of cell current at tt and the -35 dB of supply ripple. Both goals hold in
+this release as before, and the only sizings that came near 15 % missed both. It stays in
+signoff/pending as tap:spec:delay_spread with the best figure, 16.9 % at ss_hot on the
+extracted cell.
+
+The last step was taken for the extracted cell's margins. At R 4.05 um the upper margin was
+6.2 % (93.8 ps at ss_hot) against 16.5 % on the lower side, and at R 3.7 um the two read 10.0
+and 11.8 %, so the cell's worst margin grew. The whole tap's own layout will add the gain
+stage's wiring on top, which moves every delay up. The step costs the whole tap's schematic
+its least delay of 60 ps at the fast corners (58.6 ps at ff_cold and 59.4 ps at ff_hot).
+That schematic holds none of the delay cell's wiring, which adds 9.3 ps at ff_cold (57.8 ps
+on the schematic delay bench against 67.1 ps on the extracted one, both with the
+equivalent), and the halved capacitor takes 8.5 ps off the extracted least delay there. For
+the fault to fail by 1 ps the extracted least delay must stay below 59 + 8.5 = 67.5 ps, so
+the schematic delay bench stays below 58.2 ps and the whole tap's schematic, which reads
+0.9 ps above that bench at ff_cold, below 59.1 ps. The 63 ps of margin there would need the
+halved capacitor to take about 12.4 ps, a larger share of the delay in C than this topology
+has (section Planted fault). The catch is thin at ff_hot (0.63 ps) and 1.44 ps at ff_cold, and it
+must be looked at again when the gain stage's wiring adds its delay.
+
+Result
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted cell (ps, ps, %)
+     - Whole tap's schematic, codes 0 and +-63 (ps, ps, %)
+     - Gain, extracted and whole tap
+     - Halved C, extracted (ps)
+   * - tt
+     - 71.79, 83.85, 15.53
+     - 63.09, 73.88, 15.80
+     - 0.135, 0.148
+     - 61.84
+   * - ss_hot
+     - 75.96, 89.99, 16.94
+     - 67.08, 79.31, 16.74
+     - 0.133, 0.146
+     - 64.73
+   * - ss_cold
+     - 75.40, 89.31, 16.93
+     - 66.08, 77.83, 16.37
+     - 0.133, 0.145
+     - 64.22
+   * - ff_cold
+     - 67.08, 77.39, 14.30
+     - 58.61, 68.02, 14.76
+     - 0.136, 0.149
+     - 58.56
+   * - ff_hot
+     - 67.85, 77.91, 13.82
+     - 59.43, 68.43, 13.92
+     - 0.137, 0.151
+     - 59.37
+   * - sf
+     - 71.66, 83.85, 15.70
+     - 63.05, 74.01, 16.01
+     - 0.134, 0.147
+     - 61.68
+   * - fs
+     - 71.94, 83.86, 15.33
+     - 63.13, 73.74, 15.54
+     - 0.136, 0.149
+     - 62.03
+
+The extracted figures come from ``make signoff`` on this release's design point, and the
+whole tap's from ``signoff sim signoff/tap_whole.toml delay --schematic``, whose delay moves
+by at most 0.16 ps between the three codes. The gain is the delay bench's cell_gain row
+(section Cell gain).
+
+Cell gain
+---------
+
+The delay cell passes about 0.15 of its differential input to the follower outputs at
+1.95 GHz. You can check this by hand as the product of three gains, each taken on one side
+with the other side in antiphase:
+
+- attenuator A = jwC1 / (jwC1 + Ya + (1 - L) / R + jwC (1 + L)), with Ya the shunt at ``a``
+- lattice L = (1 - jwRC) / (1 + jwRC + jwR (Co + Cgd + Cgs (1 - F))), with Co the shunt at ``o``
+- follower F = (gm + jwCgs) / (gm + gds + jwCgs + YL)
+
+Only 1 - F of Cgs loads ``o``, because the follower bootstraps it. YL is the load on ``nx``:
+csd of MF, the drain of MS, the well junction, the delay bench's gain stage equivalent
+(carray in series with rarray) and the next tap's input jwC1 (1 - A). The bench's second tap
+carries no further tap, so its A is found first. ``python3 -m densetap.cell_gain`` takes the
+elements from the kit at 1.95 GHz and MF and MS from the kit's own devices of the drawn size
+at the cell's operating point. The gm/ID tables are not used here. Their device is one
+finger of 10 um, which overstates the follower's cgd by 23 % and its csd five times, and
+with them the hand figure reads 0.133 at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Inputs at tt
+     - Gain at tt
+   * - Attenuator
+     - C1 29.7 fF, 1.6 fF and 12.5 uS at ``a``
+     - 0.216
+   * - Lattice
+     - R 1.02 kohm, C 20.2 fF, 0.34 fF at ``o``, cgs 49.1 fF, cgd 24.8 fF
+     - 0.931
+   * - Follower
+     - gm 3.34 mS, gds 0.19 mS, csd 3.9 fF, MS drain 18.2 fF, well 19.4 fF,
+       next tap 23.8 fF, gain stage 110 fF and 36 ohm
+     - 0.745
+   * - Cell, hand
+     - A L F
+     - 0.150
+   * - Cell, schematic delay bench
+     - abs(H) of the bench at 1.95 GHz
+     - 0.149
+
+The schematic figures per corner come from ``signoff sim signoff/tap.toml delay
+--schematic`` (figure ``delay.cell_gain``) and the hand figures from ``python3 -m
+densetap.cell_gain --corner NAME``, both on the design point of C1 4.4 x 4.4 um, R 1.0 x
+3.7 um, C 3.62 x 3.62 um and MF 64 / 0.13 um in 8 fingers. The hand figure lies 0.6 to
+0.8 % above the bench at every corner, and ``tests/test_cell_gain.py`` holds the two within
+3 % in magnitude and 3 degrees in phase at tt (-60.3 degrees by hand, -62.1 on the bench).
+The first design read 0.164 at tt (densetap-sizer architecture, section Gain stage). On the
+extracted cell the delay bench reads 0.133 to 0.137 (section Re-centring on the gain stage,
+table Result).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic bench
+     - Hand
+   * - tt
+     - 0.1486
+     - 0.1497
+   * - ss_hot
+     - 0.1473
+     - 0.1484
+   * - ss_cold
+     - 0.1475
+     - 0.1486
+   * - ff_cold
+     - 0.1482
+     - 0.1493
+   * - ff_hot
+     - 0.1498
+     - 0.1508
+   * - sf
+     - 0.1473
+     - 0.1484
+   * - fs
+     - 0.1500
+     - 0.1511
+
 Gain stage
 ----------
 
 The gain stage is designed at schematic level in this release. ``make schematic`` writes it
 with the delay cell into ``xschem/whole/tap.sch``, and ``make gain`` runs the whole tap's
 benches on that schematic with ``signoff sim signoff/tap_whole.toml``. Its layout is not
-drawn, so the signed-off cell is still the delay cell with its 47 fF stand-in, and the rows
-of the gain stage stay on signoff/pending. This section describes the revised stage, which
+drawn, so the signed-off cell is still the delay cell, now with an equivalent of the gain
+stage's input in its delay bench, and the rows of the gain stage stay on signoff/pending. This section describes the revised stage, which
 follows the gain stage section of the plan (ripple budget and rules 1 to 6). The first
 design and its attempts are summarised at the end.
 
 Unless a figure names another run, the figures below come from ``signoff sim
-signoff/tap_whole.toml`` on the schematic of this release's design point (``make gain`` with
-every corner, and the Monte Carlo runs at tt with ``--samples 20`` for the ripple bench and
-``--samples 10`` for the codes bench).
+signoff/tap_whole.toml`` on the schematic of the gain stage's first release, with the delay
+cell's sizes from before the re-centring (``make gain`` with every corner, and the Monte
+Carlo runs at tt with ``--samples 20`` for the ripple bench and ``--samples 10`` for the codes
+bench). They were not run again on the re-centred cell, except the delay and power figures of
+section Re-centring on the gain stage.
 
 Supply isolation options
 ~~~~~~~~~~~~~~~~~~~~~~~~

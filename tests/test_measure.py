@@ -1,11 +1,14 @@
 """Bench post-processing"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from densetap import measure
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def write_transfer(path, frequency, transfer):
@@ -167,6 +170,91 @@ def test_command_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     bad = tmp_path / "bad.txt"
     bad.write_text("garbage\n")
     assert measure.main(["delay", str(bad)]) == 1
+
+
+def sloped(frequency, at_carrier, seconds=70e-12):
+    """A delay whose magnitude rises by 0.1 across the band and reads at_carrier at 1.95 GHz."""
+    magnitude = at_carrier + 0.1 * (frequency - 1.95e9) / 0.5e9
+    return magnitude * pure_delay(frequency, seconds)
+
+
+def test_cell_gain_reads_back(tmp_path):
+    print("a delay whose magnitude rises from 0.07 to 0.17 across the band reads 0.12 at 1.95 GHz")
+    path = write_transfer(tmp_path / "delay.txt", BAND, sloped(BAND, 0.12))
+    figures = measure.delay([path])
+    assert figures["cell_gain"] == pytest.approx(0.12, rel=1e-8)
+    assert figures["gd_min_ps"] == pytest.approx(70, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", ["low_first", "low_last"])
+def test_least_cell_gain_over_cases_in_both_orders(tmp_path, order, capsys):
+    print(f"three codes with gains 0.131, 0.127 and 0.135, {order}: cell_gain is 0.127 and each file's gain is printed")
+    paths = [write_transfer(tmp_path / f"code{index}.txt", BAND, sloped(BAND, gain))
+             for index, gain in enumerate((0.131, 0.127, 0.135))]
+    if order == "low_last":
+        paths = [paths[0], paths[2], paths[1]]
+    figures = measure.delay(paths)
+    assert figures["cell_gain"] == pytest.approx(0.127, rel=1e-8)
+    out = capsys.readouterr().out
+    line = next(line for line in out.splitlines() if line.startswith("* cell gain at 1.95e+09 Hz: "))
+    print(line)
+    for index, gain in enumerate((0.131, 0.127, 0.135)):
+        assert f"{tmp_path / f'code{index}.txt'} {gain:.4f}" in line
+    assert "a probe of the first design read 0.164 at tt" in line
+
+
+def test_sweep_without_1_95_ghz_fails(tmp_path):
+    print("50 points from 1.7 to 2.2 GHz, 10.2 MHz apart, hold no point at 1.95 GHz")
+    frequency = np.linspace(1.7e9, 2.2e9, 50)
+    path = write_transfer(tmp_path / "delay.txt", frequency, sloped(frequency, 0.12))
+    with pytest.raises(measure.MeasureError, match="delay.txt: the sweep holds no point at 1.95e\\+09 Hz"):
+        measure.delay([path])
+
+
+@pytest.mark.parametrize("offset, found", [(5e-10, True), (-5e-10, True), (2e-9, False), (-2e-9, False)])
+def test_carrier_point_within_one_part_in_a_billion(tmp_path, offset, found):
+    print(f"the point at 1.95 GHz moved by {offset:g} of itself {'is' if found else 'is not'} taken")
+    frequency = BAND.copy()
+    frequency[25] = 1.95e9 * (1 + offset)
+    path = write_transfer(tmp_path / "delay.txt", frequency, sloped(frequency, 0.12))
+    if found:
+        assert measure.delay([path])["cell_gain"] == pytest.approx(0.12, rel=1e-6)
+    else:
+        with pytest.raises(measure.MeasureError, match="no point at 1.95e\\+09 Hz"):
+            measure.delay([path])
+
+
+def test_cell_gain_of_the_bench_file():
+    print("tests/cases/delay_tt.txt, from signoff sim of the delay bench on the schematic at tt, reads |H| of its 1.95 GHz row")
+    row = next(line.split() for line in (CASES / "delay_tt.txt").read_text().splitlines() if float(line.split()[0]) == 1.95e9)
+    expected = abs(complex(float(row[1]), float(row[2])))
+    figures = measure.delay([CASES / "delay_tt.txt"])
+    print(f"cell_gain {figures['cell_gain']:.4f}")
+    assert figures["cell_gain"] == pytest.approx(expected, rel=1e-12)
+
+
+def test_missing_file_among_the_cases_fails(tmp_path):
+    print("a codes run whose second file is missing fails")
+    good = write_transfer(tmp_path / "delay_0", BAND, sloped(BAND, 0.12))
+    with pytest.raises(measure.MeasureError, match="delay_63: no such file"):
+        measure.delay([good, tmp_path / "delay_63", good])
+
+
+def test_garbled_bench_file_fails(tmp_path):
+    print("tests/cases/delay_garbled.txt fails on its 1.95 GHz row, alone and as the last of three cases")
+    with pytest.raises(measure.MeasureError, match="delay_garbled.txt:26: not a row of numbers"):
+        measure.delay([CASES / "delay_garbled.txt"])
+    with pytest.raises(measure.MeasureError, match="delay_garbled.txt:26: not a row of numbers"):
+        measure.delay([CASES / "delay_tt.txt", CASES / "delay_tt.txt", CASES / "delay_garbled.txt"])
+
+
+def test_command_prints_the_cell_gain(capsys):
+    print("the delay command prints cell_gain after the delay figures")
+    assert measure.main(["delay", str(CASES / "delay_tt.txt")]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines() if " = " in line]
+    print(", ".join(names))
+    assert names == ["gd_min_ps", "gd_max_ps", "gd_spread_pct", "cell_gain"]
+    assert measure.main(["delay", str(CASES / "delay_garbled.txt")]) == 1
 
 
 SWEEP = np.logspace(4, 8, 41)

@@ -23,6 +23,13 @@ def ideal(conductance=0.0, capacitance=0.0):
     return model.Element(conductance, capacitance, 0.0, 0.0, 0.0)
 
 
+def case_point():
+    """The design point with the 80 um follower of ten fingers, for which the extracted cases were written."""
+    point = design.load()
+    point["follower"]["device"] = {"w": 80.0, "l": 0.13, "ng": 10}
+    return point
+
+
 def stiff_follower():
     return model.Follower(1e3, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 1e-4, 0.0, 0.5, 0.5)
 
@@ -142,7 +149,7 @@ def test_negative_series_conductance_fails():
 
 def test_extracted_wiring_places_each_device():
     print("the extracted case: each element lands on its own subnode, fingers shared by width")
-    wiring = model.wiring_from_netlist(CASES / "model_extracted_valid.spice", design.load())
+    wiring = model.wiring_from_netlist(CASES / "model_extracted_valid.spice", case_point())
     attach = wiring.attach
     assert attach[("c1", "p")] == ("in_p__t0", "a_p__t0")
     assert attach[("r", "n")] == ("a_n__t1", "o_n__t0")
@@ -174,7 +181,7 @@ def test_extracted_wiring_places_each_device():
 def test_bad_extracted_netlist_fails(name, words):
     print(f"{name} must fail with '{words}'")
     with pytest.raises(model.ModelError, match=words):
-        model.wiring_from_netlist(CASES / name, design.load())
+        model.wiring_from_netlist(CASES / name, case_point())
 
 
 def test_estimate_is_mirrored():
@@ -238,8 +245,9 @@ def test_array_load_slows_the_follower(tmp_path):
     print("a larger array capacitance raises the delay, and a series resistance in front of it hides part of it")
     point = design.load()
     found = model.model_all(point, ["tt"], wiring="none", folder=tmp_path / "light")["tt"]
-    parts, source, well, light = found
-    heavy = model.predict(parts, source, well, model.wiring_for("none", point), array_f=94e-15)
+    parts, source, well, _ = found
+    light = model.predict(parts, source, well, model.wiring_for("none", point), array_f=47e-15, array_ohm=0.0)
+    heavy = model.predict(parts, source, well, model.wiring_for("none", point), array_f=94e-15, array_ohm=0.0)
     screened = model.predict(parts, source, well, model.wiring_for("none", point), array_f=94e-15, array_ohm=2e3)
     print(f"largest delay {light.largest:.2f}, {heavy.largest:.2f} and {screened.largest:.2f} ps")
     assert heavy.largest > light.largest + 1

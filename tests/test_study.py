@@ -123,3 +123,25 @@ def test_study_fails_on_a_table_without_a_judged_corner():
     print(run.stderr)
     assert run.returncode == 1
     assert "study: " in run.stderr and "Traceback" not in run.stderr
+
+
+def _required(report):
+    command = [sys.executable, "-m", "densetap.cli", "study", "--require", "--report", str(report), "--loaded", str(report)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+
+
+def test_require_fails_without_every_judged_corner():
+    print("study --require exits non-zero when the extracted table lacks ff_cold")
+    run = _required(CASES / "study_values_valid.csv")
+    print(run.stderr)
+    assert run.returncode == 1
+    assert "no extracted delay at ff_cold" in run.stderr
+
+
+def test_require_fails_when_the_model_misses_the_extracted_delay():
+    print("study --require exits non-zero when the extracted delay lies far from the model (about half of it)")
+    run = _required(CASES / "study_values_far.csv")
+    print(run.stdout[-600:], run.stderr)
+    assert run.returncode == 1
+    assert "lies more than 5 %" in run.stderr
+    assert "Traceback" not in run.stderr

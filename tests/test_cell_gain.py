@@ -1,0 +1,140 @@
+"""Cell gain by hand against the delay bench"""
+
+import cmath
+import math
+from pathlib import Path
+
+import pytest
+
+from densetap import cell_gain, corners, delay, design, measure
+from test_benches import WELLS, header, simulate, wells
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "netlist" / "tap.spice"
+BENCH_BOUND = 0.03
+PHASE_BOUND_DEG = 3.0
+
+# Round values of a made-up cell for the checks of the formula itself, in SI units
+MADE_UP = {
+    "c1": 180e-15, "r": 1e3, "c": 45e-15, "gm": 3.4e-3, "array_f": 100e-15,
+    "a_f": 2e-15, "a_s": 1e-5, "o_f": 0.5e-15, "gds": 0.19e-3, "cgs": 60e-15, "cgd": 30e-15, "csd": 6e-15,
+    "source_f": 20e-15, "source_s": 10e-6, "well_f": 20e-15, "array_ohm": 50.0,
+}
+
+
+def device_lines(text):
+    """Device lines of a netlist as word tuples, without the m=1 that xschem adds."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            found.append(tuple(word for word in words if word.lower() != "m=1"))
+    return sorted(found)
+
+
+@pytest.fixture(scope="module")
+def point():
+    return design.load()
+
+
+@pytest.fixture(scope="module")
+def typical():
+    found = {corner["name"]: corner for corner in corners.corners()}
+    assert "tt" in found, "the limits hold no tt corner"
+    return found["tt"]
+
+
+def test_hand_gain_against_the_delay_bench(point, typical, wells, tmp_path):
+    # refuse a netlist that xschem wrote from another design point
+    print(f"\n{NETLIST.relative_to(ROOT)} against design/tap.yaml")
+    assert NETLIST.is_file(), f"{NETLIST} is missing, run make netlist"
+    assert device_lines(NETLIST.read_text()) == device_lines(design.spice(point)), f"{NETLIST} is not the design point's, run make netlist"
+
+    # run the delay bench on the schematic netlist
+    print("delay bench on the schematic netlist at tt")
+    body = (ROOT / "benches" / "delay.sp").read_text().replace(WELLS, str(wells)).splitlines()
+    simulate(tmp_path / "bench", "delay", [body[0], *header(typical), NETLIST.read_text().strip(), *body[1:]])
+    bench = measure.delay([tmp_path / "bench" / "delay.txt"])["cell_gain"]
+    frequency, transfer = measure.read_transfer(tmp_path / "bench" / "delay.txt")
+    bench_phase = math.degrees(cmath.phase(transfer[abs(frequency - measure.GAIN_HZ) <= 1e-9 * measure.GAIN_HZ][0]))
+
+    # take the hand figure from the kit's elements and devices
+    print("kit elements, well and devices at tt")
+    values = cell_gain.kit_values(point, typical, tmp_path / "kit", wells)
+    gain = cell_gain.hand_gain(values)
+    for line in cell_gain.summary(values, gain).splitlines():
+        print(line)
+    hand = abs(gain.cell)
+    print(f"cell gain at 1.95 GHz: hand {hand:.4f}, bench {bench:.4f}, ratio {bench / hand:.3f}")
+    hand_phase = math.degrees(cmath.phase(gain.cell))
+    print(f"phase at 1.95 GHz: hand {hand_phase:.1f} deg, bench {bench_phase:.1f} deg")
+    assert abs(bench / hand - 1) <= BENCH_BOUND
+    assert abs((bench_phase - hand_phase + 180) % 360 - 180) <= PHASE_BOUND_DEG
+
+    # check that the bound would catch a factor of 2 either way
+    assert abs(bench / (2 * hand) - 1) > BENCH_BOUND and abs(bench / (hand / 2) - 1) > BENCH_BOUND
+
+
+def test_ideal_cell_reduces_to_the_lattice_term():
+    print("a stiff follower and no shunts leave k sqrt(1 + (w tau)^2) / sqrt(1 + (w k tau)^2) of densetap.delay")
+    values = dict(MADE_UP, gm=1e3, gds=0.0, cgs=0.0, cgd=0.0, csd=0.0, a_f=0.0, a_s=0.0, o_f=0.0, source_s=0.0)
+    gain = cell_gain.hand_gain(values)
+    omega = 2 * math.pi * measure.GAIN_HZ
+    tau = delay.time_constant(values["r"], values["c"])
+    k = delay.attenuation(values["c1"], values["c"])
+    expected = k * math.sqrt(1 + (omega * tau) ** 2) / math.sqrt(1 + (omega * k * tau) ** 2)
+    print(f"hand {abs(gain.cell):.5f}, lattice term {expected:.5f}")
+    assert abs(gain.lattice) == pytest.approx(1, rel=1e-9)
+    assert abs(gain.cell) == pytest.approx(expected, rel=1e-5)
+
+
+def test_follower_without_capacitance_against_hand_calculation():
+    print("a follower of 3.4 mS and 0.19 mS into 10 uS and no capacitance: gm / (gm + gds + 10 uS) = 0.9444")
+    values = dict(MADE_UP, cgs=0.0, cgd=0.0, csd=0.0, source_f=0.0, well_f=0.0, array_f=1e-30, c1=1e-30)
+    gain = cell_gain.hand_gain(values)
+    assert abs(gain.follower) == pytest.approx(3.4 / (3.4 + 0.19 + 0.01), rel=1e-6)
+
+
+def test_made_up_cell_gives_a_gain_below_one():
+    gain = cell_gain.hand_gain(MADE_UP)
+    print(f"made-up cell: attenuator {abs(gain.attenuator):.4f}, lattice {abs(gain.lattice):.4f}, follower {abs(gain.follower):.4f}")
+    assert 0 < abs(gain.cell) < abs(gain.attenuator) < 1
+    assert abs(gain.cell) == pytest.approx(abs(gain.attenuator) * abs(gain.lattice) * abs(gain.follower))
+
+
+@pytest.mark.parametrize("name", cell_gain.INPUTS)
+def test_missing_input_is_refused(name):
+    print(f"no {name}")
+    values = dict(MADE_UP)
+    del values[name]
+    with pytest.raises(cell_gain.CellGainError, match=f"no value for {name}"):
+        cell_gain.hand_gain(values)
+
+
+@pytest.mark.parametrize("value", ["180f", "1.8e-13", None, True, float("nan"), float("inf"), 1.8e-13 + 0j, [1.8e-13]])
+def test_non_numeric_input_is_refused(value):
+    print(f"c1 = {value!r}")
+    with pytest.raises(cell_gain.CellGainError, match="c1 must be a finite number"):
+        cell_gain.hand_gain(dict(MADE_UP, c1=value))
+
+
+@pytest.mark.parametrize("name, value", [("c1", 0.0), ("r", -1e3), ("gm", 0.0), ("well_f", -1e-15)])
+def test_out_of_range_input_is_refused(name, value):
+    print(f"{name} = {value!r}")
+    with pytest.raises(cell_gain.CellGainError, match=f"{name} must be"):
+        cell_gain.hand_gain(dict(MADE_UP, **{name: value}))
+
+
+def test_unknown_input_and_bad_frequency_are_refused():
+    print("a misspelt input and a frequency of 0 Hz or text are refused")
+    with pytest.raises(cell_gain.CellGainError, match="unknown input well"):
+        cell_gain.hand_gain(dict(MADE_UP, well=20e-15))
+    for frequency in (0.0, "1.95e9", None):
+        with pytest.raises(cell_gain.CellGainError, match="frequency"):
+            cell_gain.hand_gain(MADE_UP, frequency)
+
+
+def test_command_refuses_an_unknown_corner(capsys):
+    print("python3 -m densetap.cell_gain --corner nocorner exits 1 before any run")
+    assert cell_gain.main(["--corner", "nocorner"]) == 1
+    assert "no corner named nocorner" in capsys.readouterr().err
