@@ -49,7 +49,8 @@ there in ``signoff/pending``, which CI prints at the end of every run.
      - Ripple bench in 20-sample Monte Carlo at codes +1 to +63, and the fixed 3σ figure at
        every corner (S3).
      - The revised gain stage (tail-fed slices, gate drive of 0.72 to 0.76, see GR1 to GR5)
-       reads 22.0 to 25.4 dB at 3σ at code +1 on the schematic, limited by the PMOS tail's
+       reads 22.6 to 26.1 dB at 3σ at code +1 on the schematic with the re-centred delay
+       cell (22.0 to 25.4 dB before it), limited by the PMOS tail's
        output admittance at 100 MHz. ``tests/test_ripple_sigma.py`` checks the figure against
        a run with a 3σ threshold shift on the b0 units (ratios 1.10 and 1.09). The row stays on
        tap:spec:ripple_rejection.
@@ -542,7 +543,7 @@ signoff/tap_whole.toml`` on the whole tap's schematic (``make gain`` at every co
      - Ripple bench (the 3σ figure uses the units' ripple currents from AC node voltages, and
        reports the array's change at 100 MHz); bias bench (``tail_c_ff``).
      - Open. The b0 PMOS tail node has 3.4 to 4.0 fF to vdd, the PMOS array moves 44 to
-       62 %/V at 100 MHz, and the row reads 22.0 to 25.4 dB
+       62 %/V at 100 MHz, and the row reads 22.6 to 26.1 dB with the re-centred delay cell
        (tap:spec:ripple_rejection).
    * - GR5
      - Slices turned off at their tails lose about 23 fF of intrinsic gate capacitance a
@@ -595,8 +596,8 @@ release (layout, extraction, long Monte Carlo runs) and stay open with the fix t
      - Run about 200 samples at tt and ss_cold outside CI, switch mismatch on by device group
        to find any missing term, and take each corner's own gm/ID.
      - Ripple bench in Monte Carlo (20 samples at tt in this release).
-     - Open. The row's figure reports the lower of the sampled and the fixed figure, 24.4 to
-       25.6 dB in the 20 samples.
+     - Open. The row's figure reports the lower of the sampled and the fixed figure, 25.1 to
+       26.3 dB in the 20 samples with the re-centred delay cell (24.4 to 25.6 dB before it).
    * - V3
      - Replica mismatch at ss_hot. The PMOS tail nodes follow ``vbpg`` and the half-unit
        replica MRP, so its threshold offset (3σ of about 17 mV, 21 mV with the b0 units)

@@ -825,6 +825,49 @@ whole tap's from ``signoff sim signoff/tap_whole.toml delay --schematic``, whose
 by at most 0.16 ps between the three codes. The gain is the delay bench's cell_gain row
 (section Cell gain).
 
+Gain stage rows with the re-centred cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The re-centred cell passes 0.148 of its input to the follower outputs at tt on the whole
+tap's schematic, against 0.137 before, and the gain stage's rows move with it. ``make gain``
+(the bias and ripple benches at every corner), the codes bench at every corner and ``make
+gain-tt`` (Monte Carlo at tt) were run again on this release's design point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - sf
+     - fs
+   * - Ripple, 3 sigma at +1 (dB)
+     - 25.9
+     - 24.9
+     - 22.6
+     - 25.7
+     - 24.9
+     - 26.1
+     - 25.8
+   * - Full-scale gain (dB)
+     - -39.3
+     - -40.2
+     - -42.4
+     - -39.0
+     - -38.0
+     - -39.3
+     - -39.3
+
+The codes stay monotonic with both signs at every corner, and in 10 Monte Carlo samples at
+tt. The ripple row reads 25.1 to 26.3 dB in 20 samples at tt. The bias bench reads the
+same margins as before (tails 0.101 V and every current source 0.032 V at ss_hot), and the
+array's current moves 1.88 to 2.72 %/V with vdd (2.45 %/V at tt, where the gain stage's
+release read 2.05 %/V). The narrowed-PMOS fault reads
+10.4 dB at code +1 and tt against 10.9 dB by hand (``tests/test_gain_faults.py``).
+
 Cell gain
 ---------
 
@@ -921,8 +964,8 @@ Unless a figure names another run, the figures below come from ``signoff sim
 signoff/tap_whole.toml`` on the schematic of the gain stage's first release, with the delay
 cell's sizes from before the re-centring (``make gain`` with every corner, and the Monte
 Carlo runs at tt with ``--samples 20`` for the ripple bench and ``--samples 10`` for the codes
-bench). They were not run again on the re-centred cell, except the delay and power figures of
-section Re-centring on the gain stage.
+bench). Section Re-centring on the gain stage gives the figures that were run again on the
+re-centred cell.
 
 Supply isolation options
 ~~~~~~~~~~~~~~~~~~~~~~~~

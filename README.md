@@ -16,7 +16,7 @@ The whole tap adds the gain stage's ports. Its schematic is xschem/whole/tap.sch
 | sign | input | gain polarity, 0 for non-inverting |
 | b5 ... b0 | input | gain magnitude, binary weighted, b0 is one unit |
 
-Every control input is a static 1.2 V level. The gain stage is made of six binary slices of split-gate inverter units (63 a side, in a common-centroid row with dummies). The p-side and n-side units of a slice share an NMOS tail to vss and a PMOS tail from vdd, which the gain stage's own cascoded constant-gm reference sets. The gates take each follower output through one coupling capacitor per device type, with no switch in the input path. Each slice output reaches the straight output, the crossed output (sign 0, because the inverter inverts) or a dump node held at the receiver's level through transmission gates, so every unit stays biased at every code (doc/hand_calculation.rst, section Gain stage). On this release's schematic (`make gain` at every corner) the codes are monotonic with both signs at every corner, the power is 1.24 mW at ff_hot, the array's current moves at most 2.7 %/V with vdd and the delay moves at most 0.16 ps between codes, while the ripple rejection at 3 sigma reads 22 to 25 dB against 30 dB; signoff/pending gives the figures.
+Every control input is a static 1.2 V level. The gain stage is made of six binary slices of split-gate inverter units (63 a side, in a common-centroid row with dummies). The p-side and n-side units of a slice share an NMOS tail to vss and a PMOS tail from vdd, which the gain stage's own cascoded constant-gm reference sets. The gates take each follower output through one coupling capacitor per device type, with no switch in the input path. Each slice output reaches the straight output, the crossed output (sign 0, because the inverter inverts) or a dump node held at the receiver's level through transmission gates, so every unit stays biased at every code (doc/hand_calculation.rst, section Gain stage). On this release's schematic (`make gain` at every corner) the codes are monotonic with both signs at every corner, the power is 1.30 mW at ff_hot, the array's current moves at most 2.7 %/V with vdd and the delay moves at most 0.16 ps between codes, while the ripple rejection at 3 sigma reads 23 to 26 dB against 30 dB; signoff/pending gives the figures.
 
 The delay cell is centred on the gain stage's load, which its delay bench carries as 110 fF in series with 36 ohm on every follower output, fitted to the whole tap's schematic within 0.86 ps at tt, ss_hot and ff_cold (doc/hand_calculation.rst, sections Gain stage load and Re-centring on the gain stage). The signed-off cell reads 67.1 to 90.0 ps over the corners, 5 % inside both delay limits, and a gain of 0.133 to 0.137 at 1.95 GHz. Its spread reads 16.9 % at ss_hot against 15 %, which three sizing searches show out of reach with this load within the cell's current and ripple goals (signoff/pending, tap:spec:delay_spread).
 
