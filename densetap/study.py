@@ -27,7 +27,7 @@ SHEET_RESISTANCE = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
 AREA_CAPACITANCE = {"typ": 1.5e-15, "bcs": 0.9 * 1.5e-15, "wcs": 1.1 * 1.5e-15}
 
 # Follower hand estimates from doc/hand_calculation.rst, not simulated
-FOLLOWER_ESTIMATES = {"tt": {"gm": 3.4e-3, "load": 0.11e-12}}
+FOLLOWER_ESTIMATES = {"tt": {"gm": 3.34e-3, "load": 0.19e-12}}
 
 
 class ReportError(Exception):

@@ -155,10 +155,10 @@ and converts the drawn sizes with the typical kit values.
      - 1.5 fF/µm² × w × l
    * - Follower gm
      - hand estimate, typical corner
-     - 3.4 mS
+     - 3.34 mS
    * - Follower load
-     - hand estimate, typical corner
-     - 0.11 pF
+     - hand estimate, typical corner, with the gain stage's load
+     - 0.19 pF
 
 The gm and load are hand estimates kept in ``FOLLOWER_ESTIMATES`` in
 ``densetap/study.py``. They have not been simulated, so the follower term is only as

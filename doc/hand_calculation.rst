@@ -95,7 +95,7 @@ zero, the C1 pole and the follower pole (tau_b = CL / gm). The constant-gm refer
 the follower gm close to a fixed multiple of 1/RS, so tau_b follows the rppd corner.
 
 The follower is 64 um wide and carries 229 uA at tt, which gives gm = 3.34 mS. Its load is
-about 0.2 pF: the gain stage's input (110 fF in series with 36 ohm, section Gain stage load),
+about 0.19 pF: the gain stage's input (110 fF in series with 36 ohm, section Gain stage load),
 the next tap's input (about 24 fF), the follower's own n-well (19.4 fF at 0.5 V, below),
 the drain of MS (about 18 fF) and the wiring of ``nx`` (19.1 fF on the extracted netlist).
 This gives tau_b = 57 ps. ``make study`` prints the three-term model with these two
