@@ -120,7 +120,8 @@ Gain stage load
 
 Until the gain stage is laid out, the delay bench puts an equivalent of its input on every
 follower output: 110 fF in series with 36 ohm (``carray`` and ``rarray`` in the bench, which
-the supply bench and the delay model read too). The first budget of the plan was 47 fF
+the delay model reads; the supply bench carries the same two values, and
+``tests/test_array_load.py`` holds them equal). The first budget of the plan was 47 fF
 for 63 small units. The revised gain stage couples each follower output into two gate lines
 through CN (11 x 11 um) and CP (13 x 13 um), and the series capacitance of each coupling
 capacitor and its line's 63 gates is what the follower sees.

@@ -83,3 +83,8 @@ def test_equivalent_against_the_whole_tap(tmp_path, wells, nodeset, name):
           f"whole tap {whole_figures['gd_min_ps']:.2f} to {whole_figures['gd_max_ps']:.2f} ps")
     print(f"largest difference {difference[worst]:+.2f} ps at {frequency[worst] / 1e9:.3f} GHz")
     assert abs(difference[worst]) <= FIT_PS
+
+
+def test_supply_bench_carries_the_same_equivalent():
+    print("the supply bench's carray and rarray against the delay bench's")
+    assert model.bench_array(ROOT / "benches" / "supply.sp") == model.bench_array(ROOT / "benches" / "delay.sp")
