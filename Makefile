@@ -29,6 +29,7 @@ TABLE_JOBS ?= $(shell nproc)
 tables: venv
 	$(VENV)/bin/python -m densetap.tables build --out $(BUILD)/tables --jobs $(TABLE_JOBS)
 	$(VENV)/bin/python -m densetap.mismatch build --jobs $(TABLE_JOBS)
+	$(VENV)/bin/python -m densetap.passive build --jobs $(TABLE_JOBS)
 
 # schematics from the design point
 schematic: xschem/tap.sch xschem/whole/tap.sch

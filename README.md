@@ -58,7 +58,7 @@ The locked files are copied into the project by command:
 | `make netlist` | netlists the schematic with xschem into build/netlist/tap.spice, and the whole tap's schematic into build/netlist/whole/tap.spice with the nodesets that its benches take as their first guess (densetap.nodeset, an operating point at tt) |
 | `make gds` | draws build/gds/tap.gds |
 | `make corners` | prints the operating point at every corner on the schematic netlist, with the reference current's sensitivity to vdd and the follower current sources' saturation margin |
-| `make tables` | sweeps the gm/ID tables of both lv devices at every corner and the mismatch table of device pairs into build/tables, skipping a table that was swept from the same kit files (doc/device_tables.rst) |
+| `make tables` | sweeps the gm/ID tables of both lv devices at every corner, the mismatch table of MOS pairs and the mismatch table of rppd, rhigh and cap_cmim pairs into build/tables, skipping a table that was swept from the same kit files (doc/device_tables.rst) |
 | `make schematic-delay` | runs the delay bench on the schematic netlist at every corner for the study; it misses group_delay_min at the fast corners, because the schematic holds no wiring |
 | `make study` | prints the first-order all-pass delay of 500 ohm and 160 fF beside the dissertation's 65 ps, the project's three-term estimate, and the small-signal model at every corner beside the schematic and the extracted delay bench, with the difference in percent (doc/first_order_study.rst, doc/device_tables.rst); with `--require` it fails when a table is missing or the model lies more than 5 % from the extracted least or largest delay at tt, ss_hot or ff_cold |
 | `python3 -m densetap.model` | prints the model's least and largest delay and spread at every corner, with `--wiring none`, `estimate` or `extracted` and the array load as `--array-f` and `--array-ohm` |
