@@ -515,7 +515,8 @@ def main(argv=None):
     try:
         if args.command == "sigma":
             value = load(args.table).sigma(args.model, args.w, args.l, args.segments)
-            print(f"{args.model} {args.w:g} x {args.l:g} um in {args.segments}: 1 sigma pair difference {value:.4%}")
+            bars = f" in {args.segments} bars" if args.segments > 1 else ""
+            print(f"{args.model} {args.w:g} x {args.l:g} um{bars}: 1 sigma pair difference {value:.4%}")
             return 0
         table = build(args.out, args.jobs, args.pairs, args.seed, args.force, args.corner)
     except PassiveError as error:

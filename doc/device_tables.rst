@@ -7,9 +7,10 @@ with the kit's mismatch library. The delay model of the tap combines those table
 kit's passive elements at each corner and, once a sign-off run exists, the wiring of its
 extracted netlist.
 
-You build the tables with ``make tables``. It runs ``python3 -m densetap.tables build`` and
-``python3 -m densetap.mismatch build``, which sweep only the tables whose stored fingerprint
-(a hash of the kit's model and OSDI files) differs from the kit's current files. CI removes
+You build the tables with ``make tables``. It runs ``python3 -m densetap.tables build``,
+``python3 -m densetap.mismatch build`` and ``python3 -m densetap.passive build``, which sweep
+only the tables whose stored fingerprint (a hash of the kit's model and OSDI files) differs
+from the kit's current files. CI removes
 ``build/tables`` first, so every CI run sweeps them from scratch.
 
 gm/ID tables
@@ -146,6 +147,130 @@ gain stage takes σ of gm from this table, not the current figure.
    3σ gm difference of a pair of identical units against gm/ID at tt for a few unit sizes
    of both devices, drawn by ``make figures`` from the mismatch table of ``make tables`` at
    commit e02e0a3.
+
+Resistor and capacitor mismatch
+-------------------------------
+
+The gain stage biases each gate through a resistor and couples it through a capacitor, so a
+difference between the two sides' RP, or between their CP, turns the gate line's supply
+ripple into differential gate ripple. The passive table gives the 1σ relative difference
+between two equal rppd, rhigh or cap_cmim devices, measured in the same way as the MOS
+pairs, and ``build/tables/passive.npz`` holds it.
+
+The kit draws the mismatch of every instance on its own in the sections
+``res_typ_mismatch`` and ``cap_typ_mismatch``. The r3_cmc resistors run with ``sw_mman=1``
+and take three unit Gaussian draws (nsmm_rsh, nsmm_w and nsmm_l), and cap_cmim scales its
+whole capacitance by one draw of ``cap_carea_mm``.
+
+.. list-table:: Mismatch terms of one device in the kit's model cards
+   :header-rows: 1
+
+   * - Model
+     - Term
+     - 1σ
+   * - rppd
+     - sheet resistance
+     - 1.5 % µm / √(W L)
+   * - rhigh
+     - sheet resistance
+     - 5 % µm / √(W L)
+   * - rppd, rhigh
+     - width
+     - 0.01 µm^1.5 / √L
+   * - rppd, rhigh
+     - length
+     - 0.01 µm^1.5 / √W
+   * - cap_cmim
+     - capacitance
+     - 1 % µm / √(W L)
+
+W and L of a resistor are those that the subcircuit hands to r3_cmc (the drawn width plus
+6 nm for rppd, less 40 nm for rhigh), and the width term is relative to the model's own
+effective width. The end contacts do not vary, so they dilute the mismatch of a short bar,
+by 21 % for an rppd of 4 × 1 µm. Note that the kit centres the nsmm draws on 1 rather than
+0, so every resistor of a mismatch run reads about one local σ above its typical value (an
+rppd of 2 × 15 µm averages 1977.2 Ω against 1973.4 Ω at ``res_typ``). The pair difference
+does not depend on it.
+
+Each deck holds 1000 pairs of one size at 27 °C, every device behind its own ammeter from
+one source. A resistor is read at an operating point with 0.1 V across it, and a capacitor
+from the imaginary part of its current in an AC run at 1 MHz. The table keeps the sample σ
+over the pairs of (a − b) / ((a + b) / 2), which is known within about 2.2 % (1/√(2 × 999))
+at 1σ. Seeds are fixed as in the MOS table.
+
+.. list-table:: Sizes of the passive table
+   :header-rows: 1
+
+   * - Model
+     - Width (µm)
+     - Length (µm)
+   * - rppd, rhigh, single bars
+     - 0.5, 1, 2 and 4
+     - 1, 2, 4, 8, 15, 30 and 60
+   * - rppd, chains of 1, 2, 4 and 8 bars
+     - 0.5
+     - 3.85
+   * - rhigh, chains of 1, 2, 4 and 8 bars
+     - 0.5
+     - 15
+   * - cap_cmim
+     - 5, 7, 10, 14, 20 and 30
+     - 5, 7, 10, 14, 20 and 30
+
+The 99 decks took 30.8 s with 2 jobs on the shared 8-core machine in the ``make tables``
+run of commit 25278e6, which made the figures of this section.
+
+``passive.resistor(size)`` and ``passive.capacitor(size)`` take a size as the design point
+writes it, for example ``{"w": 0.5, "l": 15.0, "segments": 6, "model": "rhigh"}`` or
+``{"w": 13.0, "l": 13.0}``. A resistor without a model is an rppd, as in the schematic.
+The look-up interpolates σ √(W L) of the measured table bilinearly in log W and log L, and
+a chain of N equal bars takes the single bar's σ over √N, for N from 1 to 8. It refuses an
+unknown model, a size outside the table, a chain outside 1 to 8 bars, a key it does not
+read, and a table that is missing, garbled or built from other kit files.
+``python3 -m densetap.passive sigma rhigh 0.5 15 --segments 6`` prints one figure.
+
+The chains follow 1/√N within the statistics, with a slope of σ against N in log scale of
+−0.527 for rppd and −0.531 for rhigh. At every one of its 92 sizes the table reads 0.958
+to 1.053 times the hand formula of the model cards (the three terms in quadrature, diluted
+by the contacts, times √2 for the pair), and tests/test_passive.py holds every size within
+4.5 standard errors of it. The look-up still reads the measured table, not the formula.
+Between grid points a direct run of rppd 0.5 × 7.7 µm read 1.443 % against 1.462 % from the
+table.
+
+.. list-table:: 1σ pair difference of a few sizes
+   :header-rows: 1
+
+   * - Device (W × L, µm)
+     - Table
+     - Hand formula
+   * - rhigh 0.5 × 15 in 6 bars (RN, RP)
+     - 1.186 %
+     - 1.149 %
+   * - rppd 0.5 × 3.85
+     - 1.996 %
+     - 1.992 %
+   * - rppd 0.5 × 7.7
+     - 1.462 %
+     - 1.436 %
+   * - rppd 1 × 7.7
+     - 0.903 %
+     - 0.900 %
+   * - rppd 2 × 15.4
+     - 0.433 %
+     - 0.419 %
+   * - rppd 4 × 30
+     - 0.199 %
+     - 0.203 %
+   * - cap_cmim 11 × 11 (CN)
+     - 0.1285 %
+     - 0.1286 %
+   * - cap_cmim 13 × 13 (CP)
+     - 0.1098 %
+     - 0.1088 %
+
+The rhigh bar of 0.5 × 15 µm reads 2.906 % in the table, 3.3 % above the formula's
+2.814 %. Six more runs of 1000 pairs with other seeds averaged 2.815 % (a run that is not
+committed), so the difference is the sampling error of the table's own seed.
 
 Delay model
 -----------
