@@ -349,7 +349,7 @@ def test_stale_table_fails(tmp_path):
 # raw files of ngspice
 
 def test_op_raw_file_reads_every_resistor():
-    currents = passive.parse_raw((CASES / "passive_op_valid.raw").read_text(), passive.names(2), False)
+    currents = passive.parse_raw((CASES / "passive_op_valid_raw.txt").read_text(), passive.names(2), False)
     sigma, mean = passive.reduce("rppd", currents)
     hand = abs(-20 / 1010 - 100 / 4950) / math.sqrt(2)
     print(f"resistors 1000, 1020, 5000 and 4900 ohm: sigma {sigma:.5f}, hand {hand:.5f}, mean {mean:.1f} ohm")
@@ -358,7 +358,7 @@ def test_op_raw_file_reads_every_resistor():
 
 
 def test_ac_raw_file_reads_every_capacitor():
-    currents = passive.parse_raw((CASES / "passive_ac_valid.raw").read_text(), passive.names(2), True)
+    currents = passive.parse_raw((CASES / "passive_ac_valid_raw.txt").read_text(), passive.names(2), True)
     sigma, mean = passive.reduce(passive.CAPACITOR, currents)
     hand = abs(-1 / 100.5 - 0.5 / 49.75) / math.sqrt(2)
     print(f"capacitors 100, 101, 50 and 49.5 fF: sigma {sigma:.5f}, hand {hand:.5f}")
@@ -375,14 +375,14 @@ def test_pair_sigma_is_the_same_in_both_orders():
 
 
 def valid_op():
-    return (CASES / "passive_op_valid.raw").read_text()
+    return (CASES / "passive_op_valid_raw.txt").read_text()
 
 
 @pytest.mark.parametrize("name, text, complex_values, message", [
-    ("garbled", (CASES / "passive_op_garbled.raw").read_text(), False, "no number"),
+    ("garbled", (CASES / "passive_op_garbled_raw.txt").read_text(), False, "no number"),
     ("empty", "", False, "no Variables"),
     ("cut short", valid_op().rsplit("\n", 2)[0] + "\n", False, "holds 6 values"),
-    ("ac flags read as op", (CASES / "passive_ac_valid.raw").read_text(), False, "flags"),
+    ("ac flags read as op", (CASES / "passive_ac_valid_raw.txt").read_text(), False, "flags"),
     ("op flags read as ac", valid_op(), True, "flags"),
     ("two points", valid_op().replace("No. Points: 1", "No. Points: 2"), False, "2 points"),
     ("missing vector", valid_op().replace("i(vb1)", "i(vc1)"), False, "lacks 1 vectors"),
