@@ -7,7 +7,9 @@ densetap tap supply ripple rejection testbench
 * ripple of every slice's p-side units (ripple_units.txt), and each code's
 * operating point writes the small-signal values of the slices' first units
 * (ripple_gm.txt, sign, magnitude, then gm_n ids_n gds_n gmb_n gm_p ids_p gds_p
-* for slices 0 to 5).
+* for slices 0 to 5). The gate networks' own figures go to ripple_gate.txt (each
+* code's gate drive a_n and a_p at 1.95 GHz, the p side's RN and RP and the b0
+* tails' gm and gds), and the bias lines' and gates' ripple to ripple_lines.txt.
 
 .param vdd=1.2
 
@@ -76,6 +78,13 @@ foreach code 0 1 2 4 8 16 32 63 100 163
     set units = "$units $&gm_n $&ids_n $&gds_n $&gmb_n $&gm_p $&ids_p $&gds_p"
   end
   echo "$sgn $mag$units" >> ripple_gm.txt
+  let r_n = @n.xtap.xrnp.nr1[r_ac]
+  let r_p = @n.xtap.xrpp.nr1[r_ac]
+  let gm_tn = @n.xtap.xmtn0.nsg13_lv_nmos[gm]
+  let gds_tn = @n.xtap.xmtn0.nsg13_lv_nmos[gds]
+  let gm_tp = @n.xtap.xmtp0.nsg13_lv_pmos[gm]
+  let gds_tp = @n.xtap.xmtp0.nsg13_lv_pmos[gds]
+  set bias = "$&r_n $&r_p $&gm_tn $&gds_tn $&gm_tp $&gds_tp"
 
   * in-band transconductance
   alter vin ac = 1
@@ -85,6 +94,13 @@ foreach code 0 1 2 4 8 16 32 63 100 163
   let code_sign = 0 * y + $sgn
   let code_magnitude = 0 * y + $mag
   wrdata ripple_signal.txt y code_sign code_magnitude
+  let a_n = (v(xtap.gn_p) - v(xtap.gn_n)) / (v(nx_p) - v(nx_n))
+  let a_p = (v(xtap.gp_p) - v(xtap.gp_n)) / (v(nx_p) - v(nx_n))
+  let a_n_re = real(a_n)
+  let a_n_im = imag(a_n)
+  let a_p_re = real(a_p)
+  let a_p_im = imag(a_p)
+  echo "$sgn $mag $&a_n_re $&a_n_im $&a_p_re $&a_p_im $bias" >> ripple_gate.txt
 
   * supply transconductance to each output
   alter vin ac = 0
@@ -96,6 +112,16 @@ foreach code 0 1 2 4 8 16 32 63 100 163
   let code_sign = 0 * yd + $sgn
   let code_magnitude = 0 * yd + $mag
   wrdata ripple_supply.txt yd yp yn code_sign code_magnitude
+
+  * write the bias lines' and the p side's gate ripple
+  let line_n = v(xtap.vbn)
+  let line_p = v(xtap.vbpg)
+  let gate_n = v(xtap.gn_p)
+  let gate_p = v(xtap.gp_p)
+  let follower = v(nx_p)
+  let tail_n = v(xtap.vbnt)
+  let tail_p = v(xtap.vbpt)
+  wrdata ripple_lines.txt line_n line_p gate_n gate_p follower tail_n tail_p code_sign code_magnitude
 
   * write the units' terminal ripple
   foreach slice 0 1 2 3 4 5

@@ -189,6 +189,20 @@ def _gate(name, plus, minus, size, group):
     ]
 
 
+def unit_size(gain, bit, kind):
+    """Unit size of one slice. The small slices may take larger units of the same W/L, because their
+    mismatch sets the ripple figure of the low codes while the gm at a given current hardly moves."""
+    slices = gain.get("slice_units", {})
+    scaled = (slices.get(bit) or slices.get(str(bit)) or {}).get(kind)
+    return scaled if scaled else gain[f"unit_{kind}"]
+
+
+def _filtered(name, node, line, size, group):
+    """A bias line reached from its source node through a low-pass resistor into the line's bank, or the
+    source node itself when no resistor is given."""
+    return _chain(name, node, line, size, group) if size else []
+
+
 def gain_devices(point):
     gain = point["gain"]
     found = []
@@ -212,8 +226,8 @@ def gain_devices(point):
                 found.append(_mos(f"MUN{up}{position:02d}", "sg13_lv_nmos", "vss", "vss", "vss", "vss", gain["unit_n"], f"array_n_{side}"))
                 found.append(_mos(f"MUP{up}{position:02d}", "sg13_lv_pmos", "vdd", "vdd", "vdd", "vdd", gain["unit_p"], f"array_p_{side}"))
                 continue
-            found.append(_mos(f"MUN{up}{position:02d}", "sg13_lv_nmos", f"d{bit}_{side}", f"gn_{side}", f"tn{bit}", "vss", gain["unit_n"], f"array_n_{side}"))
-            found.append(_mos(f"MUP{up}{position:02d}", "sg13_lv_pmos", f"d{bit}_{side}", f"gp_{side}", f"tp{bit}", f"tp{bit}", gain["unit_p"], f"array_p_{side}"))
+            found.append(_mos(f"MUN{up}{position:02d}", "sg13_lv_nmos", f"d{bit}_{side}", f"gn_{side}", f"tn{bit}", "vss", unit_size(gain, bit, "n"), f"array_n_{side}"))
+            found.append(_mos(f"MUP{up}{position:02d}", "sg13_lv_pmos", f"d{bit}_{side}", f"gp_{side}", f"tp{bit}", f"tp{bit}", unit_size(gain, bit, "p"), f"array_p_{side}"))
 
         # Steering at the output. The inverter inverts, so sign 0 (non-inverting) takes the crossed gates, and an
         # off slice goes to its side's dump node.
@@ -226,9 +240,15 @@ def gain_devices(point):
 
     # slice tails, one NMOS to vss and one PMOS from vdd for the two sides of a slice
     group = "gain_tail"
+    shunt = gain.get("tail_shunt_p")
     for bit in range(BITS):
         found.append(_mos(f"MTN{bit}", "sg13_lv_nmos", f"tn{bit}", "vbnt", "vss", "vss", _times(gain["tail_n"], 2 ** bit), group))
         found.append(_mos(f"MTP{bit}", "sg13_lv_pmos", f"tp{bit}", "vbpt", "vdd", "vdd", _times(gain["tail_p"], 2 ** bit), group))
+
+        # The PMOS tail node is quiet above the gate lines' corner, so a capacitor to vss there takes the
+        # tail's own capacitive current from vdd away from the units.
+        if shunt and bit in shunt.get("slices", range(BITS)):
+            found.append(_mos(f"MCT{bit}", "sg13_lv_nmos", "vss", f"tp{bit}", "vss", "vss", _times(shunt, 2 ** bit), group))
 
     # Constant-gm reference of the gain stage. The PMOS diode is a low-voltage cascode whose cascode gate gpc
     # comes from its own branch, so that no offset drop sits in the reference branches. The NMOS diode is a plain
@@ -262,27 +282,36 @@ def gain_devices(point):
     # Tail lines. Cascoded copies of the reference feed a diode at the tails' current density, so that the
     # tails copy a current that does not move with vdd; the tails themselves see drains held by the gate lines.
     group = "gain_bias"
+    filters = gain.get("filters", {})
+    tail_n = "vbnt_d" if filters.get("tail_n") else "vbnt"
+    tail_p = "vbpt_d" if filters.get("tail_p") else "vbpt"
     found.append(_mos("MGP3", "sg13_lv_pmos", "gc1", "gpg", "vdd", "vdd", reference["core_p"], group))
-    found.append(_mos("MGPC3", "sg13_lv_pmos", "vbnt", "gpc", "gc1", "vdd", reference["cascode_p"], group))
-    found.append(_mos("MLN", "sg13_lv_nmos", "vbnt", "vbnt", "vss", "vss", gain["tail_n"], group))
-    found.append(_mos("MGNC3", "sg13_lv_nmos", "vbpt", "gnc", "gc2", "vss", reference["cascode_n"], group))
+    found.append(_mos("MGPC3", "sg13_lv_pmos", tail_n, "gpc", "gc1", "vdd", reference["cascode_p"], group))
+    found.append(_mos("MLN", "sg13_lv_nmos", tail_n, tail_n, "vss", "vss", gain["tail_n"], group))
+    found += _filtered("RFTN", tail_n, "vbnt", filters.get("tail_n"), group)
+    found.append(_mos("MGNC3", "sg13_lv_nmos", tail_p, "gnc", "gc2", "vss", reference["cascode_n"], group))
     found.append(_mos("MGN3", "sg13_lv_nmos", "gc2", "gng", "vss", "vss", reference["core_n"], group))
-    found.append(_mos("MLP", "sg13_lv_pmos", "vbpt", "vbpt", "vdd", "vdd", gain["tail_p"], group))
+    found.append(_mos("MLP", "sg13_lv_pmos", tail_p, tail_p, "vdd", "vdd", gain["tail_p"], group))
+    found += _filtered("RFTP", tail_p, "vbpt", filters.get("tail_p"), group)
 
     # Gate lines. A replica of one unit finger sits on an offset resistor, so that its source is at the tail
     # node's level. Only the replica's current comes from an uncascoded copy, because the line is within a few
     # hundred mV of the far rail at ss; a cascoded copy into the resistor carries the rest.
     replica = float(gain["replica_units"])
-    found.append(_mos("MGP4", "sg13_lv_pmos", "vbn", "gpg", "vdd", "vdd", reference["line_p"], group))
-    found.append(_mos("MRN", "sg13_lv_nmos", "vbn", "vbn", "yn", "vss", _times(gain["unit_n"], replica), group))
+    gate_n = "vbn_d" if filters.get("gate_n") else "vbn"
+    gate_p = "vbpg_d" if filters.get("gate_p") else "vbpg"
+    found.append(_mos("MGP4", "sg13_lv_pmos", gate_n, "gpg", "vdd", "vdd", reference["line_p"], group))
+    found.append(_mos("MRN", "sg13_lv_nmos", gate_n, gate_n, "yn", "vss", _times(gain["unit_n"], replica), group))
+    found += _filtered("RFGN", gate_n, "vbn", filters.get("gate_n"), group)
     found.append(_mos("MGP5", "sg13_lv_pmos", "gd1", "gpg", "vdd", "vdd", reference["core_p"], group))
     found.append(_mos("MGPC5", "sg13_lv_pmos", "yn", "gpc", "gd1", "vdd", reference["cascode_p"], group))
     found += _chain("RNO", "yn", "vss", gain["offset_n"], group)
     found += _chain("RPO", "vdd", "yp", gain["offset_p"], group)
-    found.append(_mos("MRP", "sg13_lv_pmos", "vbpg", "vbpg", "yp", "yp", _times(gain["unit_p"], replica), group))
+    found.append(_mos("MRP", "sg13_lv_pmos", gate_p, gate_p, "yp", "yp", _times(gain["unit_p"], replica), group))
     found.append(_mos("MGNC5", "sg13_lv_nmos", "yp", "gnc", "gd2", "vss", reference["cascode_n"], group))
     found.append(_mos("MGN5", "sg13_lv_nmos", "gd2", "gng", "vss", "vss", reference["core_n"], group))
-    found.append(_mos("MGN4", "sg13_lv_nmos", "vbpg", "gng", "vss", "vss", reference["line_n"], group))
+    found.append(_mos("MGN4", "sg13_lv_nmos", gate_p, "gng", "vss", "vss", reference["line_n"], group))
+    found += _filtered("RFGP", gate_p, "vbpg", filters.get("gate_p"), group)
 
     # Dump node, tied to both outputs through RD so that an off slice's drains sit at the receiver's level, and
     # reached from each side through RE, the receiver's own 25 ohm, so that they see the same impedance on or off.
@@ -307,10 +336,15 @@ def gain_devices(point):
     # Decoupling, NMOS lines to vss and PMOS lines to vdd. Each tail line's bank is sized to its diode's gm,
     # so that the two lines follow the reference with the same time constant.
     group = "gain_decap"
+    if gain.get("gate_bank_p", "vdd") == "vss":
+        gate_bank_p = ("MDGP", "sg13_lv_nmos", "vss", "vbpg", gain.get("decap_gate_p"))
+    else:
+        gate_bank_p = ("MDGP", "sg13_lv_pmos", "vdd", "vbpg", gain.get("decap_gate_p"))
     for name, model, rail, net, size in (("MDTN", "sg13_lv_nmos", "vss", "vbnt", gain["decap_tail_n"]), ("MDTP", "sg13_lv_pmos", "vdd", "vbpt", gain["decap_tail_p"]),
-                                         ("MDGN", "sg13_lv_nmos", "vss", "vbn", gain["decap_gate_n"]), ("MDGP", "sg13_lv_pmos", "vdd", "vbpg", gain["decap_gate_p"]),
+                                         ("MDGN", "sg13_lv_nmos", "vss", "vbn", gain.get("decap_gate_n")), gate_bank_p,
                                          ("MDD", "sg13_lv_nmos", "vss", "dump", gain["decap_dump"])):
-        found.append(_mos(name, model, rail, net, rail, rail, size, group))
+        if size:
+            found.append(_mos(name, model, rail, net, rail, rail, size, group))
     return found
 
 

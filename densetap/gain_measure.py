@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import design, mismatch, passive
 from .measure import SUPPLY_BAND_HZ, MeasureError, in_band, read_rows, report
 
 LOAD_OHM = 25
@@ -27,6 +28,9 @@ POWER_CODES = [(0, 0), (0, 63), (1, 63)]
 BIAS_CASES = ("full", "zero", "step")
 BIAS_ROLES = ("supply", "source", "unit", "steer", "tail")
 TAIL_CAPACITANCES = ("cjd", "cgdol", "cgd")
+LINE_NAMES = ("line_n", "line_p", "gate_n", "gate_p", "follower", "tail_n", "tail_p")
+GATE_COLUMNS = ("a_n_re", "a_n_im", "a_p_re", "a_p_im", "r_n", "r_p", "gm_tn", "gds_tn", "gm_tp", "gds_tp")
+TERM_NAMES = {"n": "NMOS units", "p": "PMOS units", "gate_n": "NMOS gate network", "gate_p": "PMOS gate network"}
 
 
 def label(code):
@@ -320,14 +324,81 @@ def slices(magnitude):
     return [bit for bit in range(BITS) if magnitude >> bit & 1]
 
 
+def slice_sigma(sigma, bit):
+    """A type's 1-sigma unit mismatch for one slice, from one value for every slice or a value per slice."""
+    return float(sigma[bit]) if np.ndim(sigma) else float(sigma)
+
+
 def sigma_terms(magnitude, ripple, operating, sigmas):
     """1-sigma differential ripple current of each device type over the sweep in A/V, the code's slices
-    added in quadrature, each slice of 2^k units with its own unit ripple current."""
+    added in quadrature, each slice of 2^k units with its own unit ripple current and its own mismatch."""
     currents = unit_currents(ripple, operating)
     terms = {}
     for kind in ("n", "p"):
-        power = sum(2 ** bit * (sigmas[kind] * np.abs(currents[kind][bit])) ** 2 for bit in slices(magnitude))
+        power = sum(2 ** bit * (slice_sigma(sigmas[kind], bit) * np.abs(currents[kind][bit])) ** 2 for bit in slices(magnitude))
         terms[kind] = np.sqrt(power)
+    return terms
+
+
+def slice_sigmas(operating, sizes, table):
+    """1-sigma gm mismatch between the two sides' units of every slice and type, from the mismatch table at the
+    unit's size and at its gm/ID in this run, so that each corner takes its own inversion level. The table is
+    swept at 27 C, and a cold corner's units run above its highest gm/ID. There the mismatch is carried on from
+    the table's top along the table's own log-log slope over its last two gm/ID steps, and at least in
+    proportion to gm/ID, as the threshold term grows in weak inversion."""
+    top, below = float(table.gm_id[-1]), float(table.gm_id[-3])
+    sigmas = {}
+    for kind in ("n", "p"):
+        gm, ids = operating[kind][0], operating[kind][1]
+        values = []
+        for bit in range(BITS):
+            size = sizes[kind][bit]
+            gm_id = gm[bit] / ids[bit]
+            at = min(gm_id, top)
+            try:
+                value = table.sigma(f"{kind}mos", float(size["l"]), float(size["w"]), at, figure="gm")
+                if gm_id > top:
+                    lower = table.sigma(f"{kind}mos", float(size["l"]), float(size["w"]), below, figure="gm")
+                    slope = max(1.0, math.log(value / lower) / math.log(top / below))
+                    value *= (gm_id / top) ** slope
+            except ValueError as error:
+                raise MeasureError(f"slice {bit} {kind.upper()}MOS unit {size['w']}/{size['l']} um at gm/ID {gm_id:.3g}: {error}") from None
+            values.append(value)
+        sigmas[kind] = np.array(values)
+    return sigmas
+
+
+def network_capacitance(drive, resistance):
+    """Coupling capacitance and the gate node's whole capacitance of one gate network, from its drive
+    a = j w R Cc / (1 + j w R Ct) at 1.95 GHz and its bias resistor R."""
+    if drive == 0 or resistance <= 0:
+        raise MeasureError(f"a gate drive of {drive:.4g} with a bias resistor of {resistance:.4g} ohm is no high-pass")
+    inverse = 1 / drive
+    if inverse.imag >= 0:
+        raise MeasureError(f"the gate drive {drive:.4g} does not lead as a high-pass does")
+    omega = 2 * math.pi * CARRIER_HZ
+    coupling = -1 / (omega * resistance * inverse.imag)
+    total = coupling * inverse.real
+    if total < coupling:
+        raise MeasureError(f"the gate drive {drive:.4g} leaves the gate node less capacitance than its coupling capacitor")
+    return coupling, total
+
+
+def network_terms(magnitude, lines, gate, operating, deltas, frequency):
+    """1-sigma differential ripple current of each gate network's resistor and capacitor mismatch between the
+    two sides, in A/V over the sweep. A relative change d of one side's R moves its gate by
+    -d (v_line - v_gate) / (1 + j w R Ct), and one of its coupling capacitor by d j w R Cc (v_nx - v_gate) over
+    the same, and every unit of that side that is on turns it into current through its gm."""
+    omega = 2 * math.pi * np.asarray(frequency)
+    terms = {}
+    for kind in ("n", "p"):
+        resistance = gate["r"][kind]
+        coupling, total = network_capacitance(gate["a"][kind], resistance)
+        node = lines[f"gate_{kind}"]
+        sigma_r, sigma_c = deltas[kind]
+        shift = np.hypot(sigma_r * np.abs(lines[f"line_{kind}"] - node), sigma_c * omega * resistance * coupling * np.abs(lines["follower"] - node))
+        shift = shift / np.abs(1 + 1j * omega * resistance * total)
+        terms[kind] = shift * sum(2 ** bit * operating[kind][0][bit] for bit in slices(magnitude))
     return terms
 
 
@@ -346,13 +417,14 @@ def code_rejection(transconductance, frequency, total, terms):
         raise MeasureError("the differential ripple is zero over the band, so the rejection has no level in dB")
     nominal_db = 20 * math.log10(transconductance / level[nominal_index])
 
-    # 3-sigma, NMOS and PMOS terms in quadrature
-    term_n, term_p = 3 * terms["n"][inside], 3 * terms["p"][inside]
-    noise = np.hypot(term_n, term_p)
+    # 3-sigma, every term in quadrature
+    scaled = {name: 3 * np.asarray(term)[inside] for name, term in terms.items()}
+    noise = np.sqrt(sum(term ** 2 for term in scaled.values()))
     sigma_index = int(np.argmax(noise))
     if noise[sigma_index] == 0:
         raise MeasureError("the units' ripple current is zero over the band, so the 3-sigma rejection has no level in dB")
     sigma_db = 20 * math.log10(transconductance / noise[sigma_index])
+    limiting = max(scaled, key=lambda name: scaled[name][sigma_index])
 
     nominal_decides = nominal_db <= sigma_db
     return {
@@ -361,23 +433,28 @@ def code_rejection(transconductance, frequency, total, terms):
         "nominal_hz": float(band[nominal_index]),
         "sigma_db": sigma_db,
         "sigma_hz": float(band[sigma_index]),
-        "term_n": float(term_n[sigma_index]),
-        "term_p": float(term_p[sigma_index]),
-        "limited_by": "NMOS" if term_n[sigma_index] >= term_p[sigma_index] else "PMOS",
+        **{f"term_{name}": float(term[sigma_index]) for name, term in scaled.items()},
+        "peaks": {name: (float(term.max()), float(band[int(np.argmax(term))])) for name, term in scaled.items()},
+        "limited_by": TERM_NAMES.get(limiting, limiting),
         "rejection_db": min(nominal_db, sigma_db),
         "decided_by": "nominal" if nominal_decides else "3-sigma",
         "worst_hz": float(band[nominal_index] if nominal_decides else band[sigma_index]),
     }
 
 
-def ripple_table(signal, frequency, supply, units, operating, sigmas, codes=RIPPLE_CODES):
-    """Rejection of every nonzero ripple-bench code, as a dict by code in bench order."""
+def ripple_table(signal, frequency, supply, units, operating, sigmas, codes=RIPPLE_CODES, networks=None):
+    """Rejection of every nonzero ripple-bench code, as a dict by code in bench order. sigmas holds each type's
+    unit mismatch, or a function of a code's operating point that gives it; networks, where given, is a function
+    of the code that gives the gate networks' mismatch terms."""
     table = {}
     for code in codes:
         sign, magnitude = code
         if magnitude == 0:
             continue
-        terms = sigma_terms(magnitude, units[code], operating[code], sigmas)
+        code_sigmas = sigmas(operating[code]) if callable(sigmas) else sigmas
+        terms = sigma_terms(magnitude, units[code], operating[code], code_sigmas)
+        if networks is not None:
+            terms.update({f"gate_{kind}": term for kind, term in networks(code).items()})
         try:
             table[code] = code_rejection(abs(signal[code] - signal[(sign, 0)]), frequency, supply[code][0], terms)
         except MeasureError as error:
@@ -419,6 +496,7 @@ def ripple_figures(table, change):
         "sigma_worst_freq_hz": table[sigma_worst]["sigma_hz"],
         "sigma_term_n_a_v": table[sigma_worst]["term_n"],
         "sigma_term_p_a_v": table[sigma_worst]["term_p"],
+        **{f"sigma_term_{name}_a_v": table[sigma_worst][f"term_{name}"] for name in ("gate_n", "gate_p") if f"term_{name}" in table[sigma_worst]},
         "array_ac_n_pct_v": change["n"],
         "array_ac_p_pct_v": change["p"],
     }
@@ -428,20 +506,128 @@ def ripple_figures(table, change):
     return figures
 
 
-def ripple(signal_path, supply_path, units_path, gm_path, sigma_n, sigma_p):
-    sigmas = parse_sigmas(sigma_n, sigma_p)
+def read_lines(path, frequency, codes=RIPPLE_CODES):
+    """Ripple of the gate lines, the p side's gates, its follower output and the tail lines, by code, each a
+    sweep in a dict by the names of LINE_NAMES."""
+    _, table = read_sweeps(path, len(LINE_NAMES), codes, frequency)
+    return {code: dict(zip(LINE_NAMES, vectors)) for code, vectors in table.items()}
+
+
+def read_gate(path, codes=RIPPLE_CODES):
+    """Each code's gate drive a_n and a_p at 1.95 GHz, the p side's RN and RP, and the b0 tails' gm and gds."""
+    table = {}
+    columns = 2 + len(GATE_COLUMNS)
+    for where, text in data_lines(path):
+        try:
+            values = [float(word) for word in text.split()]
+        except ValueError:
+            raise MeasureError(f"{where}: not a row of numbers: {text!r}") from None
+        if len(values) != columns:
+            raise MeasureError(f"{where}: expected {columns} columns, sign, magnitude, {', '.join(GATE_COLUMNS)}, found {len(values)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{where}: a value is not finite")
+        code = parse_code(values[0], values[1], where)
+        found = dict(zip(GATE_COLUMNS, values[2:]))
+        for name in ("r_n", "r_p", "gm_tn", "gm_tp"):
+            if found[name] <= 0:
+                raise MeasureError(f"{where}: {name} is {found[name]:.6g}, not positive")
+        for name in ("gds_tn", "gds_tp"):
+            if found[name] < 0:
+                raise MeasureError(f"{where}: {name} is {found[name]:.6g}, negative")
+        drives = {kind: complex(found[f"a_{kind}_re"], found[f"a_{kind}_im"]) for kind in ("n", "p")}
+        for kind, drive in drives.items():
+            if drive == 0:
+                raise MeasureError(f"{where}: the gate drive a_{kind} is zero")
+        if code in table:
+            raise MeasureError(f"{where}: code {label(code)} appears twice")
+        table[code] = {"a": drives, "r": {"n": found["r_n"], "p": found["r_p"]},
+                       "tail": {"n": (found["gm_tn"], found["gds_tn"]), "p": (found["gm_tp"], found["gds_tp"])}}
+    if not table:
+        raise MeasureError(f"{path}: the file holds no rows")
+    require_codes(path, table, codes)
+    return table
+
+
+def term_split(code, index, units, operating, lines, gate):
+    """Parts of the lowest on slice's unit ripple current of each type at one sweep point, in A/V, with the ripple
+    of the lines that feed it. The bench's vdd carries 1 V of AC, so a PMOS line's ripple across the device is
+    1 minus its own. The share of the b0 tail's gate line is gm_tail v_line / 2 for each unit."""
+    bit = slices(code[1])[0]
+    line = {name: complex(vector[index]) for name, vector in lines[code].items()}
+    gm_n, _, gds_n, gmb_n = operating[code]["n"]
+    gate_n, drain_n, bulk_n = units[code]["n"]
+    gm_p, _, gds_p = operating[code]["p"]
+    gate_p, drain_p = units[code]["p"]
+    split = {
+        "n": {"gm vgs": abs(gm_n[bit] * gate_n[bit][index]), "gmb vbs": abs(gmb_n[bit] * bulk_n[bit][index]),
+              "gds vds": abs(gds_n[bit] * drain_n[bit][index])},
+        "p": {"gm vsg": abs(gm_p[bit] * gate_p[bit][index]), "gds vsd": abs(gds_p[bit] * drain_p[bit][index])},
+    }
+    if bit == 0:
+        split["n"]["tail line"] = abs(gate[code]["tail"]["n"][0] * line["tail_n"]) / 2
+        split["p"]["tail line"] = abs(gate[code]["tail"]["p"][0] * (1 - line["tail_p"])) / 2
+    feeding = {
+        "n": {"vbn": abs(line["line_n"]), "vbnt": abs(line["tail_n"]), "nx": abs(line["follower"]), "gate": abs(line["gate_n"])},
+        "p": {"vdd-vbpg": abs(1 - line["line_p"]), "vdd-vbpt": abs(1 - line["tail_p"]), "nx": abs(line["follower"]), "gate": abs(line["gate_p"])},
+    }
+    return bit, split, feeding
+
+
+def unit_sizes(point):
+    return {kind: [design.unit_size(point["gain"], bit, kind) for bit in range(BITS)] for kind in ("n", "p")}
+
+
+def network_mismatch(point, table):
+    """1-sigma relative difference between the sides' bias resistors and coupling capacitors of each gate network."""
+    deltas = {}
+    for kind in ("n", "p"):
+        coupling = point["gain"][f"coupling_{kind}"]
+        try:
+            deltas[kind] = (table.resistor(coupling["r"]), table.capacitor(coupling["c"]))
+        except ValueError as error:
+            raise MeasureError(f"coupling_{kind}: {error}") from None
+    return deltas
+
+
+def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path, point, mismatch_table, passive_table, sigmas=None):
+    """Ripple figures of the bench's files. Without sigmas, each slice's unit mismatch comes from the mismatch
+    table at the unit's size and gm/ID at each code's operating point."""
     signal = read_signal(signal_path)
     frequency, supply = read_supply(supply_path)
     units = read_units(units_path, frequency)
     operating = read_gm(gm_path)
-    print(f"* {signal_path}, {supply_path}, {units_path}, {gm_path}: {len(RIPPLE_CODES)} codes, {frequency.size} points "
-          f"from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, 1-sigma unit gm mismatch {sigmas['n']:.4g} (NMOS) and {sigmas['p']:.4g} (PMOS)", flush=True)
+    lines = read_lines(lines_path, frequency)
+    gate = read_gate(gate_path)
+    deltas = network_mismatch(point, passive_table)
+    if sigmas is None:
+        sizes = unit_sizes(point)
+        sigmas = lambda values: slice_sigmas(values, sizes, mismatch_table)  # noqa: E731
+    print(f"* {signal_path}, {supply_path}, {units_path}, {gm_path}, {lines_path}, {gate_path}: {len(RIPPLE_CODES)} codes, {frequency.size} points "
+          f"from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz; 1-sigma pair mismatch of RN {deltas['n'][0]:.4g}, CN {deltas['n'][1]:.4g}, "
+          f"RP {deltas['p'][0]:.4g}, CP {deltas['p'][1]:.4g}", flush=True)
 
-    table = ripple_table(signal, frequency, supply, units, operating, sigmas)
+    networks = lambda code: network_terms(code[1], lines[code], gate[code], operating[code], deltas, frequency)  # noqa: E731
+    table = ripple_table(signal, frequency, supply, units, operating, sigmas, networks=networks)
     for code, row in table.items():
+        code_sigmas = sigmas(operating[code]) if callable(sigmas) else sigmas
+        low = slices(code[1])[0]
+        terms = ", ".join(f"{TERM_NAMES[name]} {row[f'term_{name}']:.3g}" for name in TERM_NAMES)
         print(f"* {label(code)}: nominal {row['nominal_db']:.2f} dB at {row['nominal_hz']:.4g} Hz, "
-              f"3-sigma {row['sigma_db']:.2f} dB at {row['sigma_hz']:.4g} Hz (NMOS {row['term_n']:.3g} A/V, PMOS {row['term_p']:.3g} A/V, "
-              f"{row['limited_by']} limits), {row['decided_by']} decides", flush=True)
+              f"3-sigma {row['sigma_db']:.2f} dB at {row['sigma_hz']:.4g} Hz ({terms} A/V, {row['limited_by']} limit), "
+              f"{row['decided_by']} decides; unit sigma of slice {low} {slice_sigma(code_sigmas['n'], low):.3g} (NMOS) "
+              f"and {slice_sigma(code_sigmas['p'], low):.3g} (PMOS)", flush=True)
+
+    # split the worst code's unit terms at each one's own peak
+    worst = min(table, key=lambda code: table[code]["sigma_db"])
+    inside = np.flatnonzero(in_band(frequency, SUPPLY_BAND_HZ))
+    for name, (value, where) in table[worst]["peaks"].items():
+        print(f"* {label(worst)}: {TERM_NAMES[name]} peaks at {value:.3g} A/V at {where:.4g} Hz", flush=True)
+    for kind in ("n", "p"):
+        index = int(inside[np.argmin(np.abs(frequency[inside] - table[worst]["peaks"][kind][1]))])
+        bit, split, feeding = term_split(worst, index, units, operating, lines, gate)
+        parts = ", ".join(f"{name} {value:.3g}" for name, value in split[kind].items())
+        ripples = ", ".join(f"{name} {value:.3g}" for name, value in feeding[kind].items())
+        print(f"* {label(worst)} {kind.upper()}MOS unit of slice {bit} at {frequency[index]:.4g} Hz: {parts} A/V; ripple {ripples} V/V", flush=True)
 
     change = array_change(frequency, units[FULL_CODE], operating[FULL_CODE])
     print(f"* array current at {ARRAY_HZ:.4g} Hz and code +63: NMOS {change['n']:.3g} %/V, PMOS {change['p']:.3g} %/V", flush=True)
@@ -629,6 +815,20 @@ def power(path):
     return {"power_mw": milliwatts[worst], "power_code": signed(worst)}
 
 
+def load_point(path):
+    try:
+        return design.load(path)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"design point {path}: {error}") from None
+
+
+def load_table(module, path):
+    try:
+        return module.load(path)
+    except (OSError, ValueError) as error:
+        raise MeasureError(str(error)) from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m densetap.gain_measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -639,8 +839,11 @@ def main(argv=None):
     ripple_parser.add_argument("supply_file")
     ripple_parser.add_argument("units_file")
     ripple_parser.add_argument("gm_file")
-    ripple_parser.add_argument("--sigma-n", required=True, help="1-sigma relative gm difference between the two sides' NMOS units")
-    ripple_parser.add_argument("--sigma-p", required=True, help="1-sigma relative gm difference between the two sides' PMOS units")
+    ripple_parser.add_argument("lines_file")
+    ripple_parser.add_argument("gate_file")
+    ripple_parser.add_argument("--design", default=str(design.DESIGN), help="design point whose unit sizes and gate networks the figure takes")
+    ripple_parser.add_argument("--mismatch", default=str(mismatch.TABLE), help="MOS pair mismatch table")
+    ripple_parser.add_argument("--passive", default=str(passive.TABLE), help="resistor and capacitor pair mismatch table")
     bias_parser = commands.add_parser("bias", help="current source margins, steering drop, tail sensitivity and tail capacitance from the bias bench")
     bias_parser.add_argument("file")
     power_parser = commands.add_parser("power", help="largest power over the codes from the power bench")
@@ -648,7 +851,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     commands = {
         "codes": lambda: codes(args.file),
-        "ripple": lambda: ripple(args.signal_file, args.supply_file, args.units_file, args.gm_file, args.sigma_n, args.sigma_p),
+        "ripple": lambda: ripple(args.signal_file, args.supply_file, args.units_file, args.gm_file, args.lines_file, args.gate_file,
+                                 load_point(args.design), load_table(mismatch, args.mismatch), load_table(passive, args.passive)),
         "bias": lambda: bias(args.file),
         "power": lambda: power(args.file),
     }
