@@ -3,7 +3,8 @@ densetap tap gain code testbench
 * Every signed code at 100 MHz and at 1.95 GHz. The input is driven from the
 * 9 ohm differential source and each output is loaded by 25 ohm to 0.6 V, the
 * receiver input. Y is the differential output current, taken out of the tap,
-* over the differential input voltage.
+* over the differential input voltage, and H is the delay cell's own transfer
+* from the input to the follower outputs, against which the post judges the sign.
 
 .param vdd=1.2
 
@@ -39,7 +40,7 @@ Vb1 b1 0 dc 0
 Vb0 b0 0 dc 0
 
 * keep only what the loop reads, so that 128 operating points and their AC runs stay small
-.save v(vdd) v(in_p) v(in_n) i(vsense_p) i(vsense_n)
+.save v(vdd) v(in_p) v(in_n) v(nx_p) v(nx_n) i(vsense_p) i(vsense_n)
 
 .control
 * Loop variables are strings, because a vector lives only in the plot of the analysis that made it.
@@ -57,15 +58,20 @@ foreach sgn 0 1
     alter vb1 dc = $level * (floor($mag / 2) - 2 * floor($mag / 4))
     alter vb0 dc = $level * ($mag - 2 * floor($mag / 2))
 
-  * one operating point, both frequencies, written as wrdata would write them
+  * one operating point, Y and H at both frequencies, written as wrdata would write them
   ac lin 38 100meg 1.95g
   let y = (i(vsense_p) - i(vsense_n)) / (v(in_p) - v(in_n))
+  let h = (v(nx_p) - v(nx_n)) / (v(in_p) - v(in_n))
   let low_re = real(y[0])
   let low_im = imag(y[0])
+  let low_h_re = real(h[0])
+  let low_h_im = imag(h[0])
   let high_re = real(y[37])
   let high_im = imag(y[37])
-  echo "1e8 $&low_re $&low_im 1e8 $sgn 0 1e8 $mag 0" >> codes.txt
-  echo "1.95e9 $&high_re $&high_im 1.95e9 $sgn 0 1.95e9 $mag 0" >> codes.txt
+  let high_h_re = real(h[37])
+  let high_h_im = imag(h[37])
+  echo "1e8 $&low_re $&low_im 1e8 $&low_h_re $&low_h_im 1e8 $sgn 0 1e8 $mag 0" >> codes.txt
+  echo "1.95e9 $&high_re $&high_im 1.95e9 $&high_h_re $&high_h_im 1.95e9 $sgn 0 1.95e9 $mag 0" >> codes.txt
   echo "code sign $sgn magnitude $mag done"
  end
 end

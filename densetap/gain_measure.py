@@ -1,6 +1,7 @@
 """Gain-stage bench post-processing"""
 
 import argparse
+import cmath
 import math
 import re
 import sys
@@ -11,10 +12,13 @@ import numpy as np
 from .measure import SUPPLY_BAND_HZ, MeasureError, in_band, read_rows, report
 
 LOAD_OHM = 25
-SIGN_HZ = 1e8
+LOW_HZ = 1e8
 CARRIER_HZ = 1.95e9
 FREQUENCY_RTOL = 1e-6
-SIGN_WINDOW_DEG = 20
+# Y / H lags 23 degrees (ff_hot) to 63 degrees (ss_cold) on the schematic at 1.95 GHz, because each closed
+# transmission gate feeds its slice output's capacitance. The window keeps 12 degrees over that and 15 below quadrature.
+SIGN_WINDOW_DEG = 75
+CELL_SPREAD_DEG = 10
 BITS = 6
 FULL_SCALE = 2 ** BITS - 1
 FULL_CODE = (0, FULL_SCALE)
@@ -84,32 +88,86 @@ def require_codes(path, found, wanted, where=""):
         raise MeasureError(f"{path}: code {labels(extra)} is not expected")
 
 
-def read_codes(path):
-    """Y of every code at 100 MHz and at 1.95 GHz from the codes bench, each as a dict by code."""
-    at_sign, at_carrier = {}, {}
-    for number, frequency, (transfer, sign, magnitude) in read_rows(path, 3):
-        code = row_code(path, number, sign, magnitude)
-        if near(frequency, SIGN_HZ):
-            table = at_sign
-        elif near(frequency, CARRIER_HZ):
-            table = at_carrier
-        else:
-            raise MeasureError(f"{path}:{number}: frequency {frequency:.6g} Hz is neither {SIGN_HZ:.6g} nor {CARRIER_HZ:.6g} Hz")
-        if code in table:
-            raise MeasureError(f"{path}:{number}: code {label(code)} appears twice at {frequency:.6g} Hz")
-        table[code] = transfer
+def commented_rows(path, count):
+    """Rows of a wrdata-style file of `count` vectors, as (where, frequency, vectors), with blank lines and
+    comment lines that begin with '*' left out."""
+    rows = []
+    for where, text in data_lines(path):
+        try:
+            values = [float(word) for word in text.split()]
+        except ValueError:
+            raise MeasureError(f"{where}: not a row of numbers: {text!r}") from None
+        if len(values) != 3 * count:
+            raise MeasureError(f"{where}: expected {3 * count} columns, frequency, real and imaginary part of each of "
+                               f"{count} vectors, found {len(values)}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{where}: a value is not finite")
+        frequency = values[0]
+        for index in range(1, count):
+            if not math.isclose(values[3 * index], frequency, rel_tol=1e-9, abs_tol=0):
+                raise MeasureError(f"{where}: the frequency column of vector {index + 1} disagrees with the first")
+        rows.append((where, frequency, [complex(values[3 * index + 1], values[3 * index + 2]) for index in range(count)]))
+    if not rows:
+        raise MeasureError(f"{path}: the file holds no rows")
+    return rows
 
-    require_codes(path, at_sign, CODE_ORDER, f" at {SIGN_HZ:.6g} Hz")
-    require_codes(path, at_carrier, CODE_ORDER, f" at {CARRIER_HZ:.6g} Hz")
-    return at_sign, at_carrier
+
+def read_codes(path, codes=CODE_ORDER):
+    """Y and the delay cell's H of every code from the codes bench, as y[frequency][code] and h[frequency][code]
+    for the frequencies LOW_HZ and CARRIER_HZ."""
+    y = {LOW_HZ: {}, CARRIER_HZ: {}}
+    h = {LOW_HZ: {}, CARRIER_HZ: {}}
+    for where, frequency, (transfer, cell, sign, magnitude) in commented_rows(path, 4):
+        if sign.imag != 0 or magnitude.imag != 0:
+            raise MeasureError(f"{where}: the sign and magnitude columns must be real")
+        code = parse_code(sign.real, magnitude.real, where)
+        found = [target for target in y if near(frequency, target)]
+        if not found:
+            raise MeasureError(f"{where}: frequency {frequency:.6g} Hz is neither {LOW_HZ:.6g} nor {CARRIER_HZ:.6g} Hz")
+        target = found[0]
+        if code in y[target]:
+            raise MeasureError(f"{where}: code {label(code)} appears twice at {target:.6g} Hz")
+        if cell == 0:
+            raise MeasureError(f"{where}: H of code {label(code)} is zero, so its sign has no reference")
+        y[target][code] = transfer
+        h[target][code] = cell
+
+    for target in y:
+        require_codes(path, y[target], codes, f" at {target:.6g} Hz")
+        check_cell(path, h[target], target)
+    return y, h
 
 
-def absolute_sign(transfer):
-    """+1 or -1 when the phase lies within 20 degrees of 0 or 180 degrees, else 0 for undecided."""
-    # Leave a zero transfer undecided, because atan2 gives it a phase of 0, which would read positive.
+def check_cell(path, cell, frequency):
+    """Refuse an H whose phase lies more than CELL_SPREAD_DEG from the mean phase of every code's H."""
+    # The code moves the cell's delay by well under 1 ps, so a wider spread means the H column holds something else.
+    mean = sum(value / abs(value) for value in cell.values())
+    if mean == 0:
+        raise MeasureError(f"{path}: the phases of H at {frequency:.6g} Hz cancel, so H is not the cell's transfer")
+    for code, value in cell.items():
+        spread = abs(math.degrees(cmath.phase(value / mean)))
+        if spread > CELL_SPREAD_DEG:
+            raise MeasureError(f"{path}: H of code {label(code)} at {frequency:.6g} Hz lies {spread:.3g} degrees from the mean phase "
+                               f"of H, more than {CELL_SPREAD_DEG} degrees")
+
+
+def phase_to_cell(transfer, cell):
+    """Phase of Y / H in degrees, from -180 to 180."""
+    return math.degrees(cmath.phase(transfer / cell))
+
+
+def stray(transfer, cell):
+    """Distance in degrees of the phase of Y / H from the nearer of 0 and 180 degrees."""
+    phase = abs(phase_to_cell(transfer, cell))
+    return min(phase, 180 - phase)
+
+
+def absolute_sign(transfer, cell):
+    """+1 or -1 when the phase of Y / H lies within SIGN_WINDOW_DEG of 0 or 180 degrees, else 0 for undecided."""
+    # Leave a zero transfer undecided, because it has a phase of 0, which would read positive.
     if transfer == 0:
         return 0
-    phase = abs(math.degrees(math.atan2(transfer.imag, transfer.real)))
+    phase = abs(phase_to_cell(transfer, cell))
     if phase <= SIGN_WINDOW_DEG:
         return 1
     if phase >= 180 - SIGN_WINDOW_DEG:
@@ -117,19 +175,28 @@ def absolute_sign(transfer):
     return 0
 
 
-def sign_check(at_sign):
+def sign_check(y, h, codes=CODE_ORDER):
     """Nonzero codes whose sign is undecided and those whose sign differs from the sign bit, undecided ones included."""
     undecided, wrong = [], []
-    for code in CODE_ORDER:
+    for code in codes:
         sign, magnitude = code
         if magnitude == 0:
             continue
-        reading = absolute_sign(at_sign[code])
+        reading = absolute_sign(y[code], h[code])
         if reading == 0:
             undecided.append(code)
         if reading != (-1 if sign else 1):
             wrong.append(code)
     return undecided, wrong
+
+
+def largest_stray(y, h, codes=CODE_ORDER):
+    """Nonzero code whose Y / H strays furthest from the real axis, and that stray in degrees."""
+    nonzero = [code for code in codes if code[1] != 0 and y[code] != 0]
+    if not nonzero:
+        raise MeasureError("no nonzero code with a nonzero Y to judge")
+    worst = max(nonzero, key=lambda code: stray(y[code], h[code]))
+    return worst, stray(y[worst], h[worst])
 
 
 def signed_gain(at_carrier, orientation):
@@ -153,22 +220,28 @@ def failing_steps(gain):
 
 
 def codes(path):
-    at_sign, at_carrier = read_codes(path)
-    print(f"* {path}: 128 codes at {SIGN_HZ:.6g} and {CARRIER_HZ:.6g} Hz", flush=True)
+    y, h = read_codes(path)
+    at_carrier = y[CARRIER_HZ]
+    print(f"* {path}: 128 codes at {LOW_HZ:.6g} and {CARRIER_HZ:.6g} Hz, signs judged on Y / H at {CARRIER_HZ:.6g} Hz", flush=True)
 
-    # judge the signs at 100 MHz
-    undecided, wrong = sign_check(at_sign)
+    # judge the signs against the cell at 1.95 GHz
+    undecided, wrong = sign_check(at_carrier, h[CARRIER_HZ])
     if undecided:
-        print(f"* undecided sign at {SIGN_HZ:.6g} Hz, counted wrong: {labels(undecided, 16)}", flush=True)
+        print(f"* undecided sign at {CARRIER_HZ:.6g} Hz, counted wrong: {labels(undecided, 16)}", flush=True)
     if wrong:
         print(f"* wrong sign: {labels(wrong, 16)}", flush=True)
-    orientation = absolute_sign(at_sign[(0, FULL_SCALE)])
+    worst, largest = largest_stray(at_carrier, h[CARRIER_HZ])
+    print(f"* Y / H strays at most {largest:.3g} degrees from the real axis at {CARRIER_HZ:.6g} Hz, at code {label(worst)} "
+          f"({phase_to_cell(at_carrier[worst], h[CARRIER_HZ][worst]):.4g} degrees), against a window of {SIGN_WINDOW_DEG} degrees", flush=True)
+    low_worst, low_largest = largest_stray(y[LOW_HZ], h[LOW_HZ])
+    print(f"* at {LOW_HZ:.6g} Hz, not judged, Y / H strays at most {low_largest:.3g} degrees, at code {label(low_worst)}", flush=True)
+    orientation = absolute_sign(at_carrier[FULL_CODE], h[CARRIER_HZ][FULL_CODE])
     if orientation == 0:
-        raise MeasureError(f"the sign of +63 is undecided at {SIGN_HZ:.6g} Hz, so no gain can be projected")
+        raise MeasureError(f"the sign of +63 is undecided at {CARRIER_HZ:.6g} Hz, so no gain can be projected")
 
     # project the gain at 1.95 GHz
     gain = signed_gain(at_carrier, orientation)
-    lsb = abs(at_carrier[(0, FULL_SCALE)]) / FULL_SCALE
+    lsb = abs(at_carrier[FULL_CODE]) / FULL_SCALE
     print(f"* +63 reads {'positive' if orientation > 0 else 'negative'}, one LSB is {lsb * 1e6:.4g} uA/V at {CARRIER_HZ:.6g} Hz", flush=True)
 
     # find the steps that do not rise
@@ -184,10 +257,11 @@ def codes(path):
     leak = max(abs(at_carrier[(0, 0)]), abs(at_carrier[(1, 0)]))
     return {
         "wrong_sign_codes": len(wrong),
+        "sign_phase_max_deg": largest,
         "nonmonotonic_steps": len(steps),
         "worst_step_code": worst_step,
         "zero_leak_lsb": leak / lsb,
-        "gain_fs_db": 20 * math.log10(LOAD_OHM * abs(at_carrier[(0, FULL_SCALE)])),
+        "gain_fs_db": 20 * math.log10(LOAD_OHM * abs(at_carrier[FULL_CODE])),
     }
 
 

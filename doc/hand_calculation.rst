@@ -1081,6 +1081,65 @@ low, the dump gates close. ``tests/test_gain_stage.py`` settles the logic at swi
 from the device list and checks that exactly one gate closes for each slice, side, sign
 and bit, and that no device but CN and CP touches the follower outputs.
 
+Sign at the carrier
+~~~~~~~~~~~~~~~~~~~
+
+The codes bench judges the sign of every code in band, at 1.95 GHz, against the delay
+cell's own phase. It writes Y, the output current over the input voltage, and H, the
+cell's transfer from the input to the follower outputs, and the post takes the phase of
+Y / H. A code reads positive within 75 degrees of 0, negative within 75 degrees of 180,
+and undecided otherwise, which counts as a wrong sign. The gates' bias corner enters only
+through its lead at 1.95 GHz, which is under 9 degrees for a corner of 300 MHz, whereas at
+100 MHz such a corner would turn every code by 60 to 80 degrees.
+
+On the schematic Y / H lags by 23 to 63 degrees, because each closed transmission gate
+feeds the capacitance of its slice output. The post prints the largest distance from the
+axis over the nonzero codes as ``sign_phase_max_deg`` (row sign_phase). The table gives it
+from ``signoff sim signoff/tap_whole.toml codes --schematic --samples 0`` at every corner on
+this release's design point, and every code reads its sign right. In 10 Monte Carlo samples
+at tt (``--samples 10``) every sign reads right and the stray lies between 44.0 and 44.8
+degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - sf
+     - fs
+   * - Largest stray of Y / H (degrees)
+     - 44.3
+     - 51.7
+     - 63.1
+     - 38.9
+     - 37.2
+     - 42.7
+     - 45.9
+   * - Code
+     - +63
+     - -63
+     - -1
+     - -63
+     - +63
+     - +63
+     - -63
+
+The window is 12 degrees wider than the stray at ss_cold and 15 degrees short of
+quadrature. Note that the layout will add wiring and well capacitance to the slice
+outputs, which moves the stray towards the window (Design review, finding V4).
+
+You can check the phase at tt and code +1 by hand. RN and RP (268 kohm) with CN and CP and
+the units' gates lead by under 0.1 degree. The closed gate of slice 0 has 1.89 kohm, and
+the slice output holds 21.2 fF from the units' drains and the three gates' source side, so
+it lags by atan(omega (1890 + 25) ohm 21.2 fF) = 26.4 degrees. The output node holds 351 fF
+of gate drains into the 25 ohm load and lags by 6.1 degrees. The unit inverts and sign 0
+crosses the wires, so Y / H should be positive at -32.5 degrees, and the bench reads -35.5
+degrees (``tests/test_gain_stage.py``, with the op values at tt).
+
 Gate drive
 ~~~~~~~~~~
 
@@ -1353,8 +1412,11 @@ gain stage's layout before they become ``[[fault]]`` entries of the sign-off, an
 ``tests/test_gain_faults.py`` runs each on a patched copy of the whole tap's schematic at tt.
 
 ``sign_switch_swapped.patch`` exchanges the gate lines of the straight and crossed steering
-gates. Every nonzero code then has the wrong sign: the codes bench reads −9.53 µS at +1 and
-−596 µS at +63 at 100 MHz, and +9.53 µS and +596 µS at −1 and −63.
+gates. Every nonzero code then has the wrong sign: at tt and 1.95 GHz Y / H reads 144.5
+degrees at +1 and 135.7 degrees at +63, and −35.5 and −44.3 degrees at −1 and −63, on the
+codes bench cut to magnitudes 1, 2, 31, 32 and 63 with both signs
+(``tests/test_gain_faults.py``). The same test runs the clean schematic at ff_hot and
+ss_cold, where every one of these codes reads right.
 
 ``pmos_narrowed.patch`` draws the p side's b0 PMOS at the kit's least width, 0.15 um in one
 finger, against 1.2 um on the n side. In weak inversion the shared tail's current then

@@ -5,6 +5,7 @@ import math
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -15,6 +16,9 @@ from test_benches import NODESET, WELLS, header, simulate, nodeset, wells  # noq
 ROOT = Path(__file__).resolve().parent.parent
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
 SIGMAS = {"n": 0.232, "p": 0.107}
+CORNERS = {corner["name"]: corner for corner in tomllib.loads((ROOT / "signoff" / "tap.limits.toml").read_text())["corner"]}
+SIGN_MAGNITUDES = (1, 2, 31, 32, 63)
+SIGN_CODES = [(sign, magnitude) for sign in (0, 1) for magnitude in SIGN_MAGNITUDES]
 
 
 def patched_design(tmp_path, patch):
@@ -32,14 +36,14 @@ def patched_design(tmp_path, patch):
     return module
 
 
-def run_bench(tmp_path, module, bench, wells, nodeset, cut=()):
+def run_bench(tmp_path, module, bench, wells, nodeset, cut=(), corner=TT):
     body = (ROOT / "benches" / f"{bench}.sp").read_text().replace(WELLS, str(wells)).replace(NODESET, str(nodeset))
-    for old, new in cut:
+    for old, new in [*cut, (".param vdd=1.2", f".param vdd={corner['vdd']}")]:
         assert old in body, f"{bench}.sp holds no line {old!r}"
         body = body.replace(old, new)
     lines = body.splitlines()
     point = module.load()
-    return simulate(tmp_path / bench, bench, [lines[0], *header(TT), module.spice(point, whole=True).strip(), *lines[1:]])
+    return simulate(tmp_path / bench, bench, [lines[0], *header(corner), module.spice(point, whole=True).strip(), *lines[1:]])
 
 
 def test_patches_say_they_are_deliberate():
@@ -49,17 +53,36 @@ def test_patches_say_they_are_deliberate():
         assert first.startswith("Deliberate test bug")
 
 
+def judged_signs(tmp_path, patch, corner, wells, nodeset):
+    """Signs that the codes post judges at 1.95 GHz on the codes bench cut to SIGN_CODES, as (wrong, undecided, strays)."""
+    module = patched_design(tmp_path, patch)
+    magnitudes = " ".join(str(magnitude) for magnitude in range(64))
+    cut = " ".join(str(magnitude) for magnitude in SIGN_MAGNITUDES)
+    run_bench(tmp_path, module, "codes", wells, nodeset, [(f" foreach mag {magnitudes}", f" foreach mag {cut}")], corner)
+    y, h = gain_measure.read_codes(tmp_path / "codes" / "codes.txt", SIGN_CODES)
+    carrier = gain_measure.CARRIER_HZ
+    undecided, wrong = gain_measure.sign_check(y[carrier], h[carrier], SIGN_CODES)
+    strays = {}
+    for code in SIGN_CODES:
+        phase = gain_measure.phase_to_cell(y[carrier][code], h[carrier][code])
+        strays[code] = gain_measure.stray(y[carrier][code], h[carrier][code])
+        print(f"{corner['name']} {patch or 'clean'}: code {gain_measure.label(code)} Y / H {phase:.1f} deg, "
+              f"{'wrong' if code in wrong else 'right'}")
+    return wrong, undecided, strays
+
+
+@pytest.mark.parametrize("name", ["ff_hot", "ss_cold"])
+def test_clean_signs_at_the_corners(wells, nodeset, tmp_path, name):
+    wrong, undecided, strays = judged_signs(tmp_path, None, CORNERS[name], wells, nodeset)
+    print(f"{name}: largest stray {max(strays.values()):.1f} deg against the {gain_measure.SIGN_WINDOW_DEG} deg window")
+    assert not undecided
+    assert not wrong
+
+
 def test_swapped_sign_sets_invert_every_code(wells, nodeset, tmp_path):
-    module = patched_design(tmp_path, "sign_switch_swapped.patch")
-    mags = " ".join(str(magnitude) for magnitude in range(64))
-    run_bench(tmp_path, module, "codes", wells, nodeset, [(f" foreach mag {mags}", " foreach mag 1 63")])
-    rows = [[float(word) for word in line.split()] for line in (tmp_path / "codes" / "codes.txt").read_text().splitlines() if line.strip()]
-    low = [row for row in rows if row[0] == pytest.approx(1e8)]
-    for row in low:
-        code = ("-" if row[4] else "+") + f"{row[7]:.0f}"
-        print(f"code {code} at 100 MHz: {row[1] * 1e6:+.2f} uS")
-        assert (row[1] > 0) == bool(row[4]), f"code {code} kept its sign under the swapped sets"
-    assert len(low) == 4
+    wrong, undecided, _ = judged_signs(tmp_path, "sign_switch_swapped.patch", TT, wells, nodeset)
+    assert not undecided
+    assert wrong == SIGN_CODES, "a code kept its sign under the swapped sets"
 
 
 def tail_admittance(tmp_path, module):

@@ -19,27 +19,42 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 UNIT = 40e-6
-SIGN_PHASE = math.radians(3)
-CARRIER_PHASE = math.radians(-35)
 CODES = gain_measure.CODE_ORDER
+LOW, CARRIER = gain_measure.LOW_HZ, gain_measure.CARRIER_HZ
+WINDOW = gain_measure.SIGN_WINDOW_DEG
+SPREAD = gain_measure.CELL_SPREAD_DEG
+
+# The cell's own phase is far from 0, so a sign judged on Y alone would be wrong. At 100 MHz Y / H leads by 70
+# degrees, as a gate corner of a few hundred MHz would make it, which must not count.
+CELL = {LOW: 0.15 * cmath.exp(-0.1j), CARRIER: 0.14 * cmath.exp(1j * math.radians(-125))}
+STRAY = {LOW: 70, CARRIER: 3}
 
 
 def code(text):
     return (1 if text.startswith("-") else 0, int(text[1:]))
 
 
+def turn(degrees):
+    return cmath.exp(1j * math.radians(degrees))
+
+
+def along(frequency, degrees=0):
+    """Unit phasor of the cell's own phase at the frequency, turned by the tap's stray and the given degrees."""
+    return CELL[frequency] / abs(CELL[frequency]) * turn(STRAY[frequency] + degrees)
+
+
 def ideal_tap(unit=UNIT, polarity=1, leak=0.3, leak_angle=60):
-    """Y at 100 MHz and at 1.95 GHz of a binary tap, with a leak in LSB at both zero codes."""
-    at_sign, at_carrier = {}, {}
-    for sign, magnitude in CODES:
-        if magnitude == 0:
-            at_sign[(sign, 0)] = leak * unit * cmath.exp(1j * (SIGN_PHASE + math.radians(leak_angle)))
-            at_carrier[(sign, 0)] = leak * unit * cmath.exp(1j * (CARRIER_PHASE + math.radians(leak_angle)))
-            continue
-        value = polarity * (-1 if sign else 1) * magnitude * unit
-        at_sign[(sign, magnitude)] = value * cmath.exp(1j * SIGN_PHASE)
-        at_carrier[(sign, magnitude)] = value * cmath.exp(1j * CARRIER_PHASE)
-    return at_sign, at_carrier
+    """Y and H at 100 MHz and at 1.95 GHz of a binary tap, with a leak in LSB at both zero codes."""
+    y = {LOW: {}, CARRIER: {}}
+    h = {LOW: {}, CARRIER: {}}
+    for frequency in y:
+        for sign, magnitude in CODES:
+            h[frequency][(sign, magnitude)] = CELL[frequency]
+            if magnitude == 0:
+                y[frequency][(sign, 0)] = leak * unit * along(frequency, leak_angle)
+            else:
+                y[frequency][(sign, magnitude)] = polarity * (-1 if sign else 1) * magnitude * unit * along(frequency)
+    return y, h
 
 
 def wrdata_row(frequency, vectors, sign, magnitude):
@@ -50,88 +65,163 @@ def wrdata_row(frequency, vectors, sign, magnitude):
     return " ".join(f"{value: .16e}" for value in values)
 
 
-def write_codes(path, at_sign, at_carrier, skip=(), extra=()):
+def codes_rows(y, h, skip=(), extra=(), digits=16):
     """Rows of both frequencies in a shuffled order, without the (code, frequency) pairs in skip."""
     rows = []
-    for frequency, table in ((1e8, at_sign), (1.95e9, at_carrier)):
+    for frequency in (LOW, CARRIER):
         for sign, magnitude in CODES:
             if ((sign, magnitude), frequency) not in skip:
-                rows.append(wrdata_row(frequency, [table[(sign, magnitude)]], sign, magnitude))
+                rows.append(wrdata_row(frequency, [y[frequency][(sign, magnitude)], h[frequency][(sign, magnitude)]], sign, magnitude))
     order = np.random.default_rng(7).permutation(len(rows))
     rows = [rows[index] for index in order] + list(extra)
-    path.write_text("\n".join(rows) + "\n")
+    if digits != 16:
+        rows = [" ".join(f"{float(word): .{digits}e}" for word in row.split()) for row in rows]
+    return rows
+
+
+def write_codes(path, y, h, **options):
+    path.write_text("\n".join(codes_rows(y, h, **options)) + "\n")
     return path
 
 
-def run_codes(tmp_path, at_sign, at_carrier, **options):
-    return gain_measure.codes(write_codes(tmp_path / "codes.txt", at_sign, at_carrier, **options))
+def run_codes(tmp_path, y, h, **options):
+    return gain_measure.codes(write_codes(tmp_path / "codes.txt", y, h, **options))
+
+
+def case_files():
+    """Text of the committed codes cases: the ideal tap at 9 digits, the same with a garbled row, and without -17
+    at 1.95 GHz."""
+    y, h = ideal_tap()
+    title = "* Ideal binary tap at 9 digits{}, written by case_files() of tests/test_gain_measure.py; run that file as a script to write it again"
+    ideal = codes_rows(y, h, digits=9)
+    garbled = list(ideal)
+    garbled[80] = garbled[80].replace("e-0", "x-0", 1)
+    missing = codes_rows(y, h, skip=(((1, 17), CARRIER),), digits=9)
+    texts = {}
+    for name, rows, what in (("gain_codes_ideal.txt", ideal, ""), ("gain_codes_garbled.txt", garbled, " with row 81 garbled"),
+                             ("gain_codes_missing.txt", missing, " without -17 at 1.95 GHz")):
+        texts[name] = "\n".join([title.format(what), *rows]) + "\n"
+    return texts
 
 
 # codes bench
 
 def test_ideal_tap_reads_clean(tmp_path):
-    print("an ideal binary tap with a 0.3 LSB leak at code 0 reads no faults and -24.01 dB at full scale")
+    print("an ideal binary tap with a 0.3 LSB leak at code 0 and Y / H 3 degrees off the axis reads no faults and -24.01 dB at full scale")
     figures = run_codes(tmp_path, *ideal_tap())
     hand = 20 * math.log10(25 * 63 * 40e-6)
     assert hand == pytest.approx(-24.013, abs=1e-3)
     assert figures["wrong_sign_codes"] == 0
+    assert figures["sign_phase_max_deg"] == pytest.approx(3, abs=1e-9)
     assert figures["nonmonotonic_steps"] == 0
     assert figures["worst_step_code"] == 0
     assert figures["zero_leak_lsb"] == pytest.approx(0.3, rel=1e-9)
     assert figures["gain_fs_db"] == pytest.approx(hand, abs=1e-9)
 
 
+def test_sign_is_judged_against_the_cell(tmp_path):
+    print("the same Y against an H of phase 0 instead of -125 degrees reads every nonzero code with the wrong sign")
+    y, h = ideal_tap()
+    h[CARRIER] = {key: abs(value) + 0j for key, value in h[CARRIER].items()}
+    undecided, wrong = gain_measure.sign_check(y[CARRIER], h[CARRIER])
+    assert not undecided
+    assert len(wrong) == 126
+    assert run_codes(tmp_path, y, h)["wrong_sign_codes"] == 126
+
+
+def test_committed_cases_match_their_generator():
+    print("tests/cases/gain_codes_ideal.txt, _garbled.txt and _missing.txt are what case_files() writes")
+    for name, text in case_files().items():
+        assert (CASES / name).read_text() == text, f"{name} differs from case_files(), run tests/test_gain_measure.py to write it again"
+
+
 def test_committed_ideal_case_reads_clean():
     print("tests/cases/gain_codes_ideal.txt, written at 9 digits, reads the same figures")
     figures = gain_measure.codes(CASES / "gain_codes_ideal.txt")
     assert figures["wrong_sign_codes"] == 0
+    assert figures["sign_phase_max_deg"] == pytest.approx(3, abs=1e-6)
     assert figures["nonmonotonic_steps"] == 0
     assert figures["zero_leak_lsb"] == pytest.approx(0.3, rel=1e-6)
     assert figures["gain_fs_db"] == pytest.approx(-24.013, abs=1e-3)
 
 
 def test_swapped_sign_bit_makes_every_nonzero_code_wrong(tmp_path):
-    print("a tap with the sign bit swapped reads all 126 nonzero codes wrong")
-    assert run_codes(tmp_path, *ideal_tap(polarity=-1))["wrong_sign_codes"] == 126
+    print("a tap with the sign bit swapped reads all 126 nonzero codes wrong, with the same phase stray")
+    figures = run_codes(tmp_path, *ideal_tap(polarity=-1))
+    assert figures["wrong_sign_codes"] == 126
+    assert figures["sign_phase_max_deg"] == pytest.approx(3, abs=1e-9)
 
 
 def test_one_flipped_code_is_counted(tmp_path):
-    print("flipping +7 at 100 MHz reads one wrong sign and leaves the steps alone")
-    at_sign, at_carrier = ideal_tap()
-    at_sign[(0, 7)] = -at_sign[(0, 7)]
-    figures = run_codes(tmp_path, at_sign, at_carrier)
+    print("flipping +7 at 1.95 GHz reads one wrong sign and one step that falls into +7")
+    y, h = ideal_tap()
+    y[CARRIER][(0, 7)] = -y[CARRIER][(0, 7)]
+    figures = run_codes(tmp_path, y, h)
     assert figures["wrong_sign_codes"] == 1
-    assert figures["nonmonotonic_steps"] == 0
+    assert figures["nonmonotonic_steps"] == 1
+    assert figures["worst_step_code"] == 7
 
 
-@pytest.mark.parametrize("label, degrees, decided", [
-    ("+5", 19.5, True), ("+5", -19.5, True), ("+5", 20.5, False), ("+5", -20.5, False),
-    ("-5", 160.5, True), ("-5", -160.5, True), ("-5", 159.5, False), ("-5", -159.5, False),
+def test_low_frequency_rows_are_not_judged(tmp_path):
+    print("-9 turned to +9 at 100 MHz alone leaves the signs right")
+    y, h = ideal_tap()
+    y[LOW][(1, 9)] = -y[LOW][(1, 9)]
+    assert run_codes(tmp_path, y, h)["wrong_sign_codes"] == 0
+
+
+@pytest.mark.parametrize("label, offset, decided", [
+    ("+5", -0.5, True), ("+5", 0.5, False), ("-5", -0.5, True), ("-5", 0.5, False),
 ])
-def test_sign_window_of_20_degrees(tmp_path, label, degrees, decided):
+@pytest.mark.parametrize("side", [1, -1])
+def test_sign_window(tmp_path, label, offset, decided, side):
+    degrees = side * (WINDOW + offset) if label.startswith("+") else side * (180 - WINDOW - offset)
     outcome = "decided" if decided else "undecided and counted wrong"
-    print(f"code {label} at {degrees} degrees and 100 MHz is {outcome}")
-    at_sign, at_carrier = ideal_tap()
-    at_sign[code(label)] = 5 * UNIT * cmath.exp(1j * math.radians(degrees))
+    print(f"code {label} with Y / H at {degrees} degrees and 1.95 GHz, {offset:+} from the {WINDOW} degree window, is {outcome}")
+    y, h = ideal_tap()
+    y[CARRIER][code(label)] = 5 * UNIT * CELL[CARRIER] / abs(CELL[CARRIER]) * turn(degrees)
     expected = 1 if abs(degrees) < 90 else -1
-    assert gain_measure.absolute_sign(at_sign[code(label)]) == (expected if decided else 0)
-    assert run_codes(tmp_path, at_sign, at_carrier)["wrong_sign_codes"] == (0 if decided else 1)
+    assert gain_measure.absolute_sign(y[CARRIER][code(label)], h[CARRIER][code(label)]) == (expected if decided else 0)
+    figures = run_codes(tmp_path, y, h)
+    assert figures["wrong_sign_codes"] == (0 if decided else 1)
+    assert figures["sign_phase_max_deg"] == pytest.approx(WINDOW + offset)
+
+
+@pytest.mark.parametrize("first, second", [("+3", "-40"), ("-40", "+3")])
+def test_largest_of_two_strays_is_reported(tmp_path, capsys, first, second):
+    print(f"{first} at 8 degrees and {second} at 12 degrees off the axis read 12 degrees at {second}")
+    y, h = ideal_tap()
+    for label, degrees in ((first, 8), (second, 12)):
+        sign, magnitude = code(label)
+        y[CARRIER][(sign, magnitude)] = (-1 if sign else 1) * magnitude * UNIT * along(CARRIER, degrees - STRAY[CARRIER])
+    figures = run_codes(tmp_path, y, h)
+    assert figures["sign_phase_max_deg"] == pytest.approx(12)
+    assert f"at code {second} (" in capsys.readouterr().out
+    assert gain_measure.largest_stray(y[CARRIER], h[CARRIER])[0] == code(second)
+
+
+def test_stray_lagging_below_the_negative_axis(tmp_path):
+    print("-20 at -170 degrees strays 10 degrees, as much as at +170")
+    y, h = ideal_tap()
+    for degrees in (-170, 170):
+        y[CARRIER][(1, 20)] = 20 * UNIT * CELL[CARRIER] / abs(CELL[CARRIER]) * turn(degrees)
+        assert gain_measure.stray(y[CARRIER][(1, 20)], h[CARRIER][(1, 20)]) == pytest.approx(10)
+        assert run_codes(tmp_path, y, h)["sign_phase_max_deg"] == pytest.approx(10)
 
 
 def test_zero_transfer_has_no_sign(tmp_path):
-    print("a nonzero code whose Y is exactly zero at 100 MHz is undecided, not positive")
-    at_sign, at_carrier = ideal_tap()
-    at_sign[(0, 9)] = 0j
-    assert gain_measure.absolute_sign(0j) == 0
-    assert run_codes(tmp_path, at_sign, at_carrier)["wrong_sign_codes"] == 1
+    print("a nonzero code whose Y is exactly zero at 1.95 GHz is undecided, not positive")
+    y, h = ideal_tap()
+    y[CARRIER][(0, 9)] = 0j
+    assert gain_measure.absolute_sign(0j, CELL[CARRIER]) == 0
+    assert run_codes(tmp_path, y, h)["wrong_sign_codes"] == 1
 
 
 def test_undecided_full_scale_fails(tmp_path):
-    print("+63 at 45 degrees leaves no sign to project the gain on, which is refused")
-    at_sign, at_carrier = ideal_tap()
-    at_sign[(0, 63)] = 63 * UNIT * cmath.exp(1j * math.radians(45))
+    print("+63 at 90 degrees from H leaves no sign to project the gain on, which is refused")
+    y, h = ideal_tap()
+    y[CARRIER][(0, 63)] = 63 * UNIT * CELL[CARRIER] / abs(CELL[CARRIER]) * turn(90)
     with pytest.raises(MeasureError, match="sign of \\+63 is undecided"):
-        run_codes(tmp_path, at_sign, at_carrier)
+        run_codes(tmp_path, y, h)
 
 
 def test_negative_full_scale_turns_the_gain_over(tmp_path):
@@ -143,48 +233,52 @@ def test_negative_full_scale_turns_the_gain_over(tmp_path):
 
 def test_equal_neighbour_is_a_step(tmp_path):
     print("+10 with exactly the gain of +9 counts as one step that does not rise")
-    at_sign, at_carrier = ideal_tap()
-    at_carrier[(0, 10)] = at_carrier[(0, 9)]
-    figures = run_codes(tmp_path, at_sign, at_carrier)
+    y, h = ideal_tap()
+    y[CARRIER][(0, 10)] = y[CARRIER][(0, 9)]
+    figures = run_codes(tmp_path, y, h)
     assert figures["nonmonotonic_steps"] == 1
     assert figures["worst_step_code"] == 10
 
 
 def test_tiny_fall_is_a_step(tmp_path):
     print("+10 a part in 1e9 below +9 counts as one step")
-    at_sign, at_carrier = ideal_tap()
-    at_carrier[(0, 10)] = at_carrier[(0, 9)] * (1 - 1e-9)
-    figures = run_codes(tmp_path, at_sign, at_carrier)
+    y, h = ideal_tap()
+    y[CARRIER][(0, 10)] = y[CARRIER][(0, 9)] * (1 - 1e-9)
+    figures = run_codes(tmp_path, y, h)
     assert figures["nonmonotonic_steps"] == 1
     assert figures["worst_step_code"] == 10
 
 
 def test_fall_on_the_negative_side(tmp_path):
     print("-30 set to the gain of -32 falls one LSB from -31, one step at code -30")
-    at_sign, at_carrier = ideal_tap()
-    at_carrier[(1, 30)] = at_carrier[(1, 32)]
-    figures = run_codes(tmp_path, at_sign, at_carrier)
+    y, h = ideal_tap()
+    y[CARRIER][(1, 30)] = y[CARRIER][(1, 32)]
+    figures = run_codes(tmp_path, y, h)
     assert figures["nonmonotonic_steps"] == 1
     assert figures["worst_step_code"] == -30
 
 
-def test_largest_of_two_falls_is_reported(tmp_path):
-    print("falls of 1 LSB into +20 and 3 LSB into -40 give two steps, the worst at -40")
-    at_sign, at_carrier = ideal_tap()
-    at_carrier[(0, 20)] = at_carrier[(0, 18)]
-    at_carrier[(1, 40)] = at_carrier[(1, 44)]
-    figures = run_codes(tmp_path, at_sign, at_carrier)
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_of_two_falls_is_reported(tmp_path, reverse):
+    falls = [((0, 20), (0, 18)), ((1, 40), (1, 44))]
+    if reverse:
+        falls = [((1, 20), (1, 22)), ((0, 40), (0, 36))]
+    worst = -40 if not reverse else 40
+    print(f"falls of 1 LSB into {gain_measure.label(falls[0][0])} and 3 LSB into {gain_measure.label(falls[1][0])} give two steps, the worst at {worst:+d}")
+    y, h = ideal_tap()
+    for target, source in falls:
+        y[CARRIER][target] = y[CARRIER][source]
+    figures = run_codes(tmp_path, y, h)
     assert figures["nonmonotonic_steps"] == 2
-    assert figures["worst_step_code"] == -40
+    assert figures["worst_step_code"] == worst
 
 
 def test_fall_from_minus_zero_to_plus_zero_is_not_judged(tmp_path):
     print("-0 at +0.4 LSB and +0 at -0.4 LSB fall between the zero codes, which is not judged")
-    at_sign, at_carrier = ideal_tap()
-    along = cmath.exp(1j * CARRIER_PHASE)
-    at_carrier[(1, 0)] = 0.4 * UNIT * along
-    at_carrier[(0, 0)] = -0.4 * UNIT * along
-    figures = run_codes(tmp_path, at_sign, at_carrier)
+    y, h = ideal_tap()
+    y[CARRIER][(1, 0)] = 0.4 * UNIT * along(CARRIER)
+    y[CARRIER][(0, 0)] = -0.4 * UNIT * along(CARRIER)
+    figures = run_codes(tmp_path, y, h)
     assert figures["nonmonotonic_steps"] == 0
     assert figures["zero_leak_lsb"] == pytest.approx(0.4)
 
@@ -193,12 +287,55 @@ def test_fall_from_minus_zero_to_plus_zero_is_not_judged(tmp_path):
 @pytest.mark.parametrize("zero", ["+0", "-0"])
 def test_zero_leak_near_one_lsb(tmp_path, leak, zero):
     print(f"a leak of {leak} LSB at {zero}, in quadrature so the steps still rise, reads {leak} LSB")
-    at_sign, at_carrier = ideal_tap(leak=0.2, leak_angle=90)
-    at_carrier[code(zero)] = leak * UNIT * cmath.exp(1j * (CARRIER_PHASE + math.pi / 2))
-    figures = run_codes(tmp_path, at_sign, at_carrier)
+    y, h = ideal_tap(leak=0.2, leak_angle=90)
+    y[CARRIER][code(zero)] = leak * UNIT * along(CARRIER, 90)
+    figures = run_codes(tmp_path, y, h)
     assert figures["zero_leak_lsb"] == pytest.approx(leak, rel=1e-9)
     assert (figures["zero_leak_lsb"] > 1) == (leak > 1)
     assert figures["nonmonotonic_steps"] == 0
+
+
+@pytest.mark.parametrize("offset, passes", [(-0.5, True), (0.5, False)])
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("frequency", [LOW, CARRIER])
+def test_cell_spread_window(tmp_path, offset, passes, side, frequency):
+    # One code of 128 moves the mean phase by about 1/128 of its own turn, which the half degree covers.
+    degrees = side * (SPREAD + offset)
+    print(f"H of +33 turned {degrees} degrees at {frequency:.3g} Hz, {offset:+} from the {SPREAD} degree spread, "
+          f"{'reads' if passes else 'fails'}")
+    y, h = ideal_tap()
+    h[frequency][(0, 33)] = CELL[frequency] * turn(degrees)
+    y[frequency][(0, 33)] = 33 * UNIT * along(frequency, degrees)
+    if passes:
+        assert run_codes(tmp_path, y, h)["wrong_sign_codes"] == 0
+    else:
+        with pytest.raises(MeasureError, match="H of code \\+33 at .* degrees from the mean phase of H"):
+            run_codes(tmp_path, y, h)
+
+
+def test_h_holding_y_fails(tmp_path):
+    print("an H column that holds Y again turns by 180 degrees between the signs, which fails")
+    y, h = ideal_tap()
+    with pytest.raises(MeasureError, match="mean phase of H|phases of H .* cancel"):
+        run_codes(tmp_path, y, {frequency: dict(table) for frequency, table in y.items()})
+
+
+def test_h_of_one_sign_turned_over_fails(tmp_path):
+    print("H of every negative code turned over, as a bench that swapped nx_p and nx_n there would write, fails")
+    y, h = ideal_tap()
+    for key in h[CARRIER]:
+        if key[0] == 1:
+            h[CARRIER][key] = -h[CARRIER][key]
+    with pytest.raises(MeasureError, match="H"):
+        run_codes(tmp_path, y, h)
+
+
+def test_zero_h_fails(tmp_path):
+    print("an H of exactly zero leaves the sign of its code without a reference, which fails")
+    y, h = ideal_tap()
+    h[CARRIER][(1, 5)] = 0j
+    with pytest.raises(MeasureError, match="H of code -5 is zero"):
+        run_codes(tmp_path, y, h)
 
 
 def test_missing_codes_file_fails(tmp_path):
@@ -208,7 +345,7 @@ def test_missing_codes_file_fails(tmp_path):
 
 
 def test_committed_garbled_case_fails():
-    print("tests/cases/gain_codes_garbled.txt fails on its line 82")
+    print("tests/cases/gain_codes_garbled.txt fails on its line 82, row 81 after the title")
     with pytest.raises(MeasureError, match=":82: not a row of numbers"):
         gain_measure.codes(CASES / "gain_codes_garbled.txt")
 
@@ -221,16 +358,20 @@ def test_committed_missing_code_fails():
 
 @pytest.mark.parametrize("fault, reason", [
     ("empty", "no rows"),
+    ("comments_only", "no rows"),
     ("garbled", "not a row of numbers"),
-    ("short_row", "expected 9 columns"),
-    ("long_row", "expected 9 columns"),
+    ("garbled_h", "not a row of numbers"),
+    ("missing_h", "expected 12 columns"),
+    ("short_row", "expected 12 columns"),
+    ("long_row", "expected 12 columns"),
     ("not_finite", "not finite"),
     ("infinite", "not finite"),
-    ("frequency_column", "disagrees"),
+    ("h_not_finite", "not finite"),
+    ("frequency_column", "vector 2 disagrees"),
     ("other_frequency", "neither"),
     ("duplicate", "appears twice"),
     ("missing_at_carrier", "at 1.95e\\+09 Hz for code \\+12"),
-    ("missing_at_sign", "at 1e\\+08 Hz for code -0"),
+    ("missing_at_low", "at 1e\\+08 Hz for code -0"),
     ("sign_two", "sign bit is 2"),
     ("magnitude_64", "magnitude is 64"),
     ("magnitude_fraction", "not a whole number"),
@@ -239,70 +380,97 @@ def test_committed_missing_code_fails():
 ])
 def test_faulty_codes_file_fails(tmp_path, fault, reason):
     print(f"a codes file with the fault {fault} fails with {reason!r}")
-    at_sign, at_carrier = ideal_tap()
+    y, h = ideal_tap()
     path = tmp_path / "codes.txt"
     skip, extra = (), ()
     if fault == "missing_at_carrier":
-        skip = (((0, 12), 1.95e9),)
-    elif fault == "missing_at_sign":
-        skip = (((1, 0), 1e8),)
+        skip = (((0, 12), CARRIER),)
+    elif fault == "missing_at_low":
+        skip = (((1, 0), LOW),)
     elif fault == "duplicate":
-        extra = (wrdata_row(1.95e9, [at_carrier[(0, 5)]], 0, 5),)
+        extra = (wrdata_row(CARRIER, [y[CARRIER][(0, 5)], CELL[CARRIER]], 0, 5),)
     elif fault == "other_frequency":
-        extra = (wrdata_row(1e9, [at_carrier[(0, 5)]], 0, 5),)
+        extra = (wrdata_row(1e9, [y[CARRIER][(0, 5)], CELL[CARRIER]], 0, 5),)
     elif fault == "sign_two":
-        extra = (wrdata_row(1e8, [at_sign[(0, 5)]], 2, 5),)
+        extra = (wrdata_row(LOW, [y[LOW][(0, 5)], CELL[LOW]], 2, 5),)
     elif fault == "magnitude_64":
-        extra = (wrdata_row(1e8, [at_sign[(0, 5)]], 0, 64),)
+        extra = (wrdata_row(LOW, [y[LOW][(0, 5)], CELL[LOW]], 0, 64),)
     elif fault == "magnitude_fraction":
-        extra = (wrdata_row(1e8, [at_sign[(0, 5)]], 0, 5.5),)
-    write_codes(path, at_sign, at_carrier, skip=skip, extra=extra)
+        extra = (wrdata_row(LOW, [y[LOW][(0, 5)], CELL[LOW]], 0, 5.5),)
+    write_codes(path, y, h, skip=skip, extra=extra)
     lines = path.read_text().splitlines()
     words = lines[40].split()
     if fault == "empty":
         lines = []
+    elif fault == "comments_only":
+        lines = ["* codes bench", "*"]
     elif fault == "garbled":
         words[1] = words[1].replace("e", "x")
+    elif fault == "garbled_h":
+        words[4] = words[4].replace("e", "x")
+    elif fault == "missing_h":
+        words = words[:3] + words[6:]
     elif fault == "short_row":
-        words = words[:8]
+        words = words[:11]
     elif fault == "long_row":
         words.append("0")
     elif fault == "not_finite":
         words[2] = "nan"
     elif fault == "infinite":
         words[1] = "inf"
+    elif fault == "h_not_finite":
+        words[5] = "nan"
     elif fault == "frequency_column":
         words[3] = "1.5e9"
     elif fault == "complex_sign":
-        words[5] = "1e-3"
+        words[8] = "1e-3"
     elif fault == "header":
-        lines.insert(0, "frequency y sign magnitude")
-    if lines and fault != "header":
+        lines.insert(0, "frequency y h sign magnitude")
+    if lines and fault not in ("header", "comments_only"):
         lines[40] = " ".join(words)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match=reason):
         gain_measure.codes(path)
 
 
+def test_comment_lines_are_left_out(tmp_path):
+    print("a title line and a blank line in a codes file are left out")
+    path = write_codes(tmp_path / "codes.txt", *ideal_tap())
+    path.write_text("* codes bench\n\n" + path.read_text())
+    assert gain_measure.codes(path)["wrong_sign_codes"] == 0
+
+
 def test_zero_full_scale_at_carrier_fails(tmp_path):
-    print("Y(+63) of zero at 1.95 GHz leaves no LSB, which is refused")
-    at_sign, at_carrier = ideal_tap()
-    at_carrier[(0, 63)] = 0j
+    print("Y(+63) of zero at 1.95 GHz leaves no sign to project on, which is refused")
+    y, h = ideal_tap()
+    y[CARRIER][(0, 63)] = 0j
+    with pytest.raises(MeasureError, match="sign of \\+63 is undecided"):
+        run_codes(tmp_path, y, h)
+
+
+def test_zero_full_scale_has_no_gain():
+    print("signed_gain refuses a Y(+63) of zero")
+    y, _ = ideal_tap()
+    y[CARRIER][(0, 63)] = 0j
     with pytest.raises(MeasureError, match="Y\\(\\+63\\) is zero"):
-        run_codes(tmp_path, at_sign, at_carrier)
+        gain_measure.signed_gain(y[CARRIER], 1)
 
 
 def test_codes_command_prints_figures(tmp_path, capsys):
-    print("the codes command prints progress lines, then the five figures")
-    at_sign, at_carrier = ideal_tap()
-    at_sign[(1, 3)] = 3 * UNIT * cmath.exp(1j * math.radians(100))
-    at_carrier[(0, 10)] = at_carrier[(0, 9)]
-    assert gain_measure.main(["codes", str(write_codes(tmp_path / "codes.txt", at_sign, at_carrier))]) == 0
+    print("the codes command prints progress lines, then the six figures; -3 at 100 degrees is undecided and its projection, "
+          "3 cos(97 degrees) LSB against +63, falls into -2")
+    y, h = ideal_tap()
+    y[CARRIER][(1, 3)] = 3 * UNIT * CELL[CARRIER] / abs(CELL[CARRIER]) * turn(100)
+    y[CARRIER][(0, 10)] = y[CARRIER][(0, 9)]
+    assert gain_measure.main(["codes", str(write_codes(tmp_path / "codes.txt", y, h))]) == 0
     out = capsys.readouterr().out
-    assert "* undecided sign at 1e+08 Hz, counted wrong: -3\n" in out
-    assert "* 1 of 126 steps do not rise, the largest fall is 0 LSB into code +10\n" in out
+    assert "* undecided sign at 1.95e+09 Hz, counted wrong: -3\n" in out
+    assert "* Y / H strays at most 80 degrees from the real axis at 1.95e+09 Hz, at code -3 (100 degrees)" in out
+    assert "* at 1e+08 Hz, not judged, Y / H strays at most 70 degrees" in out
+    fall = 3 * math.cos(math.radians(97)) + 2
+    assert f"* 2 of 126 steps do not rise, the largest fall is {fall:.4g} LSB into code -2\n" in out
     assert out.endswith(
-        "wrong_sign_codes = 1\nnonmonotonic_steps = 1\nworst_step_code = 10\n"
+        "wrong_sign_codes = 1\nsign_phase_max_deg = 80\nnonmonotonic_steps = 2\nworst_step_code = -2\n"
         "zero_leak_lsb = 0.3\ngain_fs_db = -24.0132\n"
     )
 
@@ -313,6 +481,7 @@ def test_codes_module_runs_and_fails_with_a_reason():
     good = subprocess.run(command + [str(CASES / "gain_codes_ideal.txt")], capture_output=True, text=True, cwd=ROOT)
     assert good.returncode == 0
     assert "wrong_sign_codes = 0\n" in good.stdout
+    assert "sign_phase_max_deg = 3\n" in good.stdout
     assert "* every step rises, so worst_step_code reads 0\n" in good.stdout
     bad = subprocess.run(command + [str(CASES / "gain_codes_missing.txt")], capture_output=True, text=True, cwd=ROOT)
     assert bad.returncode == 1
@@ -1310,3 +1479,9 @@ def test_sensitivity_against_a_dc_sweep(wells, nodeset, tmp_path):
     ratio = figures["sensitivity_pct_v"] / max(swept.values())
     print(f"sensitivity_pct_v {figures['sensitivity_pct_v']:.3f} %/V against the sweep's {max(swept.values()):.3f} %/V, ratio {ratio:.3f}")
     assert 0.8 < ratio < 1.2
+
+
+if __name__ == "__main__":
+    for name, text in case_files().items():
+        (CASES / name).write_text(text)
+        print(f"wrote {CASES / name}")

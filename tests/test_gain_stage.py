@@ -1,4 +1,4 @@
-"""Gain stage netlist, steering logic, gate drive and chain sign"""
+"""Gain stage netlist, steering logic, gate drive, chain sign and phase"""
 
 import math
 import re
@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from densetap import design, tables
+from densetap import design, gain_measure, tables
 from test_benches import NODESET, WELLS, header, simulate, nodeset, wells  # noqa: F401, the wells and nodeset fixtures are shared
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -215,10 +215,103 @@ def test_chain_sign_at_code_63_against_hand_calculation(wells, nodeset, tmp_path
     body = re.sub(r"(?m)^ foreach mag [0-9 ]+$", " foreach mag 63", body)
     lines = body.splitlines()
     simulate(tmp_path / "codes", "codes", [lines[0], *header(TT), design.spice(POINT, whole=True).strip(), *lines[1:]])
-    rows = [[float(word) for word in line.split()] for line in (tmp_path / "codes" / "codes.txt").read_text().splitlines() if line.strip()]
-    low = next(row for row in rows if row[0] == pytest.approx(1e8))
-    reading = complex(low[1], low[2])
+    y, _ = gain_measure.read_codes(tmp_path / "codes" / "codes.txt", [(0, 63)])
+    reading = y[gain_measure.LOW_HZ][(0, 63)]
     print(f"codes bench at +63 and 100 MHz: {reading.real * 1e6:.1f} {reading.imag * 1e6:+.1f}j uS, phase {math.degrees(math.atan2(reading.imag, reading.real)):.1f} deg")
-    assert low[4] == 0 and low[7] == 63
     assert reading.real > 0, "the chain gives the wrong sign at code +63"
     assert abs(reading) == pytest.approx(hand, rel=0.35)
+
+
+def device_values(tmp_path, names, quantities, sign, magnitude):
+    """Operating-point values of the whole tap's devices at tt and one code, by (device, quantity)."""
+    lines = ["* device values", *header(TT), design.spice(POINT, whole=True).strip(),
+             "Vdd vdd 0 1.2", "Vin_p in_p 0 0", "Vin_n in_n 0 0",
+             "Xtap in_p in_n nx_p nx_n out_p out_n sign b5 b4 b3 b2 b1 b0 vdd 0 tap",
+             "Vreceiver receiver 0 0.6", "Rload_p out_p receiver 25", "Rload_n out_n receiver 25",
+             f"Vsign sign 0 {1.2 * sign}", *(f"Vb{bit} b{bit} 0 {1.2 * ((magnitude >> bit) & 1)}" for bit in range(design.BITS)),
+             ".control", "op"]
+    probes = {(name, quantity): f"@n.xtap.x{name.lower()}.{BY_NAME[name].model.replace('sg13_', 'nsg13_')}[{quantity}]"
+              for name in names for quantity in quantities}
+    lines += [f"print {probe}" for probe in probes.values()] + [".endc", ".end"]
+    text = simulate(tmp_path, "values", lines)
+    found = {}
+    for key, probe in probes.items():
+        match = re.search(rf"(?m)^{re.escape(probe)} = (\S+)$", text)
+        assert match, f"{probe} not printed"
+        found[key] = float(match[1])
+    return found
+
+
+def node_capacitance(net, values):
+    """Capacitance by hand from the MOS terminals on a net to the rest of the circuit: the intrinsic, junction and
+    overlap parts of each drain or source, and for a steering PMOS, whose well is its source, also the drain
+    junction and the gate-bulk capacitance."""
+    total = 0.0
+    for device in WHOLE:
+        if not device.model.startswith("sg13_lv"):
+            continue
+        if device.nets["d"] == net:
+            total += values[(device.name, "cdd")] + values[(device.name, "cjd")] + values[(device.name, "cgdol")]
+        if device.nets["s"] == net:
+            total += values[(device.name, "css")] + values[(device.name, "cjs")] + values[(device.name, "cgsol")]
+            if device.nets["b"] == net:
+                total += values[(device.name, "cjd")] + values[(device.name, "cgb")]
+    return total
+
+
+def rhigh_ohm(size):
+    """rhigh chain as the kit sizes it: 1360 ohm per square of w - 0.04 um and 160 ohm um of ends per segment."""
+    return size.get("segments", 1) * (160.0 / size["w"] + 1360.0 * size["l"] / (size["w"] - 0.04))
+
+
+def test_sign_phase_at_code_1_against_hand_calculation(wells, nodeset, tmp_path):
+    """Phase of Y / H at 1.95 GHz and code +1 by hand, from the follower output to the output current: the gate
+    network's high-pass leads by atan(1 / (omega R (C + C_gate))), the b0 slice output lags by atan(omega (R_on +
+    25 ohm) C_d) with R_on the closed transmission gate and C_d the capacitance on d0_p, and the output node lags by
+    atan(omega 25 ohm C_out). The sign is +1, because the unit inverts and sign 0 closes the crossed gates."""
+    omega = 2 * math.pi * gain_measure.CARRIER_HZ
+    units = sum(1 for bit in design.centroid_order(design.BITS, int(GAIN.get("end_dummies", 1))) if bit is not None)
+
+    # steering sign from the logic
+    closed = closed_gates(logic_levels(0, 1), 0, "P")
+    steering = -1 if closed == ["C"] else 1
+    chain = -1 * steering
+    print(f"code +1 closes gate {closed} of slice 0, the unit inverts, so Y / H is {'positive' if chain > 0 else 'negative'}")
+
+    # device values at code +1
+    on_slice = [device.name for device in WHOLE if device.model.startswith("sg13_lv") and "d0_p" in (device.nets["d"], device.nets["s"])]
+    on_output = [device.name for device in WHOLE if device.model.startswith("sg13_lv") and "out_n" in (device.nets["d"], device.nets["s"])]
+    values = device_values(tmp_path / "op", sorted(set(on_slice + on_output)), ("gds", "cgg", "cdd", "css", "cjd", "cjs", "cgdol", "cgsol", "cgb"), 0, 1)
+
+    # gate high-pass of each device type
+    lead = {}
+    for kind in ("n", "p"):
+        probe = design.slice_probe(0, "p", kind)
+        gate = units * sum(values[(probe, quantity)] for quantity in ("cgg", "cgsol", "cgdol"))
+        coupling = mim(GAIN[f"coupling_{kind}"]["c"])
+        resistance = rhigh_ohm(GAIN[f"coupling_{kind}"]["r"])
+        lead[kind] = math.degrees(math.atan(1 / (omega * resistance * (coupling + gate))))
+        print(f"{kind}MOS gate network: R {resistance / 1e3:.0f} kohm, C {coupling * 1e15:.1f} fF, gate {gate * 1e15:.1f} fF, lead {lead[kind]:.3f} deg")
+
+    # slice output and output node poles
+    gate_on = 1 / (values[("MSC0PN", "gds")] + values[("MSC0PP", "gds")])
+    slice_c = node_capacitance("d0_p", values)
+    output_c = node_capacitance("out_n", values)
+    slice_lag = math.degrees(math.atan(omega * (gate_on + 25) * slice_c))
+    output_lag = math.degrees(math.atan(omega * 25 * output_c))
+    hand = (sum(lead.values()) / 2 - slice_lag - output_lag) + (0 if chain > 0 else 180)
+    print(f"slice output: R_on {gate_on:.0f} ohm, C_d {slice_c * 1e15:.1f} fF, lag {slice_lag:.1f} deg; "
+          f"output node: C_out {output_c * 1e15:.0f} fF, lag {output_lag:.1f} deg; by hand {hand:.1f} deg")
+
+    # the codes bench cut to code +1
+    body = (ROOT / "benches" / "codes.sp").read_text().replace(WELLS, str(wells)).replace(NODESET, str(nodeset))
+    body = re.sub(r"(?m)^foreach sgn 0 1$", "foreach sgn 0", body)
+    body = re.sub(r"(?m)^ foreach mag [0-9 ]+$", " foreach mag 1", body)
+    lines = body.splitlines()
+    simulate(tmp_path / "codes", "codes", [lines[0], *header(TT), design.spice(POINT, whole=True).strip(), *lines[1:]])
+    y, h = gain_measure.read_codes(tmp_path / "codes" / "codes.txt", [(0, 1)])
+    carrier = gain_measure.CARRIER_HZ
+    bench = gain_measure.phase_to_cell(y[carrier][(0, 1)], h[carrier][(0, 1)])
+    print(f"codes bench: Y / H at +1 and 1.95 GHz {bench:.1f} deg, stray {gain_measure.stray(y[carrier][(0, 1)], h[carrier][(0, 1)]):.1f} deg")
+    assert gain_measure.absolute_sign(y[carrier][(0, 1)], h[carrier][(0, 1)]) == chain
+    assert abs((bench - hand + 180) % 360 - 180) < 10, "the phase at +1 lies more than 10 degrees from the hand calculation"
