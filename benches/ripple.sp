@@ -8,8 +8,9 @@ densetap tap supply ripple rejection testbench
 * operating point writes the small-signal values of the slices' first units
 * (ripple_gm.txt, sign, magnitude, then gm_n ids_n gds_n gmb_n gm_p ids_p gds_p
 * for slices 0 to 5). The gate networks' own figures go to ripple_gate.txt (each
-* code's gate drive a_n and a_p at 1.95 GHz, the p side's RN and RP and the b0
-* tails' gm and gds), and the bias lines' and gates' ripple to ripple_lines.txt.
+* code's gate drive a_n and a_p at 1.95 GHz, the p side's RN and RP, the b0
+* tails' gm and gds and RD), and the ripple of the bias lines, the p side's gates,
+* the dump node and out_p to ripple_lines.txt.
 
 .param vdd=1.2
 
@@ -84,7 +85,8 @@ foreach code 0 1 2 4 8 16 32 63 100 163
   let gds_tn = @n.xtap.xmtn0.nsg13_lv_nmos[gds]
   let gm_tp = @n.xtap.xmtp0.nsg13_lv_pmos[gm]
   let gds_tp = @n.xtap.xmtp0.nsg13_lv_pmos[gds]
-  set bias = "$&r_n $&r_p $&gm_tn $&gds_tn $&gm_tp $&gds_tp"
+  let r_d = @n.xtap.xrdp.nr1[r_ac]
+  set bias = "$&r_n $&r_p $&gm_tn $&gds_tn $&gm_tp $&gds_tp $&r_d"
 
   * in-band transconductance
   alter vin ac = 1
@@ -121,7 +123,9 @@ foreach code 0 1 2 4 8 16 32 63 100 163
   let follower = v(nx_p)
   let tail_n = v(xtap.vbnt)
   let tail_p = v(xtap.vbpt)
-  wrdata ripple_lines.txt line_n line_p gate_n gate_p follower tail_n tail_p code_sign code_magnitude
+  let dump = v(xtap.dump)
+  let output = v(out_p)
+  wrdata ripple_lines.txt line_n line_p gate_n gate_p follower tail_n tail_p dump output code_sign code_magnitude
 
   * write the units' terminal ripple
   foreach slice 0 1 2 3 4 5
@@ -133,6 +137,40 @@ foreach code 0 1 2 4 8 16 32 63 100 163
   end
   wrdata ripple_units.txt vn0 vn1 vn2 vn3 vn4 vn5 vp0 vp1 vp2 vp3 vp4 vp5 dn0 dn1 dn2 dn3 dn4 dn5 bn0 bn1 bn2 bn3 bn4 bn5 dp0 dp1 dp2 dp3 dp4 dp5 code_sign code_magnitude
   echo "code $code done"
+end
+
+* Move the threshold of each slice's first p-side unit by 5 mV, one unit at a time, at code +63 where every slice is
+* on, and write the differential supply transconductance of each sweep (ripple_shift.txt, type 0 for NMOS and 1 for
+* PMOS, the slice and the shift). The kit draws its MOS mismatch mostly as such a shift, so the post takes each unit's share of
+* the mismatch from these sweeps, with the drain conductance and the body effect of the shifted unit included.
+alter vsign dc = 0
+alter vb5 dc = $level
+alter vb4 dc = $level
+alter vb3 dc = $level
+alter vb2 dc = $level
+alter vb1 dc = $level
+alter vb0 dc = $level
+alter vin ac = 0
+alter vdd ac = 1
+set shift = 0.005
+set type = 0
+foreach kind n p
+  set slice = 0
+  foreach position 32 16 08 04 02 01
+    alter @n.xtap.xmu{$kind}p{$position}.nsg13_lv_{$kind}mos[delvto] = $shift
+    ac dec 10 10k 100meg
+    let yd = (i(vsense_p) - i(vsense_n)) / v(vdd)
+    let shift_type = 0 * yd + $type
+    let shift_slice = 0 * yd + $slice
+    let shift_volts = 0 * yd + $shift
+    wrdata ripple_shift.txt yd shift_type shift_slice shift_volts
+    alter @n.xtap.xmu{$kind}p{$position}.nsg13_lv_{$kind}mos[delvto] = 0
+    let next = $slice + 1
+    set slice = "$&next"
+  end
+  echo "shifts of the $kind units done"
+  let next_type = $type + 1
+  set type = "$&next_type"
 end
 .endc
 

@@ -163,18 +163,18 @@ def slice_probe(bit, side="p", kind="n", end_dummies=1):
     return f"MU{kind.upper()}{side.upper()}{position:02d}"
 
 
-def _nand(name, out, first, second, size_n, size_p, group):
+def _nand(name, out, first, second, size_n, size_p, group, supply="vdd"):
     return [
-        _mos(f"{name}P1", "sg13_lv_pmos", out, first, "vdd", "vdd", size_p, group),
-        _mos(f"{name}P2", "sg13_lv_pmos", out, second, "vdd", "vdd", size_p, group),
+        _mos(f"{name}P1", "sg13_lv_pmos", out, first, supply, supply, size_p, group),
+        _mos(f"{name}P2", "sg13_lv_pmos", out, second, supply, supply, size_p, group),
         _mos(f"{name}N1", "sg13_lv_nmos", out, first, f"{name.lower()}x", "vss", size_n, group),
         _mos(f"{name}N2", "sg13_lv_nmos", f"{name.lower()}x", second, "vss", "vss", size_n, group),
     ]
 
 
-def _inverter(name, out, gate, size_n, size_p, group):
+def _inverter(name, out, gate, size_n, size_p, group, supply="vdd"):
     return [
-        _mos(f"{name}P", "sg13_lv_pmos", out, gate, "vdd", "vdd", size_p, group),
+        _mos(f"{name}P", "sg13_lv_pmos", out, gate, supply, supply, size_p, group),
         _mos(f"{name}N", "sg13_lv_nmos", out, gate, "vss", "vss", size_n, group),
     ]
 
@@ -321,17 +321,23 @@ def gain_devices(point):
         found += _chain(f"RD{side.upper()}", f"out_{side}", "dump", gain["dump_r"], group)
         found += _chain(f"RE{side.upper()}", f"dump_{side}", "dump", gain["dump_load"], group)
 
-    # control logic, static levels
+    # Control logic, static levels. Its supply may come through a low-pass, because every steering gate's channel
+    # and overlap couple a high control line into the outputs, and vdd there would reach them as common mode.
     logic_n, logic_p = gain["logic_n"], gain["logic_p"]
     group = "gain_logic"
-    found += _inverter("MLS", "sign_b", "sign", logic_n, logic_p, group)
+    quiet = gain.get("logic_filter")
+    supply = "vdl" if quiet else "vdd"
+    if quiet:
+        found += _chain("RFL", "vdd", "vdl", quiet["r"], group)
+        found.append(_mos("MDL", "sg13_lv_nmos", "vss", "vdl", "vss", "vss", quiet["bank"], group))
+    found += _inverter("MLS", "sign_b", "sign", logic_n, logic_p, group, supply)
     for bit in range(BITS):
-        found += _nand(f"MLST{bit}", f"ss{bit}_b", f"b{bit}", "sign", logic_n, logic_p, group)
-        found += _inverter(f"MLSI{bit}", f"ss{bit}", f"ss{bit}_b", logic_n, logic_p, group)
-        found += _nand(f"MLCR{bit}", f"sc{bit}_b", f"b{bit}", "sign_b", logic_n, logic_p, group)
-        found += _inverter(f"MLCI{bit}", f"sc{bit}", f"sc{bit}_b", logic_n, logic_p, group)
-        found += _inverter(f"MLDM{bit}", f"sd{bit}", f"b{bit}", logic_n, logic_p, group)
-        found += _inverter(f"MLDI{bit}", f"sd{bit}_b", f"sd{bit}", logic_n, logic_p, group)
+        found += _nand(f"MLST{bit}", f"ss{bit}_b", f"b{bit}", "sign", logic_n, logic_p, group, supply)
+        found += _inverter(f"MLSI{bit}", f"ss{bit}", f"ss{bit}_b", logic_n, logic_p, group, supply)
+        found += _nand(f"MLCR{bit}", f"sc{bit}_b", f"b{bit}", "sign_b", logic_n, logic_p, group, supply)
+        found += _inverter(f"MLCI{bit}", f"sc{bit}", f"sc{bit}_b", logic_n, logic_p, group, supply)
+        found += _inverter(f"MLDM{bit}", f"sd{bit}", f"b{bit}", logic_n, logic_p, group, supply)
+        found += _inverter(f"MLDI{bit}", f"sd{bit}_b", f"sd{bit}", logic_n, logic_p, group, supply)
 
     # Decoupling, NMOS lines to vss and PMOS lines to vdd. Each tail line's bank is sized to its diode's gm,
     # so that the two lines follow the reference with the same time constant.

@@ -32,9 +32,11 @@ POWER_CODES = [(0, 0), (0, 63), (1, 63)]
 BIAS_CASES = ("full", "zero", "step")
 BIAS_ROLES = ("supply", "source", "unit", "steer", "tail")
 TAIL_CAPACITANCES = ("cjd", "cgdol", "cgd")
-LINE_NAMES = ("line_n", "line_p", "gate_n", "gate_p", "follower", "tail_n", "tail_p")
-GATE_COLUMNS = ("a_n_re", "a_n_im", "a_p_re", "a_p_im", "r_n", "r_p", "gm_tn", "gds_tn", "gm_tp", "gds_tp")
-TERM_NAMES = {"n": "NMOS units", "p": "PMOS units", "gate_n": "NMOS gate network", "gate_p": "PMOS gate network"}
+LINE_NAMES = ("line_n", "line_p", "gate_n", "gate_p", "follower", "tail_n", "tail_p", "dump", "output")
+GATE_COLUMNS = ("a_n_re", "a_n_im", "a_p_re", "a_p_im", "r_n", "r_p", "gm_tn", "gds_tn", "gm_tp", "gds_tp", "r_d")
+TERM_NAMES = {"n": "NMOS units", "p": "PMOS units", "gate_n": "NMOS gate network", "gate_p": "PMOS gate network", "dump": "dump resistors"}
+SHIFT_KINDS = ("n", "p")
+
 
 
 def label(code):
@@ -414,6 +416,68 @@ def sigma_terms(magnitude, ripple, operating, sigmas):
     return terms
 
 
+def read_shift(path, frequency):
+    """Differential supply transconductance of the sweeps with one unit's threshold moved, as a dict by (type,
+    slice) of (sweep, shift in V), on the supply file's frequencies."""
+    sweeps = {}
+    for number, point, vectors in read_rows(path, 4):
+        where = f"{path}:{number}"
+        transfer, kind, bit, shift = vectors
+        if kind.imag != 0 or bit.imag != 0 or shift.imag != 0:
+            raise MeasureError(f"{where}: the type, slice and shift columns must be real")
+        kind = whole(kind.real, where, "type")
+        bit = whole(bit.real, where, "slice")
+        if kind not in (0, 1) or not 0 <= bit < BITS:
+            raise MeasureError(f"{where}: type {kind} and slice {bit} name no unit")
+        if not shift.real > 0:
+            raise MeasureError(f"{where}: the shift {shift.real:.4g} V is not positive")
+        sweeps.setdefault((SHIFT_KINDS[kind], bit), []).append((point, transfer, shift.real))
+    table = {}
+    for kind in SHIFT_KINDS:
+        for bit in range(BITS):
+            rows = sweeps.get((kind, bit))
+            if not rows:
+                raise MeasureError(f"{path}: no sweep of the shifted {kind.upper()}MOS unit of slice {bit}")
+            points = np.array([row[0] for row in rows])
+            if points.size != frequency.size or not np.allclose(points, frequency, rtol=FREQUENCY_RTOL, atol=0):
+                raise MeasureError(f"{path}: the sweep of the shifted {kind.upper()}MOS unit of slice {bit} differs from the supply file's")
+            shifts = {row[2] for row in rows}
+            if len(shifts) != 1:
+                raise MeasureError(f"{path}: the shifted {kind.upper()}MOS unit of slice {bit} has more than one shift")
+            table[(kind, bit)] = (np.array([row[1] for row in rows]), shifts.pop())
+    return table
+
+
+def threshold_sigmas(sizes, table):
+    """1-sigma threshold shift of one unit of every slice and type in V, from the mismatch table's A_VT."""
+    try:
+        return {kind: np.array([table.threshold_sigma(f"{kind}mos", float(size["l"]), float(size["w"])) for size in sizes[kind]])
+                for kind in ("n", "p")}
+    except ValueError as error:
+        raise MeasureError(f"unit threshold mismatch: {error}") from None
+
+
+def shift_terms(magnitude, shifts, reference, thresholds):
+    """1-sigma differential ripple current of each device type over the sweep in A/V from the threshold-shift sweeps:
+    one unit moves the differential transconductance by (shifted - reference) / shift per volt, each of a slice's
+    2^k units a side draws its own threshold, and the code's slices add in quadrature."""
+    terms = {}
+    for kind in ("n", "p"):
+        power = 0
+        for bit in slices(magnitude):
+            sweep, shift = shifts[(kind, bit)]
+            power = power + 2 ** (bit + 1) * (thresholds[kind][bit] * np.abs(sweep - reference) / shift) ** 2
+        terms[kind] = np.sqrt(power)
+    return terms
+
+
+def dump_term(lines, gate, delta):
+    """1-sigma differential ripple current of the dump resistors' mismatch in A/V over the sweep: the off slices'
+    common-mode ripple reaches both outputs through RD, and a relative difference delta between the two RD
+    splits it unequally."""
+    return delta * np.abs(lines["dump"] - lines["output"]) / gate["r"]["d"]
+
+
 def slice_sigmas(operating, sizes, table):
     """1-sigma gm mismatch between the two sides' units of every slice and type, from the mismatch table at the
     unit's size and at its gm/ID in this run, so that each corner takes its own inversion level. The table is
@@ -437,6 +501,8 @@ def slice_sigmas(operating, sizes, table):
                     value *= (gm_id / top) ** slope
             except ValueError as error:
                 raise MeasureError(f"slice {bit} {kind.upper()}MOS unit {size['w']}/{size['l']} um at gm/ID {gm_id:.3g}: {error}") from None
+            if not 0 < value < 1:
+                raise MeasureError(f"slice {bit} {kind.upper()}MOS unit at gm/ID {gm_id:.3g}: the table gives a mismatch of {value:.3g}")
             values.append(value)
         sigmas[kind] = np.array(values)
     return sigmas
@@ -516,19 +582,23 @@ def code_rejection(transconductance, frequency, total, terms):
     }
 
 
-def ripple_table(signal, frequency, supply, units, operating, sigmas, codes=RIPPLE_CODES, networks=None):
+def ripple_table(signal, frequency, supply, units, operating, sigmas, codes=RIPPLE_CODES, networks=None, shifted=None):
     """Rejection of every nonzero ripple-bench code, as a dict by code in bench order. sigmas holds each type's
     unit mismatch, or a function of a code's operating point that gives it; networks, where given, is a function
-    of the code that gives the gate networks' mismatch terms."""
+    of the code that gives the gate networks' and dump resistors' terms; shifted, where given, is a function of
+    the code that gives the units' terms from the threshold-shift sweeps in place of the ones from sigmas."""
     table = {}
     for code in codes:
         sign, magnitude = code
         if magnitude == 0:
             continue
-        code_sigmas = sigmas(operating[code]) if callable(sigmas) else sigmas
-        terms = sigma_terms(magnitude, units[code], operating[code], code_sigmas)
+        if shifted is not None:
+            terms = shifted(code)
+        else:
+            code_sigmas = sigmas(operating[code]) if callable(sigmas) else sigmas
+            terms = sigma_terms(magnitude, units[code], operating[code], code_sigmas)
         if networks is not None:
-            terms.update({f"gate_{kind}": term for kind, term in networks(code).items()})
+            terms.update(networks(code))
         try:
             table[code] = code_rejection(abs(signal[code] - signal[(sign, 0)]), frequency, supply[code][0], terms)
         except MeasureError as error:
@@ -570,7 +640,7 @@ def ripple_figures(table, change):
         "sigma_worst_freq_hz": table[sigma_worst]["sigma_hz"],
         "sigma_term_n_a_v": table[sigma_worst]["term_n"],
         "sigma_term_p_a_v": table[sigma_worst]["term_p"],
-        **{f"sigma_term_{name}_a_v": table[sigma_worst][f"term_{name}"] for name in ("gate_n", "gate_p") if f"term_{name}" in table[sigma_worst]},
+        **{f"sigma_term_{name}_a_v": table[sigma_worst][f"term_{name}"] for name in TERM_NAMES if name not in ("n", "p") and f"term_{name}" in table[sigma_worst]},
         "array_ac_n_pct_v": change["n"],
         "array_ac_p_pct_v": change["p"],
     }
@@ -602,7 +672,7 @@ def read_gate(path, codes=RIPPLE_CODES):
             raise MeasureError(f"{where}: a value is not finite")
         code = parse_code(values[0], values[1], where)
         found = dict(zip(GATE_COLUMNS, values[2:]))
-        for name in ("r_n", "r_p", "gm_tn", "gm_tp"):
+        for name in ("r_n", "r_p", "gm_tn", "gm_tp", "r_d"):
             if found[name] <= 0:
                 raise MeasureError(f"{where}: {name} is {found[name]:.6g}, not positive")
         for name in ("gds_tn", "gds_tp"):
@@ -614,7 +684,7 @@ def read_gate(path, codes=RIPPLE_CODES):
                 raise MeasureError(f"{where}: the gate drive a_{kind} is zero")
         if code in table:
             raise MeasureError(f"{where}: code {label(code)} appears twice")
-        table[code] = {"a": drives, "r": {"n": found["r_n"], "p": found["r_p"]},
+        table[code] = {"a": drives, "r": {"n": found["r_n"], "p": found["r_p"], "d": found["r_d"]},
                        "tail": {"n": (found["gm_tn"], found["gds_tn"]), "p": (found["gm_tp"], found["gds_tp"])}}
     if not table:
         raise MeasureError(f"{path}: the file holds no rows")
@@ -652,7 +722,8 @@ def unit_sizes(point):
 
 
 def network_mismatch(point, table):
-    """1-sigma relative difference between the sides' bias resistors and coupling capacitors of each gate network."""
+    """1-sigma relative difference between the sides' bias resistors and coupling capacitors of each gate network,
+    and between the two dump resistors RD."""
     deltas = {}
     for kind in ("n", "p"):
         coupling = point["gain"][f"coupling_{kind}"]
@@ -660,12 +731,17 @@ def network_mismatch(point, table):
             deltas[kind] = (table.resistor(coupling["r"]), table.capacitor(coupling["c"]))
         except ValueError as error:
             raise MeasureError(f"coupling_{kind}: {error}") from None
+    try:
+        deltas["d"] = table.resistor(point["gain"]["dump_r"])
+    except ValueError as error:
+        raise MeasureError(f"dump_r: {error}") from None
     return deltas
 
 
-def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path, point, mismatch_table, passive_table, sigmas=None):
-    """Ripple figures of the bench's files. Without sigmas, each slice's unit mismatch comes from the mismatch
-    table at the unit's size and gm/ID at each code's operating point."""
+def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path, shift_path, point, mismatch_table, passive_table, sigmas=None):
+    """Ripple figures of the bench's files. The units' terms come from the threshold-shift sweeps and the mismatch
+    table's A_VT at each slice's unit size. With sigmas given instead, they come from each unit's ripple current
+    times that mismatch of gm, and the shift file is not read."""
     signal = read_signal(signal_path)
     frequency, supply = read_supply(supply_path)
     units = read_units(units_path, frequency)
@@ -673,27 +749,42 @@ def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path,
     lines = read_lines(lines_path, frequency)
     gate = read_gate(gate_path)
     deltas = network_mismatch(point, passive_table)
+    sizes = unit_sizes(point)
     if sigmas is None:
-        sizes = unit_sizes(point)
+        shifts = read_shift(shift_path, frequency)
+        thresholds = threshold_sigmas(sizes, mismatch_table)
         sigmas = lambda values: slice_sigmas(values, sizes, mismatch_table)  # noqa: E731
+        shifted = lambda code: shift_terms(code[1], shifts, supply[FULL_CODE][0], thresholds)  # noqa: E731
+        source = f"threshold shifts of {shift_path} with a b0 unit threshold sigma of {thresholds['n'][0] * 1e3:.3g} mV (NMOS) and {thresholds['p'][0] * 1e3:.3g} mV (PMOS)"
+    else:
+        sigmas = parse_sigmas(sigmas["n"], sigmas["p"])
+        shifted = None
+        source = f"gm mismatch {sigmas['n']:.4g} (NMOS) and {sigmas['p']:.4g} (PMOS)"
     print(f"* {signal_path}, {supply_path}, {units_path}, {gm_path}, {lines_path}, {gate_path}: {len(RIPPLE_CODES)} codes, {frequency.size} points "
-          f"from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz; 1-sigma pair mismatch of RN {deltas['n'][0]:.4g}, CN {deltas['n'][1]:.4g}, "
-          f"RP {deltas['p'][0]:.4g}, CP {deltas['p'][1]:.4g}", flush=True)
+          f"from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz; units from the {source}; 1-sigma pair mismatch of RN {deltas['n'][0]:.4g}, "
+          f"CN {deltas['n'][1]:.4g}, RP {deltas['p'][0]:.4g}, CP {deltas['p'][1]:.4g}, RD {deltas['d']:.4g}", flush=True)
 
-    networks = lambda code: network_terms(code[1], lines[code], gate[code], operating[code], deltas, frequency)  # noqa: E731
-    table = ripple_table(signal, frequency, supply, units, operating, sigmas, networks=networks)
+    def networks(code):
+        terms = {f"gate_{kind}": term for kind, term in network_terms(code[1], lines[code], gate[code], operating[code], deltas, frequency).items()}
+        terms["dump"] = dump_term(lines[code], gate[code], deltas["d"])
+        return terms
+
+    table = ripple_table(signal, frequency, supply, units, operating, sigmas, networks=networks, shifted=shifted)
+    inside = in_band(frequency, SUPPLY_BAND_HZ)
     for code, row in table.items():
         code_sigmas = sigmas(operating[code]) if callable(sigmas) else sigmas
         low = slices(code[1])[0]
-        terms = ", ".join(f"{TERM_NAMES[name]} {row[f'term_{name}']:.3g}" for name in TERM_NAMES)
+        terms = ", ".join(f"{TERM_NAMES[name]} {row[f'term_{name}']:.3g}" for name in TERM_NAMES if f"term_{name}" in row)
+        budget = sigma_terms(code[1], units[code], operating[code], code_sigmas)
         print(f"* {label(code)}: nominal {row['nominal_db']:.2f} dB at {row['nominal_hz']:.4g} Hz, "
               f"3-sigma {row['sigma_db']:.2f} dB at {row['sigma_hz']:.4g} Hz ({terms} A/V, {row['limited_by']} limit), "
-              f"{row['decided_by']} decides; unit sigma of slice {low} {slice_sigma(code_sigmas['n'], low):.3g} (NMOS) "
-              f"and {slice_sigma(code_sigmas['p'], low):.3g} (PMOS)", flush=True)
+              f"{row['decided_by']} decides; unit gm sigma of slice {low} {slice_sigma(code_sigmas['n'], low):.3g} (NMOS) "
+              f"and {slice_sigma(code_sigmas['p'], low):.3g} (PMOS), whose unit ripple currents peak at "
+              f"{3 * budget['n'][inside].max():.3g} and {3 * budget['p'][inside].max():.3g} A/V", flush=True)
 
     # split the worst code's unit terms at each one's own peak
     worst = min(table, key=lambda code: table[code]["sigma_db"])
-    inside = np.flatnonzero(in_band(frequency, SUPPLY_BAND_HZ))
+    inside = np.flatnonzero(inside)
     for name, (value, where) in table[worst]["peaks"].items():
         print(f"* {label(worst)}: {TERM_NAMES[name]} peaks at {value:.3g} A/V at {where:.4g} Hz", flush=True)
     for kind in ("n", "p"):
@@ -915,6 +1006,7 @@ def main(argv=None):
     ripple_parser.add_argument("gm_file")
     ripple_parser.add_argument("lines_file")
     ripple_parser.add_argument("gate_file")
+    ripple_parser.add_argument("shift_file")
     ripple_parser.add_argument("--design", default=str(design.DESIGN), help="design point whose unit sizes and gate networks the figure takes")
     ripple_parser.add_argument("--mismatch", default=str(mismatch.TABLE), help="MOS pair mismatch table")
     ripple_parser.add_argument("--passive", default=str(passive.TABLE), help="resistor and capacitor pair mismatch table")
@@ -926,7 +1018,7 @@ def main(argv=None):
     commands = {
         "codes": lambda: codes(args.file),
         "ripple": lambda: ripple(args.signal_file, args.supply_file, args.units_file, args.gm_file, args.lines_file, args.gate_file,
-                                 load_point(args.design), load_table(mismatch, args.mismatch), load_table(passive, args.passive)),
+                                 args.shift_file, load_point(args.design), load_table(mismatch, args.mismatch), load_table(passive, args.passive)),
         "bias": lambda: bias(args.file),
         "power": lambda: power(args.file),
     }

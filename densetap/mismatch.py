@@ -445,6 +445,17 @@ class Table:
     def avt(self, device):
         return self.arrays["avt_mv_um"][self.devices.index(device)]
 
+    def threshold_sigma(self, device, l, w):
+        """1 sigma threshold shift of one device w x l (um) in V, from A_VT interpolated bilinearly in l and w."""
+        if device not in self.devices:
+            raise MismatchError(f"device {device!r} is not one of {', '.join(self.devices)}")
+        values = self.avt(device)
+        total = 0.0
+        for length, length_weight in self._bracket("l", self.lengths, l):
+            for width, width_weight in self._bracket("w", self.widths, w):
+                total += length_weight * width_weight * values[length, width]
+        return float(total / math.sqrt(l * w) * 1e-3)
+
 
 def load(path=TABLE, root=None):
     path = Path(path)

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from densetap import corners, design, spice  # noqa: E402
 
 MODELS = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/ngspice/models"
-NODES = ["vbpg_d", "vbn_d", "vbnt_d", "vbpt_d", "tp1", "tp2", "tn0", "tn5", "tp0", "tp5", "d0_p", "dump", "vbn", "vbpg", "vbnt", "vbpt", "gn_p", "gp_p", "nx_p", "gpg", "gnc", "gng", "gpc"]
+NODES = ["gst", "gpd", "gpb", "vbpg_d", "vbn_d", "vbnt_d", "vbpt_d", "tp1", "tp2", "tn0", "tn5", "tp0", "tp5", "d0_p", "dump", "vbn", "vbpg", "vbnt", "vbpt", "gn_p", "gp_p", "nx_p", "gpg", "gnc", "gng", "gpc"]
 DEVICES = {"MTN0": "nmos", "MTN5": "nmos", "MTP0": "pmos", "MTP5": "pmos", "MUNP32": "nmos", "MUPP32": "pmos",
            "MGP1": "pmos", "MGST1": "nmos", "MLP": "pmos", "MLN": "nmos"}
 

@@ -622,20 +622,78 @@ def write_gm(path, operating, skip=(), extra=()):
     return path
 
 
-def ripple_files(tmp_path, signal=None, supply=None, units=None, operating=None, interleaved=False):
+# Gate networks of the ripple cases: RN and RP of 4 kohm, the gates following a line as quiet as the follower, so that
+# their mismatch terms stay more than 100 dB below the units' and leave the cases' figures as they are.
+NETWORK_OHM = 4e3
+NETWORK_F = {"n": 200e-15, "p": 300e-15}
+COUPLING_F = {"n": 150e-15, "p": 220e-15}
+NETWORK_POINT = {"gain": {"coupling_n": {"c": {"w": 12.0, "l": 12.0}, "r": {"w": 0.5, "l": 7.7}},
+                          "coupling_p": {"c": {"w": 15.0, "l": 15.0}, "r": {"w": 0.5, "l": 7.7}}}}
+TAIL = {"n": (57e-6, 2.5e-6), "p": (45e-6, 0.87e-6)}
+
+
+class PassiveTable:
+    """The resistor and capacitor pair sigmas that the cases take, 1.5 % and 0.1 %."""
+
+    def __init__(self, resistor=0.015, capacitor=0.001):
+        self.values = (resistor, capacitor)
+
+    def resistor(self, size):
+        return self.values[0]
+
+    def capacitor(self, size):
+        return self.values[1]
+
+
+def drive(kind, resistance=NETWORK_OHM):
+    """Gate drive j w R Cc / (1 + j w R Ct) of one network at 1.95 GHz."""
+    omega = 2 * math.pi * gain_measure.CARRIER_HZ
+    return 1j * omega * resistance * COUPLING_F[kind] / (1 + 1j * omega * resistance * NETWORK_F[kind])
+
+
+def ripple_lines(frequency=SWEEP, line=1e-15, follower=1e-15):
+    """Every code's gate lines and gates at `line` of vdd, the follower output at `follower`, the tail lines quiet."""
+    flat = np.ones(frequency.size, complex)
+    return {code: {"line_n": line * flat, "line_p": line * flat, "gate_n": line * flat, "gate_p": line * flat,
+                   "follower": follower * flat, "tail_n": 1e-9 * flat, "tail_p": (1 - 1e-9) * flat}
+            for code in gain_measure.RIPPLE_CODES}
+
+
+def write_lines(path, frequency, lines, skip=(), extra=()):
+    rows = [wrdata_row(frequency[index], [lines[code][name][index] for name in gain_measure.LINE_NAMES], *code)
+            for code in lines for index in range(frequency.size) if (code, index) not in skip]
+    path.write_text("\n".join(rows + list(extra)) + "\n")
+    return path
+
+
+def gate_row(code, drives=None, resistance=(NETWORK_OHM, NETWORK_OHM)):
+    drives = drives or {kind: drive(kind) for kind in ("n", "p")}
+    words = [*code, drives["n"].real, drives["n"].imag, drives["p"].real, drives["p"].imag, *resistance, *TAIL["n"], *TAIL["p"]]
+    return " ".join(f"{word:.8g}" for word in words)
+
+
+def write_gate(path, rows=None, skip=(), extra=()):
+    rows = rows or {code: gate_row(code) for code in gain_measure.RIPPLE_CODES}
+    path.write_text("\n".join([row for code, row in rows.items() if code not in skip] + list(extra)) + "\n")
+    return path
+
+
+def ripple_files(tmp_path, signal=None, supply=None, units=None, operating=None, interleaved=False, lines=None):
     frequency, supply = ripple_supply() if supply is None else supply
     return (write_signal(tmp_path / "signal.txt", ripple_signal() if signal is None else signal),
             write_supply(tmp_path / "supply.txt", frequency, supply, interleaved),
             write_units(tmp_path / "units.txt", frequency, ripple_units() if units is None else units, interleaved),
-            write_gm(tmp_path / "gm.txt", ripple_gm() if operating is None else operating))
+            write_gm(tmp_path / "gm.txt", ripple_gm() if operating is None else operating),
+            write_lines(tmp_path / "lines.txt", frequency, ripple_lines(frequency) if lines is None else lines),
+            write_gate(tmp_path / "gate.txt"))
 
 
-def run_ripple(tmp_path, sigmas=SIGMAS, **files):
-    return gain_measure.ripple(*ripple_files(tmp_path, **files), sigmas["n"], sigmas["p"])
+def run_ripple(tmp_path, sigmas=SIGMAS, passive=None, **files):
+    return gain_measure.ripple(*ripple_files(tmp_path, **files), NETWORK_POINT, None, passive or PassiveTable(), sigmas=sigmas)
 
 
 def read_table(tmp_path, sigmas=SIGMAS, **files):
-    signal_path, supply_path, units_path, gm_path = ripple_files(tmp_path, **files)
+    signal_path, supply_path, units_path, gm_path, *_ = ripple_files(tmp_path, **files)
     frequency, supply = gain_measure.read_supply(supply_path)
     units = gain_measure.read_units(units_path, frequency)
     operating = gain_measure.read_gm(gm_path)
@@ -792,7 +850,7 @@ def test_unequal_sigmas_and_the_limiting_type(tmp_path, sigma_n, sigma_p, louder
     print(f"NMOS {row['term_n']:.4g} A/V (hand {term_n:.4g}), PMOS {row['term_p']:.4g} A/V (hand {term_p:.4g}), {row['limited_by']} limits")
     assert row["term_n"] == pytest.approx(term_n)
     assert row["term_p"] == pytest.approx(term_p)
-    assert row["limited_by"] == ("NMOS" if louder == "n" else "PMOS")
+    assert row["limited_by"] == ("NMOS units" if louder == "n" else "PMOS units")
     assert row["sigma_db"] == pytest.approx(20 * math.log10(4 * UNIT / math.hypot(term_n, term_p)), abs=1e-9)
 
     # the worst code reports the same terms
@@ -835,13 +893,13 @@ def test_rejection_near_30_db_is_resolved(tmp_path, figure, level):
     assert (figures["psrr_min_db"] > 30) == (level > 30)
 
 
-@pytest.mark.parametrize("missing", range(4))
+@pytest.mark.parametrize("missing", range(6))
 def test_missing_ripple_files_fail(tmp_path, missing):
     paths = list(ripple_files(tmp_path))
     print(f"a missing {paths[missing].name} fails")
     paths[missing] = tmp_path / "absent.txt"
     with pytest.raises(MeasureError, match="absent.txt: no such file"):
-        gain_measure.ripple(*paths, SIGMAS["n"], SIGMAS["p"])
+        gain_measure.ripple(*paths, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
 
 
 @pytest.mark.parametrize("fault, reason", [
@@ -870,7 +928,7 @@ def test_faulty_signal_file_fails(tmp_path, fault, reason):
     write_signal(signal_path, signal, skip, extra)
     edit_row(signal_path, 2, {"garbled": (2, "0.0.1"), "short_row": 8, "not_finite": (1, "NaN")}.get(fault))
     with pytest.raises(MeasureError, match=reason):
-        gain_measure.ripple(signal_path, *others, SIGMAS["n"], SIGMAS["p"])
+        gain_measure.ripple(signal_path, *others, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
 
 
 @pytest.mark.parametrize("fault, reason", [
@@ -910,7 +968,7 @@ def test_faulty_supply_file_fails(tmp_path, fault, reason):
     write_supply(supply_path, frequency, supply, skip=skip, extra=extra)
     edit_row(supply_path, 5, {"garbled": (4, "1,5e-3"), "short_row": 14, "not_finite": (7, "-inf")}.get(fault))
     with pytest.raises(MeasureError, match=reason):
-        gain_measure.ripple(signal_path, supply_path, *others, SIGMAS["n"], SIGMAS["p"])
+        gain_measure.ripple(signal_path, supply_path, *others, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
 
 
 @pytest.mark.parametrize("fault, reason", [
@@ -945,13 +1003,13 @@ def test_faulty_units_file_fails(tmp_path, fault, reason):
         frequency[20] *= 1.001
     elif fault == "sign_two":
         extra = (wrdata_row(SWEEP[0], unit_row(units[(0, 1)], 0), 2, 1),)
-    signal_path, supply_path, units_path, gm_path = ripple_files(tmp_path)
+    signal_path, supply_path, units_path, gm_path, *others = ripple_files(tmp_path)
     write_units(units_path, frequency, units, skip=skip, extra=extra, slices=slices)
     edit_row(units_path, 3, {"garbled": (10, "4.2e-3j"), "short_row": 41, "not_finite": (20, "nan")}.get(fault))
     if fault == "empty":
         units_path.write_text("\n")
     with pytest.raises(MeasureError, match=reason):
-        gain_measure.ripple(signal_path, supply_path, units_path, gm_path, SIGMAS["n"], SIGMAS["p"])
+        gain_measure.ripple(signal_path, supply_path, units_path, gm_path, *others, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
 
 
 @pytest.mark.parametrize("fault, reason", [
@@ -986,7 +1044,7 @@ def test_faulty_gm_file_fails(tmp_path, fault, reason):
         operating[(0, 2)][2][0] = -30e-6
     elif fault == "zero_current":
         operating[(0, 2)][3][5] = 0
-    signal_path, supply_path, units_path, gm_path = ripple_files(tmp_path)
+    signal_path, supply_path, units_path, gm_path, *others = ripple_files(tmp_path)
     write_gm(gm_path, operating, skip=skip, extra=extra)
     edit_row(gm_path, 4, {"garbled": (6, "3.5E-O5"), "long_row": (25, "2e-6 1e-6"), "not_finite": (9, "inf")}.get(fault))
     if fault == "empty":
@@ -994,7 +1052,7 @@ def test_faulty_gm_file_fails(tmp_path, fault, reason):
     elif fault == "header":
         gm_path.write_text("sign magnitude gm_n ids_n gm_p ids_p\n" + gm_path.read_text())
     with pytest.raises(MeasureError, match=reason):
-        gain_measure.ripple(signal_path, supply_path, units_path, gm_path, SIGMAS["n"], SIGMAS["p"])
+        gain_measure.ripple(signal_path, supply_path, units_path, gm_path, *others, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
 
 
 def test_committed_gm_cases():
@@ -1053,17 +1111,26 @@ def test_sigma_out_of_range_fails(tmp_path, kind, sigma):
         run_ripple(tmp_path, sigmas=dict(SIGMAS, **{kind: sigma}))
 
 
-def test_ripple_command_prints_figures_and_fails_on_bad_sigma(tmp_path, capsys):
-    print("the ripple command prints a line per code and its figures, and exits 1 on --sigma-p 1.2")
+def test_ripple_command_prints_figures_and_fails_on_a_missing_table(tmp_path, capsys):
+    print("the ripple command takes each slice's mismatch from the project's table at the design point's unit sizes "
+          "and prints a line per code and its figures; it exits 1 without the table")
     paths = [str(path) for path in ripple_files(tmp_path, supply=ripple_supply(nominal={"-63": 33}, at="end"))]
-    assert gain_measure.main(["ripple", *paths, "--sigma-n", "0.2", "--sigma-p", "0.1"]) == 0
+    try:
+        table = mismatch.load()
+    except mismatch.MismatchError as error:
+        pytest.fail(f"{error}; build it with make tables")
+    point = design.load()
+    low = {kind: table.sigma(f"{kind}mos", float(design.unit_size(point["gain"], 0, kind)["l"]), float(design.unit_size(point["gain"], 0, kind)["w"]),
+                             UNIT_GM[kind] / UNIT_IDS[kind], figure="gm") for kind in ("n", "p")}
+    assert gain_measure.main(["ripple", *paths]) == 0
     out = capsys.readouterr().out
-    assert ("* -63: nominal 33.00 dB at 1e+08 Hz, 3-sigma 60.00 dB at 1e+06 Hz (NMOS 1.51e-06 A/V, PMOS 2.02e-06 A/V, "
-            "PMOS limits), nominal decides\n") in out
-    assert "psrr_min_db = 33\npsrr_nominal_db = 33\npsrr_3sigma_db = 60\nworst_code = -63\nworst_freq_hz = 1e+08\n" in out
-    assert "\narray_ac_n_pct_v = " in out and "\npsrr_3sigma_m63_db = 60\n" in out
-    assert gain_measure.main(["ripple", *paths, "--sigma-n", "0.2", "--sigma-p", "1.2"]) == 1
-    assert capsys.readouterr().err.startswith("gain_measure: sigma_p")
+    line = next(text for text in out.splitlines() if text.startswith("* +1: "))
+    print(line)
+    assert f"unit sigma of slice 0 {low['n']:.3g} (NMOS) and {low['p']:.3g} (PMOS)" in line
+    assert "psrr_min_db = 33\npsrr_nominal_db = 33\n" in out and "\nworst_code = -63\nworst_freq_hz = 1e+08\n" in out
+    assert "\narray_ac_n_pct_v = " in out and "\nsigma_term_gate_p_a_v = " in out
+    assert gain_measure.main(["ripple", *paths, "--mismatch", str(tmp_path / "absent.npz")]) == 1
+    assert capsys.readouterr().err.startswith("gain_measure: ") 
 
 
 # bias bench
@@ -1424,14 +1491,8 @@ def fixed_circuit(point, supply=1.2):
             *(f"Vb{bit} b{bit} 0 {supply}" for bit in range(BITS))]
 
 
-def post_sigmas():
-    post = next(bench["post"] for bench in tomllib.loads(TOML.read_text())["bench"] if bench["name"] == "ripple")
-    found = {kind: re.search(rf"--sigma-{kind} (\S+)", post) for kind in "np"}
-    assert all(found.values()), f"the ripple post of {TOML.name} gives no --sigma-n and --sigma-p: {post}"
-    return {kind: float(match[1]) for kind, match in found.items()}
-
-
-def test_post_sigmas_match_the_mismatch_table(tmp_path):
+def test_slice_sigmas_follow_the_table_at_each_slice(tmp_path):
+    print("each slice's mismatch is the table's at its own unit size and gm/ID in the run, for the b0 unit's op at tt")
     point = design.load()
     probes = {kind: design.slice_probe(0, "p", kind).lower() for kind in "np"}
     lines = ["* b0 units at tt", *header(TT), *fixed_circuit(point), ".control", "op"]
@@ -1445,14 +1506,50 @@ def test_post_sigmas_match_the_mismatch_table(tmp_path):
         table = mismatch.load()
     except mismatch.MismatchError as error:
         pytest.fail(f"{error}; build it with make tables")
-    posted = post_sigmas()
+    gm = {kind: printed(text, f"gm_{kind}") for kind in "np"}
+    ids = {kind: abs(printed(text, f"ids_{kind}")) for kind in "np"}
+    operating = {"n": (np.full(BITS, gm["n"]), np.full(BITS, ids["n"]), np.zeros(BITS), np.zeros(BITS)),
+                 "p": (np.full(BITS, gm["p"]), np.full(BITS, ids["p"]), np.zeros(BITS))}
+    sigmas = gain_measure.slice_sigmas(operating, gain_measure.unit_sizes(point), table)
     for kind in "np":
-        unit = point["gain"][f"unit_{kind}"]
-        gm_id = printed(text, f"gm_{kind}") / abs(printed(text, f"ids_{kind}"))
-        expected = table.sigma(f"{kind}mos", float(unit["l"]), float(unit["w"]), gm_id, figure="gm")
-        print(f"{kind.upper()}MOS unit {unit['w']}/{unit['l']} um at gm/ID {gm_id:.2f}: table {expected:.4f}, post {posted[kind]:.4f}, "
-              f"ratio {posted[kind] / expected:.3f}")
-        assert posted[kind] == pytest.approx(expected, rel=0.10)
+        for bit in (0, 3):
+            unit = design.unit_size(point["gain"], bit, kind)
+            expected = table.sigma(f"{kind}mos", float(unit["l"]), float(unit["w"]), gm[kind] / ids[kind], figure="gm")
+            print(f"{kind.upper()}MOS slice {bit} unit {unit['w']}/{unit['l']} um at gm/ID {gm[kind] / ids[kind]:.2f}: table {expected:.4f}, "
+                  f"post {sigmas[kind][bit]:.4f}")
+            assert sigmas[kind][bit] == pytest.approx(expected, rel=1e-9)
+    print(f"the three small PMOS slices' larger units halve the mismatch at least: {sigmas['p'][0]:.4f} against {sigmas['p'][3]:.4f}")
+    assert sigmas["p"][0] < sigmas["p"][3] / 2
+
+
+@pytest.mark.parametrize("gm_id", [21.9, 22.1, 25.0])
+def test_slice_sigmas_beyond_the_table_grow_at_least_with_gm_id(gm_id):
+    print(f"a unit at gm/ID {gm_id}, near or past the table's top of 22, takes at least the top's mismatch times gm/ID / 22")
+    try:
+        table = mismatch.load()
+    except mismatch.MismatchError as error:
+        pytest.fail(f"{error}; build it with make tables")
+    sizes = {kind: [{"w": 0.6, "l": 0.13}] * BITS for kind in "np"}
+    operating = {"n": (np.full(BITS, gm_id * 1e-6), np.full(BITS, 1e-6), np.zeros(BITS), np.zeros(BITS)),
+                 "p": (np.full(BITS, gm_id * 1e-6), np.full(BITS, 1e-6), np.zeros(BITS))}
+    sigmas = gain_measure.slice_sigmas(operating, sizes, table)
+    top = table.sigma("nmos", 0.13, 0.6, 22, figure="gm")
+    print(f"NMOS 0.6/0.13: top {top:.4f}, at {gm_id} {sigmas['n'][0]:.4f}")
+    if gm_id <= 22:
+        assert sigmas["n"][0] == pytest.approx(table.sigma("nmos", 0.13, 0.6, gm_id, figure="gm"), rel=1e-9)
+    else:
+        assert sigmas["n"][0] >= top * gm_id / 22 * (1 - 1e-9)
+        assert sigmas["n"][0] < top * (gm_id / 22) ** 3
+
+
+def test_slice_sigmas_fail_outside_the_table():
+    print("a unit narrower than the table's narrowest and a garbled size fail with a message")
+    table = mismatch.load()
+    operating = {"n": (np.full(BITS, 16e-6), np.full(BITS, 1e-6), np.zeros(BITS), np.zeros(BITS)),
+                 "p": (np.full(BITS, 16e-6), np.full(BITS, 1e-6), np.zeros(BITS))}
+    narrow = {"n": [{"w": 0.6, "l": 0.13}] * BITS, "p": [{"w": 0.6, "l": 0.13}] * (BITS - 1) + [{"w": 0.2, "l": 0.13}]}
+    with pytest.raises(MeasureError, match="slice 5 PMOS unit 0.2/0.13 um"):
+        gain_measure.slice_sigmas(operating, narrow, table)
 
 
 def test_sensitivity_against_a_dc_sweep(wells, nodeset, tmp_path):

@@ -2,7 +2,6 @@
 
 import math
 import re
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,12 +15,6 @@ from test_benches import TT, NODESET, WELLS, header, simulate, nodeset, wells  #
 ROOT = Path(__file__).resolve().parent.parent
 CODE = (0, 1)
 TYPES = {"n": "NMOS", "p": "PMOS"}
-
-
-def post_sigmas():
-    config = tomllib.loads((ROOT / "signoff" / "tap_whole.toml").read_text())
-    post = next(bench["post"] for bench in config["bench"] if bench["name"] == "ripple")
-    return {kind: float(re.search(rf"--sigma-{kind} (\S+)", post)[1]) for kind in TYPES}
 
 
 def pair_threshold_sigma(table, kind, size):
@@ -64,7 +57,7 @@ def runs(wells, nodeset, tmp_path_factory):
         table = mismatch.load()
     except mismatch.MismatchError as error:
         pytest.fail(f"{error}; build it with make tables")
-    shifts = {kind: 3 * pair_threshold_sigma(table, kind, point["gain"][f"unit_{kind}"]) for kind in TYPES}
+    shifts = {kind: 3 * pair_threshold_sigma(table, kind, design.unit_size(point["gain"], 0, kind)) for kind in TYPES}
     for kind, shift in shifts.items():
         print(f"\n{TYPES[kind]} b0 unit {design.slice_probe(0, 'p', kind)}: 3-sigma threshold shift {shift * 1e3:.2f} mV")
     netlists = {"nominal": design.spice(point, whole=True), **{kind: shifted_netlist(point, kind, shift) for kind, shift in shifts.items()}}
@@ -77,7 +70,12 @@ def runs(wells, nodeset, tmp_path_factory):
 
     print("ripple bench at code +1: unshifted, NMOS shifted, PMOS shifted")
     with ThreadPoolExecutor(max_workers=3) as pool:
-        return dict(zip(netlists, pool.map(run, netlists)))
+        return {"point": point, "table": table, **dict(zip(netlists, pool.map(run, netlists)))}
+
+
+# The NMOS term is judged where the tail line's ripple used to set it, the PMOS term where the tail's own
+# capacitance to vdd sets it.
+FREQUENCIES = {"n": 6.31e5, "p": 1e8}
 
 
 @pytest.mark.parametrize("kind", list(TYPES))
@@ -88,18 +86,17 @@ def test_shifted_unit_against_its_three_sigma_term(runs, kind):
     shifted_frequency, shifted = gain_measure.read_supply(runs[kind] / "ripple_supply.txt", codes=[CODE])
     assert np.allclose(shifted_frequency, frequency, rtol=1e-6, atol=0)
 
-    # find the type's 3-sigma term
-    sigmas = post_sigmas()
-    inside = in_band(frequency, SUPPLY_BAND_HZ)
-    term = 3 * gain_measure.sigma_terms(CODE[1], units[CODE], operating[CODE], sigmas)[kind][inside]
-    worst = int(np.argmax(term))
+    # find the type's 3-sigma term at its frequency, with the post's own slice mismatch
+    sigmas = gain_measure.slice_sigmas(operating[CODE], gain_measure.unit_sizes(runs["point"]), runs["table"])
+    term = 3 * gain_measure.sigma_terms(CODE[1], units[CODE], operating[CODE], sigmas)[kind]
+    index = int(np.argmin(np.abs(np.log(frequency / FREQUENCIES[kind]))))
 
     # subtract the unshifted ripple
-    nominal = supply[CODE][0][inside]
-    moved = np.abs(shifted[CODE][0][inside] - nominal)
-    ratio = moved[worst] / term[worst]
-    band = frequency[inside]
-    print(f"{TYPES[kind]}: 3-sigma term {term[worst]:.4g} A/V at {band[worst]:.4g} Hz (sigma {sigmas[kind]}), shifted run "
-          f"{moved[worst]:.4g} A/V there (unshifted {abs(nominal[worst]):.3g} A/V), ratio {ratio:.3f}; "
-          f"peaks {term.max():.4g} and {moved.max():.4g} A/V at {band[worst]:.4g} and {band[int(np.argmax(moved))]:.4g} Hz")
+    nominal = supply[CODE][0]
+    moved = np.abs(shifted[CODE][0] - nominal)
+    ratio = moved[index] / term[index]
+    inside = in_band(frequency, SUPPLY_BAND_HZ)
+    print(f"{TYPES[kind]}: 3-sigma term {term[index]:.4g} A/V at {frequency[index]:.4g} Hz (b0 sigma {sigmas[kind][0]:.4g}), shifted run "
+          f"{moved[index]:.4g} A/V there (unshifted {abs(nominal[index]):.3g} A/V), ratio {ratio:.3f}; over the band the term peaks at "
+          f"{term[inside].max():.4g} A/V and the shifted run at {moved[inside].max():.4g} A/V")
     assert 0.5 < ratio < 2
