@@ -37,7 +37,8 @@ xschem/tap.sch xschem/tap.sym xschem/whole/tap.sch xschem/whole/tap.sym: $(DESIG
 	$(PYTHON) -m densetap.schematic --out xschem
 
 # netlists from the schematic, for simulation and for the kit's LVS deck
-netlist: $(BUILD)/netlist/tap.spice $(BUILD)/netlist/tap.cdl $(BUILD)/netlist/whole/tap.spice $(BUILD)/netlist/whole/tap.nodeset
+netlist: $(BUILD)/netlist/tap.spice $(BUILD)/netlist/tap.cdl $(BUILD)/netlist/whole/tap.spice $(BUILD)/netlist/whole/tap.nodeset \
+  $(BUILD)/netlist/tap_gain.spice $(BUILD)/netlist/delay.nodeset $(BUILD)/netlist/supply.nodeset
 
 $(BUILD)/netlist/tap.spice: LVS_NETLIST = 0
 $(BUILD)/netlist/tap.cdl: LVS_NETLIST = 1
@@ -62,6 +63,15 @@ $(BUILD)/netlist/whole/tap.spice: xschem/whole/tap.sch xschem/whole/tap.sym
 # code and take several times longer from scratch.
 $(BUILD)/netlist/whole/tap.nodeset: $(BUILD)/netlist/whole/tap.spice | venv
 	PATH=$(abspath $(VENV))/bin:$$PATH python3 -m densetap.nodeset $< $@
+
+# The gain stage alone, which the delay and supply benches put on every follower output of the delay cell. The
+# whole tap's operating point is the first guess of both parts in those benches, because from scratch each of
+# their operating points falls back on gmin stepping and takes ten times longer.
+$(BUILD)/netlist/tap_gain.spice: $(DESIGN) densetap/design.py densetap/gain_netlist.py $(BUILD)/netlist/whole/tap.nodeset
+	$(PYTHON) -m densetap.gain_netlist netlist --design $(DESIGN) --nodeset $(BUILD)/netlist/whole/tap.nodeset --out $@
+
+$(BUILD)/netlist/delay.nodeset $(BUILD)/netlist/supply.nodeset: $(BUILD)/netlist/%.nodeset: benches/%.sp $(DESIGN) densetap/design.py densetap/gain_netlist.py $(BUILD)/netlist/whole/tap.nodeset
+	$(PYTHON) -m densetap.gain_netlist nodesets --design $(DESIGN) --nodeset $(BUILD)/netlist/whole/tap.nodeset --bench $< --out $@
 
 # layout from the design point
 gds: $(BUILD)/gds/tap.gds

@@ -14,9 +14,10 @@ from .measure import GAIN_HZ
 RUNS = Path("build/cell_gain")
 
 # Inputs in SI units, per side: C1, the lattice R and C, the shunt capacitance and leak at node a,
-# the element shunts at o, the follower, the drain of MS, the well and the bench's gain stage equivalent
-POSITIVE = ("c1", "r", "c", "gm", "array_f")
-NONNEGATIVE = ("a_f", "a_s", "o_f", "gds", "cgs", "cgd", "csd", "source_f", "source_s", "well_f", "array_ohm")
+# the element shunts at o, the follower, the drain of MS, the well, and the gain stage's coupling
+# capacitors CN and CP with the capacitance and conductance at their gate nodes (rail resistor and units)
+POSITIVE = ("c1", "r", "c", "gm", "cn", "cp")
+NONNEGATIVE = ("a_f", "a_s", "o_f", "gds", "cgs", "cgd", "csd", "source_f", "source_s", "well_f", "gn_f", "gn_s", "gp_f", "gp_s")
 INPUTS = POSITIVE + NONNEGATIVE
 
 Gain = namedtuple("Gain", "attenuator lattice follower cell load next_input")
@@ -66,8 +67,14 @@ def attenuator_gain(omega, values, lattice):
     return series / (series + values["a_s"] + 1j * omega * values["a_f"] + drawn)
 
 
-def array_admittance(omega, values):
-    return 1 / (values["array_ohm"] + 1 / (1j * omega * values["array_f"]))
+def gate_admittance(omega, values):
+    """Each coupling capacitor in series with its gate node's own admittance."""
+    total = 0
+    for kind in ("n", "p"):
+        series = 1j * omega * values[f"c{kind}"]
+        node = values[f"g{kind}_s"] + 1j * omega * values[f"g{kind}_f"]
+        total += series * node / (series + node)
+    return total
 
 
 def stage(omega, values, load):
@@ -84,7 +91,7 @@ def hand_gain(values, frequency=GAIN_HZ):
     omega = 2 * math.pi * frequency
 
     # sum the load that every follower output carries
-    own = values["source_s"] + 1j * omega * (values["csd"] + values["source_f"] + values["well_f"]) + array_admittance(omega, values)
+    own = values["source_s"] + 1j * omega * (values["csd"] + values["source_f"] + values["well_f"]) + gate_admittance(omega, values)
 
     # The second tap's output carries no further tap, so it is solved first and its input then loads the first tap.
     far, _, _ = stage(omega, values, own)
@@ -173,7 +180,7 @@ def table_devices(point, corner, values, table_folder=model.TABLES):
     }
 
 
-def kit_values(point, corner, folder, wells=model.WELLS, bench=model.BENCH, devices="kit", table_folder=model.TABLES):
+def kit_values(point, corner, folder, wells=model.WELLS, devices="kit", table_folder=model.TABLES):
     """The hand formula's inputs from the kit's elements, well and devices at one corner."""
     values, admittances = model.run_kit(point, corner, folder, wells)
     parts = model.elements(admittances)
@@ -183,10 +190,20 @@ def kit_values(point, corner, folder, wells=model.WELLS, bench=model.BENCH, devi
         found = table_devices(point, corner, values, table_folder)
     else:
         raise CellGainError(f"devices {devices!r} is neither kit nor tables")
-    array_f, array_ohm = model.bench_array(bench)
     if not parts["r"].conductance > 0:
         raise CellGainError(f"the lattice resistor reads {parts['r'].conductance!r} S at {corner['name']}")
     c1, rb, r, c = (parts[name] for name in ("c1", "rb", "r", "c"))
+
+    # The kit's cap_cmim has no plate shunt, so only the series part of CN and CP is taken.
+    gates = {}
+    omega = 2 * math.pi * model.FREQUENCY_HZ
+    for kind, (coupling, rail) in model.GATE_TYPES.items():
+        coupling, rail, gate = parts[coupling], parts[rail], parts[f"gate_{kind}"]
+        if max(abs(coupling.shunt_first), abs(coupling.shunt_second), abs(coupling.conductance) / omega) > 1e-3 * coupling.capacitance:
+            raise CellGainError(f"C{kind.upper()} reads a shunt or a loss at {corner['name']}, which the hand formula leaves out")
+        gates[f"c{kind}"] = coupling.capacitance
+        gates[f"g{kind}_f"] = rail.shunt_first + gate.shunt_first
+        gates[f"g{kind}_s"] = rail.leak_first + gate.leak_first
     return {
         "c1": c1.capacitance,
         "r": 1 / r.conductance,
@@ -196,8 +213,7 @@ def kit_values(point, corner, folder, wells=model.WELLS, bench=model.BENCH, devi
         "o_f": r.shunt_second + c.shunt_second,
         **found,
         "well_f": admittances["y_well_p"].imag / (2 * math.pi * model.FREQUENCY_HZ),
-        "array_f": array_f,
-        "array_ohm": array_ohm,
+        **gates,
     }
 
 
@@ -209,7 +225,9 @@ def summary(values, gain):
             f"gm {values['gm'] * 1e3:.3f} mS, gds {values['gds'] * 1e3:.3f} mS, cgs {values['cgs'] * 1e15:.1f} fF, "
             f"cgd {values['cgd'] * 1e15:.1f} fF, csd {values['csd'] * 1e15:.1f} fF, MS drain {values['source_f'] * 1e15:.1f} fF "
             f"and {values['source_s'] * 1e6:.1f} uS, well {values['well_f'] * 1e15:.1f} fF, "
-            f"gain stage {values['array_f'] * 1e15:.4g} fF and {values['array_ohm']:.4g} ohm\n"
+            f"CN {values['cn'] * 1e15:.1f} fF into {values['gn_f'] * 1e15:.1f} fF and {values['gn_s'] * 1e6:.1f} uS, "
+            f"CP {values['cp'] * 1e15:.1f} fF into {values['gp_f'] * 1e15:.1f} fF and {values['gp_s'] * 1e6:.1f} uS\n"
+            f"gain stage {gate_admittance(omega, values).real * 1e3:.3f} mS and {gate_admittance(omega, values).imag / omega * 1e15:.1f} fF, "
             f"next tap's input {gain.next_input.imag / omega * 1e15:.1f} fF, load on nx {gain.load.real * 1e3:.3f} mS "
             f"and {gain.load.imag / omega * 1e15:.1f} fF, attenuator {abs(gain.attenuator):.4f}, lattice {abs(gain.lattice):.4f}, "
             f"follower {abs(gain.follower):.4f}, cell gain {abs(gain.cell):.4f}")

@@ -12,6 +12,7 @@ def main(argv=None):
     study.add_argument("--loaded", default="build/signoff/tap.sim.delay/spec/values.csv", help="values table of the delay bench on the schematic netlist")
     study.add_argument("--netlist", default="build/signoff/tap/netlists/tap.spice", help="extracted netlist whose wiring the model takes")
     study.add_argument("--require", action="store_true", help="fail when a values table is missing")
+    study.add_argument("--jobs", type=int, default=None, help="kit decks run at once, one per core by default")
     netlist = commands.add_parser("netlist", help="print the tap as a plain SPICE subcircuit")
     netlist.add_argument("--design", default=None)
     args = parser.parse_args(argv)

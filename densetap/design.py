@@ -13,6 +13,7 @@ PORTS = ("in_p", "in_n", "nx_p", "nx_n", "vdd", "vss")
 BITS = 6
 CONTROLS = ("sign", *(f"b{bit}" for bit in reversed(range(BITS))))
 WHOLE_PORTS = ("in_p", "in_n", "nx_p", "nx_n", "out_p", "out_n", *CONTROLS, "vdd", "vss")
+GAIN_PORTS = ("nx_p", "nx_n", "out_p", "out_n", *CONTROLS, "vdd", "vss")
 SIDES = ("p", "n")
 PINS = {
     "sg13_lv_pmos": ("d", "g", "s", "b"),
@@ -314,11 +315,25 @@ def gain_devices(point):
     return found
 
 
+def device_line(device, name=None, nets=None):
+    words = [f"X{name or device.name}", *(nets or device.pin_nets()), device.model]
+    words += [f"{key}={value}" for key, value in device.params.items() if not (device.model in RESISTORS and key == "m")]
+    return " ".join(words)
+
+
 def spice(point, name="tap", whole=False):
     lines = [f".subckt {name} {' '.join(WHOLE_PORTS if whole else PORTS)}"]
-    for device in (whole_devices(point) if whole else devices(point)):
-        words = [f"X{device.name}", *device.pin_nets(), device.model]
-        words += [f"{key}={value}" for key, value in device.params.items() if not (device.model in RESISTORS and key == "m")]
-        lines.append(" ".join(words))
+    lines += [device_line(device) for device in (whole_devices(point) if whole else devices(point))]
     lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def gain_spice(point, name="tap_gain", extra=()):
+    """The gain stage alone, on the follower outputs, with any extra lines (nodesets) inside the subcircuit."""
+    if not isinstance(point.get("gain"), dict):
+        raise ValueError("the design point has no gain section")
+    lines = [f".subckt {name} {' '.join(GAIN_PORTS)}"]
+    lines += [device_line(device) for device in gain_devices(point)]
+    lines += list(extra)
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -24,10 +24,6 @@ TABLES = Path("build/tables")
 SIDES = ("p", "n")
 NODES = ("in", "a", "o", "nx")
 
-# The delay bench, whose equivalent of the gain stage's input loads every follower output
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "delay.sp"
-SCALES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9, "t": 1e12}
-
 # Wiring of each signal node when no extracted netlist is at hand: the capacitance to the
 # quiet nets and to each other signal node, in fF, rounded from the extracted netlist of
 # the sign-off run at commit 14a2d0c.
@@ -46,6 +42,17 @@ ELEMENTS = {
     "r": (("RLP",), "a_p", "o_p"),
     "c": (("CLP",), "a_n", "o_p"),
 }
+# The gain stage's gate networks on the p-side follower output: each device type's coupling capacitor from nx
+# to its gate line and the rail resistor from there to the bias line, which the two sides share, so that it is
+# an AC ground for the differential signal
+GATE_ELEMENTS = {
+    "cn": (("CNP",), "nx_p", "gn_p"),
+    "rn": (("RNP",), "gn_p", "vbn"),
+    "cp": (("CPP",), "nx_p", "gp_p"),
+    "rp": (("RPP",), "gp_p", "vbpg"),
+}
+GATE_TYPES = {"n": ("cn", "rn"), "p": ("cp", "rp")}
+RAILS = ("vss", "vbn", "vbpg")
 Element = namedtuple("Element", "conductance capacitance shunt_first shunt_second leak_first")
 Follower = namedtuple("Follower", "gm gds cgs cgd csd source_cdd source_gds current gate_v source_v bias_v")
 Prediction = namedtuple("Prediction", "frequency delay least largest spread_pct")
@@ -53,42 +60,6 @@ Prediction = namedtuple("Prediction", "frequency delay least largest spread_pct"
 
 class ModelError(ValueError):
     pass
-
-
-def spice_value(text):
-    """A SPICE number with an optional scale and unit letters (47f, 1.2k, 3meg)."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text.strip())
-    if not match:
-        raise ModelError(f"{text!r} is not a SPICE number")
-    value, letters = float(match[1]), match[2].lower()
-    for scale, factor in SCALES.items():
-        if letters.startswith(scale):
-            return value * factor
-    if letters and letters[0] in "abcdehijloqrsvwxyz":
-        raise ModelError(f"{text!r} has an unknown scale")
-    return value
-
-
-def bench_array(path=BENCH):
-    """Capacitance and series resistance that the delay bench puts on every follower output for the gain stage."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such bench")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\.param\s+(carray|rarray)\s*=\s*(\S+)\s*", line.strip(), re.IGNORECASE)
-        if not match:
-            continue
-        name = match[1].lower()
-        if name in found:
-            raise ModelError(f"{path}: .param {name} is given twice")
-        found[name] = spice_value(match[2])
-    for name in ("carray", "rarray"):
-        if name not in found:
-            raise ModelError(f"{path}: no .param {name}")
-        if not math.isfinite(found[name]) or found[name] <= 0:
-            raise ModelError(f"{path}: .param {name} is {found[name]!r}, not a positive value")
-    return found["carray"], found["rarray"]
 
 
 def progress(text):
@@ -122,13 +93,19 @@ def _wells_subcircuit(path):
     return match[0]
 
 
+def _member(name, prefixes):
+    """A device of the element: its own name, or a bar of its chain (NAME0 onwards)."""
+    return any(name == prefix or name.startswith(prefix) and name[len(prefix):].isdigit() for prefix in prefixes)
+
+
 def _element_lines(point, name, copy):
     """The side's devices of one element between two port nodes, and the names of those nodes."""
-    prefixes, first, second = ELEMENTS[name]
+    table = GATE_ELEMENTS if name in GATE_ELEMENTS else ELEMENTS
+    prefixes, first, second = table[name]
     ports = {first: f"{name}{copy}_1", second: f"{name}{copy}_2"}
     lines = []
-    for device in design.devices(point):
-        if not device.name.startswith(prefixes):
+    for device in (design.gain_devices(point) if name in GATE_ELEMENTS else design.devices(point)):
+        if not _member(device.name, prefixes):
             continue
         nodes = []
         for pin in design.PINS[device.model]:
@@ -137,21 +114,75 @@ def _element_lines(point, name, copy):
                 nodes.append("0")
             else:
                 nodes.append(ports.get(net, f"{name}{copy}_{net}"))
-        words = [f"X{name}{copy}_{device.name}", *nodes, device.model]
-        words += [f"{key}={value}" for key, value in device.params.items() if not (device.model in design.RESISTORS and key == "m")]
-        lines.append(" ".join(words))
+        lines.append(design.device_line(device, f"{name}{copy}_{device.name}", nodes))
     if not lines:
         raise ModelError(f"the design point has no device for element {name}")
     return lines, ports[first], ports[second]
 
 
+def unit_counts(point, side="p"):
+    """Units of each device type and slice whose gates sit on the side's gate lines."""
+    counts = {}
+    for device in design.gain_devices(point):
+        for kind in GATE_TYPES:
+            if device.name.startswith(f"MU{kind.upper()}{side.upper()}") and device.nets["g"] == f"g{kind}_{side}":
+                bit = int(re.fullmatch(r"d(\d+)_" + side, device.nets["d"])[1])
+                counts[(kind, bit)] = counts.get((kind, bit), 0) + 1
+    return counts
+
+
+def _unit_lines(point):
+    """A copy of one unit of every slice and type, whose terminals follow the gain stage's own nodes through
+    ideal buffers and whose gate also takes the AC drive, so that its gate current is the units' gate admittance
+    at their operating point. The copies load no node of the gain stage."""
+    found = {device.name: device for device in design.gain_devices(point)}
+    lines, measures = [], {}
+    for kind in GATE_TYPES:
+        terms = []
+        for (unit_kind, bit), count in sorted(unit_counts(point).items()):
+            if unit_kind != kind:
+                continue
+            device = found[design.slice_probe(bit, "p", kind)]
+            copy = f"unit_{kind}{bit}"
+            nets = {pin: device.nets[pin] for pin in ("d", "g", "s", "b")}
+            nodes = []
+            for pin in ("d", "g", "s", "b"):
+                node = f"{copy}_{pin}"
+                if pin == "g":
+                    lines.append(f"E{copy}_gdc {copy}_gdc 0 xgain.{nets[pin]} 0 1")
+                    lines.append(f"V{copy} {node} {copy}_gdc dc 0 ac 1")
+                elif nets[pin] == "vss":
+                    node = "0"
+                else:
+                    lines.append(f"E{copy}_{pin} {node} 0 xgain.{nets[pin]} 0 1")
+                nodes.append(node)
+            lines.append(design.device_line(device, copy, nodes))
+            terms.append(f"{count} * i(v{copy})")
+        if not terms:
+            raise ModelError(f"the design point has no {kind.upper()} unit on the p side's gate line")
+        measures[f"y_gate_{kind}"] = "-(" + " + ".join(terms) + ")"
+    return lines, measures
+
+
 def kit_deck(point, corner, wells_text, kit=None):
-    lines = [f"* tap elements at {corner['name']}", ".option num_threads=1", *library_lines(corner, kit), design.spice(point).strip(), wells_text]
+    supply = corner["vdd"]
+    lines = [f"* tap elements at {corner['name']}", ".option num_threads=1", *library_lines(corner, kit), design.spice(point).strip(),
+             design.gain_spice(point).strip(), wells_text]
     lines += [
-        f"Vdd vdd 0 {corner['vdd']}",
+        f"Vdd vdd 0 {supply}",
         "Vin_p in_p 0 0",
         "Vin_n in_n 0 0",
         "Xtap in_p in_n nx_p nx_n vdd 0 tap",
+    ]
+
+    # gain stage at code +63 on the receiver's level, for the operating point of its units
+    lines += [
+        f"Xgain nx_p nx_n out_p out_n {' '.join(design.CONTROLS)} vdd 0 tap_gain",
+        "Vreceiver receiver 0 0.6",
+        "Rload_p out_p receiver 25",
+        "Rload_n out_n receiver 25",
+        "Vsign sign 0 0",
+        *(f"V{control} {control} 0 {supply}" for control in design.CONTROLS[1:]),
     ]
 
     # follower wells at the follower source voltage
@@ -162,7 +193,7 @@ def kit_deck(point, corner, wells_text, kit=None):
 
     # each element twice, once driven from each end
     measures = [f"y_well_{side} = -i(vwell_{side})" for side in SIDES]
-    for name in ELEMENTS:
+    for name in (*ELEMENTS, *GATE_ELEMENTS):
         for copy, driven in ((1, 1), (2, 2)):
             element, first, second = _element_lines(point, name, copy)
             lines += element
@@ -172,11 +203,16 @@ def kit_deck(point, corner, wells_text, kit=None):
             measures.append(f"y_{name}_{driven}{driven} = -i(v{here})")
             measures.append(f"y_{name}_{3 - driven}{driven} = -i(v{there})")
 
+    # the units' gate admittance
+    units, unit_measures = _unit_lines(point)
+    lines += units
+    measures += [f"{name} = {value}" for name, value in unit_measures.items()]
+
     probes = [f"v(nx_{side})" for side in SIDES] + ["v(xtap.o_p)", "v(xtap.vbp)", "@n.xtap.xmfp.nsg13_lv_pmos[ids]", "@n.xtap.xmsp.nsg13_lv_pmos[ids]",
-                                                                "@n.xtap.xmfp.nsg13_lv_pmos[gm]"]
+                                                                "@n.xtap.xmfp.nsg13_lv_pmos[gm]", "v(xgain.gn_p)", "v(xgain.gp_p)"]
     lines += [".control", "op", *(f"print {probe}" for probe in probes), f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}"]
     for text in measures:
-        name, value = (part.strip() for part in text.split("="))
+        name, value = (part.strip() for part in text.split("=", 1))
         lines.append(f"let {name}_re = real({value})")
         lines.append(f"let {name}_im = imag({value})")
         lines.append(f"print {name}_re {name}_im")
@@ -206,20 +242,41 @@ def parse_kit(text, probes, measures):
 
 def elements(admittances, frequency=FREQUENCY_HZ):
     """Series conductance and capacitance and the shunt capacitance at each end of every element. An element
-    with one end on vss is kept as the admittance into its other end, because a long rhigh chain is a
-    distributed line at the model frequency."""
+    with one end on a rail is kept as the admittance into its other end, because a long rhigh chain is a
+    distributed line at the model frequency. The units' gate admittance of each type is kept as a shunt."""
     omega = 2 * math.pi * frequency
     found = {}
-    for name, (_, first, second) in ELEMENTS.items():
+    for name, (_, first, second) in (*ELEMENTS.items(), *GATE_ELEMENTS.items()):
         y11, y21, y12, y22 = (admittances[f"y_{name}_{index}"] for index in ("11", "21", "12", "22"))
-        if second == "vss":
+        if second in RAILS:
             found[name] = Element(0.0, 0.0, y11.imag / omega, 0.0, y11.real)
         else:
             series = -(y21 + y12) / 2
             found[name] = Element(series.real, series.imag / omega, (y11 + y21).imag / omega, (y22 + y12).imag / omega, 0.0)
         if found[name].conductance < 0 or found[name].leak_first < 0:
             raise ModelError(f"element {name} reads a negative conductance: {found[name]}")
+    for kind in GATE_TYPES:
+        gate = admittances[f"y_gate_{kind}"]
+        if not gate.imag > 0 or gate.real < 0:
+            raise ModelError(f"the {kind.upper()} units' gate admittance reads {gate!r}, not a capacitance with a loss")
+        found[f"gate_{kind}"] = Element(0.0, 0.0, gate.imag / omega, 0.0, gate.real)
     return found
+
+
+def gate_branch(parts, kind, frequency):
+    """Admittance of one device type's gate network on a follower output: the coupling capacitor into the gate
+    node, which carries the rail resistor and the units' gates."""
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    coupling, rail = GATE_TYPES[kind]
+    coupling, rail, gate = parts[coupling], parts[rail], parts[f"gate_{kind}"]
+    series = coupling.conductance + 1j * omega * coupling.capacitance
+    node = rail.leak_first + gate.leak_first + 1j * omega * (rail.shunt_first + gate.shunt_first + coupling.shunt_second)
+    return 1j * omega * coupling.shunt_first + series * node / (series + node)
+
+
+def gate_load(parts, frequency):
+    """Admittance of the gain stage's gate networks on one follower output."""
+    return sum(gate_branch(parts, kind, frequency) for kind in GATE_TYPES)
 
 
 def run_kit(point, corner, folder, wells=WELLS, kit=None):
@@ -463,6 +520,10 @@ class Network:
         """Current gm (v(in_plus) - v(in_minus)) flowing from out_plus through the element to out_minus."""
         self.branches.append(("g", self.node(out_plus), self.node(out_minus), self.node(in_plus), self.node(in_minus), gm))
 
+    def load(self, node, admittance):
+        """A shunt whose admittance to ground is admittance(frequency) in S."""
+        self.branches.append(("f", self.node(node), admittance))
+
     def current(self, node, amps):
         self.sources.append((self.node(node), amps))
 
@@ -478,6 +539,10 @@ class Network:
                 for a, b, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
                     if a is not None and b is not None:
                         matrix[:, a, b] += sign * value
+            elif branch[0] == "f":
+                _, node, admittance = branch
+                if node is not None:
+                    matrix[:, node, node] += np.broadcast_to(admittance(np.asarray(frequency, dtype=float)), omega.shape)
             else:
                 _, out_plus, out_minus, in_plus, in_minus, gm = branch
                 for row, row_sign in ((out_plus, 1), (out_minus, -1)):
@@ -529,14 +594,11 @@ def add_tap(network, prefix, inputs, outputs, parts, source, wiring):
         network.admittance(node(first), node(second), 0.0, farads)
 
 
-def predict(parts, source, well, wiring, array_f=None, array_ohm=None, frequency=None):
-    """Transfer and group delay of the delay bench: two taps in cascade from a 9 ohm source, the second loading the first."""
+def predict(parts, source, well, wiring, frequency=None):
+    """Transfer and group delay of the delay bench: two taps in cascade from a 9 ohm source, the second loading
+    the first, and the gain stage's gate networks on every follower output."""
     if frequency is None:
         frequency = np.linspace(*BAND_HZ, BAND_POINTS)
-    if array_f is None or array_ohm is None:
-        bench_f, bench_ohm = bench_array()
-        array_f = bench_f if array_f is None else array_f
-        array_ohm = bench_ohm if array_ohm is None else array_ohm
     network = Network()
     first = {side: f"in_{side}" for side in SIDES}
     middle = {side: f"mid_{side}" for side in SIDES}
@@ -544,16 +606,11 @@ def predict(parts, source, well, wiring, array_f=None, array_ohm=None, frequency
     add_tap(network, "first_", first, middle, parts, source, wiring)
     add_tap(network, "second_", middle, end, parts, source, wiring)
 
-    # wells and the gain stage stand-in on every follower output
+    # wells and the gain stage on every follower output
     for outputs in (middle, end):
         for side in SIDES:
             network.admittance(outputs[side], "0", 0.0, well)
-            if array_ohm > 0:
-                inner = f"array_{outputs[side]}"
-                network.admittance(outputs[side], inner, 1 / array_ohm)
-                network.admittance(inner, "0", 0.0, array_f)
-            else:
-                network.admittance(outputs[side], "0", 0.0, array_f)
+            network.load(outputs[side], lambda hertz: gate_load(parts, hertz))
 
     # 0.5 V from each side's 4.5 ohm source
     for side, sign in (("p", 0.5), ("n", -0.5)):
@@ -598,8 +655,8 @@ def characterise(point, names=None, jobs=None, folder=RUNS, wells=WELLS):
     return found
 
 
-def model_all(point, names=None, wiring="extracted", jobs=None, netlist=NETLIST, array_f=None, array_ohm=None,
-              folder=RUNS, wells=WELLS, table_folder=TABLES, characterised=None):
+def model_all(point, names=None, wiring="extracted", jobs=None, netlist=NETLIST, folder=RUNS, wells=WELLS, table_folder=TABLES,
+              characterised=None):
     """Parts, follower, well and predicted delay at each corner. The layout flavour of the tables goes with any
     wiring, because the extracted fingers leave out the overlap and fringe that the schematic device holds."""
     layout = wiring_for(wiring, point, netlist)
@@ -609,7 +666,7 @@ def model_all(point, names=None, wiring="extracted", jobs=None, netlist=NETLIST,
     found = {}
     for name, (corner, values, parts, well) in characterised.items():
         source = follower(point, corner, values, table_folder, flavour)
-        found[name] = (parts, source, well, predict(parts, source, well, layout, array_f, array_ohm))
+        found[name] = (parts, source, well, predict(parts, source, well, layout))
     return found
 
 
@@ -618,19 +675,22 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="one corner, repeatable; every corner by default")
     parser.add_argument("--wiring", default="extracted", choices=("none", "estimate", "extracted"))
     parser.add_argument("--netlist", default=str(NETLIST))
-    parser.add_argument("--array-f", type=float, default=None, help="capacitance of the gain stage on each follower output, the delay bench's by default")
-    parser.add_argument("--array-ohm", type=float, default=None, help="resistance in series with that capacitance, the delay bench's by default")
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
     try:
-        found = model_all(design.load(), args.corner, args.wiring, args.jobs, netlist=args.netlist, array_f=args.array_f, array_ohm=args.array_ohm)
+        found = model_all(design.load(), args.corner, args.wiring, args.jobs, netlist=args.netlist)
     except (ModelError, tables.TableError, corners.CornerError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"{'corner':<8} {'least ps':>9} {'largest ps':>10} {'spread %':>9} {'gm mS':>7} {'R ohm':>7} {'C fF':>6} {'C1 fF':>6} {'well fF':>7}")
+    # the gain stage's load at the model frequency, as a series C and R
+    omega = 2 * math.pi * FREQUENCY_HZ
+    print(f"{'corner':<8} {'least ps':>9} {'largest ps':>10} {'spread %':>9} {'gm mS':>7} {'R ohm':>7} {'C fF':>6} {'C1 fF':>6} {'well fF':>7} "
+          f"{'load fF':>7} {'load ohm':>8}")
     for name, (parts, source, well, prediction) in found.items():
+        load = 1 / gate_load(parts, FREQUENCY_HZ)
         print(f"{name:<8} {prediction.least:9.2f} {prediction.largest:10.2f} {prediction.spread_pct:9.2f} {source.gm * 1e3:7.3f} "
-              f"{1 / parts['r'].conductance:7.1f} {parts['c'].capacitance * 1e15:6.2f} {parts['c1'].capacitance * 1e15:6.2f} {well * 1e15:7.2f}")
+              f"{1 / parts['r'].conductance:7.1f} {parts['c'].capacitance * 1e15:6.2f} {parts['c1'].capacitance * 1e15:6.2f} {well * 1e15:7.2f} "
+              f"{-1e15 / (omega * load.imag):7.1f} {load.real:8.1f}")
     return 0
 
 

@@ -16,6 +16,10 @@ RUN = Path("build/signoff/tap")
 PROGRAM = "python3 -m densetap.plot"
 MARKERS = "os^vD<>ph"
 
+# The delay bench writes one transfer per gain code, which moves the delay by less than 0.2 ps, so the picture
+# takes code +0.
+TRANSFER = "delay_0"
+
 
 class PlotError(RuntimeError):
     pass
@@ -39,7 +43,7 @@ def corner_delays(run, names):
     """Frequency in GHz and group delay in ps of every corner, in the given order."""
     found = []
     for name in names:
-        path = Path(run) / "spec" / "delay" / name / "delay.txt"
+        path = Path(run) / "spec" / "delay" / name / TRANSFER
         try:
             frequency, transfer = measure.read_transfer(path)
             delay = measure.group_delay(frequency, transfer)

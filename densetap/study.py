@@ -221,9 +221,9 @@ def measured_study(found, predictions, label, wiring):
     return corners_here, outside
 
 
-def model_study(point, netlist):
+def model_study(point, netlist, jobs=None):
     print("Small-signal model: kit elements at each corner, follower from the gm/ID tables, wells from the kit's diode")
-    characterised = model.characterise(point)
+    characterised = model.characterise(point, jobs=jobs)
     unloaded = model.model_all(point, wiring="none", characterised=characterised)
     wiring = "extracted" if Path(netlist).is_file() else "estimate"
     loaded = model.model_all(point, wiring=wiring, netlist=netlist, characterised=characterised)
@@ -253,7 +253,7 @@ def main(args):
 
     progress(f"small-signal model of {design.DESIGN.relative_to(design.ROOT)} at every corner")
     try:
-        unloaded, loaded, wiring = model_study(design.load(), args.netlist)
+        unloaded, loaded, wiring = model_study(design.load(), args.netlist, args.jobs)
     except (model.ModelError, tables.TableError, corners.CornerError, ValueError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1

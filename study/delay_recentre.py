@@ -14,12 +14,14 @@ import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from densetap import corners, design, measure, model  # noqa: E402
+from densetap import corners, design, gain_netlist, measure, model, nodeset  # noqa: E402
 from study.gain_attempts import header, override  # noqa: E402
 from study.gain_op import simulate  # noqa: E402
 
 KIT_KLAYOUT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
 WELLS = "$ROOT/build/gds/tap.wells.spice"
+GAIN = "$ROOT/build/netlist/tap_gain.spice"
+CODES = (0, 63, 163)
 
 
 def draw(point, folder):
@@ -34,9 +36,37 @@ def draw(point, folder):
     return folder / "tap.wells.spice", float(area[1]) if area else float("nan")
 
 
-def bench(name, point, corner, wells, folder, whole=False):
-    """One bench of benches/ on the variant's schematic netlist at one corner."""
-    body = (ROOT / "benches" / f"{name}.sp").read_text().replace(WELLS, str(wells)).replace("$ROOT", str(ROOT))
+def gain_files(point, folder):
+    """The variant's gain stage netlist and the benches' nodesets, from its own whole tap at tt, as make netlist
+    writes them for the design point."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "whole.spice").write_text(design.spice(point, whole=True))
+    (folder / "whole.nodeset").write_text("\n".join(nodeset.nodesets(folder / "whole.spice")) + "\n")
+    (folder / "tap_gain.spice").write_text(gain_netlist.netlist(point, folder / "whole.nodeset"))
+    found = {GAIN: folder / "tap_gain.spice"}
+    for name in ("delay", "supply"):
+        (folder / f"{name}.nodeset").write_text("\n".join(gain_netlist.bench_nodesets(folder / "whole.nodeset", point, ROOT / "benches" / f"{name}.sp")) + "\n")
+        found[f"$ROOT/build/netlist/{name}.nodeset"] = folder / f"{name}.nodeset"
+    return found
+
+
+def delay_figures(folder):
+    """Worst least, largest and spread over the delay bench's codes, and its least cell gain, without printing."""
+    cases, gains = [], []
+    for code in CODES:
+        frequency, transfer = measure.read_transfer(folder / f"delay_{code}")
+        cases.append(measure.band_figures(frequency, measure.group_delay(frequency, transfer)))
+        gains.append(measure.gain_at(frequency, transfer))
+    return dict(measure.worst(cases), gain=min(gains))
+
+
+def bench(name, point, corner, wells, folder, whole=False, gain=None):
+    """One bench of benches/ on the variant's schematic netlist at one corner. Without gain files of its own, a
+    bench that carries the gain stage takes the design point's from build/netlist."""
+    body = (ROOT / "benches" / f"{name}.sp").read_text().replace(WELLS, str(wells))
+    for placeholder, path in (gain or {}).items():
+        body = body.replace(placeholder, str(path))
+    body = body.replace("$ROOT", str(ROOT))
     body = body.replace(".param vdd=1.2", f".param vdd={corner['vdd']}")
     lines = body.splitlines()
     return simulate(folder, f"{name}.sp", "\n".join([lines[0], *header(corner), design.spice(point, whole=whole).strip(), *lines[1:]]) + "\n")
@@ -51,16 +81,14 @@ def whole_deck(point, corner, wells, folder):
     return measure.delay([folder / "delay_0"])
 
 
-def corner_run(point, corner, wells, folder, whole):
+def corner_run(point, corner, wells, folder, whole, gain):
     found = {}
-    bench("delay", point, corner, wells, folder / "delay")
-    frequency, transfer = measure.read_transfer(folder / "delay" / "delay.txt")
-    found.update(measure.band_figures(frequency, measure.group_delay(frequency, transfer)))
-    found["gain"] = abs(transfer[len(transfer) // 2])
+    bench("delay", point, corner, wells, folder / "delay", gain=gain)
+    found.update(delay_figures(folder / "delay"))
     printed = bench("startup", point, corner, wells, folder / "startup")
     for key in ("idd_ua", "margin_p_v", "margin_n_v"):
         found[key] = float(re.search(rf"(?m)^{key} = (\S+)$", printed)[1])
-    bench("supply", point, corner, wells, folder / "supply")
+    bench("supply", point, corner, wells, folder / "supply", gain=gain)
     found["ripple_db"] = measure.supply(folder / "supply" / "supply.txt")["ripple_db"]
     if whole:
         found.update({f"whole_{key}": value for key, value in whole_deck(point, corner, wells, folder / "whole").items()})
@@ -72,7 +100,7 @@ def main():
     parser.add_argument("--set", action="append", default=[], help="dotted key=JSON value, e.g. follower.device.w=96")
     parser.add_argument("--corner", default="")
     parser.add_argument("--whole", action="store_true", help="also the whole tap's delay bench at code +0")
-    parser.add_argument("--jobs", type=int, default=7)
+    parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
     changes = {}
     for item in args.set:
@@ -84,11 +112,12 @@ def main():
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
         wells, area = draw(point, scratch / "gds")
+        gain = gain_files(point, scratch / "gain")
         predicted = model.model_all(point, [corner["name"] for corner in chosen], wiring="none", jobs=args.jobs, folder=scratch / "model", wells=wells)
         estimated = model.model_all(point, [corner["name"] for corner in chosen], wiring="estimate", jobs=args.jobs, folder=scratch / "model",
                                     wells=wells, characterised=None)
         with ThreadPoolExecutor(args.jobs) as pool:
-            results = list(pool.map(lambda corner: corner_run(point, corner, wells, scratch / corner["name"], args.whole), chosen))
+            results = list(pool.map(lambda corner: corner_run(point, corner, wells, scratch / corner["name"], args.whole, gain), chosen))
 
     print(f"changes: {changes or 'none'}; area {area:.0f} um2")
     print(f"{'corner':8s} {'model':>17s} {'cell bench':>17s} {'whole, code 0':>17s} {'wired model':>17s} {'gain':>6s} {'idd uA':>7s} {'margin V':>9s} {'ripple dB':>9s}")

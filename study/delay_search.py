@@ -9,8 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from densetap import corners, design, measure  # noqa: E402
-from study.delay_recentre import bench  # noqa: E402
+from densetap import corners, design  # noqa: E402
+from study.delay_recentre import bench, delay_figures  # noqa: E402
 from study.gain_attempts import override  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -42,19 +42,18 @@ def sizings(search, seed):
 
 
 def run(job, scratch, wells):
+    """One sizing at one corner. The searches leave the gain stage alone, so the bench takes its netlist and the
+    delay cell's nodesets of the design point from build/netlist."""
     index, changes, corner = job
     folder = Path(scratch) / f"{index}_{corner['name']}"
     bench("delay", override(design.load(), changes), corner, wells, folder)
-    frequency, transfer = measure.read_transfer(folder / "delay.txt")
-    figures = measure.band_figures(frequency, measure.group_delay(frequency, transfer))
-    figures["gain"] = measure.gain_at(frequency, transfer)
-    return figures
+    return delay_figures(folder)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("search", type=int, choices=sorted(SEARCHES))
-    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--wells", default=str(ROOT / "build" / "gds" / "tap.wells.spice"))
     args = parser.parse_args()
     points = sizings(args.search, args.search)

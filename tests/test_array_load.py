@@ -1,90 +1,112 @@
-"""Gain stage's load equivalent in the delay bench"""
+"""Gain stage's gate networks in the model against the whole tap's schematic"""
+
+import sys
 
 import numpy as np
 import pytest
 
-from densetap import corners, design, measure, model
-from test_benches import NODESET, WELLS, header, simulate, nodeset, wells  # noqa: F401, the wells and nodeset fixtures are shared
+from densetap import corners, design, model
+from test_benches import wells  # noqa: F401, the wells fixture is shared
 
-ROOT = design.ROOT
-FIT_PS = 1.0
+sys.path.insert(0, str(design.ROOT))
+from study import array_load  # noqa: E402
+from study.gain_attempts import override  # noqa: E402
+
+BOUND = 0.10
 CORNERS = {corner["name"]: corner for corner in corners.corners()}
 
-
-def deck(bench, corner, wells, nodeset=None):
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().replace(WELLS, str(wells)).replace(".param vdd=1.2", f".param vdd={corner['vdd']}")
-    if nodeset:
-        body = body.replace(NODESET, str(nodeset))
-    return body.splitlines()
+# The design point, and the same with one rppd bar of 0.5 x 3.85 um (about 2.1 kohm) for each rail
+# resistor, where the rails carry most of the real part
+RAILS = {f"gain.coupling_{kind}.r": {"w": 0.5, "l": 3.85} for kind in ("n", "p")}
+POINTS = {"design point": {}, "2.1 kohm rails": RAILS}
 
 
-def cell_delay(folder, corner, wells):
-    body = deck("delay", corner, wells)
-    simulate(folder, "delay", [body[0], *header(corner), design.spice(design.load()).strip(), *body[1:]])
-    return measure.read_transfer(folder / "delay.txt")
+def worst(parts, measured, frequency):
+    """Largest error of the model's gate network admittance over both types and the band, relative to the measured one."""
+    return max(float(np.max(np.abs(model.gate_branch(parts, kind, frequency) - measured[kind]) / np.abs(measured[kind])))
+               for kind in array_load.KINDS)
 
 
-def whole_delay(folder, corner, wells, nodeset):
-    """The whole tap's delay bench at code +0, on the schematic netlist of the design point."""
-    body = [line.replace("foreach code 0 63 163", "foreach code 0") for line in deck("delay_codes", corner, wells, nodeset)]
-    simulate(folder, "delay_codes", [body[0], *header(corner), design.spice(design.load(), whole=True).strip(), *body[1:]])
-    return measure.read_transfer(folder / "delay_0")
+def scaled(parts, name, **factors):
+    return dict(parts, **{name: parts[name]._replace(**{key: getattr(parts[name], key) * factor for key, factor in factors.items()})})
 
 
-def test_bench_reads_its_equivalent():
-    farads, ohms = model.bench_array()
-    print(f"delay bench: {farads * 1e15:.1f} fF in series with {ohms:.1f} ohm on every follower output")
-    assert 50e-15 < farads < 300e-15
-    assert 1 < ohms < 1000
-
-
-@pytest.mark.parametrize("text, message", [
-    (".param carray=110f\n", "no .param rarray"),
-    (".param carray=110f\n.param rarray=36\n.param rarray=40\n", "given twice"),
-    (".param carray=110x\n.param rarray=36\n", "unknown scale"),
-    (".param carray=-1f\n.param rarray=36\n", "not a positive value"),
-    (".param carray=abc\n.param rarray=36\n", "not a SPICE number"),
-])
-def test_garbled_equivalent_is_refused(tmp_path, text, message):
-    path = tmp_path / "delay.sp"
-    path.write_text("* bench\n" + text)
-    with pytest.raises(model.ModelError, match=message):
-        model.bench_array(path)
-
-
-def test_missing_bench_is_refused(tmp_path):
-    with pytest.raises(model.ModelError, match="no such bench"):
-        model.bench_array(tmp_path / "delay.sp")
-
-
-def test_spice_numbers():
-    assert model.spice_value("110f") == pytest.approx(110e-15)
-    assert model.spice_value("36") == pytest.approx(36.0)
-    assert model.spice_value("1.5k") == pytest.approx(1500.0)
-    assert model.spice_value("2meg") == pytest.approx(2e6)
-    assert model.spice_value("3m") == pytest.approx(3e-3)
-
-
-# The fixed R can't follow the channel resistance of the unit gates, which doubles from ff_cold to ss_cold, so
-# the fit is made at tt, ss_hot and ff_cold. ss_cold stays in as a listed miss (1.51 ps on this design point).
-@pytest.mark.parametrize("name", ["tt", "ss_hot", "ff_cold",
-                                  pytest.param("ss_cold", marks=pytest.mark.xfail(reason="listed miss: the fixed R of the equivalent is below the unit channels' at ss_cold"))])
-def test_equivalent_against_the_whole_tap(tmp_path, wells, nodeset, name):
+@pytest.mark.parametrize("variant", list(POINTS))
+@pytest.mark.parametrize("name", ["tt", "ss_hot", "ss_cold", "ff_cold"])
+def test_gate_networks_against_the_whole_tap(tmp_path, wells, name, variant):
+    point = override(design.load(), POINTS[variant])
     corner = CORNERS[name]
-    print(f"delay bench with the equivalent and the whole tap's delay bench at code +0, both at {name} on the schematic")
-    frequency, cell = cell_delay(tmp_path / "cell", corner, wells)
-    whole_frequency, whole = whole_delay(tmp_path / "whole", corner, wells, nodeset)
-    assert np.allclose(frequency, whole_frequency)
-    difference = (measure.group_delay(frequency, cell) - measure.group_delay(frequency, whole)) * 1e12
-    worst = int(np.argmax(np.abs(difference)))
-    cell_figures = measure.band_figures(frequency, measure.group_delay(frequency, cell))
-    whole_figures = measure.band_figures(frequency, measure.group_delay(frequency, whole))
-    print(f"cell bench {cell_figures['gd_min_ps']:.2f} to {cell_figures['gd_max_ps']:.2f} ps, "
-          f"whole tap {whole_figures['gd_min_ps']:.2f} to {whole_figures['gd_max_ps']:.2f} ps")
-    print(f"largest difference {difference[worst]:+.2f} ps at {frequency[worst] / 1e9:.3f} GHz")
-    assert abs(difference[worst]) <= FIT_PS
+    frequency = np.array(array_load.FREQUENCIES_HZ)
+
+    print(f"\nmodel's gate networks at {name}, {variant}, against the current of CN and CP in the whole tap's schematic at code +0")
+    parts = model.characterise(point, [name], jobs=1, folder=tmp_path / "model", wells=wells)[name][2]
+    measured = array_load.admittance(point, corner, True, tmp_path / "whole", wells)
+    measured = {kind: np.array(measured[kind]) for kind in array_load.KINDS}
+    for kind in array_load.KINDS:
+        modelled = model.gate_branch(parts, kind, frequency)
+        for hertz, one, other in zip(frequency, modelled, measured[kind]):
+            print(f"{kind.upper()} at {hertz / 1e9:.2f} GHz: model {one.real * 1e3:.4f} + j{one.imag * 1e3:.4f} mS, "
+                  f"schematic {other.real * 1e3:.4f} + j{other.imag * 1e3:.4f} mS, {abs(one - other) / abs(other) * 100:.1f} %")
+    assert worst(parts, measured, frequency) <= BOUND
+
+    # Check that the bound would catch half of either capacitance, and of the rails' conductance where it counts.
+    # A doubled CN or CP moves the branch by 12 % at most, because the units' gates are the smaller capacitance.
+    for kind, (coupling, rail) in model.GATE_TYPES.items():
+        assert worst(scaled(parts, coupling, capacitance=0.5), measured, frequency) > BOUND
+        assert worst(scaled(parts, f"gate_{kind}", shunt_first=0.5, leak_first=0.5), measured, frequency) > BOUND
+        if POINTS[variant]:
+            assert worst(scaled(parts, rail, leak_first=0.5, shunt_first=0.5), measured, frequency) > BOUND
 
 
-def test_supply_bench_carries_the_same_equivalent():
-    print("the supply bench's carray and rarray against the delay bench's")
-    assert model.bench_array(ROOT / "benches" / "supply.sp") == model.bench_array(ROOT / "benches" / "delay.sp")
+def test_sum_of_gate_networks_is_the_whole_load(tmp_path, wells):
+    print("the currents of CN and CP add up to the whole tap's load less the delay cell's own, at tt")
+    point, corner = design.load(), CORNERS["tt"]
+    whole = array_load.admittance(point, corner, True, tmp_path / "whole", wells)
+    cell = array_load.admittance(point, corner, False, tmp_path / "cell", wells)
+    share = np.array(whole["total"]) - np.array(cell["total"])
+    networks = np.array(whole["n"]) + np.array(whole["p"])
+    print(f"share {share[1] * 1e3:.4f} mS, networks {networks[1] * 1e3:.4f} mS at 1.95 GHz")
+    assert np.allclose(networks, share, rtol=0.01)
+
+
+def kit_case():
+    deck, probes, measures = model.kit_deck(design.load(), CORNERS["tt"], "* wells")
+    return model.parse_kit((design.ROOT / "tests" / "cases" / "model_kit_valid.txt").read_text(), probes, measures)[1]
+
+
+def test_kit_case_gives_the_gate_networks():
+    print("the kit deck's printout at tt gives CN and CP by hand, from 1.5 fF/um2 and 40 aF/um: 183.3 fF and 255.6 fF")
+    parts = model.elements(kit_case())
+    assert parts["cn"].capacitance == pytest.approx(1.5e-15 * 11 ** 2 + 40e-18 * 4 * 11, rel=0.01)
+    assert parts["cp"].capacitance == pytest.approx(1.5e-15 * 13 ** 2 + 40e-18 * 4 * 13, rel=0.01)
+    assert parts["rn"].conductance == 0 and parts["rn"].leak_first > 0
+    print(f"NMOS units {parts['gate_n'].shunt_first * 1e15:.1f} fF, PMOS units {parts['gate_p'].shunt_first * 1e15:.1f} fF")
+    assert 0 < parts["gate_n"].shunt_first < parts["gate_p"].shunt_first
+
+
+def test_missing_gate_admittance_is_refused():
+    print("a kit printout without the units' gate admittance does not give elements")
+    admittances = kit_case()
+    del admittances["y_gate_p"]
+    with pytest.raises(KeyError):
+        model.elements(admittances)
+
+
+@pytest.mark.parametrize("value", [-6e-4j, -1e-6 + 6e-4j, 0j])
+def test_gate_admittance_that_is_no_capacitance_is_refused(value):
+    print(f"units' gate admittance {value!r}")
+    admittances = kit_case()
+    admittances["y_gate_n"] = value
+    with pytest.raises(model.ModelError, match="gate admittance"):
+        model.elements(admittances)
+
+
+def test_gate_branch_against_hand_calculation():
+    print("CN of 200 fF into 50 fF and 0.5 mS at the gate node: jwCN (G + jwCg) / (G + jw (CN + Cg)) at 1.95 GHz")
+    ideal = model.Element(0.0, 0.0, 0.0, 0.0, 0.0)
+    parts = {"cn": ideal._replace(capacitance=200e-15), "rn": ideal._replace(leak_first=0.4e-3), "gate_n": ideal._replace(shunt_first=50e-15, leak_first=0.1e-3)}
+    omega = 2 * np.pi * 1.95e9
+    hand = 1j * omega * 200e-15 * (0.5e-3 + 1j * omega * 50e-15) / (0.5e-3 + 1j * omega * 250e-15)
+    found = complex(model.gate_branch(parts, "n", 1.95e9))
+    print(f"model {found * 1e3:.4f} mS, hand {hand * 1e3:.4f} mS")
+    assert found == pytest.approx(hand, rel=1e-9)

@@ -9,13 +9,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from densetap import corners, design, measure
+from densetap import corners, design, gain_netlist, measure
 from densetap import nodeset as nodeset_module
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
 WELLS = "$ROOT/build/gds/tap.wells.spice"
 NODESET = "$ROOT/build/netlist/whole/tap.nodeset"
+GAIN = "$ROOT/build/netlist/tap_gain.spice"
+BENCH_NODESETS = {bench: f"$ROOT/build/netlist/{bench}.nodeset" for bench in ("delay", "supply")}
 STEP_V = 0.05
 
 
@@ -50,10 +52,20 @@ def simulate(folder, name, lines):
     return done.stdout
 
 
-def bench_deck(bench, point, corner, wells):
-    """A bench deck from benches/, on the schematic netlist of the design point at one corner, with the
-    well junctions that the layout generator wrote."""
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().replace(WELLS, str(wells)).splitlines()
+def bench_text(bench, wells, gain=None):
+    """A bench of benches/ with the well junctions that the layout generator wrote and, where the bench carries
+    the gain stage, the gain stage's netlist and nodesets written for the test."""
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().replace(WELLS, str(wells))
+    for placeholder, path in (gain or {}).items():
+        body = body.replace(placeholder, str(path))
+    if "$ROOT" in body:
+        pytest.fail(f"benches/{bench}.sp still reads a file of the build: {body[body.index('$ROOT'):].splitlines()[0]}")
+    return body
+
+
+def bench_deck(bench, point, corner, wells, gain=None):
+    """A bench deck from benches/, on the schematic netlist of the design point at one corner."""
+    body = bench_text(bench, wells, gain).splitlines()
     return [body[0], *header(corner), design.spice(point).strip(), *body[1:]]
 
 
@@ -94,10 +106,23 @@ def nodeset(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def supply_run(point, wells, tmp_path_factory):
+def gain(nodeset, tmp_path_factory):
+    """The gain stage's netlist and the benches' nodesets, as make netlist writes them, for the design point."""
+    folder = tmp_path_factory.mktemp("gain")
+    point = design.load()
+    (folder / "tap_gain.spice").write_text(gain_netlist.netlist(point, nodeset))
+    found = {GAIN: folder / "tap_gain.spice"}
+    for bench, placeholder in BENCH_NODESETS.items():
+        (folder / f"{bench}.nodeset").write_text("\n".join(gain_netlist.bench_nodesets(nodeset, point, ROOT / "benches" / f"{bench}.sp")) + "\n")
+        found[placeholder] = folder / f"{bench}.nodeset"
+    return found
+
+
+@pytest.fixture(scope="module")
+def supply_run(point, wells, gain, tmp_path_factory):
     folder = tmp_path_factory.mktemp("supply")
     print("\nsupply bench on the schematic netlist at tt")
-    simulate(folder, "supply", bench_deck("supply", point, TT, wells))
+    simulate(folder, "supply", bench_deck("supply", point, TT, wells, gain))
     return measure.read_vectors(folder / "supply.txt", 2)
 
 

@@ -2,23 +2,22 @@
 
 import cmath
 import math
-from pathlib import Path
 
 import pytest
 
 from densetap import cell_gain, corners, delay, design, measure
-from test_benches import WELLS, header, simulate, wells
+from test_benches import bench_deck, simulate, gain, nodeset, wells  # noqa: F401, the fixtures are shared
 
-ROOT = Path(__file__).resolve().parent.parent
 BENCH_BOUND = 0.03
 PHASE_BOUND_DEG = 3.0
 
 # Round values of a made-up cell for the checks of the formula itself, in SI units
 MADE_UP = {
-    "c1": 180e-15, "r": 1e3, "c": 45e-15, "gm": 3.4e-3, "array_f": 100e-15,
+    "c1": 180e-15, "r": 1e3, "c": 45e-15, "gm": 3.4e-3, "cn": 180e-15, "cp": 250e-15,
     "a_f": 2e-15, "a_s": 1e-5, "o_f": 0.5e-15, "gds": 0.19e-3, "cgs": 60e-15, "cgd": 30e-15, "csd": 6e-15,
-    "source_f": 20e-15, "source_s": 10e-6, "well_f": 20e-15, "array_ohm": 50.0,
+    "source_f": 20e-15, "source_s": 10e-6, "well_f": 20e-15, "gn_f": 50e-15, "gn_s": 0.5e-3, "gp_f": 90e-15, "gp_s": 0.5e-3,
 }
+CODES = (0, 63, 163)
 
 
 @pytest.fixture(scope="module")
@@ -33,13 +32,14 @@ def typical():
     return found["tt"]
 
 
-def test_hand_gain_against_the_delay_bench(point, typical, wells, tmp_path):
-    # run the delay bench on the design point's netlist
+def test_hand_gain_against_the_delay_bench(point, typical, wells, gain, tmp_path):
+    # run the delay bench on the design point's netlist, and take the phase of the code that reads the least gain
     print("\ndelay bench on the design point's schematic netlist at tt")
-    body = (ROOT / "benches" / "delay.sp").read_text().replace(WELLS, str(wells)).splitlines()
-    simulate(tmp_path / "bench", "delay", [body[0], *header(typical), design.spice(point).strip(), *body[1:]])
-    bench = measure.delay([tmp_path / "bench" / "delay.txt"])["cell_gain"]
-    frequency, transfer = measure.read_transfer(tmp_path / "bench" / "delay.txt")
+    simulate(tmp_path / "bench", "delay", bench_deck("delay", point, typical, wells, gain))
+    files = [tmp_path / "bench" / f"delay_{code}" for code in CODES]
+    bench = measure.delay(files)["cell_gain"]
+    runs = [measure.read_transfer(path) for path in files]
+    frequency, transfer = min(runs, key=lambda run: measure.gain_at(*run))
     bench_phase = math.degrees(cmath.phase(transfer[abs(frequency - measure.GAIN_HZ) <= 1e-9 * measure.GAIN_HZ][0]))
 
     # take the hand figure from the kit's elements and devices
@@ -74,9 +74,25 @@ def test_ideal_cell_reduces_to_the_lattice_term():
 
 def test_follower_without_capacitance_against_hand_calculation():
     print("a follower of 3.4 mS and 0.19 mS into 10 uS and no capacitance: gm / (gm + gds + 10 uS) = 0.9444")
-    values = dict(MADE_UP, cgs=0.0, cgd=0.0, csd=0.0, source_f=0.0, well_f=0.0, array_f=1e-30, c1=1e-30)
+    values = dict(MADE_UP, cgs=0.0, cgd=0.0, csd=0.0, source_f=0.0, well_f=0.0, cn=1e-30, cp=1e-30, c1=1e-30)
     gain = cell_gain.hand_gain(values)
     assert abs(gain.follower) == pytest.approx(3.4 / (3.4 + 0.19 + 0.01), rel=1e-6)
+
+
+def test_gate_networks_against_hand_calculation():
+    print("CN and CP into gate nodes without a rail are series capacitors: 180 fF with 50 fF and 250 fF with 90 fF, 105.3 fF")
+    values = dict(MADE_UP, gn_s=0.0, gp_s=0.0)
+    omega = 2 * math.pi * measure.GAIN_HZ
+    found = cell_gain.gate_admittance(omega, values)
+    print(f"hand {found.imag / omega * 1e15:.2f} fF and {found.real * 1e6:.3f} uS")
+    assert found.imag / omega == pytest.approx(180 * 50 / 230 * 1e-15 + 250 * 90 / 340 * 1e-15, rel=1e-9)
+    assert found.real == pytest.approx(0, abs=1e-15)
+
+    print("a rail of 2 kohm on each gate node loads nx with a conductance, which lowers the follower's gain")
+    railed = cell_gain.hand_gain(MADE_UP)
+    bare = cell_gain.hand_gain(values)
+    assert cell_gain.gate_admittance(omega, MADE_UP).real > 0.1e-3
+    assert abs(railed.follower) < abs(bare.follower)
 
 
 def test_made_up_cell_gives_a_gain_below_one():

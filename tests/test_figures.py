@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from matplotlib import image
 
-from densetap import figures, mismatch, model, tables
+from densetap import figures, mismatch, model, plot, tables
 
 TABLES = tables.design.ROOT / "build" / "tables"
 BAND = np.linspace(1.7e9, 2.2e9, 51)
@@ -19,7 +19,7 @@ PNG = b"\x89PNG\r\n\x1a\n"
 def fake_run(folder):
     for index, name in enumerate(figures.JUDGED_CORNERS):
         transfer = np.exp(-2j * math.pi * BAND * (70 + 5 * index) * 1e-12)
-        path = folder / "spec" / "delay" / name / "delay.txt"
+        path = folder / "spec" / "delay" / name / plot.TRANSFER
         path.parent.mkdir(parents=True)
         path.write_text("".join(f"{f:.9e} {h.real:.9e} {h.imag:.9e}\n" for f, h in zip(BAND, transfer)))
     netlist = folder / "netlists" / "tap.spice"
@@ -120,9 +120,9 @@ def test_bad_run_fails(tmp_path, capsys, quick_model, damage, words):
     if damage == "no_run":
         folder = tmp_path / "empty"
     elif damage == "no_delay":
-        (folder / "spec" / "delay" / "ff_cold" / "delay.txt").unlink()
+        (folder / "spec" / "delay" / "ff_cold" / plot.TRANSFER).unlink()
     elif damage == "garbled_delay":
-        path = folder / "spec" / "delay" / "ss_hot" / "delay.txt"
+        path = folder / "spec" / "delay" / "ss_hot" / plot.TRANSFER
         path.write_text(path.read_text().replace("e+09", "GHz", 1))
     else:
         (folder / "netlists" / "tap.spice").unlink()

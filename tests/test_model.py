@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from densetap import corners, delay, design, measure, model
+from test_benches import bench_text, gain, nodeset, wells  # noqa: F401, the fixtures are shared
 from test_wells import by_hand
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -215,43 +216,60 @@ def test_current_beyond_the_table_fails():
         model._density_gate(table, 0.13, 1.0, 0.5)
 
 
-def bench_on_schematic(folder, corner, netlist):
-    """The delay bench at one corner on the given netlist, run as signoff lays it out."""
+def bench_on_schematic(folder, corner, netlist, wells, gain):
+    """The delay bench at one corner on the given netlist, run as signoff lays it out, with the worst of its codes."""
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    bench = (ROOT / "benches" / "delay.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)[1]
+    bench = bench_text("delay", wells, gain).split("\n", 1)[1]
     lines = [f"* delay bench at {corner['name']}", ".option num_threads=1", *model.library_lines(corner), netlist, bench]
     (folder / "run.sp").write_text("\n".join(lines))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"), timeout=300)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    frequency, transfer = measure.read_transfer(folder / "delay.txt")
-    return measure.band_figures(frequency, measure.group_delay(frequency, transfer))
+    return measure.delay([folder / f"delay_{code}" for code in (0, 63, 163)])
 
 
-def test_model_against_the_schematic_bench_at_tt(tmp_path):
+def test_model_against_the_schematic_bench_at_tt(tmp_path, wells, gain):
     print("the model without wiring against an ngspice AC run of the schematic netlist at tt, least and largest within 5 %")
     point = design.load()
-    if not model.WELLS.is_file():
-        pytest.fail(f"{model.WELLS} is missing, run make gds first")
-    simulated = bench_on_schematic(tmp_path / "bench", TT, design.spice(point))
-    found = model.model_all(point, ["tt"], wiring="none", folder=tmp_path / "model")["tt"][3]
+    simulated = bench_on_schematic(tmp_path / "bench", TT, design.spice(point), wells, gain)
+    found = model.model_all(point, ["tt"], wiring="none", folder=tmp_path / "model", wells=wells)["tt"][3]
     print(f"model {found.least:.2f} to {found.largest:.2f} ps, bench {simulated['gd_min_ps']:.2f} to {simulated['gd_max_ps']:.2f} ps")
     assert found.least == pytest.approx(simulated["gd_min_ps"], rel=0.05)
     assert found.largest == pytest.approx(simulated["gd_max_ps"], rel=0.05)
 
 
-def test_array_load_slows_the_follower(tmp_path):
-    print("a larger array capacitance raises the delay, and a series resistance in front of it hides part of it")
+def test_gate_networks_load_the_follower(tmp_path, wells):
+    print("larger unit gates pull the follower's pole into the band, so the least delay falls and the spread widens;")
+    print("rails of 2 kohm on the gate nodes damp that pole and narrow the spread")
     point = design.load()
-    found = model.model_all(point, ["tt"], wiring="none", folder=tmp_path / "light")["tt"]
-    parts, source, well, _ = found
-    light = model.predict(parts, source, well, model.wiring_for("none", point), array_f=47e-15, array_ohm=0.0)
-    heavy = model.predict(parts, source, well, model.wiring_for("none", point), array_f=94e-15, array_ohm=0.0)
-    screened = model.predict(parts, source, well, model.wiring_for("none", point), array_f=94e-15, array_ohm=2e3)
-    print(f"largest delay {light.largest:.2f}, {heavy.largest:.2f} and {screened.largest:.2f} ps")
-    assert heavy.largest > light.largest + 1
-    assert screened.largest < heavy.largest
+    parts, source, well, _ = model.model_all(point, ["tt"], wiring="none", folder=tmp_path / "model", wells=wells)["tt"]
+    wiring = model.wiring_for("none", point)
+    found = model.predict(parts, source, well, wiring)
+    heavy = dict(parts, **{f"gate_{kind}": parts[f"gate_{kind}"]._replace(shunt_first=2 * parts[f"gate_{kind}"].shunt_first) for kind in "np"})
+    railed = dict(parts, **{rail: parts[rail]._replace(leak_first=0.5e-3) for rail in ("rn", "rp")})
+    heavier = model.predict(heavy, source, well, wiring)
+    damped = model.predict(railed, source, well, wiring)
+    for label, prediction in (("design point", found), ("doubled gates", heavier), ("2 kohm rails", damped)):
+        print(f"{label}: {prediction.least:.2f} to {prediction.largest:.2f} ps, spread {prediction.spread_pct:.2f} %")
+    assert heavier.least < found.least - 1 and heavier.spread_pct > found.spread_pct + 2
+    assert damped.spread_pct < found.spread_pct - 2
+
+    print("the gain stage's load reads CN and the NMOS gates in series plus CP and the PMOS gates in series")
+    omega = 2 * math.pi * model.FREQUENCY_HZ
+    series = sum(1 / (1 / parts[coupling].capacitance + 1 / (parts[f"gate_{kind}"].shunt_first + parts[rail].shunt_first))
+                 for kind, (coupling, rail) in model.GATE_TYPES.items())
+    assert complex(model.gate_load(parts, model.FREQUENCY_HZ)).imag / omega == pytest.approx(series, rel=0.01)
+
+
+def test_network_load_against_hand_calculation():
+    print("1 mA into 1 mS in parallel with a load of 1 mS + j2 mS: 0.447 V")
+    network = model.Network()
+    network.admittance("out", "0", 1e-3)
+    network.current("out", 1e-3)
+    network.load("out", lambda frequency: np.full(np.shape(frequency), 1e-3 + 2e-3j))
+    voltage = network.solve([1e9])[0, network.index["out"]]
+    assert abs(voltage) == pytest.approx(1 / abs(2 + 2j), rel=1e-9)
 
 
 def test_follower_gm_against_the_operating_point(tmp_path):

@@ -16,7 +16,7 @@ BAND = np.linspace(1.7e9, 2.2e9, 51)
 def fake_run(folder):
     for index, name in enumerate(NAMES):
         transfer = np.exp(-2j * math.pi * BAND * (70 + 3 * index) * 1e-12)
-        path = folder / "spec" / "delay" / name / "delay.txt"
+        path = folder / "spec" / "delay" / name / plot.TRANSFER
         path.parent.mkdir(parents=True)
         path.write_text("".join(f"{f:.9e} {h.real:.9e} {h.imag:.9e}\n" for f, h in zip(BAND, transfer)))
     return folder
@@ -45,7 +45,7 @@ def test_draws_every_corner(tmp_path, capsys):
 def test_bad_corner_fails(tmp_path, capsys, damage):
     print(f"a {damage} delay file of the last corner stops the plot")
     run = fake_run(tmp_path / "run")
-    path = run / "spec" / "delay" / NAMES[-1] / "delay.txt"
+    path = run / "spec" / "delay" / NAMES[-1] / plot.TRANSFER
     if damage == "missing":
         path.unlink()
     else:
