@@ -198,12 +198,13 @@ def kit_values(point, corner, folder, wells=model.WELLS, devices="kit", table_fo
     gates = {}
     omega = 2 * math.pi * model.FREQUENCY_HZ
     for kind, (coupling, rail) in model.GATE_TYPES.items():
-        coupling, rail, gate = parts[coupling], parts[rail], parts[f"gate_{kind}"]
+        coupling, rail = parts[coupling], parts[rail]
+        gate = complex(model.series_admittance(parts[f"gate_{kind}"], model.FREQUENCY_HZ))
         if max(abs(coupling.shunt_first), abs(coupling.shunt_second), abs(coupling.conductance) / omega) > 1e-3 * coupling.capacitance:
             raise CellGainError(f"C{kind.upper()} reads a shunt or a loss at {corner['name']}, which the hand formula leaves out")
         gates[f"c{kind}"] = coupling.capacitance
-        gates[f"g{kind}_f"] = rail.shunt_first + gate.shunt_first
-        gates[f"g{kind}_s"] = rail.leak_first + gate.leak_first
+        gates[f"g{kind}_f"] = rail.shunt_first + gate.imag / omega
+        gates[f"g{kind}_s"] = rail.leak_first + gate.real
     return {
         "c1": c1.capacitance,
         "r": 1 / r.conductance,

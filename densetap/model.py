@@ -132,9 +132,9 @@ def unit_counts(point, side="p"):
 
 
 def _unit_lines(point):
-    """A copy of one unit of every slice and type, whose terminals follow the gain stage's own nodes through
-    ideal buffers and whose gate also takes the AC drive, so that its gate current is the units' gate admittance
-    at their operating point. The copies load no node of the gain stage."""
+    """A copy of one unit of every slice and type, whose four terminals follow the gain stage's own nodes through
+    ideal buffers, so that its gate current is a unit's at its operating point, with the Miller current of the
+    drain's swing. The copies load no node of the gain stage."""
     found = {device.name: device for device in design.gain_devices(point)}
     lines, measures = [], {}
     for kind in GATE_TYPES:
@@ -150,7 +150,7 @@ def _unit_lines(point):
                 node = f"{copy}_{pin}"
                 if pin == "g":
                     lines.append(f"E{copy}_gdc {copy}_gdc 0 xgain.{nets[pin]} 0 1")
-                    lines.append(f"V{copy} {node} {copy}_gdc dc 0 ac 1")
+                    lines.append(f"V{copy} {node} {copy}_gdc 0")
                 elif nets[pin] == "vss":
                     node = "0"
                 else:
@@ -160,7 +160,7 @@ def _unit_lines(point):
             terms.append(f"{count} * i(v{copy})")
         if not terms:
             raise ModelError(f"the design point has no {kind.upper()} unit on the p side's gate line")
-        measures[f"y_gate_{kind}"] = "-(" + " + ".join(terms) + ")"
+        measures[f"y_gate_{kind}"] = "-(" + " + ".join(terms) + f") / v(xgain.g{kind}_p)"
     return lines, measures
 
 
@@ -175,9 +175,14 @@ def kit_deck(point, corner, wells_text, kit=None):
         "Xtap in_p in_n nx_p nx_n vdd 0 tap",
     ]
 
-    # gain stage at code +63 on the receiver's level, for the operating point of its units
+    # Gain stage at code +63 on the receiver's level, its inputs at the follower outputs' level and driven in
+    # antiphase, for the operating point and the terminal swings of its units
     lines += [
-        f"Xgain nx_p nx_n out_p out_n {' '.join(design.CONTROLS)} vdd 0 tap_gain",
+        "Egain_p gain_dc_p 0 nx_p 0 1",
+        "Egain_n gain_dc_n 0 nx_n 0 1",
+        "Vgain_p gain_p gain_dc_p dc 0 ac 0.5",
+        "Vgain_n gain_n gain_dc_n dc 0 ac -0.5",
+        f"Xgain gain_p gain_n out_p out_n {' '.join(design.CONTROLS)} vdd 0 tap_gain",
         "Vreceiver receiver 0 0.6",
         "Rload_p out_p receiver 25",
         "Rload_n out_n receiver 25",
@@ -243,7 +248,8 @@ def parse_kit(text, probes, measures):
 def elements(admittances, frequency=FREQUENCY_HZ):
     """Series conductance and capacitance and the shunt capacitance at each end of every element. An element
     with one end on a rail is kept as the admittance into its other end, because a long rhigh chain is a
-    distributed line at the model frequency. The units' gate admittance of each type is kept as a shunt."""
+    distributed line at the model frequency. The units' gate admittance of each type is kept as a series R and C
+    to ground, whose loss grows with frequency as the units' does."""
     omega = 2 * math.pi * frequency
     found = {}
     for name, (_, first, second) in (*ELEMENTS.items(), *GATE_ELEMENTS.items()):
@@ -259,8 +265,15 @@ def elements(admittances, frequency=FREQUENCY_HZ):
         gate = admittances[f"y_gate_{kind}"]
         if not gate.imag > 0 or gate.real < 0:
             raise ModelError(f"the {kind.upper()} units' gate admittance reads {gate!r}, not a capacitance with a loss")
-        found[f"gate_{kind}"] = Element(0.0, 0.0, gate.imag / omega, 0.0, gate.real)
+        impedance = 1 / gate
+        found[f"gate_{kind}"] = Element(1 / impedance.real if impedance.real > 0 else math.inf, -1 / (omega * impedance.imag), 0.0, 0.0, 0.0)
     return found
+
+
+def series_admittance(element, frequency):
+    """Admittance of an element's series conductance and capacitance, as a shunt to ground."""
+    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
+    return 1 / (1 / element.conductance + 1 / (1j * omega * element.capacitance))
 
 
 def gate_branch(parts, kind, frequency):
@@ -268,9 +281,9 @@ def gate_branch(parts, kind, frequency):
     node, which carries the rail resistor and the units' gates."""
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
     coupling, rail = GATE_TYPES[kind]
-    coupling, rail, gate = parts[coupling], parts[rail], parts[f"gate_{kind}"]
+    coupling, rail = parts[coupling], parts[rail]
     series = coupling.conductance + 1j * omega * coupling.capacitance
-    node = rail.leak_first + gate.leak_first + 1j * omega * (rail.shunt_first + gate.shunt_first + coupling.shunt_second)
+    node = rail.leak_first + 1j * omega * (rail.shunt_first + coupling.shunt_second) + series_admittance(parts[f"gate_{kind}"], frequency)
     return 1j * omega * coupling.shunt_first + series * node / (series + node)
 
 

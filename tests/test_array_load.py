@@ -1,5 +1,6 @@
 """Gain stage's gate networks in the model against the whole tap's schematic"""
 
+import math
 import sys
 
 import numpy as np
@@ -12,7 +13,8 @@ sys.path.insert(0, str(design.ROOT))
 from study import array_load  # noqa: E402
 from study.gain_attempts import override  # noqa: E402
 
-BOUND = 0.10
+BOUND = 0.05
+REAL_BOUND = 0.25
 CORNERS = {corner["name"]: corner for corner in corners.corners()}
 
 # The design point, and the same with one rppd bar of 0.5 x 3.85 um (about 2.1 kohm) for each rail
@@ -21,10 +23,18 @@ RAILS = {f"gain.coupling_{kind}.r": {"w": 0.5, "l": 3.85} for kind in ("n", "p")
 POINTS = {"design point": {}, "2.1 kohm rails": RAILS}
 
 
-def worst(parts, measured, frequency):
-    """Largest error of the model's gate network admittance over both types and the band, relative to the measured one."""
-    return max(float(np.max(np.abs(model.gate_branch(parts, kind, frequency) - measured[kind]) / np.abs(measured[kind])))
-               for kind in array_load.KINDS)
+def errors(parts, measured, frequency):
+    """Largest error of the model's gate network admittance over both types and the band, relative to the measured
+    admittance, and that of its real part relative to the measured real part."""
+    found = {kind: model.gate_branch(parts, kind, frequency) for kind in array_load.KINDS}
+    whole = max(float(np.max(np.abs(found[kind] - measured[kind]) / np.abs(measured[kind]))) for kind in array_load.KINDS)
+    real = max(float(np.max(np.abs(found[kind].real - measured[kind].real) / measured[kind].real)) for kind in array_load.KINDS)
+    return whole, real
+
+
+def caught(parts, measured, frequency):
+    whole, real = errors(parts, measured, frequency)
+    return whole > BOUND or real > REAL_BOUND
 
 
 def scaled(parts, name, **factors):
@@ -47,15 +57,20 @@ def test_gate_networks_against_the_whole_tap(tmp_path, wells, name, variant):
         for hertz, one, other in zip(frequency, modelled, measured[kind]):
             print(f"{kind.upper()} at {hertz / 1e9:.2f} GHz: model {one.real * 1e3:.4f} + j{one.imag * 1e3:.4f} mS, "
                   f"schematic {other.real * 1e3:.4f} + j{other.imag * 1e3:.4f} mS, {abs(one - other) / abs(other) * 100:.1f} %")
-    assert worst(parts, measured, frequency) <= BOUND
+    whole, real = errors(parts, measured, frequency)
+    print(f"largest error {whole * 100:.1f} % of the admittance and {real * 100:.1f} % of its real part")
+    assert whole <= BOUND and real <= REAL_BOUND
 
-    # Check that the bound would catch half of either capacitance, and of the rails' conductance where it counts.
-    # A doubled CN or CP moves the branch by 12 % at most, because the units' gates are the smaller capacitance.
-    for kind, (coupling, rail) in model.GATE_TYPES.items():
-        assert worst(scaled(parts, coupling, capacitance=0.5), measured, frequency) > BOUND
-        assert worst(scaled(parts, f"gate_{kind}", shunt_first=0.5, leak_first=0.5), measured, frequency) > BOUND
-        if POINTS[variant]:
-            assert worst(scaled(parts, rail, leak_first=0.5, shunt_first=0.5), measured, frequency) > BOUND
+    # Check that the bounds would catch a factor of 2 either way in each part of the networks. The real part is the
+    # units' channel with the rhigh rails and the rails' own with the rppd ones, so each is checked where it counts.
+    for factor in (0.5, 2):
+        for kind, (coupling, rail) in model.GATE_TYPES.items():
+            assert caught(scaled(parts, coupling, capacitance=factor), measured, frequency)
+            assert caught(scaled(parts, f"gate_{kind}", capacitance=factor), measured, frequency)
+            if POINTS[variant]:
+                assert caught(scaled(parts, rail, leak_first=factor, shunt_first=factor), measured, frequency)
+            else:
+                assert caught(scaled(parts, f"gate_{kind}", conductance=1 / factor), measured, frequency)
 
 
 def test_sum_of_gate_networks_is_the_whole_load(tmp_path, wells):
@@ -80,8 +95,8 @@ def test_kit_case_gives_the_gate_networks():
     assert parts["cn"].capacitance == pytest.approx(1.5e-15 * 11 ** 2 + 40e-18 * 4 * 11, rel=0.01)
     assert parts["cp"].capacitance == pytest.approx(1.5e-15 * 13 ** 2 + 40e-18 * 4 * 13, rel=0.01)
     assert parts["rn"].conductance == 0 and parts["rn"].leak_first > 0
-    print(f"NMOS units {parts['gate_n'].shunt_first * 1e15:.1f} fF, PMOS units {parts['gate_p'].shunt_first * 1e15:.1f} fF")
-    assert 0 < parts["gate_n"].shunt_first < parts["gate_p"].shunt_first
+    print(f"NMOS units {parts['gate_n'].capacitance * 1e15:.1f} fF, PMOS units {parts['gate_p'].capacitance * 1e15:.1f} fF")
+    assert 0 < parts["gate_n"].capacitance < parts["gate_p"].capacitance
 
 
 def test_missing_gate_admittance_is_refused():
@@ -104,7 +119,7 @@ def test_gate_admittance_that_is_no_capacitance_is_refused(value):
 def test_gate_branch_against_hand_calculation():
     print("CN of 200 fF into 50 fF and 0.5 mS at the gate node: jwCN (G + jwCg) / (G + jw (CN + Cg)) at 1.95 GHz")
     ideal = model.Element(0.0, 0.0, 0.0, 0.0, 0.0)
-    parts = {"cn": ideal._replace(capacitance=200e-15), "rn": ideal._replace(leak_first=0.4e-3), "gate_n": ideal._replace(shunt_first=50e-15, leak_first=0.1e-3)}
+    parts = {"cn": ideal._replace(capacitance=200e-15), "rn": ideal._replace(leak_first=0.5e-3), "gate_n": ideal._replace(conductance=math.inf, capacitance=50e-15)}
     omega = 2 * np.pi * 1.95e9
     hand = 1j * omega * 200e-15 * (0.5e-3 + 1j * omega * 50e-15) / (0.5e-3 + 1j * omega * 250e-15)
     found = complex(model.gate_branch(parts, "n", 1.95e9))

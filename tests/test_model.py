@@ -246,7 +246,7 @@ def test_gate_networks_load_the_follower(tmp_path, wells):
     parts, source, well, _ = model.model_all(point, ["tt"], wiring="none", folder=tmp_path / "model", wells=wells)["tt"]
     wiring = model.wiring_for("none", point)
     found = model.predict(parts, source, well, wiring)
-    heavy = dict(parts, **{f"gate_{kind}": parts[f"gate_{kind}"]._replace(shunt_first=2 * parts[f"gate_{kind}"].shunt_first) for kind in "np"})
+    heavy = dict(parts, **{f"gate_{kind}": parts[f"gate_{kind}"]._replace(capacitance=2 * parts[f"gate_{kind}"].capacitance) for kind in "np"})
     railed = dict(parts, **{rail: parts[rail]._replace(leak_first=0.5e-3) for rail in ("rn", "rp")})
     heavier = model.predict(heavy, source, well, wiring)
     damped = model.predict(railed, source, well, wiring)
@@ -257,9 +257,9 @@ def test_gate_networks_load_the_follower(tmp_path, wells):
 
     print("the gain stage's load reads CN and the NMOS gates in series plus CP and the PMOS gates in series")
     omega = 2 * math.pi * model.FREQUENCY_HZ
-    series = sum(1 / (1 / parts[coupling].capacitance + 1 / (parts[f"gate_{kind}"].shunt_first + parts[rail].shunt_first))
+    series = sum(1 / (1 / parts[coupling].capacitance + 1 / (parts[f"gate_{kind}"].capacitance + parts[rail].shunt_first))
                  for kind, (coupling, rail) in model.GATE_TYPES.items())
-    assert complex(model.gate_load(parts, model.FREQUENCY_HZ)).imag / omega == pytest.approx(series, rel=0.01)
+    assert complex(model.gate_load(parts, model.FREQUENCY_HZ)).imag / omega == pytest.approx(series, rel=0.02)
 
 
 def test_network_load_against_hand_calculation():
