@@ -182,10 +182,11 @@ taken as follows.
        at the subnode where its terminals land, the wire resistors of the signal nets kept
        and their capacitance to every other net taken to ground; without a netlist, a
        per-node estimate; none for the schematic comparison
-   * - Array load
-     - a capacitance with an optional series resistance on each follower output
-       (``--array-f``, ``--array-ohm``), by default the delay bench's own ``carray`` and
-       ``rarray`` (110 fF and 36 Ω)
+   * - Gain stage
+     - on each follower output CN and CP, each into its gate node, which carries its rail
+       resistor and the units' gate admittance; the kit's elements at 1.95 GHz and a copy of
+       one unit of each slice that follows the terminals of a gain stage driven in antiphase
+       (Hand calculation of the delay cell, section Gain stage load)
 
 The follower's input capacitance is therefore cgd whole plus cgs reduced by the follower's
 own gain, which the nodal solution gives without a separate Miller factor. Without wiring
@@ -194,9 +195,9 @@ flavour.
 
 ``make study`` prints the model beside the delay bench on the schematic netlist
 (``make schematic-delay``) and on the extracted netlist of the last sign-off run at every
-corner. The figures below come from ``make study`` after ``make signoff`` on the re-centred
-design point, with the gain stage's load equivalent in the delay bench (Hand calculation of
-the delay cell, section Re-centring on the gain stage).
+corner. The figures below come from ``make study`` at commit b18c54c after ``make signoff``
+at commit 61a1b75, with the gain stage on every follower output in the delay bench (Hand
+calculation of the delay cell, section Gain stage load).
 
 .. list-table:: Model against the extracted netlist (ps)
    :header-rows: 1
@@ -207,50 +208,50 @@ the delay cell, section Re-centring on the gain stage).
      - Largest, model
      - Largest, extracted
    * - tt
-     - 72.35
-     - 71.79 (+0.8 %)
-     - 84.95
-     - 83.85 (+1.3 %)
+     - 72.91
+     - 72.13 (+1.1 %)
+     - 85.46
+     - 83.81 (+2.0 %)
    * - ss_hot
-     - 76.31
-     - 75.96 (+0.5 %)
-     - 90.92
-     - 89.99 (+1.0 %)
+     - 76.19
+     - 75.81 (+0.5 %)
+     - 90.87
+     - 89.19 (+1.9 %)
    * - ss_cold
-     - 75.68
-     - 75.40 (+0.4 %)
-     - 90.15
-     - 89.31 (+0.9 %)
+     - 74.66
+     - 75.03 (-0.5 %)
+     - 89.35
+     - 87.86 (+1.7 %)
    * - ff_cold
-     - 67.86
-     - 67.08 (+1.2 %)
-     - 78.63
-     - 77.39 (+1.6 %)
+     - 68.88
+     - 67.82 (+1.6 %)
+     - 79.44
+     - 77.85 (+2.0 %)
    * - ff_hot
-     - 68.70
-     - 67.85 (+1.3 %)
-     - 79.18
-     - 77.91 (+1.6 %)
+     - 69.69
+     - 68.49 (+1.7 %)
+     - 79.84
+     - 78.19 (+2.1 %)
    * - sf
-     - 72.23
-     - 71.66 (+0.8 %)
-     - 84.91
-     - 83.85 (+1.3 %)
+     - 72.94
+     - 72.16 (+1.1 %)
+     - 85.54
+     - 83.99 (+1.9 %)
    * - fs
-     - 72.51
-     - 71.94 (+0.8 %)
-     - 84.99
-     - 83.86 (+1.3 %)
+     - 72.90
+     - 72.11 (+1.1 %)
+     - 85.36
+     - 83.61 (+2.1 %)
 
-The model reads 0.4 to 1.6 % high on the extracted cell. The missing term is the drawn
+The model reads -0.5 to +2.1 % off the extracted cell. The missing term is the drawn
 junction of the follower fingers. The table's device takes the kit's pre-layout diffusion
 (0.34 µm for each µm of width) where the drawn fingers have 0.19 µm, so the drain junction
-on the follower output is overestimated. The spread reads 16.1 % against 15.5 % at tt.
+on the follower output is overestimated. The spread reads 15.9 % against 15.0 % at tt.
 ``make study`` fails when the least or largest delay at tt, ss_hot or ff_cold lies more
 than 5 % from the extracted figure.
 
-Against the schematic netlist the model reads 3 to 5 % low on the least delay and up to
-2 % low on the largest, and its spread reads 17.8 to 20.4 % against 14.8 to 17.7 %. The
+Against the schematic netlist the model reads 2.4 to 5.8 % low on the least delay and within
+1.3 % on the largest, and its spread reads 17.1 to 21.0 % against 13.9 to 16.7 %. The
 schematic's follower is one device of eight 8 µm fingers, whose gate capacitance per µm is
 below that of the table's single 10 µm finger, so the model loads the lattice output too
 heavily there. tests/test_model.py holds the least and largest delay at tt within 5 % of
@@ -266,5 +267,5 @@ committed).
    :alt: Model against extracted group delay at tt, ss_hot and ff_cold
 
    Group delay of the model with the extracted wiring (dashed) against the extracted delay
-   bench (solid) at tt, ss_hot and ff_cold, drawn by ``make figures`` from the sign-off
-   run of commit e02e0a3.
+   bench (solid) at tt, ss_hot and ff_cold, drawn by ``make figures`` at commit 76c3860
+   from the sign-off run of commit 61a1b75.

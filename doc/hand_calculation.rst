@@ -95,7 +95,7 @@ zero, the C1 pole and the follower pole (tau_b = CL / gm). The constant-gm refer
 the follower gm close to a fixed multiple of 1/RS, so tau_b follows the rppd corner.
 
 The follower is 64 um wide and carries 229 uA at tt, which gives gm = 3.34 mS. Its load is
-about 0.19 pF: the gain stage's input (110 fF in series with 36 ohm, section Gain stage load),
+about 0.19 pF: the gain stage's gate networks (about 111 fF, section Gain stage load),
 the next tap's input (about 24 fF), the follower's own n-well (19.4 fF at 0.5 V, below),
 the drain of MS (about 18 fF) and the wiring of ``nx`` (19.1 fF on the extracted netlist).
 This gives tau_b = 57 ps. ``make study`` prints the three-term model with these two
@@ -104,99 +104,189 @@ follower's input capacitance, the wells and the wiring that the three terms leav
 
 The follower's input capacitance loads the lattice output. Its gate-drain capacitance is
 not bootstrapped because the drain is on vss. This adds a nearly flat part of about 25 ps to the delay that the three-term
-model does not hold. The extracted cell reads 67.1 to 90.0 ps over the corners with a
-spread of at most 16.9 % (``signoff run`` of this release, with R and C extraction, the
-well junctions and the gain stage's load).
+model does not hold. The extracted cell reads 67.8 to 89.2 ps over the corners with a
+spread of at most 16.2 % (``make signoff`` at commit 61a1b75, with R and C extraction, the
+well junctions and the gain stage on every follower output).
 
 .. figure:: group_delay.png
    :alt: Group delay against frequency at the seven corners
 
-   Group delay of the extracted tap at the seven corners, with the gain stage's load
-   equivalent, from the delay bench of ``signoff run signoff/tap.toml`` on the re-centred
-   design point of this release, drawn by ``make plot``.
+   Group delay of the extracted tap at the seven corners at code +0, with the gain stage on
+   every follower output, from the delay bench of ``make signoff`` at commit 61a1b75, drawn
+   by ``make plot`` at commit 76c3860, whose benches are the same.
 
 Gain stage load
 ---------------
 
-Until the gain stage is laid out, the delay bench puts an equivalent of its input on every
-follower output: 110 fF in series with 36 ohm (``carray`` and ``rarray`` in the bench, which
-the delay model reads; the supply bench carries the same two values, and
-``tests/test_array_load.py`` holds them equal). The first budget of the plan was 47 fF
-for 63 small units. The revised gain stage couples each follower output into two gate lines
-through CN (11 x 11 um) and CP (13 x 13 um), and the series capacitance of each coupling
-capacitor and its line's 63 gates is what the follower sees.
+Every follower output drives the gain stage of its own tap. The delay and supply benches
+carry that gain stage itself, as the subcircuit ``tap_gain`` that ``make netlist`` writes
+from the design point into build/netlist/tap_gain.spice (``densetap.gain_netlist``). It
+holds the same devices, sizes and nets as the gain stage of the whole tap's schematic,
+which ``tests/test_gain_netlist.py`` checks against the xschem netlist of that schematic.
+Its outputs reach the receiver's 0.6 V through 25 ohm each, and its controls come from
+sources. The delay bench runs codes +0, +63 and -63 and reports the worst of each figure
+and the least cell gain. The supply bench runs code +0, at which every slice is steered to
+the dump node, because that code reads the most ripple (below).
+
+The follower sees the gain stage through two gate networks. CN couples ``nx`` into the NMOS
+gate node ``gn``, which carries the rail resistor RN to the bias line ``vbn`` and the gates
+of the 63 NMOS units. CP, RP, ``vbpg`` and the 63 PMOS units form the other network. The two
+sides share ``vbn`` and ``vbpg``, so these lines are AC grounds for the differential signal,
+and each network loads ``nx`` with
+
+    Y = jwCN (YR + Yg) / (jwCN + YR + Yg)
+
+where YR is the admittance into the rail resistor and Yg that of the units' gates. The delay
+model and the hand calculation of the cell gain take CN, CP, RN and RP from the kit's own
+elements at 1.95 GHz. Yg comes from a copy of one unit of each slice, whose four terminals
+follow the nodes of a gain stage whose inputs are driven in antiphase at the follower
+outputs' level. Its gate current is therefore a unit's at its operating point, with the
+Miller current of the units' drains, which swing at about a fifth of the gate voltage at tt.
+The model keeps Yg as a series R and C to ground, so that its loss grows with frequency as
+the units' does. The units' gate capacitance alone, with the drains held still, reads the
+load 5 % low and its series resistance three to five times low, and the hand cell gain then
+lies 2.8 to 3.9 % above the bench.
 
 ``python3 study/array_load.py`` holds both follower outputs of the whole tap's schematic at
-their own operating point, drives them in antiphase and takes away the admittance of the
-delay cell alone. What is left is the gain stage's admittance, written as a series R and C.
+their own operating point, drives them in antiphase at code +0 and reads the current of CN
+and CP, whose sum equals the whole tap's load less the delay cell's own. It prints that
+admittance as a series C and R beside the model's. The table gives both at 1.95 GHz for the
+design point (rhigh rails of about 268 kohm) and, with ``--set``, for rails of one rppd bar
+of 0.5 x 3.85 um (about 2.1 kohm), both at commit b18c54c.
 
-.. list-table::
+.. list-table:: Gain stage's load on each follower output at 1.95 GHz (fF, ohm)
    :header-rows: 1
 
    * - Corner
-     - C at 1.7 / 1.95 / 2.2 GHz (fF)
-     - R at 1.7 / 1.95 / 2.2 GHz (ohm)
+     - rhigh rails, schematic
+     - rhigh rails, model
+     - 2.1 kohm rails, schematic
+     - 2.1 kohm rails, model
    * - tt
-     - 112.3 / 111.9 / 111.4
-     - 35.7 / 32.8 / 30.3
+     - 111.85, 32.8
+     - 111.58, 33.5
+     - 136.14, 239.4
+     - 136.05, 240.7
    * - ss_hot
-     - 113.9 / 113.2 / 112.5
-     - 47.3 / 43.1 / 39.4
+     - 113.16, 43.1
+     - 112.81, 43.0
+     - 136.47, 238.9
+     - 136.20, 240.2
    * - ss_cold
-     - 115.7 / 114.7 / 113.8
-     - 57.0 / 51.1 / 45.9
+     - 114.68, 51.1
+     - 114.43, 53.6
+     - 139.46, 238.5
+     - 139.62, 240.7
    * - ff_cold
-     - 110.8 / 110.5 / 110.2
-     - 27.5 / 25.1 / 23.2
+     - 110.51, 25.1
+     - 110.37, 26.6
+     - 135.98, 239.5
+     - 136.11, 240.7
    * - ff_hot
-     - 109.0 / 108.7 / 108.4
-     - 29.4 / 26.7 / 24.6
+     - 108.69, 26.7
+     - 108.57, 28.7
+     - 134.32, 247.2
+     - 134.52, 248.5
+   * - sf
+     - 111.72, 30.4
+     - 111.49, 31.2
+     - 135.76, 238.8
+     - 135.72, 240.1
+   * - fs
+     - 112.14, 35.6
+     - 111.84, 35.9
+     - 136.68, 239.4
+     - 136.53, 240.7
 
-The capacitance hardly moves with the corner, because the cap_cmim corner and the gate
-capacitance partly cancel in the series value. The resistance is the channel under the
-unit gates and follows the MOS corner by a factor of two. A fixed R and C therefore can't
-fit every corner. A grid of C from 108 to 118 fF and R from 20 to 45 ohm was run on the
-schematic delay bench of the previous release's sizes against the whole tap's delay bench
-at code +0, and 110 fF with 36 ohm gave the least worst difference of the group delay over
-the band at tt, ss_hot and ff_cold.
+With the rhigh rails the series resistance is the units' channel and Miller loss, which
+follows the MOS corner by a factor of two. The rppd rails put a real part ten times larger
+on ``nx``, which damps the follower's pole. ``tests/test_array_load.py`` holds the model's
+admittance of each network within 5 % of the schematic's, and its real part within 25 %, at
+1.7, 1.95 and 2.2 GHz, at tt, ss_hot, ss_cold and ff_cold, for both rails. On commit b18c54c
+the largest errors read 1.3 % and 16 %, the latter at the band's edges with the rhigh rails.
+The test also checks that half or twice CN, CP, the units' capacitance and, where each
+carries the real part, the rail conductance or the units' series resistance leave these
+bounds.
 
-.. list-table::
+The previous release carried a fitted equivalent, 110 fF in series with 36 ohm to ground.
+It held the delay within 0.86 ps of the whole tap's schematic at tt, ss_hot and ff_cold
+with the rhigh rails, but it returns to ground, so it could not show the vdd ripple that
+``vbpg`` brings to ``nx`` through RP and CP, and it did not follow the rails as they change.
+The table below compares it with the gain stage itself on the extracted cell. The first
+figure of each cell comes from ``make signoff`` at commit 09396c6 (the equivalent), the
+second from ``make signoff`` at commit 61a1b75 (the gain stage), and the third from the same
+run on a copy of that commit whose RN and RP are the 2.1 kohm rppd bars, which is not
+committed. The ripple is the worse side's.
+
+.. list-table:: Extracted cell with the equivalent, the gain stage and 2.1 kohm rails
    :header-rows: 1
 
-   * - Largest difference over the band (ps)
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - ff_hot
-     - sf
-     - fs
-   * - 110 fF, 36 ohm, previous sizes
-     - 0.36
-     - 0.84
-     - 1.46
-     - 0.84
-     - 0.80
-     - 0.52
-     - 0.25
-   * - 110 fF, 36 ohm, this release's sizes
-     - 0.35
-     - 0.86
-     - 1.51
-     - 0.84
-     - 0.76
-     - 0.51
-     - 0.25
+   * - Corner
+     - Least delay (ps)
+     - Largest delay (ps)
+     - Spread (%)
+     - Cell gain
+     - Ripple at nx (dB)
+   * - tt
+     - 71.79, 72.13, 70.02
+     - 83.85, 83.81, 78.65
+     - 15.53, 15.01, 11.58
+     - 0.1351, 0.1346, 0.1203
+     - -37.97, -37.23, -25.57
+   * - ss_hot
+     - 75.96, 75.81, 74.48
+     - 89.99, 89.19, 84.97
+     - 16.94, 16.23, 13.16
+     - 0.1328, 0.1314, 0.1182
+     - -35.10, -34.59, -24.34
+   * - ss_cold
+     - 75.40, 75.03, 73.45
+     - 89.31, 87.86, 83.45
+     - 16.93, 15.80, 12.75
+     - 0.1334, 0.1311, 0.1176
+     - -36.77, -36.35, -24.47
+   * - ff_cold
+     - 67.08, 67.82, 64.88
+     - 77.39, 77.85, 71.81
+     - 14.30, 13.69, 9.96
+     - 0.1358, 0.1361, 0.1211
+     - -39.16, -38.26, -26.57
+   * - ff_hot
+     - 67.85, 68.50, 65.49
+     - 77.91, 78.19, 72.21
+     - 13.82, 13.08, 9.55
+     - 0.1368, 0.1376, 0.1226
+     - -39.06, -37.87, -26.96
+   * - sf
+     - 71.66, 72.16, 70.07
+     - 83.85, 83.99, 78.81
+     - 15.70, 15.18, 11.68
+     - 0.1341, 0.1338, 0.1196
+     - -38.18, -37.42, -25.50
+   * - fs
+     - 71.94, 72.11, 69.96
+     - 83.86, 83.62, 78.48
+     - 15.33, 14.80, 11.47
+     - 0.1361, 0.1354, 0.1212
+     - -37.73, -37.02, -25.64
 
-The second row compares ``signoff sim signoff/tap.toml delay --schematic`` with ``signoff
-sim signoff/tap_whole.toml delay --schematic`` at code +0 on the re-centred design point.
-The equivalent meets the 1 ps fit at tt, ss_hot and ff_cold and misses it by 0.5 ps at
-ss_cold, where the channel resistance is largest. There it overstates the spread, which the
-whole tap reads at 16.4 % and the delay bench with the equivalent at 17.7 %, so the
-extracted figure at ss_cold errs on the safe side. ``tests/test_array_load.py`` repeats
-the comparison at tt, ss_hot and ff_cold on every CI run for the design point as it stands,
-and keeps ss_cold as a listed miss. The equivalent
-stays in the benches until the gain stage's layout replaces it.
+The halved-capacitor fault reads a least delay of 58.56, 59.36 and 56.62 ps at ff_cold in
+the three runs, so it fails by 1.44, 0.64 and 3.38 ps. With the gain stage itself the
+ripple at ``nx`` misses the -35 dB goal at ss_hot by 0.41 dB, and with the 2.1 kohm rails
+it misses it by 8.0 to 10.7 dB at every corner, because RP then passes the ripple of
+``vbpg`` to the gate node and CP passes it on to ``nx``. The code moves that ripple only a little. On
+the schematic at ss_hot the supply bench reads -35.34 dB at code +0, -35.35 dB at +1,
+-35.50 dB at +31 and -35.60 dB at +63 and -63, and -35.61 dB with the gain stage on a quiet
+supply, the same as with the equivalent.
+
+Both benches start from the whole tap's operating point at tt: the gain stage from nodesets
+inside ``tap_gain``, and the delay cell's named nets from build/netlist/delay.nodeset and
+build/netlist/supply.nodeset, one set for each instance of ``tap`` in the bench. Without
+them every operating point of a bench falls back on gmin stepping and takes several seconds
+with two gain stages. With them the operating points converge directly at tt, ff_cold,
+ff_hot and fs. At ss_hot, ss_cold and sf ngspice still falls back on gmin stepping, as the
+delay cell alone did at every corner before, because the values at tt lie too far from
+those corners' operating point.
 
 Follower and bias
 -----------------
@@ -592,10 +682,10 @@ the 59 ps that the margin asks for.
 Re-centring on the gain stage
 -----------------------------
 
-The sizes above were centred with the 47 fF stand-in. With the gain stage's load (section
-Gain stage load) in the delay bench, the same sizes read 65.4 to 88.1 ps on the extracted
-netlist with a spread of 18.2 % at ss_hot, and the whole tap's schematic reads 55.8 ps at
-ff_cold and 18.3 % at ss_hot. This section moves the delay cell's sizes to the new load with
+The sizes above were centred with the 47 fF stand-in. With the gain stage's load in the
+delay bench (then its fitted equivalent, section Gain stage load), the same sizes read 65.4
+to 88.1 ps on the extracted netlist with a spread of 18.2 % at ss_hot, and the whole tap's
+schematic reads 55.8 ps at ff_cold and 18.3 % at ss_hot. This section moves the delay cell's sizes to the new load with
 the small-signal model (Device tables and the delay model, section Delay model) and the gm/ID tables,
 and checks each step on the schematic benches and, for the last steps, on the extracted
 netlist.
@@ -754,10 +844,11 @@ What is out of reach
 ~~~~~~~~~~~~~~~~~~~~
 
 The spread row is out of reach for the delay cell's sizes within the goals that gate the
-cell, the 550 uA of cell current at tt and the -35 dB of supply ripple. Both goals hold in
-this release as before, and the only sizings that came near 15 % missed both. It stays in
-signoff/pending as tap:spec:delay_spread with the best figure, 16.9 % at ss_hot on the
-extracted cell.
+cell, the 550 uA of cell current at tt and the -35 dB of supply ripple. Both goals held on
+the benches with the equivalent, and the only sizings that came near 15 % missed both. It
+stays in signoff/pending as tap:spec:delay_spread with the best figure, 16.9 % at ss_hot on
+the extracted cell with the equivalent. With the gain stage itself in the benches (section
+Gain stage load) the spread reads 16.2 % there, and the ripple goal is missed at ss_hot.
 
 The last step was taken for the extracted cell's margins. At R 4.05 um the upper margin was
 6.2 % (93.8 ps at ss_hot) against 16.5 % on the lower side, and at R 3.7 um the two read 10.0
@@ -881,13 +972,15 @@ with the other side in antiphase:
 - follower F = (gm + jwCgs) / (gm + gds + jwCgs + YL)
 
 Only 1 - F of Cgs loads ``o``, because the follower bootstraps it. YL is the load on ``nx``:
-csd of MF, the drain of MS, the well junction, the delay bench's gain stage equivalent
-(carray in series with rarray) and the next tap's input jwC1 (1 - A). The bench's second tap
-carries no further tap, so its A is found first. ``python3 -m densetap.cell_gain`` takes the
-elements from the kit at 1.95 GHz and MF and MS from the kit's own devices of the drawn size
-at the cell's operating point. The gm/ID tables are not used here. Their device is one
-finger of 10 um, which overstates the follower's cgd by 23 % and its csd five times, and
-with them the hand figure reads 0.133 at tt.
+csd of MF, the drain of MS, the well junction, the gain stage's two gate networks and the
+next tap's input jwC1 (1 - A). Each gate network is CN (or CP) in series with the
+capacitance and conductance of its gate node, which hold the rail resistor and the units'
+gates (section Gain stage load). The bench's second tap carries no further tap, so its A is
+found first. ``python3 -m densetap.cell_gain`` takes the elements and the units' gate
+admittance from the kit at 1.95 GHz, as the delay model does, and MF and MS from the kit's
+own devices of the drawn size at the cell's operating point. The gm/ID tables are not used
+here. Their device is one finger of 10 um, which overstates the follower's cgd by 23 % and
+its csd five times.
 
 .. list-table::
    :header-rows: 1
@@ -903,24 +996,24 @@ with them the hand figure reads 0.133 at tt.
      - 0.931
    * - Follower
      - gm 3.34 mS, gds 0.19 mS, csd 3.9 fF, MS drain 18.2 fF, well 19.4 fF,
-       next tap 23.8 fF, gain stage 110 fF and 36 ohm
-     - 0.745
+       next tap 23.9 fF, CN 183.3 fF into 54.6 fF and 45.3 uS, CP 255.6 fF into
+       94.9 fF and 66.7 uS, which together load ``nx`` with 111.3 fF and 0.062 mS
+     - 0.743
    * - Cell, hand
      - A L F
-     - 0.150
-   * - Cell, schematic delay bench
-     - abs(H) of the bench at 1.95 GHz
      - 0.149
+   * - Cell, schematic delay bench
+     - abs(H) of the bench at 1.95 GHz, least of the three codes
+     - 0.148
 
 The schematic figures per corner come from ``signoff sim signoff/tap.toml delay
 --schematic`` (figure ``delay.cell_gain``) and the hand figures from ``python3 -m
-densetap.cell_gain --corner NAME``, both on the design point of C1 4.4 x 4.4 um, R 1.0 x
-3.7 um, C 3.62 x 3.62 um and MF 64 / 0.13 um in 8 fingers. The hand figure lies 0.6 to
-0.8 % above the bench at every corner, and ``tests/test_cell_gain.py`` holds the two within
-3 % in magnitude and 3 degrees in phase at tt (-60.3 degrees by hand, -62.1 on the bench).
-The first design read 0.164 at tt (densetap-sizer architecture, section Gain stage). On the
-extracted cell the delay bench reads 0.133 to 0.137 (section Re-centring on the gain stage,
-table Result).
+densetap.cell_gain --corner NAME``, both at commit b18c54c on the design point of C1 4.4 x
+4.4 um, R 1.0 x 3.7 um, C 3.62 x 3.62 um and MF 64 / 0.13 um in 8 fingers. The hand figure
+lies 0.7 to 0.8 % above the bench at every corner, and ``tests/test_cell_gain.py`` holds the
+two within 3 % in magnitude and 3 degrees in phase at tt (-60.6 degrees by hand, -62.4 on
+the bench). The first design read 0.164 at tt (densetap-sizer architecture, section Gain
+stage). On the extracted cell the delay bench reads 0.131 to 0.138 (section Gain stage load).
 
 .. list-table::
    :header-rows: 1
@@ -929,26 +1022,26 @@ table Result).
      - Schematic bench
      - Hand
    * - tt
+     - 0.1481
+     - 0.1493
+   * - ss_hot
+     - 0.1457
+     - 0.1469
+   * - ss_cold
+     - 0.1448
+     - 0.1459
+   * - ff_cold
      - 0.1486
      - 0.1497
-   * - ss_hot
-     - 0.1473
-     - 0.1484
-   * - ss_cold
-     - 0.1475
-     - 0.1486
-   * - ff_cold
-     - 0.1482
-     - 0.1493
    * - ff_hot
-     - 0.1498
-     - 0.1508
+     - 0.1507
+     - 0.1517
    * - sf
-     - 0.1473
-     - 0.1484
+     - 0.1470
+     - 0.1481
    * - fs
-     - 0.1500
-     - 0.1511
+     - 0.1493
+     - 0.1504
 
 Gain stage
 ----------
@@ -956,8 +1049,8 @@ Gain stage
 The gain stage is designed at schematic level in this release. ``make schematic`` writes it
 with the delay cell into ``xschem/whole/tap.sch``, and ``make gain`` runs the whole tap's
 benches on that schematic with ``signoff sim signoff/tap_whole.toml``. Its layout is not
-drawn, so the signed-off cell is still the delay cell, now with an equivalent of the gain
-stage's input in its delay bench, and the rows of the gain stage stay on signoff/pending. This section describes the revised stage, which
+drawn, so the signed-off cell is still the delay cell, whose delay and supply benches carry
+the gain stage from its schematic, and the rows of the gain stage stay on signoff/pending. This section describes the revised stage, which
 follows the gain stage section of the plan (ripple budget and rules 1 to 6). The first
 design and its attempts are summarised at the end.
 
