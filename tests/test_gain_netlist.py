@@ -8,7 +8,7 @@ import pytest
 
 from densetap import design, gain_netlist, schematic
 from test_benches import TT, bench_deck, simulate, gain, nodeset, wells  # noqa: F401, the fixtures are shared
-from test_schematic import COMPARED, parse_deck, run_xschem, value
+from test_schematic import COMPARED, run_xschem, value
 
 ROOT = design.ROOT
 POINT = design.load()
