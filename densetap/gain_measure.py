@@ -438,12 +438,12 @@ def read_shift(path, frequency):
             rows = sweeps.get((kind, bit))
             if not rows:
                 raise MeasureError(f"{path}: no sweep of the shifted {kind.upper()}MOS unit of slice {bit}")
-            points = np.array([row[0] for row in rows])
-            if points.size != frequency.size or not np.allclose(points, frequency, rtol=FREQUENCY_RTOL, atol=0):
-                raise MeasureError(f"{path}: the sweep of the shifted {kind.upper()}MOS unit of slice {bit} differs from the supply file's")
             shifts = {row[2] for row in rows}
             if len(shifts) != 1:
                 raise MeasureError(f"{path}: the shifted {kind.upper()}MOS unit of slice {bit} has more than one shift")
+            points = np.array([row[0] for row in rows])
+            if points.size != frequency.size or not np.allclose(points, frequency, rtol=FREQUENCY_RTOL, atol=0):
+                raise MeasureError(f"{path}: the sweep of the shifted {kind.upper()}MOS unit of slice {bit} differs from the supply file's")
             table[(kind, bit)] = (np.array([row[1] for row in rows]), shifts.pop())
     return table
 
@@ -557,8 +557,10 @@ def code_rejection(transconductance, frequency, total, terms):
         raise MeasureError("the differential ripple is zero over the band, so the rejection has no level in dB")
     nominal_db = 20 * math.log10(transconductance / level[nominal_index])
 
-    # 3-sigma, every term in quadrature
+    # 3-sigma, every term in quadrature; the units' own terms can't vanish on a working bench
     scaled = {name: 3 * np.asarray(term)[inside] for name, term in terms.items()}
+    if not any(np.any(scaled[kind] > 0) for kind in ("n", "p")):
+        raise MeasureError("the units' ripple current is zero over the band, so the 3-sigma rejection has no level in dB")
     noise = np.sqrt(sum(term ** 2 for term in scaled.values()))
     sigma_index = int(np.argmax(noise))
     if noise[sigma_index] == 0:

@@ -627,9 +627,11 @@ def write_gm(path, operating, skip=(), extra=()):
 NETWORK_OHM = 4e3
 NETWORK_F = {"n": 200e-15, "p": 300e-15}
 COUPLING_F = {"n": 150e-15, "p": 220e-15}
-NETWORK_POINT = {"gain": {"coupling_n": {"c": {"w": 12.0, "l": 12.0}, "r": {"w": 0.5, "l": 7.7}},
-                          "coupling_p": {"c": {"w": 15.0, "l": 15.0}, "r": {"w": 0.5, "l": 7.7}}}}
+NETWORK_POINT = {"gain": {"unit_n": {"w": 0.6, "l": 0.13}, "unit_p": {"w": 1.2, "l": 0.13},
+                          "coupling_n": {"c": {"w": 12.0, "l": 12.0}, "r": {"w": 0.5, "l": 7.7}},
+                          "coupling_p": {"c": {"w": 15.0, "l": 15.0}, "r": {"w": 0.5, "l": 7.7}}, "dump_r": {"w": 4.0, "l": 60.0}}}
 TAIL = {"n": (57e-6, 2.5e-6), "p": (45e-6, 0.87e-6)}
+DUMP_OHM = 4e3
 
 
 class PassiveTable:
@@ -655,7 +657,7 @@ def ripple_lines(frequency=SWEEP, line=1e-15, follower=1e-15):
     """Every code's gate lines and gates at `line` of vdd, the follower output at `follower`, the tail lines quiet."""
     flat = np.ones(frequency.size, complex)
     return {code: {"line_n": line * flat, "line_p": line * flat, "gate_n": line * flat, "gate_p": line * flat,
-                   "follower": follower * flat, "tail_n": 1e-9 * flat, "tail_p": (1 - 1e-9) * flat}
+                   "follower": follower * flat, "tail_n": 1e-9 * flat, "tail_p": (1 - 1e-9) * flat, "dump": line * flat, "output": 0 * flat}
             for code in gain_measure.RIPPLE_CODES}
 
 
@@ -668,7 +670,7 @@ def write_lines(path, frequency, lines, skip=(), extra=()):
 
 def gate_row(code, drives=None, resistance=(NETWORK_OHM, NETWORK_OHM)):
     drives = drives or {kind: drive(kind) for kind in ("n", "p")}
-    words = [*code, drives["n"].real, drives["n"].imag, drives["p"].real, drives["p"].imag, *resistance, *TAIL["n"], *TAIL["p"]]
+    words = [*code, drives["n"].real, drives["n"].imag, drives["p"].real, drives["p"].imag, *resistance, *TAIL["n"], *TAIL["p"], DUMP_OHM]
     return " ".join(f"{word:.8g}" for word in words)
 
 
@@ -689,7 +691,7 @@ def ripple_files(tmp_path, signal=None, supply=None, units=None, operating=None,
 
 
 def run_ripple(tmp_path, sigmas=SIGMAS, passive=None, **files):
-    return gain_measure.ripple(*ripple_files(tmp_path, **files), NETWORK_POINT, None, passive or PassiveTable(), sigmas=sigmas)
+    return gain_measure.ripple(*ripple_files(tmp_path, **files), None, NETWORK_POINT, None, passive or PassiveTable(), sigmas=sigmas)
 
 
 def read_table(tmp_path, sigmas=SIGMAS, **files):
@@ -899,7 +901,7 @@ def test_missing_ripple_files_fail(tmp_path, missing):
     print(f"a missing {paths[missing].name} fails")
     paths[missing] = tmp_path / "absent.txt"
     with pytest.raises(MeasureError, match="absent.txt: no such file"):
-        gain_measure.ripple(*paths, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
+        gain_measure.ripple(*paths, None, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
 
 
 @pytest.mark.parametrize("fault, reason", [
@@ -928,7 +930,7 @@ def test_faulty_signal_file_fails(tmp_path, fault, reason):
     write_signal(signal_path, signal, skip, extra)
     edit_row(signal_path, 2, {"garbled": (2, "0.0.1"), "short_row": 8, "not_finite": (1, "NaN")}.get(fault))
     with pytest.raises(MeasureError, match=reason):
-        gain_measure.ripple(signal_path, *others, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
+        gain_measure.ripple(signal_path, *others, None, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
 
 
 @pytest.mark.parametrize("fault, reason", [
@@ -968,7 +970,7 @@ def test_faulty_supply_file_fails(tmp_path, fault, reason):
     write_supply(supply_path, frequency, supply, skip=skip, extra=extra)
     edit_row(supply_path, 5, {"garbled": (4, "1,5e-3"), "short_row": 14, "not_finite": (7, "-inf")}.get(fault))
     with pytest.raises(MeasureError, match=reason):
-        gain_measure.ripple(signal_path, supply_path, *others, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
+        gain_measure.ripple(signal_path, supply_path, *others, None, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
 
 
 @pytest.mark.parametrize("fault, reason", [
@@ -1009,7 +1011,7 @@ def test_faulty_units_file_fails(tmp_path, fault, reason):
     if fault == "empty":
         units_path.write_text("\n")
     with pytest.raises(MeasureError, match=reason):
-        gain_measure.ripple(signal_path, supply_path, units_path, gm_path, *others, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
+        gain_measure.ripple(signal_path, supply_path, units_path, gm_path, *others, None, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
 
 
 @pytest.mark.parametrize("fault, reason", [
@@ -1052,7 +1054,156 @@ def test_faulty_gm_file_fails(tmp_path, fault, reason):
     elif fault == "header":
         gm_path.write_text("sign magnitude gm_n ids_n gm_p ids_p\n" + gm_path.read_text())
     with pytest.raises(MeasureError, match=reason):
-        gain_measure.ripple(signal_path, supply_path, units_path, gm_path, *others, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
+        gain_measure.ripple(signal_path, supply_path, units_path, gm_path, *others, None, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS)
+
+
+def write_shift(path, frequency, shifts, skip=(), extra=()):
+    """The threshold-shift file: one sweep of yd per shifted unit, then its type, slice and shift."""
+    rows = []
+    for (kind, bit), (sweep, shift) in shifts.items():
+        if (kind, bit) in skip:
+            continue
+        rows += [wrdata_row(frequency[index], [sweep[index], gain_measure.SHIFT_KINDS.index(kind)], bit, shift) for index in range(frequency.size)]
+    path.write_text("\n".join(rows + list(extra)) + "\n")
+    return path
+
+
+def shift_case(reference, moved=None):
+    """Every unit moved by 5 mV, its sweep the reference plus `moved` A/V per volt of shift (1e-6 unless given)."""
+    moved = moved or {}
+    return {(kind, bit): (reference + moved.get((kind, bit), 1e-6) * 0.005, 0.005) for kind in gain_measure.SHIFT_KINDS for bit in range(BITS)}
+
+
+@pytest.mark.parametrize("magnitude", [1, 6, 63])
+def test_shift_terms_against_hand_calculation(tmp_path, magnitude):
+    print(f"code +{magnitude}: each slice k's term is the unit's threshold sigma times its sweep's change per volt times sqrt(2^(k+1))")
+    frequency = SWEEP
+    reference = 1e-8 * shape("middle", frequency)
+    moved = {("n", bit): (bit + 1) * 1e-6 for bit in range(BITS)}
+    moved.update({("p", bit): (BITS - bit) * 2e-6 for bit in range(BITS)})
+    shifts = gain_measure.read_shift(write_shift(tmp_path / "shift.txt", frequency, shift_case(reference, moved)), frequency)
+    thresholds = {"n": np.linspace(1e-3, 6e-3, BITS), "p": np.linspace(2e-3, 4e-3, BITS)}
+    terms = gain_measure.shift_terms(magnitude, shifts, reference, thresholds)
+    for kind in ("n", "p"):
+        hand = math.sqrt(sum(2 ** (bit + 1) * (thresholds[kind][bit] * moved[(kind, bit)]) ** 2 for bit in gain_measure.slices(magnitude)))
+        print(f"{kind.upper()}MOS: hand {hand:.6g} A/V, post {terms[kind][0]:.6g} A/V")
+        assert np.allclose(terms[kind], hand, rtol=1e-6)
+
+
+@pytest.mark.parametrize("fault, reason", [
+    ("missing_unit", "no sweep of the shifted PMOS unit of slice 4"),
+    ("garbled", "not a row of numbers"),
+    ("short_row", "expected 12 columns"),
+    ("bad_type", "type 2 and slice 0 name no unit"),
+    ("bad_slice", "type 0 and slice 6 name no unit"),
+    ("zero_shift", "the shift 0 V is not positive"),
+    ("other_sweep", "differs from the supply file's"),
+    ("two_shifts", "has more than one shift"),
+])
+def test_faulty_shift_file_fails(tmp_path, fault, reason):
+    print(f"a shift file with the fault {fault} fails with {reason!r}")
+    frequency = SWEEP
+    reference = 1e-8 * shape("middle", frequency)
+    shifts = shift_case(reference)
+    skip, extra = (), ()
+    if fault == "missing_unit":
+        skip = (("p", 4),)
+    elif fault == "bad_type":
+        extra = (wrdata_row(frequency[0], [1e-9, 2], 0, 0.005),)
+    elif fault == "bad_slice":
+        extra = (wrdata_row(frequency[0], [1e-9, 0], 6, 0.005),)
+    elif fault == "zero_shift":
+        shifts[("n", 1)] = (shifts[("n", 1)][0], 0.0)
+    elif fault == "other_sweep":
+        extra = (wrdata_row(frequency[3] * 1.01, [1e-9, 1], 2, 0.005),)
+    elif fault == "two_shifts":
+        extra = (wrdata_row(frequency[-1] * 10, [1e-9, 0], 3, 0.01),)
+    path = write_shift(tmp_path / "shift.txt", frequency, shifts, skip, extra)
+    edit_row(path, 7, {"garbled": (2, "1,0e-9"), "short_row": 9}.get(fault))
+    with pytest.raises(MeasureError, match=reason):
+        gain_measure.read_shift(path, frequency)
+
+
+def test_missing_shift_file_fails(tmp_path):
+    print("the ripple figure from the bench's own sweeps fails without the shift file")
+    paths = list(ripple_files(tmp_path))
+    with pytest.raises(MeasureError, match="absent.txt: no such file"):
+        gain_measure.ripple(*paths, tmp_path / "absent.txt", NETWORK_POINT, mismatch.load(), PassiveTable())
+
+
+@pytest.mark.parametrize("fault, reason", [
+    ("garbled", "not a row of numbers"),
+    ("short_row", "expected 13 columns"),
+    ("zero_resistor", "r_p is 0, not positive"),
+    ("negative_gds", "gds_tn is -1e-06, negative"),
+    ("zero_drive", "the gate drive a_n is zero"),
+    ("missing_code", "no row for code \\+8"),
+    ("duplicate", "code \\+2 appears twice"),
+    ("empty", "holds no rows"),
+])
+def test_faulty_gate_file_fails(tmp_path, fault, reason):
+    print(f"a gate file with the fault {fault} fails with {reason!r}")
+    rows = {code: gate_row(code) for code in gain_measure.RIPPLE_CODES}
+    skip, extra = (), ()
+    if fault == "zero_resistor":
+        rows[(0, 4)] = gate_row((0, 4), resistance=(NETWORK_OHM, 0.0))
+    elif fault == "negative_gds":
+        words = rows[(0, 4)].split()
+        words[9] = "-1e-06"
+        rows[(0, 4)] = " ".join(words)
+    elif fault == "zero_drive":
+        rows[(0, 4)] = gate_row((0, 4), drives={"n": 0j, "p": drive("p")})
+    elif fault == "missing_code":
+        skip = ((0, 8),)
+    elif fault == "duplicate":
+        extra = (gate_row((0, 2)),)
+    path = write_gate(tmp_path / "gate.txt", rows, skip, extra)
+    edit_row(path, 2, {"garbled": (3, "0,5"), "short_row": 12}.get(fault))
+    if fault == "empty":
+        path.write_text("* no rows\n")
+    with pytest.raises(MeasureError, match=reason):
+        gain_measure.read_gate(path)
+
+
+@pytest.mark.parametrize("fault, reason", [
+    ("garbled", "not a row of numbers"),
+    ("short_row", "expected 33 columns"),
+    ("other_sweep", "differs from that of the supply file"),
+    ("missing_code", "no row for code -63"),
+])
+def test_faulty_lines_file_fails(tmp_path, fault, reason):
+    print(f"a lines file with the fault {fault} fails with {reason!r}")
+    frequency = SWEEP
+    lines = ripple_lines(frequency)
+    skip, extra = (), ()
+    if fault == "missing_code":
+        skip = tuple(((1, 63), index) for index in range(frequency.size))
+    path = write_lines(tmp_path / "lines.txt", frequency if fault != "other_sweep" else frequency * np.linspace(1, 1.01, frequency.size), lines, skip, extra)
+    edit_row(path, 4, {"garbled": (5, "1e-3j"), "short_row": 30}.get(fault))
+    with pytest.raises(MeasureError, match=reason):
+        gain_measure.read_lines(path, frequency)
+
+
+def test_network_and_dump_terms_against_hand_calculation():
+    print("a PMOS line at 0.2 of vdd, its gate at 0.1, RD carrying 1 mV over 4 kohm: terms against the hand formulas at 1 MHz")
+    frequency = np.array([1e6])
+    flat = np.ones(1, complex)
+    lines = {"line_n": 0 * flat, "line_p": 0.2 * flat, "gate_n": 0 * flat, "gate_p": 0.1 * flat, "follower": 0.01 * flat,
+             "tail_n": 0 * flat, "tail_p": flat, "dump": 1e-3 * flat, "output": 0 * flat}
+    gate = {"a": {kind: drive(kind) for kind in ("n", "p")}, "r": {"n": NETWORK_OHM, "p": NETWORK_OHM, "d": 4e3}}
+    operating = {"n": (np.full(BITS, 40e-6),), "p": (np.full(BITS, 30e-6),)}
+    deltas = {"n": (0.01, 0.001), "p": (0.01, 0.001)}
+    terms = gain_measure.network_terms(3, lines, gate, operating, deltas, frequency)
+    omega = 2 * math.pi * 1e6
+    coupling, total = gain_measure.network_capacitance(drive("p"), NETWORK_OHM)
+    assert coupling == pytest.approx(COUPLING_F["p"], rel=1e-9) and total == pytest.approx(NETWORK_F["p"], rel=1e-9)
+    shift = math.hypot(0.01 * 0.1, 0.001 * omega * NETWORK_OHM * COUPLING_F["p"] * 0.09) / abs(1 + 1j * omega * NETWORK_OHM * NETWORK_F["p"])
+    hand = shift * 3 * 30e-6
+    print(f"PMOS gate network: hand {hand:.6g} A/V, post {terms['p'][0]:.6g} A/V; NMOS {terms['n'][0]:.3g} A/V")
+    assert terms["p"][0] == pytest.approx(hand, rel=1e-9)
+    dump = gain_measure.dump_term(lines, gate, 0.002)
+    print(f"dump resistors: hand {0.002 * 1e-3 / 4e3:.6g} A/V, post {dump[0]:.6g} A/V")
+    assert dump[0] == pytest.approx(0.002 * 1e-3 / 4e3, rel=1e-12)
 
 
 def test_committed_gm_cases():
@@ -1114,7 +1265,10 @@ def test_sigma_out_of_range_fails(tmp_path, kind, sigma):
 def test_ripple_command_prints_figures_and_fails_on_a_missing_table(tmp_path, capsys):
     print("the ripple command takes each slice's mismatch from the project's table at the design point's unit sizes "
           "and prints a line per code and its figures; it exits 1 without the table")
-    paths = [str(path) for path in ripple_files(tmp_path, supply=ripple_supply(nominal={"-63": 33}, at="end"))]
+    supply = ripple_supply(nominal={"-63": 33}, at="end")
+    paths = [str(path) for path in ripple_files(tmp_path, supply=supply)]
+    moved = {(kind, bit): 1e-13 for kind in "np" for bit in range(BITS)}
+    paths.append(str(write_shift(tmp_path / "shift.txt", SWEEP, shift_case(supply[1][(0, 63)][0], moved))))
     try:
         table = mismatch.load()
     except mismatch.MismatchError as error:
@@ -1126,7 +1280,7 @@ def test_ripple_command_prints_figures_and_fails_on_a_missing_table(tmp_path, ca
     out = capsys.readouterr().out
     line = next(text for text in out.splitlines() if text.startswith("* +1: "))
     print(line)
-    assert f"unit sigma of slice 0 {low['n']:.3g} (NMOS) and {low['p']:.3g} (PMOS)" in line
+    assert f"unit gm sigma of slice 0 {low['n']:.3g} (NMOS) and {low['p']:.3g} (PMOS)" in line
     assert "psrr_min_db = 33\npsrr_nominal_db = 33\n" in out and "\nworst_code = -63\nworst_freq_hz = 1e+08\n" in out
     assert "\narray_ac_n_pct_v = " in out and "\nsigma_term_gate_p_a_v = " in out
     assert gain_measure.main(["ripple", *paths, "--mismatch", str(tmp_path / "absent.npz")]) == 1
@@ -1514,7 +1668,13 @@ def test_slice_sigmas_follow_the_table_at_each_slice(tmp_path):
     for kind in "np":
         for bit in (0, 3):
             unit = design.unit_size(point["gain"], bit, kind)
-            expected = table.sigma(f"{kind}mos", float(unit["l"]), float(unit["w"]), gm[kind] / ids[kind], figure="gm")
+            gm_id = gm[kind] / ids[kind]
+            if gm_id > table.gm_id[-1]:
+                top = table.sigma(f"{kind}mos", float(unit["l"]), float(unit["w"]), table.gm_id[-1], figure="gm")
+                print(f"{kind.upper()}MOS slice {bit} at gm/ID {gm_id:.2f}, past the table's top: post {sigmas[kind][bit]:.4f} against the top's {top:.4f}")
+                assert sigmas[kind][bit] >= top * gm_id / table.gm_id[-1] * (1 - 1e-9)
+                continue
+            expected = table.sigma(f"{kind}mos", float(unit["l"]), float(unit["w"]), gm_id, figure="gm")
             print(f"{kind.upper()}MOS slice {bit} unit {unit['w']}/{unit['l']} um at gm/ID {gm[kind] / ids[kind]:.2f}: table {expected:.4f}, "
                   f"post {sigmas[kind][bit]:.4f}")
             assert sigmas[kind][bit] == pytest.approx(expected, rel=1e-9)

@@ -14,6 +14,8 @@ from test_benches import TT, NODESET, WELLS, header, simulate, nodeset, wells  #
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE = (0, 1)
+FULL = (0, 63)
+CODES = [CODE, FULL]
 TYPES = {"n": "NMOS", "p": "PMOS"}
 
 
@@ -45,7 +47,7 @@ def code_one_deck(netlist, wells, nodeset):
     body = (ROOT / "benches" / "ripple.sp").read_text().replace(WELLS, str(wells)).replace(NODESET, str(nodeset))
     loop = "foreach code 0 1 2 4 8 16 32 63 100 163"
     assert loop in body, f"benches/ripple.sp holds no line {loop!r}"
-    lines = body.replace(loop, "foreach code 1").splitlines()
+    lines = body.replace(loop, "foreach code 1 63").splitlines()
     return [lines[0], *header(TT), netlist.strip(), *lines[1:]]
 
 
@@ -68,7 +70,7 @@ def runs(wells, nodeset, tmp_path_factory):
         simulate(folder / name, "ripple", code_one_deck(netlists[name], wells, nodeset))
         return folder / name
 
-    print("ripple bench at code +1: unshifted, NMOS shifted, PMOS shifted")
+    print("ripple bench at codes +1 and +63: unshifted, NMOS shifted, PMOS shifted")
     with ThreadPoolExecutor(max_workers=3) as pool:
         return {"point": point, "table": table, **dict(zip(netlists, pool.map(run, netlists)))}
 
@@ -79,11 +81,30 @@ FREQUENCIES = {"n": 6.31e5, "p": 1e8}
 
 
 @pytest.mark.parametrize("kind", list(TYPES))
+def test_shifted_unit_against_the_figure(runs, kind):
+    """The figure's unit term of slice 0, from the bench's own 5 mV threshold sweeps at code +63, against a run whose
+    b0 unit is moved by the pair's 3-sigma threshold through a source in series with its gate."""
+    frequency, supply = gain_measure.read_supply(runs["nominal"] / "ripple_supply.txt", codes=CODES)
+    shifts = gain_measure.read_shift(runs["nominal"] / "ripple_shift.txt", frequency)
+    thresholds = gain_measure.threshold_sigmas(gain_measure.unit_sizes(runs["point"]), runs["table"])
+    _, shifted = gain_measure.read_supply(runs[kind] / "ripple_supply.txt", codes=CODES)
+
+    # take the b0 term at its frequency and the shifted unit's change there
+    term = 3 * gain_measure.shift_terms(CODE[1], shifts, supply[FULL][0], thresholds)[kind]
+    index = int(np.argmin(np.abs(np.log(frequency / FREQUENCIES[kind]))))
+    moved = np.abs(shifted[CODE][0] - supply[CODE][0])
+    ratio = moved[index] / term[index]
+    print(f"{TYPES[kind]}: figure's 3-sigma term {term[index]:.4g} A/V at {frequency[index]:.4g} Hz (unit threshold sigma "
+          f"{thresholds[kind][0] * 1e3:.3g} mV), shifted run {moved[index]:.4g} A/V there, ratio {ratio:.3f}")
+    assert 0.5 < ratio < 2
+
+
+@pytest.mark.parametrize("kind", list(TYPES))
 def test_shifted_unit_against_its_three_sigma_term(runs, kind):
-    frequency, supply = gain_measure.read_supply(runs["nominal"] / "ripple_supply.txt", codes=[CODE])
-    units = gain_measure.read_units(runs["nominal"] / "ripple_units.txt", frequency, codes=[CODE])
-    operating = gain_measure.read_gm(runs["nominal"] / "ripple_gm.txt", codes=[CODE])
-    shifted_frequency, shifted = gain_measure.read_supply(runs[kind] / "ripple_supply.txt", codes=[CODE])
+    frequency, supply = gain_measure.read_supply(runs["nominal"] / "ripple_supply.txt", codes=CODES)
+    units = gain_measure.read_units(runs["nominal"] / "ripple_units.txt", frequency, codes=CODES)
+    operating = gain_measure.read_gm(runs["nominal"] / "ripple_gm.txt", codes=CODES)
+    shifted_frequency, shifted = gain_measure.read_supply(runs[kind] / "ripple_supply.txt", codes=CODES)
     assert np.allclose(shifted_frequency, frequency, rtol=1e-6, atol=0)
 
     # find the type's 3-sigma term at its frequency, with the post's own slice mismatch
