@@ -3,6 +3,7 @@
 import argparse
 import cmath
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -629,15 +630,22 @@ def code_name(code):
     return f"{'m' if sign else 'p'}{magnitude}"
 
 
-def ripple_figures(table, change):
-    worst = min(table, key=lambda code: table[code]["rejection_db"])
+def ripple_figures(table, change, sampled=False):
+    """The row's figure is the lower of the nominal and the fixed 3-sigma figure, except in a Monte Carlo sample,
+    whose own mismatch is the nominal figure's, so that the fixed figure would count the mismatch twice there."""
+    if sampled:
+        worst = min(table, key=lambda code: table[code]["nominal_db"])
+        row_figure, row_hz = table[worst]["nominal_db"], table[worst]["nominal_hz"]
+    else:
+        worst = min(table, key=lambda code: table[code]["rejection_db"])
+        row_figure, row_hz = table[worst]["rejection_db"], table[worst]["worst_hz"]
     sigma_worst = min(table, key=lambda code: table[code]["sigma_db"])
     figures = {
-        "psrr_min_db": table[worst]["rejection_db"],
+        "psrr_min_db": row_figure,
         "psrr_nominal_db": min(row["nominal_db"] for row in table.values()),
         "psrr_3sigma_db": table[sigma_worst]["sigma_db"],
         "worst_code": signed(worst),
-        "worst_freq_hz": table[worst]["worst_hz"],
+        "worst_freq_hz": row_hz,
         "sigma_worst_code": signed(sigma_worst),
         "sigma_worst_freq_hz": table[sigma_worst]["sigma_hz"],
         "sigma_term_n_a_v": table[sigma_worst]["term_n"],
@@ -740,7 +748,8 @@ def network_mismatch(point, table):
     return deltas
 
 
-def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path, shift_path, point, mismatch_table, passive_table, sigmas=None):
+def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path, shift_path, point, mismatch_table, passive_table, sigmas=None,
+           sampled=False):
     """Ripple figures of the bench's files. The units' terms come from the threshold-shift sweeps and the mismatch
     table's A_VT at each slice's unit size. With sigmas given instead, they come from each unit's ripple current
     times that mismatch of gm, and the shift file is not read."""
@@ -798,7 +807,9 @@ def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path,
 
     change = array_change(frequency, units[FULL_CODE], operating[FULL_CODE])
     print(f"* array current at {ARRAY_HZ:.4g} Hz and code +63: NMOS {change['n']:.3g} %/V, PMOS {change['p']:.3g} %/V", flush=True)
-    return ripple_figures(table, change)
+    if sampled:
+        print("* a Monte Carlo sample: psrr_min_db is the sampled figure, and the fixed 3-sigma figure is printed only", flush=True)
+    return ripple_figures(table, change, sampled)
 
 
 def data_lines(path):
@@ -1020,7 +1031,8 @@ def main(argv=None):
     commands = {
         "codes": lambda: codes(args.file),
         "ripple": lambda: ripple(args.signal_file, args.supply_file, args.units_file, args.gm_file, args.lines_file, args.gate_file,
-                                 args.shift_file, load_point(args.design), load_table(mismatch, args.mismatch), load_table(passive, args.passive)),
+                                 args.shift_file, load_point(args.design), load_table(mismatch, args.mismatch), load_table(passive, args.passive),
+                                 sampled=bool(os.environ.get("SIGNOFF_SEED"))),
         "bias": lambda: bias(args.file),
         "power": lambda: power(args.file),
     }

@@ -8,6 +8,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from densetap import gain_measure
@@ -112,29 +113,38 @@ def ripple_run(folder, patch, wells, nodeset):
     table = gain_measure.ripple_table(gain_measure.read_signal(bench / "ripple_signal.txt"), frequency, supply,
                                       gain_measure.read_units(bench / "ripple_units.txt", frequency),
                                       gain_measure.read_gm(bench / "ripple_gm.txt"), SIGMAS)
-    return module, table[(0, 1)]
+    return module, table[(0, 1)], frequency, supply[(0, 1)][0]
+
+
+# where the PMOS gates and the b0 tail node are quiet and the tail's shunt takes little of its current
+MID_HZ = 1e6
 
 
 def test_narrowed_pmos_takes_code_one_below_30_db(wells, nodeset, tmp_path):
-    """By hand: the p side's b0 PMOS at 0.15 um against 1.2 um on the n side takes 1/9 of the shared tail's
-    current in weak inversion, so a change of that current splits 1/9 to 8/9 and 7/9 of it reaches the
-    differential output. At 100 MHz the tail current moves by its output admittance, gds + j omega (cjd + cgdol),
-    because the PMOS gates are then held by the follower and the tail node stays still while vdd moves. The split
-    also costs the PMOS pair part of its differential gm, so the in-band transconductance is taken from the patched
-    run, and the nominal rejection at code +1 is about 20 log10(|Y(+1) - Y(0)| / (7/9 |gds + j omega C|))."""
-    clean_module, clean = ripple_run(tmp_path / "clean", None, wells, nodeset)
+    """By hand: the p side's b0 PMOS at 0.15 um against its partner's width takes a share w / (w + W) of the shared
+    tail's current in weak inversion, so a change of that current reaches the differential output times
+    (W - w) / (W + w). Between the gate lines' corner and about 10 MHz the PMOS gates and the tail node are quiet,
+    so the tail current moves by its output admittance, gds + j omega (cjd + cgdol), per volt of vdd. The split also
+    costs the PMOS pair part of its differential gm, so the in-band transconductance is taken from the patched run,
+    and the nominal rejection at code +1 and 1 MHz is about 20 log10(|Y(+1) - Y(0)| / (share |gds + j omega C|))."""
+    clean_module, clean, _, _ = ripple_run(tmp_path / "clean", None, wells, nodeset)
     tail = tail_admittance(tmp_path / "tail", clean_module)
-    omega = 2 * math.pi * 1e8
+    omega = 2 * math.pi * MID_HZ
     capacitance = tail["cjd"] + tail["cgdol"]
     moved = abs(complex(tail["gds"], omega * capacitance))
-    _, narrowed = ripple_run(tmp_path / "narrowed", "pmos_narrowed.patch", wells, nodeset)
+    partner = float(clean_module.unit_size(clean_module.load()["gain"], 0, "p")["w"])
+    share = (partner - 0.15) / (partner + 0.15)
+    _, narrowed, frequency, total = ripple_run(tmp_path / "narrowed", "pmos_narrowed.patch", wells, nodeset)
     in_band = narrowed["in_band_s"]
-    hand = 20 * math.log10(in_band / (7 / 9 * moved))
+    hand = 20 * math.log10(in_band / (share * moved))
+    index = int(np.argmin(np.abs(np.log(frequency / MID_HZ))))
+    reading = 20 * math.log10(in_band / abs(total[index]))
     print(f"b0 PMOS tail at tt: gds {tail['gds'] * 1e9:.0f} nS, cjd + cgdol {capacitance * 1e15:.2f} fF to vdd, "
-          f"{moved * 1e6:.2f} uA/V at 100 MHz ({moved / tail['ids'] * 100:.0f} %/V of {tail['ids'] * 1e6:.2f} uA)")
+          f"{moved * 1e6:.2f} uA/V at {MID_HZ:.3g} Hz ({moved / tail['ids'] * 100:.0f} %/V of {tail['ids'] * 1e6:.2f} uA); "
+          f"split {share:.3f} against a {partner} um partner")
     print(f"clean: nominal {clean['nominal_db']:.1f} dB; narrowed: nominal {narrowed['nominal_db']:.1f} dB at "
-          f"{narrowed['nominal_hz']:.3g} Hz, by hand {hand:.1f} dB at 100 MHz with the patched in-band {in_band * 1e6:.2f} uS "
-          f"against {clean['in_band_s'] * 1e6:.2f} uS clean")
+          f"{narrowed['nominal_hz']:.3g} Hz and {reading:.1f} dB at {frequency[index]:.3g} Hz, by hand {hand:.1f} dB there with the "
+          f"patched in-band {in_band * 1e6:.2f} uS against {clean['in_band_s'] * 1e6:.2f} uS clean")
     assert clean["nominal_db"] > 30
     assert narrowed["nominal_db"] < 30
-    assert abs(narrowed["nominal_db"] - hand) < 6, "the narrowed PMOS reads more than a factor of 2 from the hand calculation"
+    assert abs(reading - hand) < 6, "the narrowed PMOS reads more than a factor of 2 from the hand calculation"

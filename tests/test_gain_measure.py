@@ -1206,6 +1206,18 @@ def test_network_and_dump_terms_against_hand_calculation():
     assert dump[0] == pytest.approx(0.002 * 1e-3 / 4e3, rel=1e-12)
 
 
+def test_sampled_run_takes_its_own_figure(tmp_path):
+    print("+1 at 50 dB nominal and 35 dB 3-sigma: a nominal run reads 35 dB, a Monte Carlo sample its own 50 dB")
+    files = {"supply": ripple_supply(nominal={"+1": 50}), "units": ripple_units(sigma={"+1": 35})}
+    (tmp_path / "nominal").mkdir()
+    (tmp_path / "sample").mkdir()
+    assert run_ripple(tmp_path / "nominal", **files)["psrr_min_db"] == pytest.approx(35, abs=1e-9)
+    figures = gain_measure.ripple(*ripple_files(tmp_path / "sample", **files), None, NETWORK_POINT, None, PassiveTable(), sigmas=SIGMAS, sampled=True)
+    assert figures["psrr_min_db"] == pytest.approx(50, abs=1e-9)
+    assert figures["psrr_3sigma_db"] == pytest.approx(35, abs=1e-9)
+    assert figures["worst_code"] == 1
+
+
 def test_committed_gm_cases():
     print("tests/cases/gain_ripple_gm_tt.txt, from the ripple bench at tt, reads 10 codes; the garbled copy fails on its line 6")
     operating = gain_measure.read_gm(CASES / "gain_ripple_gm_tt.txt")

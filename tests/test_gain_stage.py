@@ -16,7 +16,8 @@ POINT = design.load()
 GAIN = POINT["gain"]
 WHOLE = design.whole_devices(POINT)
 BY_NAME = {device.name: device for device in WHOLE}
-LEVELS = {"vdd": 1, "vss": 0}
+# The steering logic runs from vdl, vdd through a low-pass, which is high at DC.
+LEVELS = {"vdd": 1, "vdl": 1, "vss": 0}
 
 # kit values at tt, as in doc/hand_calculation.rst
 MIM_AREA = 1.5e-15 / 1e-12
@@ -199,15 +200,32 @@ def test_gate_drive_against_capacitor_ratio(wells, tmp_path):
         assert simulated == pytest.approx(hand[kind], rel=0.10)
 
 
+def rppd_ohms(size):
+    """An rppd bar by the kit symbol's own expression: head over width plus the sheet over the drawn squares."""
+    head, sheet, offset = 70.0e-6, 260.0, 6.0e-9
+    width, length = size["w"] * 1e-6, size["l"] * 1e-6
+    return head / width + sheet * length / (width + offset)
+
+
 def test_chain_sign_at_code_63_against_hand_calculation(wells, nodeset, tmp_path):
     """Y(+63) = 63 H (a_n g_n + a_p g_p) at 100 MHz, positive: the tail-fed units invert, and sign 0 crosses
-    the wires at the output. H is the follower chain at 100 MHz, k = C1 / (C1 + 4 C + C_gd) times about 0.95."""
+    the wires at the output. H is the follower chain at 100 MHz, k = C1 / (C1 + 4 C + C_gd) times about 0.95. Each
+    gate network passes a = j w R Cc / (1 + j w R (Cc + Cg)) there, with Cg set so that a is 0.75 (NMOS) and 0.72
+    (PMOS) in band."""
     point = operating_point(tmp_path / "op")
     attenuator, lattice = POINT["attenuator"], POINT["lattice"]
     c1, c = mim(attenuator["c1"]), mim(lattice["c"])
     chain = c1 / (c1 + 4 * c + 0.3e-15 * POINT["follower"]["device"]["w"]) * 0.95
-    hand = 63 * chain * (0.75 * point["n"]["gm"] + 0.72 * point["p"]["gm"])
-    print(f"hand: H {chain:.3f}, g_n {point['n']['gm'] * 1e6:.1f} uS, g_p {point['p']['gm'] * 1e6:.1f} uS, Y(+63) = +{hand * 1e6:.0f} uS")
+    omega = 2 * math.pi * gain_measure.LOW_HZ
+    drive = {}
+    for kind, band in (("n", 0.75), ("p", 0.72)):
+        coupling = GAIN[f"coupling_{kind}"]
+        cc, ohms = mim(coupling["c"]), rppd_ohms(coupling["r"])
+        gate = cc * (1 / band - 1)
+        drive[kind] = abs(1j * omega * ohms * cc / (1 + 1j * omega * ohms * (cc + gate)))
+    hand = 63 * chain * (drive["n"] * point["n"]["gm"] + drive["p"] * point["p"]["gm"])
+    print(f"hand: H {chain:.3f}, a_n {drive['n']:.3f} and a_p {drive['p']:.3f} at 100 MHz, g_n {point['n']['gm'] * 1e6:.1f} uS, "
+          f"g_p {point['p']['gm'] * 1e6:.1f} uS, Y(+63) = +{hand * 1e6:.0f} uS")
 
     # the codes bench itself, cut to code +63
     body = (ROOT / "benches" / "codes.sp").read_text().replace(WELLS, str(wells)).replace(NODESET, str(nodeset))
