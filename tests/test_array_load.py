@@ -17,10 +17,10 @@ BOUND = 0.05
 REAL_BOUND = 0.25
 CORNERS = {corner["name"]: corner for corner in corners.corners()}
 
-# The design point, and the same with one rppd bar of 0.5 x 3.85 um (about 2.1 kohm) for each rail
-# resistor, where the rails carry most of the real part
-RAILS = {f"gain.coupling_{kind}.r": {"w": 0.5, "l": 3.85} for kind in ("n", "p")}
-POINTS = {"design point": {}, "2.1 kohm rails": RAILS}
+# The design point, whose rails of about 2 kohm carry most of the real part, and the same with the earlier rails of
+# six rhigh bars of 0.5 x 15 um (about 268 kohm), where the units' channel carries it
+RAILS = {f"gain.coupling_{kind}.r": {"w": 0.5, "l": 15.0, "segments": 6, "model": "rhigh"} for kind in ("n", "p")}
+POINTS = {"design point": {}, "268 kohm rails": RAILS}
 
 
 def errors(parts, measured, frequency):
@@ -67,7 +67,7 @@ def test_gate_networks_against_the_whole_tap(tmp_path, wells, name, variant):
         for kind, (coupling, rail) in model.GATE_TYPES.items():
             assert caught(scaled(parts, coupling, capacitance=factor), measured, frequency)
             assert caught(scaled(parts, f"gate_{kind}", capacitance=factor), measured, frequency)
-            if POINTS[variant]:
+            if 1 / parts[rail].leak_first < 50e3:
                 assert caught(scaled(parts, rail, leak_first=factor, shunt_first=factor), measured, frequency)
             else:
                 assert caught(scaled(parts, f"gate_{kind}", conductance=1 / factor), measured, frequency)

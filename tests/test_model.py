@@ -241,19 +241,20 @@ def test_model_against_the_schematic_bench_at_tt(tmp_path, wells, gain):
 
 def test_gate_networks_load_the_follower(tmp_path, wells):
     print("larger unit gates pull the follower's pole into the band, so the least delay falls and the spread widens;")
-    print("rails of 2 kohm on the gate nodes damp that pole and narrow the spread")
+    print("the design point's rails of about 2 kohm on the gate nodes damp that pole and narrow the spread, against rails of 268 kohm")
     point = design.load()
     parts, source, well, _ = model.model_all(point, ["tt"], wiring="none", folder=tmp_path / "model", wells=wells)["tt"]
     wiring = model.wiring_for("none", point)
     found = model.predict(parts, source, well, wiring)
     heavy = dict(parts, **{f"gate_{kind}": parts[f"gate_{kind}"]._replace(capacitance=2 * parts[f"gate_{kind}"].capacitance) for kind in "np"})
-    railed = dict(parts, **{rail: parts[rail]._replace(leak_first=0.5e-3) for rail in ("rn", "rp")})
+    opened = dict(parts, **{rail: parts[rail]._replace(leak_first=1 / 268e3) for rail in ("rn", "rp")})
     heavier = model.predict(heavy, source, well, wiring)
-    damped = model.predict(railed, source, well, wiring)
-    for label, prediction in (("design point", found), ("doubled gates", heavier), ("2 kohm rails", damped)):
+    undamped = model.predict(opened, source, well, wiring)
+    for label, prediction in (("design point", found), ("doubled gates", heavier), ("268 kohm rails", undamped)):
         print(f"{label}: {prediction.least:.2f} to {prediction.largest:.2f} ps, spread {prediction.spread_pct:.2f} %")
+    assert 1 / parts["rn"].leak_first < 5e3 and 1 / parts["rp"].leak_first < 5e3
     assert heavier.least < found.least - 1 and heavier.spread_pct > found.spread_pct + 2
-    assert damped.spread_pct < found.spread_pct - 2
+    assert found.spread_pct < undamped.spread_pct - 2
 
     print("the gain stage's load reads CN and the NMOS gates in series plus CP and the PMOS gates in series")
     omega = 2 * math.pi * model.FREQUENCY_HZ
