@@ -709,6 +709,161 @@ the note's own figures, without simulating. Each finding was then checked agains
      - ``tests/test_cell_gain.py`` (0.7 % and 1.8 degrees at tt).
      - Mended.
 
+Findings of the plan's gate bias review
+---------------------------------------
+
+The plan's rule 7 (gate bias and common mode) came with its own review, GB1 to GB5 (design
+review of the tap plan, section Gate bias and common mode). The table gives what this
+release built for each finding and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 11 25 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status in this release
+   * - GB1
+     - The PMOS gate line's bank. With the PMOS corner above 100 MHz and the bank on vdd,
+       CP carries vdd into ``nx``: with RP of 2.1 kohm the whole tap's schematic reads 0.056
+       of vdd at ``nx_p`` at 100 MHz at tt (-25 dB), and 0.078 (-22 dB) with a bank ten
+       times larger, against the delay cell's -35 dB goal, which the follower alone nearly
+       fills at ss_hot (0.0171 at 100 MHz).
+     - Blocks the supply ripple goal, so rule 7 (i) can't be built
+     - The gate lines reach the gate networks through rhigh low-pass resistors and carry no
+       bank, so the gates follow vdd only below a few hundred kHz and CP injects little.
+       The supply bench carries the gain stage itself.
+     - Supply bench with the gain stage (``signoff run signoff/tap.toml``);
+       ``tests/test_gate_networks.py`` holds the PMOS gate's ripple at 100 MHz against its
+       node equation (ratio 1.003).
+     - Mended. The supply ripple goal is met (section Gate bias and common mode of the hand
+       calculation gives the figures).
+   * - GB2
+     - RP mismatch between the sides turns the gate line's ripple into differential gate
+       ripple, which the fixed figure could not see.
+     - Blocks ripple_rejection at 3 sigma
+     - The fixed figure takes RN, RP, CN and CP mismatch from the kit's mismatch models
+       (``densetap.passive``), and the dump resistors RD as well, which Monte Carlo showed
+       to matter more.
+     - ``tests/test_gate_networks.py``: RP and RD each offset by 3 sigma against their terms
+       (ratios 0.92 and 0.98); the passive table against the kit's model cards
+       (``tests/test_passive.py``).
+     - Mended.
+   * - GB3
+     - Gate drive at the low rails: a_p falls below 0.7 at 1 kohm with R and C 10 % low.
+     - Degrades
+     - a_n and a_p are read at 1.95 GHz with the resistors in place at every corner (the
+       ripple bench writes them), and CN and CP are sized to keep 0.7.
+     - Ripple bench at every corner (``ripple_gate.txt``), ``study/gate_networks.py``.
+     - Mended.
+   * - GB4
+     - The delay cell's load: the gate networks with small rails are a series R and C far
+       from the fitted 110 fF and 36 ohm.
+     - Blocks group_delay_min and moves allpass_cap_halved
+     - The delay and supply benches carry the gain stage itself (``tap_gain``), the model and
+       the hand cell gain take the gate networks, and the cell is re-centred on them.
+     - ``tests/test_array_load.py`` (the model's branches against the whole tap at four
+       corners), ``signoff run signoff/tap.toml`` with and without the fault.
+     - Mended (section Re-centring on the gain stage).
+   * - GB5
+     - Sign of a code: at 100 MHz the gate networks lead by 60 to 80 degrees once the corner
+       moves up, so the codes bench would count every code wrong.
+     - Blocks gain_sign
+     - The sign is judged at 1.95 GHz from the phase of Y / H, within 75 degrees.
+     - ``tests/test_gain_faults.py``: the clean design at ff_hot and ss_cold reads every sign
+       right (largest stray 31 and 67 degrees), the swapped-sign patch every sign wrong.
+     - Mended.
+
+Findings on the gate bias design note
+-------------------------------------
+
+The revision that replaces rule 7 (i) was written as a design note and given with the
+owner's requirements to a reviewer who had no part in it. The reviewer worked cases by hand
+and with small ngspice decks of one unit pair and stopped at five faults. Rows M1 and M2
+came from Monte Carlo runs of the revised schematic afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 11 25 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status in this release
+   * - GN1
+     - Below the gate lines' corner the PMOS gates and the tail node follow vdd, so the
+       units' drain-source voltage carries the ripple and the tail holds their sum. The
+       gm-only figure sees a net unit current near zero, while the drain conductance's own
+       mismatch survives: 3 sigma of 190 nA/V at 10 kHz at ss_cold in a deck of one b0 pair,
+       29 dB against 5.4 µS.
+     - Blocks ripple_rejection at the slow corners
+     - The figure's unit terms come from the bench's own threshold-shift sweeps of each
+       slice's unit, which carry the drain conductance and body effect, scaled by the
+       unit's threshold sigma. The term itself is not removed: it sets the figure at
+       ss_hot and ss_cold.
+     - ``tests/test_ripple_sigma.py`` (the figure against a 3-sigma shift, ratios 1.00 and
+       0.97); Monte Carlo at ss_cold (30 samples, worst 28.4 dB at 10 kHz).
+     - Figure mended; the row is not met at the slow corners (signoff/pending).
+   * - GN2
+     - The note's own ss_cold figures (27.9 to 29.6 dB) miss 30 dB, and the tail shunt can't
+       take the tail's drain conductance below 10 MHz.
+     - Blocks ripple_rejection
+     - PMOS tails of 8 / 2 um in four fingers lower gds by a third at the same saturation
+       voltage; the three smallest slices take larger units.
+     - Ripple bench at every corner.
+     - Partly mended; see GN1 and M2.
+   * - GN3
+     - At 4.05 kohm rails the whole tap's spread is 15.5 % at ss_hot.
+     - Blocks delay_spread
+     - Smaller rails (2.1 kohm, then about 1 kohm in the re-centring) and the cell re-centred
+       on them.
+     - ``signoff run signoff/tap.toml`` at every corner.
+     - Mended (section Re-centring on the gain stage).
+   * - GN4
+     - Longer units in the small slices need a lower gate voltage (reverse short-channel
+       effect), so on the shared gate lines the b0 PMOS unit falls out of saturation at
+       ss_hot, and the note's claim that their gm moves less than 20 % was wrong (24 to 34 %
+       for NMOS).
+     - Degrades
+     - The small slices keep the unit's 0.13 um length and only grow wider. Units of 0.5 um
+       also lagged the cell's phase by 82 degrees at ss_cold, beyond the sign window. The
+       b0 and b1 PMOS units still sit 22 mV inside triode at ss_hot (bias bench), which is
+       recorded.
+     - Bias bench at every corner; codes bench at ss_cold.
+     - Mended in part; the margin is recorded in the hand calculation.
+   * - GN5
+     - The note gave both gate corners at 150 to 300 MHz; the PMOS corner was about
+       107 MHz at 4.05 kohm.
+     - Minor
+     - Corners stated per type and the network terms evaluated at their own peaks.
+     - Ripple bench (``ripple_gate.txt``, the post's term peaks).
+     - Mended.
+   * - M1
+     - Monte Carlo at tt, 30 samples: 31.0 dB at 100 MHz at worst while the fixed figure read
+       39 dB. The steering gates' control lines sit at vdd, and their channel and overlap
+       couple 108 µA/V of common-mode ripple into each output at 100 MHz, which the steering
+       devices' mismatch turns differential.
+     - Blocks ripple_rejection in the samples
+     - The control logic runs from vdd through an rhigh low-pass into a bank (``vdl``), which
+       takes the outputs' common-mode ripple at 100 MHz down to 2.7 µA/V.
+     - Monte Carlo at tt, 30 samples again: worst 34.8 dB.
+     - Mended.
+   * - M2
+     - Monte Carlo at tt and ss_cold, 30 samples each, read 130 to 160 nA/V at 3 sigma from
+       0.3 to 10 MHz, above the fixed figure. The off slices' PMOS tails move with vdd above
+       the gate lines' corner, and their common-mode current reaches both outputs through
+       RD, whose mismatch splits it.
+     - Blocks ripple_rejection
+     - The figure takes RD's mismatch times the current through RD, and RD is drawn
+       4 x 60 um (0.14 % pair sigma).
+     - ``tests/test_gate_networks.py`` (RD offset run, ratio 0.98).
+     - Figure mended; the term still sets the figure at tt and the fast corners.
+
 Not reviewed
 ------------
 
