@@ -17,10 +17,11 @@ BOUND = 0.05
 REAL_BOUND = 0.25
 CORNERS = {corner["name"]: corner for corner in corners.corners()}
 
-# The design point, and the same with one rppd bar of 0.5 x 3.85 um (about 2.1 kohm) for each rail
-# resistor, where the rails carry most of the real part
-RAILS = {f"gain.coupling_{kind}.r": {"w": 0.5, "l": 3.85} for kind in ("n", "p")}
-POINTS = {"design point": {}, "2.1 kohm rails": RAILS}
+# The design point with its rppd rails of about 1 kohm, the same with one rppd bar of 0.5 x 3.85 um (about
+# 2.1 kohm) for each rail resistor, and with the rhigh rails of about 268 kohm that leave the real part to the units
+RAILS = {f"gain.coupling_{kind}.r": {"w": 0.5, "l": 3.85, "model": "rppd"} for kind in ("n", "p")}
+RHIGH = {f"gain.coupling_{kind}.r": {"w": 0.5, "l": 15.0, "segments": 6, "model": "rhigh"} for kind in ("n", "p")}
+POINTS = {"design point": {}, "2.1 kohm rails": RAILS, "rhigh rails": RHIGH}
 
 
 def errors(parts, measured, frequency):
@@ -41,17 +42,26 @@ def scaled(parts, name, **factors):
     return dict(parts, **{name: parts[name]._replace(**{key: getattr(parts[name], key) * factor for key, factor in factors.items()})})
 
 
+def railed(point):
+    """True when both rail resistors are rppd bars, which carry most of the gate networks' real part."""
+    return all(point["gain"][f"coupling_{kind}"]["r"].get("model") == "rppd" for kind in array_load.KINDS)
+
+
+def networks(point, name, tmp_path, wells):
+    """The model's parts and the whole tap's gate network admittances at one corner."""
+    parts = model.characterise(point, [name], jobs=1, folder=tmp_path / "model", wells=wells)[name][2]
+    measured = array_load.admittance(point, CORNERS[name], True, tmp_path / "whole", wells)
+    return parts, {kind: np.array(measured[kind]) for kind in array_load.KINDS}
+
+
 @pytest.mark.parametrize("variant", list(POINTS))
 @pytest.mark.parametrize("name", ["tt", "ss_hot", "ss_cold", "ff_cold"])
 def test_gate_networks_against_the_whole_tap(tmp_path, wells, name, variant):
     point = override(design.load(), POINTS[variant])
-    corner = CORNERS[name]
     frequency = np.array(array_load.FREQUENCIES_HZ)
 
     print(f"\nmodel's gate networks at {name}, {variant}, against the current of CN and CP in the whole tap's schematic at code +0")
-    parts = model.characterise(point, [name], jobs=1, folder=tmp_path / "model", wells=wells)[name][2]
-    measured = array_load.admittance(point, corner, True, tmp_path / "whole", wells)
-    measured = {kind: np.array(measured[kind]) for kind in array_load.KINDS}
+    parts, measured = networks(point, name, tmp_path, wells)
     for kind in array_load.KINDS:
         modelled = model.gate_branch(parts, kind, frequency)
         for hertz, one, other in zip(frequency, modelled, measured[kind]):
@@ -67,10 +77,21 @@ def test_gate_networks_against_the_whole_tap(tmp_path, wells, name, variant):
         for kind, (coupling, rail) in model.GATE_TYPES.items():
             assert caught(scaled(parts, coupling, capacitance=factor), measured, frequency)
             assert caught(scaled(parts, f"gate_{kind}", capacitance=factor), measured, frequency)
-            if POINTS[variant]:
+            if railed(point):
                 assert caught(scaled(parts, rail, leak_first=factor, shunt_first=factor), measured, frequency)
             else:
                 assert caught(scaled(parts, f"gate_{kind}", conductance=1 / factor), measured, frequency)
+
+
+@pytest.mark.xfail(strict=True, reason="the design point's rppd rails of about 1 kohm carry most of the real part since the rails "
+                                       "left rhigh, so a factor of 2 in the units' series resistance stays inside the bounds")
+def test_units_resistance_is_caught_on_the_design_point(tmp_path, wells):
+    print("\na factor of 2 in the units' series resistance on the design point's own rails, at tt")
+    parts, measured = networks(design.load(), "tt", tmp_path, wells)
+    frequency = np.array(array_load.FREQUENCIES_HZ)
+    for factor in (0.5, 2):
+        for kind in model.GATE_TYPES:
+            assert caught(scaled(parts, f"gate_{kind}", conductance=1 / factor), measured, frequency)
 
 
 def test_sum_of_gate_networks_is_the_whole_load(tmp_path, wells):

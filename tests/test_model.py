@@ -239,27 +239,42 @@ def test_model_against_the_schematic_bench_at_tt(tmp_path, wells, gain):
     assert found.largest == pytest.approx(simulated["gd_max_ps"], rel=0.05)
 
 
-def test_gate_networks_load_the_follower(tmp_path, wells):
-    print("larger unit gates pull the follower's pole into the band, so the least delay falls and the spread widens;")
-    print("rails of 2 kohm on the gate nodes damp that pole and narrow the spread")
+def design_point_at_tt(tmp_path, wells):
     point = design.load()
     parts, source, well, _ = model.model_all(point, ["tt"], wiring="none", folder=tmp_path / "model", wells=wells)["tt"]
-    wiring = model.wiring_for("none", point)
+    return parts, source, well, model.wiring_for("none", point)
+
+
+def test_gate_networks_load_the_follower(tmp_path, wells):
+    print("larger unit gates pull the follower's pole into the band, so the least delay falls and the spread widens;")
+    print("rails of twice the design point's resistance damp that pole less and widen the spread")
+    parts, source, well, wiring = design_point_at_tt(tmp_path, wells)
     found = model.predict(parts, source, well, wiring)
     heavy = dict(parts, **{f"gate_{kind}": parts[f"gate_{kind}"]._replace(capacitance=2 * parts[f"gate_{kind}"].capacitance) for kind in "np"})
-    railed = dict(parts, **{rail: parts[rail]._replace(leak_first=0.5e-3) for rail in ("rn", "rp")})
+    light = dict(parts, **{rail: parts[rail]._replace(leak_first=parts[rail].leak_first / 2) for rail in ("rn", "rp")})
     heavier = model.predict(heavy, source, well, wiring)
-    damped = model.predict(railed, source, well, wiring)
-    for label, prediction in (("design point", found), ("doubled gates", heavier), ("2 kohm rails", damped)):
+    lighter = model.predict(light, source, well, wiring)
+    for label, prediction in (("design point", found), ("doubled gates", heavier), ("rails of twice the resistance", lighter)):
         print(f"{label}: {prediction.least:.2f} to {prediction.largest:.2f} ps, spread {prediction.spread_pct:.2f} %")
     assert heavier.least < found.least - 1 and heavier.spread_pct > found.spread_pct + 2
-    assert damped.spread_pct < found.spread_pct - 2
+    assert lighter.spread_pct > found.spread_pct + 2
 
     print("the gain stage's load reads CN and the NMOS gates in series plus CP and the PMOS gates in series")
     omega = 2 * math.pi * model.FREQUENCY_HZ
     series = sum(1 / (1 / parts[coupling].capacitance + 1 / (parts[f"gate_{kind}"].capacitance + parts[rail].shunt_first))
                  for kind, (coupling, rail) in model.GATE_TYPES.items())
     assert complex(model.gate_load(parts, model.FREQUENCY_HZ)).imag / omega == pytest.approx(series, rel=0.02)
+
+
+@pytest.mark.xfail(strict=True, reason="the design point's rails are about 1 kohm since the re-centring on the revised gain stage "
+                                       "(2.1 kohm before it), so rails of 2 kohm damp the follower less and widen the spread")
+def test_two_kohm_rails_narrow_the_spread(tmp_path, wells):
+    print("rails of 2 kohm on the gate nodes against the design point's own, at tt")
+    parts, source, well, wiring = design_point_at_tt(tmp_path, wells)
+    found = model.predict(parts, source, well, wiring)
+    damped = model.predict(dict(parts, **{rail: parts[rail]._replace(leak_first=0.5e-3) for rail in ("rn", "rp")}), source, well, wiring)
+    print(f"design point {found.spread_pct:.2f} %, 2 kohm rails {damped.spread_pct:.2f} %")
+    assert damped.spread_pct < found.spread_pct - 2
 
 
 def test_network_load_against_hand_calculation():
