@@ -423,11 +423,11 @@ the state of the revised stage.
        0.86 ps at tt, ss_hot and ff_cold).
      - Delay bench of the whole tap (``make gain``), the signed-off delay bench, and
        ``tests/test_array_load.py``.
-     - Partly fixed. The signed-off cell reads 67.1 to 90.0 ps with the array's load, with 5 %
-       of margin on both delay bounds, and the halved-capacitor fault is still caught by
-       1.44 ps. The spread reads 16.9 % at ss_hot, out of reach by analysis and three
-       searches (tap:spec:delay_spread). The whole tap's schematic, which holds no wiring,
-       reads 58.6 ps at ff_cold.
+     - Fixed on the extracted cell, with the gain stage itself in the benches and the rails
+       RN and RP of about 1 kohm: 66.1 to 86.6 ps and a spread of at most 14.0 %, each with
+       5 % of margin, and the halved-capacitor fault is caught by 2.52 ps (``signoff run`` at
+       commit 0e601f3). The whole tap's schematic, which holds no wiring, reads 57.0 ps at
+       ff_cold.
    * - G6
      - PMOS coupling corner. Four ladder sections of 97 fF and 2.9 kΩ (562 MHz each)
        load one another and the gates, so the ladder is 3 dB below its high-frequency
@@ -665,8 +665,9 @@ the note's own figures, without simulating. Each finding was then checked agains
        gain floor only ranks the searches' results.
      - ``study/delay_search.py`` 1 to 3 and ``study/delay_recentre.py`` on the two best
        points (563 µA and -34.2 dB, 533 µA and -34.6 dB).
-     - Mended in the note: out of reach within the goals that gate the cell. The row stays in
-       signoff/pending with 16.9 %.
+     - Closed by the second pass of the re-centring, which held both goals and moved the
+       gain stage's rails RN and RP, which the searches had held fixed. The spread reads
+       14.0 % at ss_hot on the extracted cell, and the row left signoff/pending.
    * - D2
      - The last step lowers every delay by about 3 ps, and the halved-capacitor fault is then
        caught. The whole tap's schematic falls to 58.6 ps at ff_cold and 59.4 ps at ff_hot,

@@ -320,8 +320,9 @@ flavour.
 
 ``make study`` prints the model beside the delay bench on the schematic netlist
 (``make schematic-delay``) and on the extracted netlist of the last sign-off run at every
-corner. The figures below come from ``make study`` at commit b18c54c after ``make signoff``
-at commit 61a1b75, with the gain stage on every follower output in the delay bench (Hand
+corner. The figures below come from ``python3 -m densetap.cli study --require --jobs 3`` (the
+command of ``make study``) at commit f8f9b50 after ``signoff run signoff/tap.toml -j 3`` at
+commit 0e601f3, with the gain stage on every follower output in the delay bench (Hand
 calculation of the delay cell, section Gain stage load).
 
 .. list-table:: Model against the extracted netlist (ps)
@@ -333,50 +334,50 @@ calculation of the delay cell, section Gain stage load).
      - Largest, model
      - Largest, extracted
    * - tt
-     - 72.91
-     - 72.13 (+1.1 %)
-     - 85.46
-     - 83.81 (+2.0 %)
+     - 72.07
+     - 71.06 (+1.4 %)
+     - 82.04
+     - 80.38 (+2.1 %)
    * - ss_hot
-     - 76.19
-     - 75.81 (+0.5 %)
-     - 90.87
-     - 89.19 (+1.9 %)
+     - 75.99
+     - 75.24 (+1.0 %)
+     - 88.53
+     - 86.56 (+2.3 %)
    * - ss_cold
-     - 74.66
-     - 75.03 (-0.5 %)
-     - 89.35
-     - 87.86 (+1.7 %)
+     - 74.33
+     - 74.19 (+0.2 %)
+     - 86.91
+     - 85.11 (+2.1 %)
    * - ff_cold
-     - 68.88
-     - 67.82 (+1.6 %)
-     - 79.44
-     - 77.85 (+2.0 %)
+     - 67.29
+     - 66.13 (+1.8 %)
+     - 75.00
+     - 73.57 (+1.9 %)
    * - ff_hot
-     - 69.69
-     - 68.49 (+1.7 %)
-     - 79.84
-     - 78.19 (+2.1 %)
+     - 68.10
+     - 66.88 (+1.8 %)
+     - 75.58
+     - 74.16 (+1.9 %)
    * - sf
-     - 72.94
-     - 72.16 (+1.1 %)
-     - 85.54
-     - 83.99 (+1.9 %)
+     - 72.14
+     - 71.15 (+1.4 %)
+     - 82.10
+     - 80.57 (+1.9 %)
    * - fs
-     - 72.90
-     - 72.11 (+1.1 %)
-     - 85.36
-     - 83.61 (+2.1 %)
+     - 71.97
+     - 70.93 (+1.5 %)
+     - 81.97
+     - 80.14 (+2.3 %)
 
-The model reads -0.5 to +2.1 % off the extracted cell. The missing term is the drawn
+The model reads +0.2 to +2.3 % off the extracted cell. The missing term is the drawn
 junction of the follower fingers. The table's device takes the kit's pre-layout diffusion
 (0.34 µm for each µm of width) where the drawn fingers have 0.19 µm, so the drain junction
-on the follower output is overestimated. The spread reads 15.9 % against 15.0 % at tt.
+on the follower output is overestimated. The spread reads 12.9 % against 12.3 % at tt.
 ``make study`` fails when the least or largest delay at tt, ss_hot or ff_cold lies more
 than 5 % from the extracted figure.
 
-Against the schematic netlist the model reads 2.4 to 5.8 % low on the least delay and within
-1.3 % on the largest, and its spread reads 17.1 to 21.0 % against 13.9 to 16.7 %. The
+Against the schematic netlist the model reads 1.6 to 3.9 % low on the least delay and within
+0.4 % on the largest, and its spread reads 12.2 to 17.4 % against 10.0 to 13.9 %. The
 schematic's follower is one device of eight 8 µm fingers, whose gate capacitance per µm is
 below that of the table's single 10 µm finger, so the model loads the lattice output too
 heavily there. tests/test_model.py holds the least and largest delay at tt within 5 % of
@@ -392,5 +393,5 @@ committed).
    :alt: Model against extracted group delay at tt, ss_hot and ff_cold
 
    Group delay of the model with the extracted wiring (dashed) against the extracted delay
-   bench (solid) at tt, ss_hot and ff_cold, drawn by ``make figures`` at commit 76c3860
-   from the sign-off run of commit 61a1b75.
+   bench (solid) at tt, ss_hot and ff_cold, drawn by ``make figures`` at commit f72e9c7
+   from the sign-off run of commit 0e601f3.

@@ -53,17 +53,17 @@ rppd by -10 % and +10 % and cap_cmim by -10 % and +10 %, so R times C moves by -
      - Drawn size (um)
      - Value at tt
    * - C1
-     - 4.4 x 4.4
-     - 29.7 fF
+     - 5.67 x 5.67
+     - 49.1 fF
    * - Rb (rhigh)
      - 4 segments of 0.5 x 13
      - 155 kohm
    * - R
-     - 1.0 x 3.7
-     - 1.02 kohm
+     - 1.0 x 3.5
+     - 969 ohm
    * - C
-     - 3.62 x 3.62
-     - 20.2 fF
+     - 3.79 x 3.79
+     - 22.2 fF
    * - RS
      - 5 segments of 1.0 x 10.8
      - 14.4 kohm
@@ -72,12 +72,12 @@ rppd by -10 % and +10 % and cap_cmim by -10 % and +10 %, so R times C moves by -
      - 10.5 kohm
 
 The values at tt are the kit's own, from the model's element decks (``make study``).
-This gives tau = RC = 20.6 ps and k = C1 / (C1 + 4C) = 0.27, so k tau = 5.5 ps. Rb
-against C1 alone would put the input high-pass corner at 33 MHz, but the lattice and
+This gives tau = RC = 21.5 ps and k = C1 / (C1 + 4C) = 0.36, so k tau = 7.7 ps. Rb
+against C1 alone would put the input high-pass corner at 21 MHz, but the lattice and
 the wiring add their capacitance at ``a`` to C1. A schematic AC run at tt of the
 differential ``a`` against the input read the corner at 7.9 MHz, 3 dB under the in-band
-figure, with the previous release's C1 of 4.5 um, which is below the plan's 20 MHz. It was
-not run again for the 4 % smaller C1 of this release.
+figure, with an earlier release's C1 of 4.5 um, which is below the plan's 20 MHz. It was
+not run again for the larger C1 of this release, which can only lower the corner.
 
 Rb is drawn in rhigh rather than the plan's rppd. The rppd chain of 90.9 kohm took
 26 um of width on each side, set the height of the signal row and ran the ``o`` track
@@ -94,26 +94,30 @@ The cell delay is the sum of three first-order terms that all track R times C: t
 zero, the C1 pole and the follower pole (tau_b = CL / gm). The constant-gm reference keeps
 the follower gm close to a fixed multiple of 1/RS, so tau_b follows the rppd corner.
 
-The follower is 64 um wide and carries 229 uA at tt, which gives gm = 3.34 mS. Its load is
-about 0.19 pF: the gain stage's gate networks (about 111 fF, section Gain stage load),
-the next tap's input (about 24 fF), the follower's own n-well (19.4 fF at 0.5 V, below),
-the drain of MS (about 18 fF) and the wiring of ``nx`` (19.1 fF on the extracted netlist).
-This gives tau_b = 57 ps. ``make study`` prints the three-term model with these two
-estimates, and beside it the small-signal model of doc/device_tables.rst, which holds the
-follower's input capacitance, the wells and the wiring that the three terms leave out.
+The follower is 64 um wide and carries 229 uA at tt, which gives gm = 3.34 mS. The
+three-term model takes its load as 0.19 pF, the sum of the gain stage's gate networks with
+rhigh rails (about 111 fF, section Gain stage load), the next tap's input (about 24 fF),
+the follower's own n-well (19.4 fF at 0.5 V, below), the drain of MS (about 18 fF) and the
+wiring of ``nx`` (19.1 fF on the extracted netlist). This gives tau_b = 57 ps. With the
+rails of about 1 kohm of this release the gate networks load ``nx`` with 189 fF and 1.22 mS
+in parallel at tt and 1.95 GHz, and the larger C1 raises the next tap's input to 35 fF
+(``python3 -m densetap.cell_gain``). The three terms leave this out. ``make study`` prints
+the three-term model with its two estimates, and beside it the small-signal model of
+doc/device_tables.rst, which holds the follower's input capacitance, the gate networks, the
+wells and the wiring.
 
 The follower's input capacitance loads the lattice output. Its gate-drain capacitance is
 not bootstrapped because the drain is on vss. This adds a nearly flat part of about 25 ps to the delay that the three-term
-model does not hold. The extracted cell reads 67.8 to 89.2 ps over the corners with a
-spread of at most 16.2 % (``make signoff`` at commit 61a1b75, with R and C extraction, the
-well junctions and the gain stage on every follower output).
+model does not hold. The extracted cell reads 66.1 to 86.6 ps over the corners with a
+spread of at most 14.0 % (``signoff run signoff/tap.toml -j 3`` at commit 0e601f3, with R
+and C extraction, the well junctions and the gain stage on every follower output).
 
 .. figure:: group_delay.png
    :alt: Group delay against frequency at the seven corners
 
    Group delay of the extracted tap at the seven corners at code +0, with the gain stage on
-   every follower output, from the delay bench of ``make signoff`` at commit 61a1b75, drawn
-   by ``make plot`` at commit 76c3860, whose benches are the same.
+   every follower output, from the delay bench of ``signoff run signoff/tap.toml -j 3`` at
+   commit 0e601f3, drawn by ``make plot`` at commit 0e601f3.
 
 Gain stage load
 ---------------
@@ -151,8 +155,9 @@ lies 2.8 to 3.9 % above the bench.
 their own operating point, drives them in antiphase at code +0 and reads the current of CN
 and CP, whose sum equals the whole tap's load less the delay cell's own. It prints that
 admittance as a series C and R beside the model's. The table gives both at 1.95 GHz for the
-design point (rhigh rails of about 268 kohm) and, with ``--set``, for rails of one rppd bar
-of 0.5 x 3.85 um (about 2.1 kohm), both at commit b18c54c.
+design point of commit b18c54c (rhigh rails of about 268 kohm, CN 11 um and CP 13 um) and,
+with ``--set``, for rails of one rppd bar of 0.5 x 3.85 um (about 2.1 kohm) on the same
+commit.
 
 .. list-table:: Gain stage's load on each follower output at 1.95 GHz (fF, ohm)
    :header-rows: 1
@@ -200,13 +205,23 @@ of 0.5 x 3.85 um (about 2.1 kohm), both at commit b18c54c.
 
 With the rhigh rails the series resistance is the units' channel and Miller loss, which
 follows the MOS corner by a factor of two. The rppd rails put a real part ten times larger
-on ``nx``, which damps the follower's pole. ``tests/test_array_load.py`` holds the model's
-admittance of each network within 5 % of the schematic's, and its real part within 25 %, at
-1.7, 1.95 and 2.2 GHz, at tt, ss_hot, ss_cold and ff_cold, for both rails. On commit b18c54c
-the largest errors read 1.3 % and 16 %, the latter at the band's edges with the rhigh rails.
-The test also checks that half or twice CN, CP, the units' capacitance and, where each
-carries the real part, the rail conductance or the units' series resistance leave these
-bounds.
+on ``nx``, which damps the follower's pole. This release's rails of one rppd bar of
+1.0 x 3.6 um (995 ohm at tt), with CN and CP of 15.5 um, load each follower output with
+241.8 fF in series with 177.4 ohm at tt and 1.95 GHz, and the model reads 241.8 fF and
+178.2 ohm. Over the seven corners the schematic reads 240.4 to 244.6 fF and 174.2 to
+179.1 ohm (``python3 study/array_load.py`` at commit f8f9b50).
+
+``tests/test_array_load.py`` holds the model's admittance of each network within 5 % of the
+schematic's, and its real part within 25 %, at 1.7, 1.95 and 2.2 GHz, at tt, ss_hot, ss_cold
+and ff_cold, for the design point's rails, the 2.1 kohm rails and the rhigh rails. On commit
+b18c54c the largest errors read 1.3 % and 16 %, the latter at the band's edges with the
+rhigh rails. The test also checks that half or twice CN, CP, the units' capacitance and,
+where each carries the real part, the rail conductance or the units' series resistance leave
+these bounds. On commit f8f9b50 the largest errors read 1.7 % and 3.2 % with the design
+point's rails, and 2.0 % and 23.4 % with the rhigh rails, both at ss_cold, so the rhigh
+variant with CN and CP of 15.5 um sits near the real part's bound. With the design point's
+rails the units' series resistance no longer carries the real part, and a factor of 2 in it
+stays inside the bounds. That case stays in the test as an expected failure.
 
 The previous release carried a fitted equivalent, 110 fF in series with 36 ohm to ground.
 It held the delay within 0.86 ps of the whole tap's schematic at tt, ss_hot and ff_cold
@@ -467,12 +482,12 @@ Planted fault
 -------------
 
 The fault allpass_cap_halved halves the area of C on both sides, in the schematic and the
-layout alike. In ``signoff run signoff/tap.toml`` of the re-centred cell it takes
-group_delay_min to 58.56 ps at ff_cold, against 67.08 ps without the fault, so the fault is
-caught with 1.44 ps to spare. Only the fast corners (ff_cold 58.56 ps and ff_hot 59.37 ps)
-fall below 60 ps, and the other five corners still read 61.68 to 64.73 ps. The previous
-release caught it with 2.7 ps at 57.3 ps, but its least delay of 65.3 ps was taken with the
-47 fF stand-in.
+layout alike (3.79 x 1.895 um). In ``signoff run signoff/tap.toml -j 3`` at commit 0e601f3
+it takes group_delay_min to 57.48 ps at ff_cold, against 66.13 ps without the fault, so the
+fault is caught with 2.52 ps to spare, 1.52 ps inside the 59 ps that the 1 ps margin asks
+for. Only the fast corners (ff_cold 57.48 ps and ff_hot 58.22 ps) fall below 60 ps, and the
+other five corners still read 61.00 to 64.15 ps. Before this re-centring the same run read
+57.41 ps against 66.08 ps (commit cb83409).
 
 The reason is the share of the delay that C controls. Halving C removes the lattice zero's
 half and part of the C1 pole term, which is about 8 ps at the fast corners, because the
@@ -685,17 +700,20 @@ Re-centring on the gain stage
 The sizes above were centred with the 47 fF stand-in. With the gain stage's load in the
 delay bench (then its fitted equivalent, section Gain stage load), the same sizes read 65.4
 to 88.1 ps on the extracted netlist with a spread of 18.2 % at ss_hot, and the whole tap's
-schematic reads 55.8 ps at ff_cold and 18.3 % at ss_hot. This section moves the delay cell's sizes to the new load with
-the small-signal model (Device tables and the delay model, section Delay model) and the gm/ID tables,
-and checks each step on the schematic benches and, for the last steps, on the extracted
-netlist.
+schematic reads 55.8 ps at ff_cold and 18.3 % at ss_hot. The cell was moved to the new load
+in two passes with the small-signal model (Device tables and the delay model, section Delay
+model) and the gm/ID tables beside the schematic benches, and the last steps of each pass
+were run on the extracted netlist. The first pass moved the delay cell alone, while the gain
+stage's rail resistors were rhigh chains, and it left the spread at 16.9 %. The second pass
+follows the revised gain stage. It moves the rail resistors RN and RP and the coupling
+capacitors CN and CP with the delay cell, and it meets every row.
 
 Where the slope comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The delay now falls by 11 to 13 ps across the band. The hand formulas of section Cell gain,
-taken over the band with the kit's elements and devices at tt on this release's sizes, split
-it by stage (group delay of each stage's transfer at 1.7 and 2.2 GHz):
+In the first pass the delay fell by 11 to 13 ps across the band. The hand formulas of section
+Cell gain, taken over the band with the kit's elements and devices at tt on the first pass's
+sizes and rhigh rails, split it by stage (group delay of each stage's transfer at 1.7 and 2.2 GHz):
 
 .. list-table::
    :header-rows: 1
@@ -716,7 +734,7 @@ it by stage (group delay of each stage's transfer at 1.7 and 2.2 GHz):
      - 72.1
      - 60.9
 
-The schematic delay bench reads 73.9 and 62.7 ps. The lattice output ``o`` carries the
+The schematic delay bench read 73.9 and 62.7 ps. The lattice output ``o`` carries the
 follower's input, cgd whole and cgs through 1 - F. With the gain stage's load on ``nx`` the
 follower gain F is complex in the band (1 - F = 0.34 + j0.34 at 1.95 GHz), so cgs (49 fF)
 shows at ``o`` as 14 to 19 fF and as a negative conductance of -0.17 to -0.23 mS from 1.7 to
@@ -729,8 +747,8 @@ model at ss_hot on the previous sizes, half the cgs takes the spread from 22.1 t
 held by the goals that gate the cell (550 uA at tt and -35 dB of supply ripple at every
 corner, signoff/tap.toml), and a narrower follower loses gm with its cgs.
 
-Steps
-~~~~~
+Steps of the first pass
+~~~~~~~~~~~~~~~~~~~~~~~
 
 Each step ran ``python3 study/delay_recentre.py`` with the step's sizes: the model without
 wiring, the schematic delay bench with the gain stage's equivalent, the whole tap's delay
@@ -777,7 +795,7 @@ corners in every step. The last two steps were also built and run through
      - 69.9, 93.8, 17.0
      - 507
      - -35.6
-   * - R 1.0 x 3.7 (this release)
+   * - R 1.0 x 3.7 (end of the first pass)
      - 55.7, 78.6, 20.4
      - 57.8, 80.2, 17.5
      - 58.7, 79.3, 16.7
@@ -801,8 +819,8 @@ ff_hot), so the fault was no longer caught. The last step shortens R to lower ev
 by about 3 ps. It puts the extracted cell's two margins level, 11.8 % above 60 ps at ff_cold
 and 10.0 % below 100 ps at ss_hot, and the fault then reads 58.56 ps at ff_cold.
 
-Searches
-~~~~~~~~
+Searches of the first pass
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Three random searches (``python3 study/delay_search.py N``, seeds 1 to 3) ran the schematic
 delay bench with the gain stage's equivalent at tt, ss_hot and ff_cold, with the follower
@@ -840,33 +858,175 @@ draws 533 uA and reads -34.6 dB (``study/delay_recentre.py`` on both points). Am
 gain of 0.137 or more and a largest delay that leaves the extracted cell inside 95 ps, the
 best reads 17.3 %.
 
-What is out of reach
-~~~~~~~~~~~~~~~~~~~~
+Rail resistors as a damping load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The spread row is out of reach for the delay cell's sizes within the goals that gate the
-cell, the 550 uA of cell current at tt and the -35 dB of supply ripple. Both goals held on
-the benches with the equivalent, and the only sizings that came near 15 % missed both. It
-stays in signoff/pending as tap:spec:delay_spread with the best figure, 16.9 % at ss_hot on
-the extracted cell with the equivalent. With the gain stage itself in the benches (section
-Gain stage load) the spread reads 16.2 % there, and the ripple goal is missed at ss_hot.
+The first pass left the spread at 16.9 % at ss_hot. Its steps and searches moved the
+lattice, C1, the follower and its current. They held MS (32 / 0.75 um), the reference and
+the whole gain stage, whose rail resistors RN and RP were then rhigh chains of about
+268 kohm. With those rails the gate networks are almost pure capacitance, and the only real
+part on ``nx`` is the units' own (section Gain stage load).
 
-The last step was taken for the extracted cell's margins. At R 4.05 um the upper margin was
-6.2 % (93.8 ps at ss_hot) against 16.5 % on the lower side, and at R 3.7 um the two read 10.0
-and 11.8 %, so the cell's worst margin grew. The whole tap's own layout will add the gain
-stage's wiring on top, which moves every delay up. The step costs the whole tap's schematic
-its least delay of 60 ps at the fast corners (58.6 ps at ff_cold and 59.4 ps at ff_hot).
-That schematic holds none of the delay cell's wiring, which adds 9.3 ps at ff_cold (57.8 ps
-on the schematic delay bench against 67.1 ps on the extracted one, both with the
-equivalent), and the halved capacitor takes 8.5 ps off the extracted least delay there. For
-the fault to fail by 1 ps the extracted least delay must stay below 59 + 8.5 = 67.5 ps, so
-the schematic delay bench stays below 58.2 ps and the whole tap's schematic, which reads
-0.9 ps above that bench at ff_cold, below 59.1 ps. The 63 ps of margin there would need the
-halved capacitor to take about 12.4 ps, a larger share of the delay in C than this topology
-has (section Planted fault). The catch is thin at ff_hot (0.63 ps) and 1.44 ps at ff_cold, and it
-must be looked at again when the gain stage's wiring adds its delay.
+A rail resistor of a kilohm or two changes that. Each gate network then puts about G a² on
+``nx``, where G = 1/RN and a is the network's gate drive. G is small against the gate
+node's susceptance, w (CN + Cg), which is about 5.7 mS at 1.95 GHz, so a hardly moves with
+G. In the model the gate drive at ff_cold, the lowest corner, reads 0.722 with rails of
+2.1 kohm and 0.707 with 0.95 kohm. The real part damps the follower and takes phase out of
+F. At tt and 1.95 GHz the hand formulas of section Cell gain give 1 - F = 0.34 + j0.34 with
+the rhigh rails on the first pass's sizes, 0.46 + j0.31 with the 2.1 kohm rails of commit
+cb83409 and 0.52 + j0.26 with this release's rails of 1.0 kohm. The negative conductance that cgs shows at ``o``
+across the band falls from -0.16 to -0.21 mS with the 2.1 kohm rails to -0.13 to -0.18 mS
+with those of 1.0 kohm. Over the band the same formulas put the delay's fall at 10.2 ps
+(72.1 to 61.9 ps) with the 2.1 kohm rails and at 7.2 ps (69.6 to 62.4 ps) on this release's
+sizes, and the follower's own share falls from 7.6 to 5.1 ps.
+
+The price is the follower's gain, abs(F) = 0.62 with the 2.1 kohm rails and 0.55 with those
+of 1.0 kohm. A larger C1 wins it back in the attenuator, whose gain rises from 0.22 to 0.31,
+at a small cost in spread. The moves were ranked before each bench run with the model's
+elements at the design point of commit cb83409, scaled one at a time with the wiring
+estimate, in a scratch script on ``densetap.model`` that is not part of the project. Half
+the resistance of both rails took the spread at ss_hot from 18.1 to 14.7 %, 25 % more gm took
+it to 15.0 %, 20 % more C to 17.8 % and 30 % less C1 to 17.8 %. A 20 % larger CN and CP at
+the same rails raised it by 0.2 points.
+
+The follower's current stays where the first pass put it. On the extracted cell the supply
+ripple at ss_hot reads -35.1 dB from 10 to 300 kHz, 0.1 dB inside its goal, and a narrower
+follower raises it (steps 8 and 9 below), so neither more current nor a narrower follower is
+open. The gate drive bounds the rails from below. It must stay at 0.7 or more at every corner,
+and CN and CP at 2.5 times their array's gate capacitance or more.
+
+Steps of the second pass
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each step ran ``python3 study/delay_recentre.py --jobs 3`` with the step's sizes at all seven
+corners, the first three at tt, ss_hot and ff_cold only, with ``--whole`` where the table
+gives the whole tap. The benches carry the gain stage itself. Steps 4 and 10 were built and
+run through ``signoff run signoff/tap.toml -j 3`` (commit 0e601f3 for step 10), and the first
+row's extracted figures come from the same run at commit cb83409. The table gives the least
+delay at ff_cold and the largest delay and the spread at ss_hot, the benches' worst corners in
+every step. Sizes are in um, and the rail resistance is the kit's at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Model (ps, ps, %)
+     - Delay bench (ps, ps, %)
+     - Whole tap (ps, ps, %)
+     - Extracted (ps, ps, %)
+     - Gain at tt, bench and extracted
+     - Ripple at ss_hot, bench and extracted (dB)
+   * - 0: commit cb83409, RN = RP 0.5 x 3.85 (2.1 kohm), C1 4.4, R 1.0 x 3.7, C 3.62,
+       CN = CP 15
+     - 54.9, 76.2, 20.5
+     - 56.9, 77.0, 16.9
+     - 57.0, 77.0, 16.9
+     - 66.08, 86.83, 16.33
+     - 0.118, 0.108
+     - -35.6, -35.06
+   * - 1: RN = RP 0.5 x 3.0 (1.7 kohm)
+     - 54.4, 75.4, 19.5
+     - 56.2, 76.0, 16.0
+     -
+     -
+     - 0.115
+     - -35.6
+   * - 2: RN = RP 0.5 x 2.5 (1.4 kohm)
+     - 53.9, 74.6, 18.6
+     - 55.5, 74.9, 15.2
+     -
+     -
+     - 0.112
+     - -35.6
+   * - 3: RN = RP 0.5 x 5.0 (2.7 kohm)
+     - 55.1, 76.6, 21.3
+     - 57.3, 77.7, 17.7
+     -
+     -
+     - 0.120
+     - -35.6
+   * - 4: RN = RP 1.0 x 3.8 (1.05 kohm), C1 5.4
+     - 55.6, 76.6, 17.3
+     - 56.9, 76.6, 14.1
+     -
+     - 65.85, 86.25, 14.19
+     - 0.143, 0.130
+     - -35.6, -35.10
+   * - 5: step 4 with C1 6.24, C 4.14, R 1.0 x 2.91
+     - 54.7, 75.0, 17.5
+     - 56.0, 75.2, 14.5
+     -
+     -
+     - 0.154
+     - -35.6
+   * - 6: RN = RP 1.0 x 3.4 (0.94 kohm), C1 5.4
+     - 54.8, 75.4, 16.4
+     - 55.9, 75.3, 13.4
+     -
+     -
+     - 0.140
+     - -35.6
+   * - 7: RN = RP 1.0 x 3.6 (1.0 kohm), C1 5.4
+     - 55.2, 76.0, 16.8
+     - 56.4, 76.0, 13.8
+     - 56.6, 76.0, 13.8
+     -
+     - 0.141
+     - -35.6
+   * - 8: step 7 with MF 48 in 6 fingers
+     - 55.0, 75.1, 16.1
+     - 55.8, 74.7, 13.2
+     -
+     -
+     - 0.146
+     - -34.5
+   * - 9: step 7 with MF 56 in 7 fingers
+     - 55.2, 75.7, 16.4
+     - 56.2, 75.5, 13.5
+     -
+     -
+     - 0.143
+     - -35.1
+   * - 10: step 7 with CN = CP 15.5, C1 5.67, C 3.79, R 1.0 x 3.5 (this release)
+     - 55.8, 76.7, 17.0
+     - 57.0, 76.7, 13.9
+     - 57.1, 76.7, 13.9
+     - 66.13, 86.56, 14.00
+     - 0.144, 0.131
+     - -35.6, -35.10
+
+Steps 1 to 3 confirm the lever. The spread follows the rails' resistance, and the cell gain
+follows it too. Step 4 doubles the rails' conductance from step 0 and widens C1 to win the
+gain back. On the extracted cell it meets the spread with 0.06 points to spare (14.19 %), and the
+halved-capacitor fault reads 57.56 ps at ff_cold. Steps 5 to 9 looked for margin. Step 5
+spends it on gain and misses the spread on the bench (14.5 %). Step 6 finds margin with
+rails of 0.94 kohm, and step 7 keeps most of it with rails of 1.0 kohm, where the model's gate
+drive at ff_cold (0.708) leaves little room above 0.7. Steps 8 and 9 narrow the follower,
+which lowers the spread but raises the ripple at ss_hot to -34.5 and -35.1 dB on the bench.
+The bench reads 0.5 dB below the extracted cell there, so both would miss the goal, and
+they were not kept. Step 10 takes CN and CP to 15.5 um, which lifts the gate drive at
+ff_cold to 0.723, and C1 to 5.67 um for gain, with C and R moved to hold the delay. Rails
+below 1 kohm (step 6) were not kept either, because they move the gate node's high-pass
+corner towards the band (about 340 MHz at 1 kohm) and leave less room for the gate drive.
+
+The model without wiring reads 0.8 to 2.0 ps below the bench on the least delay and 3.0 to
+3.6 points above it on the spread, and it ranks the eleven steps in the same order as the
+bench on the spread. The bench reads 0.1 points below the extracted cell on the spread at
+ss_hot in steps 4 and 10, and 0.6 points above it at commit cb83409. Near step 10 the model
+gives about 6 % more cell gain for a C1 10 % larger, at 0.25 points more spread. That last
+quarter point was kept as margin for the gain stage's own wiring.
 
 Result
 ~~~~~~
+
+Every row of the delay cell holds its 5 % margin at every corner on the extracted cell
+(``signoff run signoff/tap.toml -j 3`` at commit 0e601f3). The least delay is 66.13 ps at
+ff_cold against 63 ps, the largest is 86.56 ps at ss_hot against 95 ps and the spread is
+14.00 % at ss_hot against 14.25 %. The halved-capacitor fault reads 57.48 ps at ff_cold and
+is caught with 1.52 ps inside 59 ps. The goals read 498.3 uA of cell current at tt, at least
+333.6 uA of start-up current (ss_cold), 0.210 V of source margin on both sides (ss_hot) and
+-35.10 dB of supply ripple at worst (ss_hot, nx_p). The cell gain reads 0.126 to 0.136,
+against 0.104 to 0.112 at commit cb83409.
 
 .. list-table::
    :header-rows: 1
@@ -875,55 +1035,76 @@ Result
      - Extracted cell (ps, ps, %)
      - Whole tap's schematic, codes 0 and +-63 (ps, ps, %)
      - Gain, extracted and whole tap
+     - Ripple, extracted (dB)
      - Halved C, extracted (ps)
    * - tt
-     - 71.79, 83.85, 15.53
-     - 63.09, 73.88, 15.80
-     - 0.135, 0.148
-     - 61.84
+     - 71.06, 80.38, 12.27
+     - 62.19, 70.37, 12.29
+     - 0.1307, 0.1440
+     - -38.49
+     - 61.12
    * - ss_hot
-     - 75.96, 89.99, 16.94
-     - 67.08, 79.31, 16.74
-     - 0.133, 0.146
-     - 64.73
+     - 75.24, 86.56, 14.00
+     - 66.73, 76.71, 13.93
+     - 0.1267, 0.1405
+     - -35.10
+     - 64.15
    * - ss_cold
-     - 75.40, 89.31, 16.93
-     - 66.08, 77.83, 16.37
-     - 0.133, 0.145
-     - 64.22
+     - 74.19, 85.11, 13.59
+     - 65.48, 75.13, 13.56
+     - 0.1255, 0.1386
+     - -37.35
+     - 63.14
    * - ff_cold
-     - 67.08, 77.39, 14.30
-     - 58.61, 68.02, 14.76
-     - 0.136, 0.149
-     - 58.56
+     - 66.13, 73.57, 10.43
+     - 56.99, 63.50, 10.52
+     - 0.1333, 0.1459
+     - -39.63
+     - 57.48
    * - ff_hot
-     - 67.85, 77.91, 13.82
-     - 59.43, 68.43, 13.92
-     - 0.137, 0.151
-     - 59.37
+     - 66.88, 74.16, 10.06
+     - 57.89, 64.19, 10.01
+     - 0.1359, 0.1493
+     - -39.34
+     - 58.22
    * - sf
-     - 71.66, 83.85, 15.70
-     - 63.05, 74.01, 16.01
-     - 0.134, 0.147
-     - 61.68
+     - 71.15, 80.57, 12.34
+     - 62.24, 70.50, 12.38
+     - 0.1299, 0.1428
+     - -38.69
+     - 61.20
    * - fs
-     - 71.94, 83.86, 15.33
-     - 63.13, 73.74, 15.54
-     - 0.136, 0.149
-     - 62.03
+     - 70.93, 80.14, 12.19
+     - 62.12, 70.18, 12.18
+     - 0.1316, 0.1452
+     - -38.26
+     - 61.00
 
-The extracted figures come from ``make signoff`` on this release's design point, and the
-whole tap's from ``signoff sim signoff/tap_whole.toml delay --schematic``, whose delay moves
-by at most 0.16 ps between the three codes. The gain is the delay bench's cell_gain row
-(section Cell gain).
+The whole tap's figures come from ``signoff sim signoff/tap_whole.toml delay --schematic
+--samples 0 -j 3`` at commit f8f9b50, whose delay moves by at most 0.60 ps between the three
+codes (ss_cold), against 0.16 ps in the first pass. The ripple is the worse side's. The gain
+is the delay bench's cell_gain row (section Cell gain). The ripple bench of the whole tap
+(``python3 study/gate_networks.py --parts ripple``) reads a gate drive of 0.723 (ff_cold) to
+0.778 (ss_hot) for a_n and 0.723 to 0.770 for a_p. CN and CP (363 fF at tt) are 3.2 times
+the units' gate capacitance that the model reads (110 fF NMOS, 113 fF PMOS).
+
+The whole tap's schematic keeps its least delay below 60 ps at the fast corners (56.99 ps at
+ff_cold and 57.89 ps at ff_hot). That schematic holds none of the delay cell's wiring, which
+adds 9.1 ps at ff_cold (66.13 ps extracted against 56.99 ps on the schematic delay bench),
+and the halved capacitor takes 8.65 ps off the extracted least delay there. For the fault to
+fail by 1 ps the extracted least delay must stay below 59 + 8.65 = 67.65 ps, so the whole
+tap's schematic stays below about 58.5 ps at ff_cold. The whole tap's own layout will add
+the gain stage's wiring, which moves every delay up, and the catch must be looked at again
+then.
 
 Gain stage rows with the re-centred cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The re-centred cell passes 0.148 of its input to the follower outputs at tt on the whole
-tap's schematic, against 0.137 before, and the gain stage's rows move with it. ``make gain``
-(the bias and ripple benches at every corner), the codes bench at every corner and ``make
-gain-tt`` (Monte Carlo at tt) were run again on this release's design point.
+The re-centred cell passes 0.144 of its input to the follower outputs at tt on the whole
+tap's schematic, against 0.118 at commit cb83409 and 0.148 at the end of the first pass, and
+the gain stage's ripple figure moves with it. The table gives the ripple bench of the whole
+tap at every corner without samples (``signoff sim signoff/tap_whole.toml ripple --schematic
+--samples 0 -j 3`` at commit f8f9b50).
 
 .. list-table::
    :header-rows: 1
@@ -937,33 +1118,29 @@ gain-tt`` (Monte Carlo at tt) were run again on this release's design point.
      - sf
      - fs
    * - Ripple, 3 sigma at +1 (dB)
-     - 25.9
-     - 24.9
-     - 22.6
-     - 25.7
-     - 24.9
-     - 26.1
-     - 25.8
-   * - Full-scale gain (dB)
-     - -39.3
-     - -40.2
-     - -42.4
-     - -39.0
-     - -38.0
-     - -39.3
-     - -39.3
+     - 37.0
+     - 28.4
+     - 31.8
+     - 36.1
+     - 31.3
+     - 37.5
+     - 36.7
 
-The codes stay monotonic with both signs at every corner, and in 10 Monte Carlo samples at
-tt. The ripple row reads 25.1 to 26.3 dB in 20 samples at tt. The bias bench reads the
-same margins as before (tails 0.101 V and every current source 0.032 V at ss_hot), and the
-array's current moves 1.88 to 2.72 %/V with vdd (2.45 %/V at tt, where the gain stage's
-release read 2.05 %/V). The narrowed-PMOS fault reads
-10.4 dB at code +1 and tt against 10.9 dB by hand (``tests/test_gain_faults.py``).
+The figure misses 30 dB at ss_hot only, where it is worst at 16 kHz. Its cause there was not
+analysed in this pass. The codes, ripple and bias benches at tt with their Monte Carlo
+samples (``signoff sim signoff/tap_whole.toml codes ripple bias --schematic --corner tt -j 3``,
+the run of ``make gain-tt``) read the ripple row at 30.9 to 36.8 dB in 20 samples, no falling
+step and no wrong sign in 10 samples, a full-scale gain of -38.8 dB (-39.2 to -38.5 dB in the
+samples) and a sign phase of 46.8 degrees. The bias bench reads 0.083 V of current source
+margin and 0.089 V of tail margin at tt against 0.1 V, and the array's current moves
+1.44 %/V with vdd. ``densetap.open_rows`` finds every missed row of that run open in
+signoff/pending. The codes and bias benches were not run at the other corners in this pass,
+and the narrowed-PMOS fault was not run again.
 
 Cell gain
 ---------
 
-The delay cell passes about 0.15 of its differential input to the follower outputs at
+The delay cell passes about 0.14 of its differential input to the follower outputs at
 1.95 GHz. You can check this by hand as the product of three gains, each taken on one side
 with the other side in antiphase:
 
@@ -989,31 +1166,32 @@ its csd five times.
      - Inputs at tt
      - Gain at tt
    * - Attenuator
-     - C1 29.7 fF, 1.6 fF and 12.5 uS at ``a``
-     - 0.216
+     - C1 49.1 fF, 1.6 fF and 12.5 uS at ``a``
+     - 0.309
    * - Lattice
-     - R 1.02 kohm, C 20.2 fF, 0.34 fF at ``o``, cgs 49.1 fF, cgd 24.8 fF
-     - 0.931
+     - R 969 ohm, C 22.2 fF, 0.33 fF at ``o``, cgs 49.1 fF, cgd 24.8 fF
+     - 0.855
    * - Follower
      - gm 3.34 mS, gds 0.19 mS, csd 3.9 fF, MS drain 18.2 fF, well 19.4 fF,
-       next tap 23.9 fF, CN 183.3 fF into 54.6 fF and 45.3 uS, CP 255.6 fF into
-       94.9 fF and 66.7 uS, which together load ``nx`` with 111.3 fF and 0.062 mS
-     - 0.743
+       next tap 35.2 fF, CN 362.9 fF into 110.4 fF and 1094 uS, CP 362.9 fF into
+       112.6 fF and 1069 uS, which together load ``nx`` with 189.1 fF and 1.22 mS
+     - 0.549
    * - Cell, hand
      - A L F
-     - 0.149
+     - 0.145
    * - Cell, schematic delay bench
      - abs(H) of the bench at 1.95 GHz, least of the three codes
-     - 0.148
+     - 0.144
 
-The schematic figures per corner come from ``signoff sim signoff/tap.toml delay
---schematic`` (figure ``delay.cell_gain``) and the hand figures from ``python3 -m
-densetap.cell_gain --corner NAME``, both at commit b18c54c on the design point of C1 4.4 x
-4.4 um, R 1.0 x 3.7 um, C 3.62 x 3.62 um and MF 64 / 0.13 um in 8 fingers. The hand figure
-lies 0.7 to 0.8 % above the bench at every corner, and ``tests/test_cell_gain.py`` holds the
-two within 3 % in magnitude and 3 degrees in phase at tt (-60.6 degrees by hand, -62.4 on
-the bench). The first design read 0.164 at tt (densetap-sizer architecture, section Gain
-stage). On the extracted cell the delay bench reads 0.131 to 0.138 (section Gain stage load).
+The schematic figures per corner come from ``signoff sim signoff/tap.toml delay --schematic
+-j 3`` (figure ``delay.cell_gain``) and the hand figures from ``python3 -m densetap.cell_gain
+--corner NAME``, both on the design point of commit 0e601f3 (C1 5.67 x 5.67 um, R 1.0 x
+3.5 um, C 3.79 x 3.79 um, MF 64 / 0.13 um in 8 fingers, RN and RP 1.0 x 3.6 um, CN and CP
+15.5 x 15.5 um). The hand figure lies 0.5 to 0.7 % above the bench at every corner, and
+``tests/test_cell_gain.py`` holds the two within 3 % in magnitude and 3 degrees in phase at
+tt (-64.1 degrees by hand, -65.8 on the bench). The first design read 0.164 at tt
+(densetap-sizer architecture, section Gain stage). On the extracted cell the delay bench
+reads 0.126 to 0.136 (section Re-centring on the gain stage).
 
 .. list-table::
    :header-rows: 1
@@ -1022,26 +1200,26 @@ stage). On the extracted cell the delay bench reads 0.131 to 0.138 (section Gain
      - Schematic bench
      - Hand
    * - tt
-     - 0.1481
-     - 0.1493
-   * - ss_hot
-     - 0.1457
-     - 0.1469
-   * - ss_cold
+     - 0.1440
      - 0.1448
-     - 0.1459
+   * - ss_hot
+     - 0.1405
+     - 0.1414
+   * - ss_cold
+     - 0.1386
+     - 0.1394
    * - ff_cold
-     - 0.1486
-     - 0.1497
+     - 0.1459
+     - 0.1467
    * - ff_hot
-     - 0.1507
-     - 0.1517
-   * - sf
-     - 0.1470
-     - 0.1481
-   * - fs
      - 0.1493
-     - 0.1504
+     - 0.1501
+   * - sf
+     - 0.1428
+     - 0.1437
+   * - fs
+     - 0.1452
+     - 0.1460
 
 Gain stage
 ----------
@@ -1242,6 +1420,13 @@ passes a_n = 183.3 / (183.3 + 58.9) = 0.757, and the PMOS units present 99.1 fF,
 passes a_p = 255.6 / (255.6 + 99.1) = 0.721. An AC run of the whole tap at 1.95 GHz reads
 0.761 and 0.718 (``tests/test_gain_stage.py``). CN and CP are 3.1 and 2.6 times the gate
 capacitance, and RN and RP put the bias corner at 2.5 MHz and 1.7 MHz.
+
+The revised stage and the re-centring of the delay cell have since moved these parts. CN and
+CP are 15.5 um (363 fF at tt), and RN and RP are one rppd bar of 1.0 x 3.6 um (995 ohm at tt)
+each, whose real part damps the follower (section Re-centring on the gain stage). The
+ripple bench of the whole tap then reads a_n 0.723 to 0.778 and a_p 0.723 to 0.770 over the
+corners, least at ff_cold (``python3 study/gate_networks.py --parts ripple`` on the design
+point of commit 0e601f3), and the gate nodes' high-pass corner lies near 340 MHz.
 
 The follower sees a_n C_n + a_p C_p, about 45 fF plus 71 fF a side. The delay of the whole
 tap's schematic is 55.8 ps at ff_cold and 63.6 ps at ss_hot at the least, and the spread
