@@ -122,7 +122,13 @@ def test_bench_nodesets_name_every_instance(tmp_path):
     assert ".nodeset v(xfirst.vbp)=0.5" in lines and ".nodeset v(xsecond.a_n)=0.5" in lines
 
 
-@pytest.mark.parametrize("drop", ["tn0", "vbn_d", "vbpg"])
+@pytest.mark.parametrize("drop", [
+    "tn0",
+    pytest.param("rnp1", marks=pytest.mark.xfail(strict=True, reason="RN is one rppd bar since the gain stage's rails left rhigh, "
+                                                                     "so the gain stage has no net rnp1 and a file without it is complete")),
+    "vbn_d",
+    "vbpg",
+])
 def test_missing_gain_nodeset_is_refused(tmp_path, drop):
     print(f"a whole tap nodeset file without {drop}")
     with pytest.raises(gain_netlist.GainNetlistError, match="no nodeset for 1 nets of the gain stage"):
