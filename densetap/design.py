@@ -341,16 +341,25 @@ def gain_devices(point):
         found += _inverter(f"MLDI{bit}", f"sd{bit}_b", f"sd{bit}", logic_n, logic_p, group, supply)
 
     # Decoupling, NMOS lines to vss and PMOS lines to vdd. Each tail line's bank is sized to its diode's gm,
-    # so that the two lines follow the reference with the same time constant.
+    # so that the two lines follow the reference with the same time constant. The gate lines' banks hold them
+    # to vss behind their filters, so that the gates stay quiet from a few kHz up; as cap_cmim ("mim") they
+    # leak nothing, which a MOS bank's gate current would drop across the filter.
     group = "gain_decap"
-    if gain.get("gate_bank_p", "vdd") == "vss":
-        gate_bank_p = ("MDGP", "sg13_lv_nmos", "vss", "vbpg", gain.get("decap_gate_p"))
-    else:
-        gate_bank_p = ("MDGP", "sg13_lv_pmos", "vdd", "vbpg", gain.get("decap_gate_p"))
-    for name, model, rail, net, size in (("MDTN", "sg13_lv_nmos", "vss", "vbnt", gain["decap_tail_n"]), ("MDTP", "sg13_lv_pmos", "vdd", "vbpt", gain["decap_tail_p"]),
-                                         ("MDGN", "sg13_lv_nmos", "vss", "vbn", gain.get("decap_gate_n")), gate_bank_p,
-                                         ("MDD", "sg13_lv_nmos", "vss", "dump", gain["decap_dump"])):
-        if size:
+    banks = {"MDGN": gain.get("gate_bank_n", "vss"), "MDGP": gain.get("gate_bank_p", "vdd")}
+    for name, bank in banks.items():
+        if bank not in ("vss", "vdd", "mim"):
+            raise ValueError(f"{name}: gate line bank {bank!r} is not one of vss, vdd, mim")
+    mos = {"vss": ("sg13_lv_nmos", "vss"), "vdd": ("sg13_lv_pmos", "vdd")}
+    for name, net, size in (("MDTN", "vbnt", gain["decap_tail_n"]), ("MDTP", "vbpt", gain["decap_tail_p"]),
+                            ("MDGN", "vbn", gain.get("decap_gate_n")), ("MDGP", "vbpg", gain.get("decap_gate_p")),
+                            ("MDD", "dump", gain["decap_dump"])):
+        bank = banks.get(name, "vdd" if name == "MDTP" else "vss")
+        if not size:
+            continue
+        if bank == "mim":
+            found += [_cap(f"{name}{copy}", net, "vss", size, group) for copy in range(int(size.get("copies", 1)))]
+        else:
+            model, rail = mos[bank]
             found.append(_mos(name, model, rail, net, rail, rail, size, group))
     return found
 

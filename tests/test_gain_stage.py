@@ -143,6 +143,25 @@ def test_a_point_without_a_gain_section_fails():
         design.gain_devices(dict(point, gain={"unit_n": GAIN["unit_n"]}))
 
 
+def test_gate_line_banks_hold_the_lines_to_their_rail():
+    print("the design point's gate lines sit on cap_cmim banks to vss behind their filters, three copies a line")
+    banks = [device for device in design.gain_devices(POINT) if device.name.startswith(("MDGN", "MDGP"))]
+    for name, line in (("MDGN", "vbn"), ("MDGP", "vbpg")):
+        found = [device for device in banks if device.name.startswith(name)]
+        assert len(found) == 3 and {device.model for device in found} == {"cap_cmim"}, name
+        assert all(device.nets == {"plus": line, "minus": "vss"} for device in found), name
+    filters = {device.name: device for device in design.gain_devices(POINT) if device.name in ("RFGN", "RFGP")}
+    assert filters["RFGN"].nets["minus"] == "vbn" and filters["RFGP"].nets["minus"] == "vbpg"
+
+    print("a MOS bank on the PMOS gate line sits on vdd or vss as asked, and an unknown kind fails")
+    for bank, model, rail in (("vdd", "sg13_lv_pmos", "vdd"), ("vss", "sg13_lv_nmos", "vss")):
+        point = dict(POINT, gain=dict(GAIN, gate_bank_p=bank, decap_gate_p={"w": 10.0, "l": 2.0, "ng": 1}))
+        found = [device for device in design.gain_devices(point) if device.name.startswith("MDGP")]
+        assert [(device.model, device.nets["d"], device.nets["g"]) for device in found] == [(model, rail, "vbpg")], bank
+    with pytest.raises(ValueError, match="gate line bank 'nokit'"):
+        design.gain_devices(dict(POINT, gain=dict(GAIN, gate_bank_n="nokit")))
+
+
 def operating_point(tmp_path):
     """Gate-source, drain-source and source-bulk voltages and gm of the b0 units at tt and code +63."""
     probes = {kind: design.slice_probe(0, "p", kind) for kind in ("n", "p")}
