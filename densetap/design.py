@@ -191,8 +191,9 @@ def _gate(name, plus, minus, size, group):
 
 
 def unit_size(gain, bit, kind):
-    """Unit size of one slice. The small slices may take larger units of the same W/L, because their
-    mismatch sets the ripple figure of the low codes while the gm at a given current hardly moves."""
+    """Unit size of one slice. The small slices may take larger units of one type, because their mismatch
+    sets the ripple figure of the low codes; a wider unit's gm at the tail's current rises too, so the
+    slices below a larger one must stay under its gm (monotonic codes)."""
     slices = gain.get("slice_units", {})
     scaled = (slices.get(bit) or slices.get(str(bit)) or {}).get(kind)
     return scaled if scaled else gain[f"unit_{kind}"]

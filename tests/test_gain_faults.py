@@ -80,6 +80,31 @@ def test_clean_signs_at_the_corners(wells, nodeset, tmp_path, name):
     assert not wrong
 
 
+CARRY_MAGNITUDES = (1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63)
+
+
+def test_clean_carries_rise_at_tt(wells, nodeset, tmp_path):
+    """Each binary carry (1 to 2, 3 to 4, 7 to 8, 15 to 16, 31 to 32) raises the gain projected on +63 at
+    1.95 GHz, on both signs. Wider units in the small slices raise their gm at the tail's current, so the
+    slices below a carry can outgrow the slice above it; NMOS units of 1.2 um in slices 0 to 2 made 7 to 8
+    fall by 0.28 LSB at tt."""
+    module = patched_design(tmp_path, None)
+    magnitudes = " ".join(str(magnitude) for magnitude in range(64))
+    cut = " ".join(str(magnitude) for magnitude in CARRY_MAGNITUDES)
+    run_bench(tmp_path, module, "codes", wells, nodeset, [(f" foreach mag {magnitudes}", f" foreach mag {cut}")], TT)
+    codes = [(sign, magnitude) for sign in (0, 1) for magnitude in CARRY_MAGNITUDES]
+    y, h = gain_measure.read_codes(tmp_path / "codes" / "codes.txt", codes)
+    at_carrier = y[gain_measure.CARRIER_HZ]
+    full = at_carrier[(0, 63)]
+    lsb = abs(full) / 63
+    for sign in (0, 1):
+        for low, high in ((1, 2), (3, 4), (7, 8), (15, 16), (31, 32)):
+            below, above = ((at_carrier[(sign, magnitude)] * full.conjugate()).real / abs(full) for magnitude in (low, high))
+            rise = (above - below) * (1 if sign == 0 else -1) / lsb
+            print(f"{'+' if sign == 0 else '-'}{low} to {'+' if sign == 0 else '-'}{high}: {rise:.3f} LSB")
+            assert rise > 0, f"the carry into {high} of sign {sign} does not raise the gain"
+
+
 def test_swapped_sign_sets_invert_every_code(wells, nodeset, tmp_path):
     wrong, undecided, _ = judged_signs(tmp_path, "sign_switch_swapped.patch", TT, wells, nodeset)
     assert not undecided
