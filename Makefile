@@ -106,14 +106,14 @@ symmetry:
 
 # The whole tap's benches on its schematic, until the gain stage's layout is drawn. The codes bench
 # runs at tt only and the ripple bench without its samples, because each code needs a fresh operating
-# point and one codes run takes two to three minutes; GAIN_CORNERS and GAIN_SAMPLES widen them.
+# point and one codes run takes two to three minutes; GAIN_CORNERS=all and GAIN_SAMPLES widen them.
 # Each step fails while one of its rows is missed on the schematic.
 GAIN_CORNERS ?= tt
 GAIN_SAMPLES ?= 0
 gain: venv netlist gds
 	export PATH=$(abspath $(VENV))/bin:$$PATH; status=0; \
 	signoff sim signoff/tap_whole.toml delay power bias --schematic --samples 0 --out $(BUILD)/signoff/whole.delay || status=1; \
-	signoff sim signoff/tap_whole.toml codes --schematic --samples 0 --corner $(GAIN_CORNERS) --out $(BUILD)/signoff/whole.codes || status=1; \
+	signoff sim signoff/tap_whole.toml codes --schematic --samples 0 $(if $(filter all,$(GAIN_CORNERS)),,--corner $(GAIN_CORNERS)) --out $(BUILD)/signoff/whole.codes || status=1; \
 	signoff sim signoff/tap_whole.toml ripple --schematic --samples $(GAIN_SAMPLES) --out $(BUILD)/signoff/whole.ripple || status=1; \
 	exit $$status
 

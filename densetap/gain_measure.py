@@ -748,17 +748,9 @@ def network_mismatch(point, table):
     return deltas
 
 
-def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path, shift_path, point, mismatch_table, passive_table, sigmas=None,
-           sampled=False):
-    """Ripple figures of the bench's files. The units' terms come from the threshold-shift sweeps and the mismatch
-    table's A_VT at each slice's unit size. With sigmas given instead, they come from each unit's ripple current
-    times that mismatch of gm, and the shift file is not read."""
-    signal = read_signal(signal_path)
-    frequency, supply = read_supply(supply_path)
-    units = read_units(units_path, frequency)
-    operating = read_gm(gm_path)
-    lines = read_lines(lines_path, frequency)
-    gate = read_gate(gate_path)
+def figure_table(signal, frequency, supply, units, operating, lines, gate, shift_path, point, mismatch_table, passive_table, sigmas=None):
+    """The ripple table of every code with all of the figure's terms, the sigmas it used, a line naming the units'
+    source and the passive mismatch."""
     deltas = network_mismatch(point, passive_table)
     sizes = unit_sizes(point)
     if sigmas is None:
@@ -771,16 +763,31 @@ def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path,
         sigmas = parse_sigmas(sigmas["n"], sigmas["p"])
         shifted = None
         source = f"gm mismatch {sigmas['n']:.4g} (NMOS) and {sigmas['p']:.4g} (PMOS)"
-    print(f"* {signal_path}, {supply_path}, {units_path}, {gm_path}, {lines_path}, {gate_path}: {len(RIPPLE_CODES)} codes, {frequency.size} points "
-          f"from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz; units from the {source}; 1-sigma pair mismatch of RN {deltas['n'][0]:.4g}, "
-          f"CN {deltas['n'][1]:.4g}, RP {deltas['p'][0]:.4g}, CP {deltas['p'][1]:.4g}, RD {deltas['d']:.4g}", flush=True)
 
     def networks(code):
         terms = {f"gate_{kind}": term for kind, term in network_terms(code[1], lines[code], gate[code], operating[code], deltas, frequency).items()}
         terms["dump"] = dump_term(lines[code], gate[code], deltas["d"])
         return terms
 
-    table = ripple_table(signal, frequency, supply, units, operating, sigmas, networks=networks, shifted=shifted)
+    return ripple_table(signal, frequency, supply, units, operating, sigmas, networks=networks, shifted=shifted), sigmas, source, deltas
+
+
+def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path, shift_path, point, mismatch_table, passive_table, sigmas=None,
+           sampled=False):
+    """Ripple figures of the bench's files. The units' terms come from the threshold-shift sweeps and the mismatch
+    table's A_VT at each slice's unit size. With sigmas given instead, they come from each unit's ripple current
+    times that mismatch of gm, and the shift file is not read."""
+    signal = read_signal(signal_path)
+    frequency, supply = read_supply(supply_path)
+    units = read_units(units_path, frequency)
+    operating = read_gm(gm_path)
+    lines = read_lines(lines_path, frequency)
+    gate = read_gate(gate_path)
+    table, sigmas, source, deltas = figure_table(signal, frequency, supply, units, operating, lines, gate, shift_path, point, mismatch_table,
+                                                 passive_table, sigmas)
+    print(f"* {signal_path}, {supply_path}, {units_path}, {gm_path}, {lines_path}, {gate_path}: {len(RIPPLE_CODES)} codes, {frequency.size} points "
+          f"from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz; units from the {source}; 1-sigma pair mismatch of RN {deltas['n'][0]:.4g}, "
+          f"CN {deltas['n'][1]:.4g}, RP {deltas['p'][0]:.4g}, CP {deltas['p'][1]:.4g}, RD {deltas['d']:.4g}", flush=True)
     inside = in_band(frequency, SUPPLY_BAND_HZ)
     for code, row in table.items():
         code_sigmas = sigmas(operating[code]) if callable(sigmas) else sigmas

@@ -805,19 +805,22 @@ came from Monte Carlo runs of the revised schematic afterwards.
      - Blocks ripple_rejection at the slow corners
      - The figure's unit terms come from the bench's own threshold-shift sweeps of each
        slice's unit, which carry the drain conductance and body effect, scaled by the
-       unit's threshold sigma. The term itself is not removed: it sets the figure at
-       ss_hot and ss_cold.
-     - ``tests/test_ripple_sigma.py`` (the figure against a 3-sigma shift, ratios 1.00 and
-       0.97); Monte Carlo at ss_cold (30 samples, worst 28.4 dB at 10 kHz).
-     - Figure mended; the row is not met at the slow corners (signoff/pending).
+       unit's threshold sigma. The gate lines then reach their gates through filters of
+       4.79 Mohm into cap_cmim banks to vss, a corner of 8.2 kHz, so the PMOS tail node
+       stays still from 10 kHz up and the term falls to 125 to 165 nA/V at ss_hot, all of
+       it at 10 kHz.
+     - ``tests/test_ripple_sigma.py`` (the figure against a 3-sigma shift, ratios 1.02 and
+       0.98); ripple bench at every corner (30.9 dB at ss_hot, 31.0 dB at ss_cold).
+     - Mended on the schematic; ss_hot keeps 0.9 dB of margin at 10 kHz.
    * - GN2
      - The note's own ss_cold figures (27.9 to 29.6 dB) miss 30 dB, and the tail shunt can't
        take the tail's drain conductance below 10 MHz.
      - Blocks ripple_rejection
-     - PMOS tails of 8 / 2 um in four fingers lower gds by a third at the same saturation
-       voltage; the three smallest slices take larger units.
-     - Ripple bench at every corner.
-     - Partly mended; see GN1 and M2.
+     - PMOS tails of 12 / 3 um in four fingers lower gds at the same saturation voltage,
+       NMOS shunts of 40 / 2 um on the tail nodes of slices 0 to 4 take the tail's
+       capacitive current at 100 MHz, and the PMOS of the three smallest slices are wider.
+     - Ripple bench at every corner (31.0 dB at ss_cold).
+     - Mended on the schematic.
    * - GN3
      - At 4.05 kohm rails the whole tap's spread is 15.5 % at ss_hot.
      - Blocks delay_spread
@@ -833,9 +836,11 @@ came from Monte Carlo runs of the revised schematic afterwards.
      - Degrades
      - The small slices keep the unit's 0.13 um length and only grow wider. Units of 0.5 um
        also lagged the cell's phase by 82 degrees at ss_cold, beyond the sign window. The
-       b0 and b1 PMOS units still sit 22 mV inside triode at ss_hot (bias bench), which is
-       recorded.
-     - Bias bench at every corner; codes bench at ss_cold.
+       wider PMOS units of slices 0 and 1 still sit 23 mV inside triode at ss_hot (bias
+       bench), which is recorded. Wider NMOS units in slices 0 to 2 raised their gm enough
+       to break the carry from 7 to 8 at tt, so they keep the unit's 0.6 um.
+     - Bias bench at every corner; codes bench at every corner;
+       ``tests/test_gain_faults.py`` (every binary carry at tt).
      - Mended in part; the margin is recorded in the hand calculation.
    * - GN5
      - The note gave both gate corners at 150 to 300 MHz; the PMOS corner was about
@@ -852,7 +857,8 @@ came from Monte Carlo runs of the revised schematic afterwards.
      - Blocks ripple_rejection in the samples
      - The control logic runs from vdd through an rhigh low-pass into a bank (``vdl``), which
        takes the outputs' common-mode ripple at 100 MHz down to 2.7 µA/V.
-     - Monte Carlo at tt, 30 samples again: worst 34.8 dB.
+     - Monte Carlo at tt, 30 samples again: worst 34.8 dB; 20 samples of this release
+       (``make gain-tt``): 33.5 dB at worst.
      - Mended.
    * - M2
      - Monte Carlo at tt and ss_cold, 30 samples each, read 130 to 160 nA/V at 3 sigma from
@@ -863,7 +869,8 @@ came from Monte Carlo runs of the revised schematic afterwards.
      - The figure takes RD's mismatch times the current through RD, and RD is drawn
        4 x 60 um (0.14 % pair sigma).
      - ``tests/test_gate_networks.py`` (RD offset run, ratio 0.98).
-     - Figure mended; the term still sets the figure at tt and the fast corners.
+     - Figure mended; the term reads 84 to 216 nA/V and shares the figure with the PMOS
+       term at tt and the fast corners, where the row holds 1.7 dB or more of margin.
 
 Not reviewed
 ------------

@@ -1137,6 +1137,67 @@ margin and 0.089 V of tail margin at tt against 0.1 V, and the array's current m
 signoff/pending. The codes and bias benches were not run at the other corners in this pass,
 and the narrowed-PMOS fault was not run again.
 
+On this release's gain stage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The re-centring was run with the gain stage of commit cb83409, whose small slices held NMOS
+units of 2.4 um and PMOS units of 1.3 / 0.5 um. This release's small slices present less
+gate capacitance, so the cell sees a lighter load, its delay falls and its spread narrows.
+The delay cell's sizes were not changed again. The table gives ``make signoff`` on this
+release's design point (extracted cell) and ``make gain GAIN_SAMPLES=0`` (whole tap's
+schematic, codes 0 and +-63).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted cell (ps, ps, %)
+     - Whole tap's schematic (ps, ps, %)
+     - Gain, extracted and whole tap
+     - Ripple, extracted (dB)
+   * - tt
+     - 69.33, 75.89, 8.94
+     - 60.17, 65.53, 8.41
+     - 0.1354, 0.1491
+     - -38.97
+   * - ss_hot
+     - 74.49, 83.31, 11.16
+     - 65.67, 73.07, 10.63
+     - 0.1330, 0.1473
+     - -35.14
+   * - ss_cold
+     - 73.28, 81.95, 10.87
+     - 64.29, 71.60, 10.40
+     - 0.1318, 0.1454
+     - -37.94
+   * - ff_cold
+     - 63.41, 67.93, 6.65
+     - 54.02, 57.57, 6.08
+     - 0.1365, 0.1492
+     - -40.01
+   * - ff_hot
+     - 64.05, 68.49, 6.45
+     - 54.78, 58.22, 5.80
+     - 0.1388, 0.1524
+     - -39.88
+   * - sf
+     - 69.42, 76.03, 8.98
+     - 60.21, 65.62, 8.46
+     - 0.1345, 0.1479
+     - -39.18
+   * - fs
+     - 69.21, 75.72, 8.90
+     - 60.10, 65.41, 8.36
+     - 0.1364, 0.1503
+     - -38.72
+
+Every row and goal of the delay cell is met on the extracted cell. The least delay holds
+0.41 ps over its 63 ps goal at ff_cold, the largest is 83.31 ps against 95 ps and the
+spread 11.16 % against 14.25 %. The halved-capacitor fault reads 54.87 ps at ff_cold and
+is caught 4.1 ps inside 59 ps. The goals read 498.3 uA of cell current at tt, at least
+333.6 uA of start-up current (ss_cold), 0.210 V of source margin on both sides (ss_hot) and
+-35.14 dB of supply ripple at worst (ss_hot, nx_p).
+
 Cell gain
 ---------
 
@@ -1228,16 +1289,16 @@ The gain stage is designed at schematic level in this release. ``make schematic`
 with the delay cell into ``xschem/whole/tap.sch``, and ``make gain`` runs the whole tap's
 benches on that schematic with ``signoff sim signoff/tap_whole.toml``. Its layout is not
 drawn, so the signed-off cell is still the delay cell, whose delay and supply benches carry
-the gain stage from its schematic, and the rows of the gain stage stay on signoff/pending. This section describes the revised stage, which
-follows the gain stage section of the plan (ripple budget and rules 1 to 6). The first
+the gain stage from its schematic, and the rows of the gain stage stay on signoff/pending.
+This section describes the stage as revised by the gate bias design note (design review,
+findings GN1 to GN5), which replaces rule 7 of the plan's gain stage section. The first
 design and its attempts are summarised at the end.
 
-Unless a figure names another run, the figures below come from ``signoff sim
-signoff/tap_whole.toml`` on the schematic of the gain stage's first release, with the delay
-cell's sizes from before the re-centring (``make gain`` with every corner, and the Monte
-Carlo runs at tt with ``--samples 20`` for the ripple bench and ``--samples 10`` for the codes
-bench). Section Re-centring on the gain stage gives the figures that were run again on the
-re-centred cell.
+Unless a figure names another run, the figures below come from the design point of this
+release on the whole tap's schematic: ``make gain GAIN_SAMPLES=0`` at every corner for the
+delay, power, bias and ripple benches, and ``signoff sim signoff/tap_whole.toml codes
+--schematic --samples 0`` at every corner for the codes bench. The Monte Carlo figures at tt
+come from ``make gain-tt``, the run that CI makes.
 
 Supply isolation options
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1247,7 +1308,8 @@ slices, whose p-side and n-side inverters share an NMOS tail to vss and a PMOS t
 vdd, and (B) a quiet rail that feeds the array's PMOS sources through a cascoded PMOS source
 and holds them with a shunt element. Option A was built. Option B was worked on paper with
 the tables and the terms measured on A's schematic (``study/gain_options.py``, which takes
-H, a and the follower outputs' common-mode ripple from ``study/gain_ac.py``).
+H, a and the follower outputs' common-mode ripple from ``study/gain_ac.py``). The figures in
+this subsection are those of the gain stage's first release.
 
 .. list-table::
    :header-rows: 1
@@ -1313,13 +1375,17 @@ output, the crossed output or the dump node of that side.
    * - Gate coupling
      - CN from ``nx`` to ``gn``, RN from ``gn`` to ``vbn``; CP from ``nx`` to ``gp``, RP
        from ``gp`` to ``vbpg``
-     - 11 x 11 um (183 fF) and 13 x 13 um (256 fF); rhigh 6 x 0.5 x 15 um (268 kohm)
+     - cap_cmim 15.5 x 15.5 um (363 fF); rppd 1.0 x 3.6 um (925 ohm at tt)
    * - Units (MUN, MUP)
      - 63 units and 3 dummies in the common-centroid row; dummies sit off on their rails
-     - NMOS 0.6 / 0.13 and PMOS 1.2 / 0.13, 2 fingers each
+     - NMOS 0.6 / 0.13 and PMOS 1.2 / 0.13, 2 fingers each; the PMOS of slices 0 and 1
+       2.4 / 0.13 and of slice 2 1.7 / 0.13
    * - Tails (MTN, MTP, shared by both sides)
      - 2^k copies per slice, gates on ``vbnt`` and ``vbpt``
-     - NMOS 2 / 1 and PMOS 4 / 1 per unit pair
+     - NMOS 2 / 1 and PMOS 12 / 3 in four fingers per unit pair
+   * - Tail shunts (MCT, shared)
+     - NMOS capacitors from the tail nodes ``tp0`` to ``tp4`` to vss
+     - 40 / 2 in four fingers each
    * - Steering (MSS, MSC, MSD)
      - one transmission gate per slice to the straight output, the crossed output and
        ``dump_p`` or ``dump_n``; each PMOS in a well on its slice output
@@ -1327,30 +1393,46 @@ output, the crossed output or the dump node of that side.
    * - Dump node (shared)
      - RD from each output to ``dump``, RE from ``dump_p`` and ``dump_n`` to ``dump``,
        and an NMOS bank to vss (12 pF at tt)
-     - rppd 4 x 30 um (2.0 kohm) and 10 x 0.7 um (25 ohm)
+     - rppd 4 x 60 um (3.9 kohm) and 10 x 0.7 um (25 ohm)
    * - Reference (shared)
      - constant-gm core MGP1, MGP2 (9 times wider, RGS in its source), MGN1, MGN2, with
        PMOS cascodes whose gates come from their own branch (MGPB, RGP, RGD, MGNB),
        plain NMOS cascodes of 8 um length, and a gated start-up (MGST1 to MGST3)
      - PMOS 16 / 2 and 32 / 1, NMOS 16 / 8, RGS rppd 4 x 0.5 x 10.8 um
    * - Tail lines (shared)
-     - cascoded copies MGP3/MGPC3 and MGNC3/MGN3 into the diodes MLN (``vbnt``) and MLP
-       (``vbpt``), each a tail of one unit pair
-     - banks of 12.1 pF (``vbnt`` to vss) and 9.9 pF (``vbpt`` to vdd) at tt
+     - cascoded copies MGP3/MGPC3 and MGNC3/MGN3 into the diodes MLN and MLP, each a
+       tail of one unit pair, then filters RFTN and RFTP into the banks of ``vbnt`` (to
+       vss) and ``vbpt`` (to vdd)
+     - rhigh 0.5 x 160 um (435 kohm) and 0.5 x 200 um (544 kohm); banks NMOS 640 / 2 and
+       PMOS 480 / 2
    * - Gate lines (shared)
-     - a replica of half a unit on an offset resistor: MRN on RNO gives ``vbn``, MRP on
-       RPO gives ``vbpg``; a cascoded copy carries most of each resistor's current
-     - rhigh 2 x 0.5 x 7.9 um and 2 x 0.5 x 7.85 um
+     - a replica of half a unit on an offset resistor (MRN on RNO, MRP on RPO), a
+       cascoded copy carrying most of each resistor's current, then filters RFGN and RFGP
+       into banks of cap_cmim to vss on ``vbn`` and ``vbpg``
+     - offset rhigh 2 x 0.5 x 7.9 um and 2 x 0.5 x 7.85 um; filters rhigh 0.5 x 1760 um
+       (4.79 Mohm); banks three cap_cmim of 30 x 30 um each (4.07 pF)
    * - Logic (shared)
      - for each bit two NAND gates with sign and its complement, their inverters, and
-       two inverters for the dump gates
-     - NMOS 0.3 / 0.13, PMOS 0.6 / 0.13
+       two inverters for the dump gates, on a supply ``vdl`` filtered from vdd by RFL
+       into an NMOS bank MDL
+     - NMOS 0.3 / 0.13, PMOS 0.6 / 0.13; RFL rhigh 0.5 x 80 um (218 kohm), MDL 80 / 2
 
 Sign 0 is non-inverting. A tail-fed split-gate unit inverts, so sign 0 closes the crossed
 gates (``ss`` and ``sc`` lines of the logic). With both inputs of a slice's NAND gates
 low, the dump gates close. ``tests/test_gain_stage.py`` settles the logic at switch level
 from the device list and checks that exactly one gate closes for each slice, side, sign
 and bit, and that no device but CN and CP touches the follower outputs.
+
+The control lines run at vdd on the steering gates, whose channel and overlap couple them
+into the outputs as common mode. On vdd they carried 108 µA/V of common-mode ripple into
+the outputs at 100 MHz, which the mismatch of the two sides then split (design review, M1).
+The logic's own supply ``vdl`` sits behind RFL and its bank, which leaves 2.7 µA/V.
+
+The PMOS of slices 0 to 2 are wider than the unit, because their mismatch sets the ripple
+figure of the low codes. Their NMOS keep the unit's 0.6 um. A wider unit at the same tail
+current has a higher gm, and NMOS of 1.2 um in slices 0 to 2 made their seven units
+outgrow the eight of slice 3, so the carry from 7 to 8 fell by 0.28 LSB at tt (14 falling
+steps). ``tests/test_gain_faults.py`` holds every binary carry at tt against that.
 
 Sign at the carrier
 ~~~~~~~~~~~~~~~~~~~
@@ -1360,16 +1442,15 @@ cell's own phase. It writes Y, the output current over the input voltage, and H,
 cell's transfer from the input to the follower outputs, and the post takes the phase of
 Y / H. A code reads positive within 75 degrees of 0, negative within 75 degrees of 180,
 and undecided otherwise, which counts as a wrong sign. The gates' bias corner enters only
-through its lead at 1.95 GHz, which is under 9 degrees for a corner of 300 MHz, whereas at
-100 MHz such a corner would turn every code by 60 to 80 degrees.
+through its lead at 1.95 GHz, 9 to 11 degrees for the corner near 340 MHz, whereas at
+100 MHz the same corner turns every code by about 65 degrees.
 
-On the schematic Y / H lags by 23 to 63 degrees, because each closed transmission gate
+On the schematic Y / H lags by 26 to 61 degrees, because each closed transmission gate
 feeds the capacitance of its slice output. The post prints the largest distance from the
-axis over the nonzero codes as ``sign_phase_max_deg`` (row sign_phase). The table gives it
-from ``signoff sim signoff/tap_whole.toml codes --schematic --samples 0`` at every corner on
-this release's design point, and every code reads its sign right. In 10 Monte Carlo samples
-at tt (``--samples 10``) every sign reads right and the stray lies between 44.0 and 44.8
-degrees.
+axis over the nonzero codes as ``sign_phase_max_deg`` (row sign_phase). Every code reads
+its sign right at every corner, and every step of the 127 codes rises. In 10 Monte Carlo
+samples at tt every sign reads right, no step falls and the stray lies between 35.1 and
+35.5 degrees.
 
 .. list-table::
    :header-rows: 1
@@ -1383,55 +1464,56 @@ degrees.
      - sf
      - fs
    * - Largest stray of Y / H (degrees)
-     - 44.3
-     - 51.7
-     - 63.1
-     - 38.9
-     - 37.2
-     - 42.7
-     - 45.9
+     - 35.1
+     - 44.9
+     - 60.7
+     - 27.9
+     - 26.1
+     - 33.3
+     - 37.3
    * - Code
      - +63
-     - -63
      - -1
-     - -63
+     - +1
      - +63
      - +63
-     - -63
+     - +63
+     - +63
+   * - Full-scale gain (dB)
+     - -38.6
+     - -39.4
+     - -41.6
+     - -38.3
+     - -37.3
+     - -38.6
+     - -38.6
 
-The window is 12 degrees wider than the stray at ss_cold and 15 degrees short of
+The window is 14 degrees wider than the stray at ss_cold and 15 degrees short of
 quadrature. Note that the layout will add wiring and well capacitance to the slice
-outputs, which moves the stray towards the window (Design review, finding V4).
+outputs, which moves the stray towards the window (design review, finding V4). The
+full-scale gain misses the stretch row's -25 dB by 12 to 17 dB.
 
-You can check the phase at tt and code +1 by hand. RN and RP (268 kohm) with CN and CP and
-the units' gates lead by under 0.1 degree. The closed gate of slice 0 has 1.89 kohm, and
-the slice output holds 21.2 fF from the units' drains and the three gates' source side, so
-it lags by atan(omega (1890 + 25) ohm 21.2 fF) = 26.4 degrees. The output node holds 351 fF
-of gate drains into the 25 ohm load and lags by 6.1 degrees. The unit inverts and sign 0
-crosses the wires, so Y / H should be positive at -32.5 degrees, and the bench reads -35.5
-degrees (``tests/test_gain_stage.py``, with the op values at tt).
+You can check the phase at tt and code +1 by hand. RN and RP (1.0 kohm by the kit's
+expression) with CN and CP and the units' gates lead by 11.2 degrees (NMOS) and 8.7
+degrees (PMOS). The closed gate of slice 0 has 1.96 kohm, and the slice output holds
+21.9 fF from the units' drains and the three gates' source side, so it lags by atan(omega
+(1956 + 25) ohm 21.9 fF) = 28.0 degrees. The output node holds 352 fF of gate drains into
+the 25 ohm load and lags by 6.2 degrees. The unit inverts and sign 0 crosses the wires, so
+Y / H should be positive at -24.2 degrees, and the bench reads -31.3 degrees
+(``tests/test_gain_stage.py``, with the op values at tt, within 10 degrees). The hand
+figure leaves out the units' gate-drain feedforward and their own phase at 1.95 GHz.
 
 Gate drive
 ~~~~~~~~~~
 
 No divider stands ahead of the gates (rule 1). The 63 NMOS units present 58.9 fF of gate
 at their operating point (the tables' cgg at vgs and vds of the b0 unit at tt), so CN
-passes a_n = 183.3 / (183.3 + 58.9) = 0.757, and the PMOS units present 99.1 fF, so CP
-passes a_p = 255.6 / (255.6 + 99.1) = 0.721. An AC run of the whole tap at 1.95 GHz reads
-0.761 and 0.718 (``tests/test_gain_stage.py``). CN and CP are 3.1 and 2.6 times the gate
-capacitance, and RN and RP put the bias corner at 2.5 MHz and 1.7 MHz.
-
-The revised stage and the re-centring of the delay cell have since moved these parts. CN and
-CP are 15.5 um (363 fF at tt), and RN and RP are one rppd bar of 1.0 x 3.6 um (995 ohm at tt)
-each, whose real part damps the follower (section Re-centring on the gain stage). The
-ripple bench of the whole tap then reads a_n 0.723 to 0.778 and a_p 0.723 to 0.770 over the
-corners, least at ff_cold (``python3 study/gate_networks.py --parts ripple`` on the design
-point of commit 0e601f3), and the gate nodes' high-pass corner lies near 340 MHz.
-
-The follower sees a_n C_n + a_p C_p, about 45 fF plus 71 fF a side. The delay of the whole
-tap's schematic is 55.8 ps at ff_cold and 63.6 ps at ss_hot at the least, and the spread
-reaches 18.3 % at ss_hot, so the delay cell must be re-centred on this load (G5, the next
-issue).
+passes a_n = 362.9 / (362.9 + 58.9) = 0.860, and the PMOS units present 94.5 fF, so CP
+passes a_p = 362.9 / (362.9 + 94.5) = 0.793. An AC run of the whole tap at 1.95 GHz reads
+0.854 and 0.769, the difference being RN and RP, which the ratio leaves out
+(``tests/test_gain_stage.py``). Over the corners the ripple bench reads a_n 0.830 to 0.871
+and a_p 0.744 to 0.789, least at ff_cold. CN and CP are 6.2 and 3.8 times the gate
+capacitance.
 
 Reference and bias lines
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1441,10 +1523,8 @@ the signed-off cell, so the gain stage has a reference of its own. Its PMOS core
 cascodes keep their drain voltages referenced to vdd and its NMOS side is a cascode stack of
 long devices, so its current moves 0.26 to 0.64 %/V at the seven corners
 (``study/gain_supply.py``). The tails copy it through cascoded copies and diodes at their
-own density. The NMOS tails' drains follow the NMOS gate line, which sits on vss, and the
-PMOS tails' drains follow the PMOS gate line, which follows vdd through its bank. The
-bias bench reads the change of the summed tail currents for a 10 mV step of vdd at code
-+63:
+own density. The bias bench reads the change of the summed tail currents for a 10 mV step
+of vdd at code +63:
 
 .. list-table::
    :header-rows: 1
@@ -1458,33 +1538,100 @@ bias bench reads the change of the summed tail currents for a 10 mV step of vdd 
      - sf
      - fs
    * - PMOS tails (%/V)
-     - 2.05
-     - 2.51
-     - 2.72
-     - 2.21
-     - 2.12
-     - 1.98
-     - 2.08
+     - 1.31
+     - 1.61
+     - 1.65
+     - 1.38
+     - 1.42
+     - 1.25
+     - 1.31
    * - NMOS tails (%/V)
-     - 0.71
-     - 1.57
+     - 0.76
+     - 1.62
      - 1.39
      - 0.52
      - 0.34
-     - 0.74
      - 0.73
+     - 0.69
 
 The PMOS tails move more because the PMOS units' drain-induced barrier lowering moves the
-tail node by about 0.05 V per volt of vdd, which no diode replica follows. The 4 / 1 PMOS
-tail keeps that within 3 %/V. A 1.5 / 0.5 tail read 3.0 to 4.6 %/V. The bias bench's figure
-agrees with the slope of a DC sweep of vdd from 1.15 to 1.25 V within 1 %
-(``tests/test_gain_measure.py``).
+tail node with vdd, which no diode replica follows. The bias bench's figure agrees with the
+slope of a DC sweep of vdd from 1.15 to 1.25 V within 1 % (``tests/test_gain_measure.py``).
 
-Each tail line's bank is sized to its diode's gm, so that both lines follow the reference
-with the same time constant (rule 3): 205 ns (``vbnt``) and 213 ns (``vbpt``) at tt, 231 and
-224 ns at ss_hot, and 212 and 222 ns at ss_cold (bank cgg over diode gm from the operating
-point). The reference starts from a vdd ramp of 10 us at every corner within 30 us
-(transient runs of the exploration work, not part of the project).
+Each tail line reaches its bank through an rhigh filter, RFTN (435 kohm) and RFTP
+(544 kohm), so that the reference's own ripple near 0.6 MHz, where its loop stops
+correcting its nodes, does not reach the tails. Without them
+the NMOS tail line carried 0.91 % of vdd at 631 kHz, which MTN0's gm of 57 µS turned into
+190 to 235 nA/V of NMOS term. With them the NMOS tail line reads 0.05 to 0.09 % of vdd
+over the band (ripple bench, ``vbnt``). The reference starts from a vdd ramp of 10 us at
+every corner within 30 us (transient runs of the exploration work, not part of the
+project).
+
+Gate lines
+~~~~~~~~~~
+
+The gate lines ``vbn`` and ``vbpg`` come from their replicas, and each reaches the gate
+networks through a filter resistor into a bank to vss. The gates therefore follow their
+replica at DC, so the array keeps its DC operating point and its supply sensitivity, and
+they are quiet above the filter's corner f_v.
+
+Below f_v the PMOS gates follow ``vbpg``, which follows vdd through its replica, so each
+PMOS tail node follows vdd too. The units' drains sit at the receiver's 0.6 V, so their
+source-drain voltage carries the whole ripple. A unit's gm and drain conductance then move
+its current by about 3.4 µA/V each in opposite senses at ss_hot (b0, 16 kHz), and the
+shared tail holds their sum, but their mismatch between the two sides survives (design
+review, GN1). With filters of 0.5 x 220 um and no bank, which put f_v near 365 kHz, the
+fixed figure at code +1 read 24.5 dB at ss_hot and 27.7 dB at ss_cold, worst at 16 to
+20 kHz, with 417 nA/V of PMOS term and 282 nA/V of NMOS term at ss_hot. The NMOS term came
+from ``vbn``, which carried 2.1 % of vdd there.
+
+Above f_v the gates are quiet, the PMOS tail node stays still, and the tail takes the
+ripple across its own drain and source. Its current then moves by gm (1 - v(vbpt)) + gds +
+j omega C, with v(vbpt) the tail line's ripple (1.24 % short of vdd at 1 MHz at tt) and C
+its capacitance to vdd, and this is common to the two units of the slice. Only its split
+by the units' mismatch reaches the output. The off slices'
+tail currents flow to the dump node as common mode (see Steering and dump node).
+
+f_v must therefore lie well below 10 kHz, where the ripple bench starts. Each filter is
+one rhigh bar of 0.5 x 1760 um (3520 squares of 1360 ohm, 4.79 Mohm). Each bank is three
+cap_cmim of 30 x 30 um (1.355 pF each at 1.5 fF/um^2 plus the edge, 4.07 pF), so
+
+f_v = 1 / (2 pi x 4.79 Mohm x 4.07 pF) = 8.2 kHz.
+
+At 10 kHz a line then keeps 1 / sqrt(1 + (10 / 8.2)^2) = 0.63 of its replica's ripple, and
+this still sets the figure at ss_hot (30.9 dB at 10 kHz, against 24.5 dB without the bank).
+A larger bank would buy more there. Four copies a line read 33.1 dB at ss_hot on an
+earlier variant (section Attempts on the ripple row).
+
+The banks are cap_cmim because a MOS bank's gate current flows through the filter. A bank
+of thin-oxide NMOS of 2000 um^2 (22 pF, f_v near 1.5 kHz) met the ripple row at every
+corner, but at ff_hot the gate current of the bank and the units dropped 221 mV across
+the filter (the bank's gate-source current alone read 30 nA). The PMOS tails then lost
+their saturation (tail margin -0.096 V at ff_hot) and the array moved 6.2 %/V at ff_cold.
+A PMOS bank with its gate on vss and its channel and well on the line dropped 135 mV. Such
+a drop is the filter's time constant times the gate current per farad of bank, 1000 to
+2000 A/F for both, so it does not depend on how the time constant is split between R and
+C. cap_cmim leaks nothing. The six capacitors take 5400 um^2, and
+because cap_cmim lies between Metal5 and TopMetal1, the layout can place them over the gain
+stage's devices. Each line settles with a time constant of 19.5 us after start-up, and the
+filter's kT/C of 32 µV rms on each line lies almost wholly below f_v and is common to both
+sides.
+
+The PMOS tails are 12 / 3 um in four fingers per unit pair, the same W/L as the earlier
+8 / 2 um, so their saturation voltage is unchanged and their gds is lower. This took the
+fixed figure from 30.5 to 31.6 dB at ss_cold, where the tail's current sets the PMOS term
+near 200 kHz, at the cost of 7.3 to 8.5 fF of capacitance to vdd at the b0 tail node (bias
+bench, against 4.9 to 5.5 fF). NMOS capacitors of 40 / 2 um in four fingers from the tail
+nodes of slices 0 to 4 to vss take most of the tail's capacitive current at 100 MHz, which
+otherwise sets the figure at ss_cold (28.9 dB at 100 MHz with shunts of 10 / 2 um).
+
+RN and RP are one rppd bar of 1.0 x 3.6 um each (925 ohm at tt, 824 to 1029 ohm over the
+corners on the ripple bench). With CN and CP they put the gate networks' corner near
+340 MHz, so their real part damps the follower and flattens the delay cell's group delay
+(section Re-centring on the gain stage), while at 1.95 GHz they pass a_n and a_p as given
+under Gate drive. The RN and RP mismatch turns a difference between a gate line and the
+follower output into differential gate ripple, δ x / (1 + x^2) with x = omega R C (design
+review, GB2). With quiet lines this term reads below 0.05 nA/V at every corner.
 
 Steering and dump node
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -1492,92 +1639,122 @@ Steering and dump node
 Every unit is biased at every code (rule 6). An off slice's outputs go to ``dump_p`` and
 ``dump_n``. Each dump side reaches the common ``dump`` node through 25 ohm, the receiver's
 own load, so a slice output sees the same impedance whether the slice is on or off, and
-``dump`` is tied to both outputs through 2 kohm, so it sits at the receiver's 0.6 V at every
-corner (0.5994 to 0.6101 V). What the dump collects reaches the outputs as common mode.
+``dump`` is tied to both outputs through RD, so it sits at the receiver's 0.6 V at every
+corner. What the dump collects reaches the outputs as common mode.
 
-The off slices' PMOS tails move their current by about half per volt of vdd at 100 MHz
-(see the ripple budget), and that common-mode current flows from the dump node to the
-outputs through RD. A mismatch between the two RD then turns it into differential ripple.
-The first Monte Carlo run at tt, with RD of 1 x 7.5 um and a 1.3 pF bank, read 13.9 dB at
-code +1 in its worst sample, and a deliberate 1 % mismatch of RD read 17.1 dB at 100 MHz.
-With RD drawn 4 x 30 um (16 times the area, so a quarter of the mismatch) and the bank at
-12 pF, which takes most of that current at high frequency, the same 1 % reads 26.2 dB at
-6.3 MHz.
+Above the gate lines' corner the off slices' PMOS tails move with vdd (section Gate
+lines), and that common-mode current flows from the dump node to the outputs through RD.
+A mismatch between the two RD then turns it into differential ripple (design review, M2).
+RD is drawn as one rppd bar of 4 x 60 um (3.9 kohm at tt), whose 1-sigma pair mismatch is
+0.14 % by the project's passive table, and the dump's bank of 12 pF takes most of that
+current above a few MHz. The figure carries this as its dump term, 84 to 216 nA/V at 3
+sigma, worst near 0.3 to 0.5 MHz, and ``tests/test_gate_networks.py`` checks it against a
+run with RD offset by 3 sigma.
 
 A first dump node held by an NMOS diode sat at 0.55 to 0.67 V, and the delay moved by up to
 1.2 ps between codes. With the node at 0.6 V but without the 25 ohm, the delay still moved
 0.90 to 1.08 ps, because the big slices' outputs saw 25 ohm more when they were on, which
 changes the Miller load of the units' gate-drain capacitance. With both, the delay of the
-whole tap moves by at most 0.16 ps between codes 0, +63 and −63 at every corner.
+whole tap moves by at most 0.57 ps between codes 0, +63 and -63 (ss_cold, row code_move,
+against 1 ps).
 
 Each PMOS of a transmission gate sits in a well on its slice output. With its well on vdd
-the body effect left it barely on at 0.6 V at ss_cold (1.08 V, −40 C), and the in-band
+the body effect left it barely on at 0.6 V at ss_cold (1.08 V, -40 C), and the in-band
 transconductance at code +1 was 1.75 µS there against 6.6 µS at tt. With the well on the
-slice output it reads 4.6 µS. The closed gates carry only the NMOS-minus-PMOS imbalance of
-their slice and drop at most 0.4 mV. Note that these wells will load the slice outputs
-when the layout is drawn.
+slice output it conducts at every corner. The closed gates carry only the NMOS-minus-PMOS
+imbalance of their slice and drop at most 0.06 mV at tt. Note that these wells will load
+the slice outputs when the layout is drawn.
 
 Headroom
 ~~~~~~~~
 
 The receiver holds the outputs at 0.6 V, so at 1.08 V the PMOS side has 0.48 V and the NMOS
-side 0.6 V (GR1). The stack was sized at ss_hot first.
+side 0.6 V (GR1). The stack was sized at ss_hot first. The table gives drain-source
+voltage minus saturation voltage from the bias bench, at code +63 and, where it is lower,
+code 0.
 
 .. list-table::
    :header-rows: 1
 
-   * - Device (b0, code +63)
-     - ss_hot: vds / vdsat / margin (V)
-     - ss_cold: vds / vdsat / margin (V)
-   * - PMOS tail MTP0
-     - 0.299 / 0.198 / 0.101
-     - 0.273 / 0.130 / 0.143
-   * - PMOS unit MUPP32
-     - 0.181 / 0.164 / 0.017
-     - 0.207 / 0.115 / 0.092
-   * - NMOS unit MUNP32
-     - 0.301 / 0.154 / 0.147
-     - 0.328 / 0.110 / 0.218
+   * - Device
+     - ss_hot (V)
+     - ss_cold (V)
+   * - PMOS tail MTP0 (b0)
+     - 0.146
+     - 0.176
+   * - PMOS tail MTP5 (b5)
+     - 0.102
+     - 0.143
+   * - PMOS unit, slices 0 and 1 (2.4 / 0.13)
+     - -0.023
+     - 0.047
+   * - PMOS unit, slice 2 (1.7 / 0.13)
+     - -0.008
+     - 0.058
+   * - NMOS unit, b0
+     - 0.147
+     - 0.218
    * - NMOS tail MTN0
-     - 0.299 / 0.176 / 0.123
-     - 0.273 / 0.111 / 0.162
+     - 0.124
+     - 0.162
+   * - MGP4, the NMOS gate line's replica feed
+     - 0.032
+     - 0.077
    * - Steering gates
      - below 0.1 mV of drop
      - below 0.5 mV of drop
 
 Every tail keeps 0.1 V between its drain-source voltage and its saturation voltage at both
-slow corners (least 0.101 V on MTP0 at ss_hot), and every unit stays in saturation (least
-0.014 V on a PMOS unit at ss_hot). The copies in the bias lines reach only 0.032 V (MGP4,
-which feeds the NMOS gate line's replica) to 0.08 V at ss_hot, so the bias bench's row over
-every current source misses. The steering devices cannot be 0.1 V inside saturation. A
-saturated PMOS steering device needs its saturation voltage and 0.1 V, about 0.26 V at
-ss_hot, on top of the tail's 0.30 V and the unit's 0.16 V, which is 0.72 V against the
-PMOS side's 0.48 V. The plan's GR1 fix has them drop tens of millivolts instead, and they
-work as transmission gates.
+slow corners (least 0.102 V on MTP5 at ss_hot, row tail_margin). The wider PMOS units of
+slices 0 to 2 sit up to 23 mV inside the linear region at ss_hot, because their gate lies
+on the line that the replica of a 1.2 um unit sets. They still carry their tail's current,
+and the codes bench finds every step rising there. The copies in the bias lines reach
+only 0.032 V (MGP4, which feeds the NMOS gate line's replica) and 0.073 V (MGP3 and MGP5)
+at ss_hot, so the bias bench's row over every current source misses (row current_source_margin, 0.1 V). A
+longer MGP4 (16 / 16 um) left the NMOS term of the ripple figure unchanged at ss_hot, so
+MGP4's headroom is not what moves ``vbn``. The steering devices cannot be 0.1 V inside
+saturation. A saturated PMOS steering device needs its saturation voltage and 0.1 V, about
+0.26 V at ss_hot, on top of the tail's 0.30 V and the unit's 0.16 V, which is 0.72 V
+against the PMOS side's 0.48 V. The plan's GR1 fix has them drop tens of millivolts
+instead, and they work as transmission gates.
 
 Ripple budget and figure
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-At each code the fixed 3-sigma figure takes, for every slice that is on and each device
-type, the ripple current of one unit, gm v_gs + gds v_ds (+ gmb v_bs for the NMOS), from
-the op values of the slice's first unit and the AC ripple of its terminals, times that
-type's 1-sigma gm mismatch between the two sides' units. A slice of 2^k units adds 2^k such
-terms in power, and the NMOS and PMOS sums add in quadrature. The NMOS and PMOS ripple of a
-side therefore cannot cancel in the figure. sigma_n = 0.232 and sigma_p = 0.107 come from
-the mismatch table at the units' gm/ID of 17 at tt (``tests/test_gain_measure.py`` checks
-them within 10 %). Taking gm v_gs alone overstated the PMOS term at low frequency, where the
-units' gate-source voltage moves only to offset their own drain's pull and carries no
-current (22.6 dB against 25.3 dB at tt).
+The ripple bench drives vdd with an AC source from 10 kHz to 100 MHz and holds the input
+on its 9 ohm source. At each code the fixed 3-sigma figure is the in-band transconductance
+abs(Y(c) - Y(0)) at 1.95 GHz over three times the 1-sigma differential ripple current, at
+the worst frequency. The nominal figure of a symmetric schematic is above 190 dB and shows
+only that the sides are equal, so the 1-sigma ripple current is the quadrature sum of these
+terms:
 
-A second simulation checks the figure (``tests/test_ripple_sigma.py``). The b0 NMOS unit of
-the p side is given exactly a 3-sigma threshold shift by a DC source in series with its
-gate, 55.8 mV from sqrt(2) A_VT / sqrt(W L), and the ripple bench at code +1 then reads
-2.35e-7 A/V of differential ripple against the figure's NMOS term of 2.14e-7 A/V at its
-worst frequency (ratio 1.10). The b0 PMOS with a 24.3 mV shift reads 4.18e-7 A/V against
-3.85e-7 A/V (ratio 1.09).
+.. list-table::
+   :header-rows: 1
 
-The nominal figure of a symmetric schematic is above 149 dB and shows only that the sides
-are equal. Code +1 decides at every corner, at 100 MHz, and the PMOS term limits:
+   * - Term
+     - Source
+   * - Units, per type
+     - At code +63 the bench shifts the threshold of the first p-side unit of each slice
+       and type by 5 mV and writes the change of the differential ripple. Each unit of a
+       slice adds that change per volt times its own threshold sigma, A_VT / sqrt(W L) from
+       the project's mismatch table, in power, 2^(k + 1) units for slice k
+   * - Gate networks
+     - The RN and RP mismatch (0.0129 at 1 sigma for the pair) turns the difference between
+       the gate line and the gate into differential gate ripple, and the CN and CP mismatch
+       the difference between the follower output and the gate; the side's units that are
+       on turn it into current through their gm
+   * - Dump resistors
+     - The RD mismatch (0.0014 at 1 sigma) splits the common-mode current that flows from
+       the dump node to the outputs
+   * - Resistor and capacitor mismatch
+     - from the project's passive table, made from the kit's own mismatch models
+
+A unit's ripple current comes from its gm, gds and gmb together, so the NMOS and PMOS
+parts of a side cannot cancel in the figure, and the shift sweeps carry the body effect and
+the drain conductance's mismatch (design review, GN1). In a Monte Carlo sample the row
+takes the sample's own figure, because the sample already holds its own mismatch.
+
+Code +1 decides at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -1591,96 +1768,168 @@ are equal. Code +1 decides at every corner, at 100 MHz, and the PMOS term limits
      - sf
      - fs
    * - 3-sigma rejection at code +1 (dB)
-     - 25.3
-     - 24.2
-     - 22.0
-     - 25.1
-     - 24.2
-     - 25.4
-     - 25.2
+     - 34.1
+     - 30.9
+     - 31.0
+     - 32.4
+     - 31.7
+     - 34.5
+     - 33.4
+   * - Worst frequency
+     - 79 kHz
+     - 10 kHz
+     - 200 kHz
+     - 126 kHz
+     - 316 kHz
+     - 100 kHz
+     - 79 kHz
    * - In-band transconductance at code +1 (µS)
-     - 7.09
-     - 6.21
-     - 4.57
-     - 7.34
-     - 8.27
-     - 7.12
-     - 7.11
-   * - PMOS term (nA/V)
-     - 385
-     - 381
-     - 361
-     - 408
-     - 507
-     - 379
-     - 391
-   * - NMOS term (nA/V)
-     - 30
-     - 30
-     - 28
-     - 31
-     - 32
-     - 29
-     - 30
+     - 9.01
+     - 7.84
+     - 5.78
+     - 9.37
+     - 10.40
+     - 9.04
+     - 8.95
+   * - PMOS units (nA/V)
+     - 126
+     - 165
+     - 128
+     - 171
+     - 160
+     - 120
+     - 135
+   * - NMOS units (nA/V)
+     - 38
+     - 125
+     - 9
+     - 25
+     - 21
+     - 27
+     - 53
+   * - Dump resistors (nA/V)
+     - 120
+     - 84
+     - 102
+     - 143
+     - 216
+     - 117
+     - 124
+   * - 3-sigma rejection at code +32 (dB)
+     - 37.3
+     - 37.5
+     - 32.9
+     - 35.9
+     - 37.2
+     - 37.3
+     - 37.2
 
-In 20 Monte Carlo samples at tt the sampled mismatch alone reads 24.6 to 35.6 dB, and the
-row's figure, the lower of that and the fixed 3-sigma figure, reads 24.4 to 25.6 dB.
+The gate network terms stay below 0.05 nA/V at every corner. The row, at least 30 dB, is
+met at every corner on the schematic. ss_hot and ss_cold hold 0.9 and 1.0 dB of margin.
+At ss_hot the gate lines' filters set the figure at 10 kHz (section Gate lines), and
+elsewhere the PMOS tails' current and the dump resistors set it between 80 and 320 kHz.
+Code +32, where slice 5 alone is on without a tail shunt, comes next.
 
-The row is not met. The term that limits it is the PMOS b0 tail's output admittance at
-100 MHz. Above the gates' bias corner the PMOS gates follow the follower outputs, which are
-quiet, so the tail node stays still while vdd moves the tail's drain-source voltage in
-full. The tail current then moves by gds plus j omega C, where C is the tail's drain
-junction and gate-drain overlap (its gate line follows vdd): 0.87 µS and 3.3 fF, 2.26 µA/V
-or 56 %/V of the b0 tail at 100 MHz at tt. Its split between the two sides follows the
-PMOS mismatch, 3 x 0.107 x 2.26 / 2 = 0.36 µA/V against 7.1 µS in band, 25.9 dB. The b0
-tail node's capacitance to vdd is 3.4 to 4.0 fF at the seven corners (bias bench), against
-the 1 fF that GR4 asks for. A narrower tail lowers it but its saturation voltage then does
-not fit the PMOS side's 0.48 V at ss_hot with 0.1 V of margin, and its higher gds moves the
-array's current by more than 3 %/V. The budget, 33 dB at 3 sigma, would need the PMOS
-term at 0.15 µA/V or less.
+In 20 Monte Carlo samples at tt the row reads 33.5 to 50.8 dB (``make gain-tt``). Within
+the same samples the fixed figure, which adds the table's mismatch on top of the sample's
+own, reads 25.6 to 35.1 dB. That spread is the reason a sample's row takes its own figure.
+
+Second simulations check the figure at tt. ``tests/test_ripple_sigma.py`` gives the b0
+NMOS unit of the p side exactly a 3-sigma threshold shift by a DC source in series with its
+gate (55.8 mV), and the ripple bench at code +1 then reads 1.69e-8 A/V of differential
+ripple against the figure's NMOS term of 1.65e-8 A/V at 631 kHz (ratio 1.02). The b0 PMOS
+with a 16.2 mV shift reads 7.92e-8 A/V against 8.05e-8 A/V at 100 MHz (ratio 0.98).
+``tests/test_gate_networks.py`` offsets RP by its 3-sigma mismatch and reads 3.43e-9 A/V
+against the term's 3.88e-9 A/V at 100 MHz (ratio 0.88), and RD by 3 sigma reads
+1.21e-7 A/V against 1.23e-7 A/V at 501 kHz (ratio 0.98). The same file checks the PMOS
+gate's ripple at 100 MHz against the node equation of RP, CP and the gates (0.00316
+against 0.00307, ratio 0.97).
 
 Attempts on the ripple row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each attempt was an AC run of the ripple bench on the whole tap's schematic with
+Each attempt was an AC run of the ripple bench on the whole tap's schematic, either with
 ``study/gain_attempts.py``, which overrides entries of the design point and prints the
-3-sigma figure at code +1. Before the last two rows the figure took gm v_gs alone and the
-switches' PMOS sat on vdd.
+3-sigma figure at code +1, or, from the ninth row on, with an exploration script that does
+the same at every corner and is not part of the project. The figure's method changed along
+the way, so the rows compare within their own method. Before the sixth row the figure took
+gm v_gs alone and the switches' PMOS sat on vdd, the seventh row is the design note's own
+figure with the table's gm mismatch, and from the ninth row on the unit terms come from the
+threshold-shift sweeps. The eighth row is the figure of commit f8f9b50.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
-     - Code +1 at tt (dB)
+     - Code +1 (dB)
      - Outcome
    * - Tail-fed slices with the first reference (6 to 15 %/V)
-     - 20.2
+     - 20.2 at tt
      - NMOS term from the reference's supply sensitivity near 1 MHz
    * - Reference with cascodes on both sides and long NMOS devices, PMOS tail 4 / 1
-     - 20.9
+     - 20.9 at tt
      - Reference within 0.7 %/V, array within 3 %/V; the PMOS term at 100 MHz and a
        gate-source term near 400 kHz remain
    * - Tail line banks three times larger
-     - 21.0
+     - 21.0 at tt
      - The PMOS tail line's deficit against vdd falls; tail gds and drain capacitance stay
    * - PMOS tail 1.5 / 0.5, banks six and three times larger
-     - 27.4
+     - 27.4 at tt
      - PMOS term 262 nA/V at 100 MHz, but the array moves 3.0 to 4.6 %/V and an NMOS term
        of 255 nA/V appears near 800 kHz; not kept
    * - The same with PMOS units of 2.4 / 0.13 (sigma_p 0.073) and CP 18 x 18 um
-     - 27.3
+     - 27.3 at tt
      - The PMOS term falls to 177 nA/V, the NMOS term near 800 kHz limits; 100 fF more of
        follower load; not kept
    * - Unit ripple current from gm, gds and gmb; PMOS tail 4 / 1 with the large banks
-     - 25.3
-     - This release. PMOS term 385 nA/V at 100 MHz, 22.0 dB at ss_cold
+     - 25.3 at tt, 22.0 at ss_cold
+     - The first release. PMOS term 385 nA/V at 100 MHz
+   * - The gate bias design note: RN and RP of rppd, tail line filters, gate lines banked
+       to vss near 70 kHz, larger units in slices 0 and 1
+     - 35.1 at tt, 29.6 at ss_cold
+     - Limited by the PMOS term at 100 MHz; the larger units of the same W/L fell out of
+       saturation at ss_hot (GN4)
+   * - PMOS of slices 0 and 1 of 1.3 / 0.5, NMOS of 2.4 / 0.13, filters without banks
+     - 28.4 at ss_hot (16 kHz), 31.3 to 37.5 elsewhere, with the re-centred cell
+     - The slice output lags by up to 82 degrees at ss_cold, so codes read the wrong sign;
+       not kept
+   * - PMOS of slices 0 to 2 of 2.4, 2.4 and 1.7 / 0.13, NMOS of 1.2 / 0.13, filters of
+       0.5 x 220 um without banks (corner near 365 kHz)
+     - 36.2 at tt, 24.5 at ss_hot, 27.7 at ss_cold, with the re-centred cell
+     - The slow corners limit at 16 to 20 kHz, below the filters' corner, with 417 nA/V
+       of PMOS and 282 nA/V of NMOS term at ss_hot (GN1)
+   * - The same with MGP4 of 16 / 16 um
+     - 24.6 at ss_hot
+     - NMOS term 282 to 280 nA/V; MGP4's headroom does not move ``vbn``; not kept
+   * - Filters of 0.5 x 1760 um (4.79 Mohm) into thin-oxide NMOS banks of 1000 / 2 um to
+       vss
+     - 28.9 (ss_cold, 100 MHz) to 36.6
+     - Low-frequency terms gone, but the bank's gate current drops 221 mV across the
+       filter at ff_hot: tail margin -0.096 V, array 6.2 %/V at ff_cold; not kept
+   * - The same with tail shunts of 40 / 2 um in four fingers
+     - 30.3 to 37.4
+     - The 100 MHz term falls; the same DC fault; not kept
+   * - PMOS banks with their gate on vss
+     - 30.4 to 36.6
+     - 135 mV of drop, tail margin -0.038 V at ff_hot, 5.6 %/V; not kept
+   * - Banks of two and of four cap_cmim of 30 x 30 um a line
+     - two: 29.9 at ss_hot (10 kHz), 30.6 at ss_cold; four: 33.1 and 30.5
+     - No DC drop; ss_hot follows the filter's corner
+   * - Three cap_cmim a line, PMOS tails 8 / 2 and then 12 / 3 um
+     - 30.5 to 34.2, then 31.6 to 35.2
+     - The longer tails lower the PMOS and dump terms; with NMOS of 1.2 um in slices 0
+       to 2 the carry from 7 to 8 fell by 0.28 LSB at tt
+   * - The same with NMOS of 0.6 um in slices 0 to 2
+     - 30.9 (ss_hot) to 34.5
+     - This release; every code monotonic and of the right sign at every corner
 
 Power
 ~~~~~
 
-The power bench of the whole tap's schematic reads 0.913 mW at tt and 1.243 mW at ff_hot,
-both at 1.2 V, against 1.425 mW. The tap draws 0.760 mA at tt, of which the array takes
-0.256 mA and the gain stage's reference and lines about 32 µA.
+The power bench of the whole tap's schematic reads 0.950 mW at tt and 1.286 mW at ff_hot
+(code 0), both at 1.2 V, against the row's 1.5 mW and the 1.425 mW that the revision keeps
+(row power_margin). The array takes 0.253 mA at tt. The gate lines' filters and banks add
+no standing current.
 
 Planted faults of the gain stage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1690,23 +1939,22 @@ gain stage's layout before they become ``[[fault]]`` entries of the sign-off, an
 ``tests/test_gain_faults.py`` runs each on a patched copy of the whole tap's schematic at tt.
 
 ``sign_switch_swapped.patch`` exchanges the gate lines of the straight and crossed steering
-gates. Every nonzero code then has the wrong sign: at tt and 1.95 GHz Y / H reads 144.5
-degrees at +1 and 135.7 degrees at +63, and −35.5 and −44.3 degrees at −1 and −63, on the
-codes bench cut to magnitudes 1, 2, 31, 32 and 63 with both signs
-(``tests/test_gain_faults.py``). The same test runs the clean schematic at ff_hot and
-ss_cold, where every one of these codes reads right.
+gates. Every nonzero code then has the wrong sign: at tt and 1.95 GHz Y / H reads 148.7
+degrees at +1 and 144.9 degrees at +63, and -31.3 and -35.1 degrees at -1 and -63, on the
+codes bench cut to magnitudes 1, 2, 31, 32 and 63 with both signs. The same test runs the
+clean schematic at ff_hot and ss_cold, where every one of these codes reads right.
 
 ``pmos_narrowed.patch`` draws the p side's b0 PMOS at the kit's least width, 0.15 um in one
-finger, against 1.2 um on the n side. In weak inversion the shared tail's current then
-splits 1 to 8, so 7/9 of any change of the b0 PMOS tail current reaches the differential
-output, and the tail moves by its output admittance at 100 MHz, |gds + j omega C| =
-|0.87 µS + j 2.08 µS| = 2.26 µA/V with C = 3.31 fF to vdd. The 1 to 8 split also
-leaves the PMOS pair only 4 x 1/9 x 8/9 = 0.40 of its differential gm, so the patched
-schematic's in-band transconductance at code +1 falls from 7.1 µS to about 5.7 µS, and code
-+1 should read 20 log10(5.7 / (7/9 x 2.26)) = 10.2 dB. The ripple bench reads 9.8 dB on the
-patched schematic at 100 MHz, against more than 150 dB on the clean one, so the fault is caught at
-the nominal corner. Note that the clean schematic misses the ripple row too, so as a
-``[[fault]]`` of the sign-off it can count as caught only once the row is met.
+finger, against 2.4 um on the n side. In weak inversion the shared tail's current then
+splits 1 to 16, so (2.4 - 0.15) / (2.4 + 0.15) = 0.882 of any change of the b0 PMOS tail
+current reaches the differential output. At 1 MHz the gates and the tail node are quiet,
+and the tail moves by its gm times the tail line's shortfall against vdd plus its output
+admittance, abs(45.9 µS x 1.24 % + 0.34 µS + j omega 7.16 fF) = 0.91 µA/V. With the patched
+in-band transconductance of 8.38 µS, code +1 should read 20 log10(8.38 / (0.882 x 0.91)) =
+20.4 dB. The ripple bench reads 20.5 dB on the patched schematic at 1 MHz and 20.2 dB at
+its worst (100 kHz), against 199.7 dB nominal on the clean one, so the fault is caught at
+the nominal corner. The clean schematic meets the ripple row at every corner, so as a
+``[[fault]]`` it will count as caught.
 
 First design
 ~~~~~~~~~~~~

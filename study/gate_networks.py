@@ -66,15 +66,8 @@ def ripple_run(point, corner, folder):
     operating = gain_measure.read_gm(folder / "ripple_gm.txt")
     lines = gain_measure.read_lines(folder / "ripple_lines.txt", frequency)
     gate = gain_measure.read_gate(folder / "ripple_gate.txt")
-    sizes = gain_measure.unit_sizes(point)
-    table = mismatch.load()
-    deltas = gain_measure.network_mismatch(point, passive.load())
-
-    def networks(code):
-        return gain_measure.network_terms(code[1], lines[code], gate[code], operating[code], deltas, frequency)
-
-    rows = gain_measure.ripple_table(signal, frequency, supply, units, operating, lambda values: gain_measure.slice_sigmas(values, sizes, table),
-                                     networks=networks)
+    rows = gain_measure.figure_table(signal, frequency, supply, units, operating, lines, gate, folder / "ripple_shift.txt", point,
+                                     mismatch.load(), passive.load())[0]
     inside = measure.in_band(frequency, measure.SUPPLY_BAND_HZ)
     nx = max(abs(lines[code]["follower"][inside]).max() for code in lines)
     return {"rows": rows, "in_band": {code: abs(signal[code] - signal[(code[0], 0)]) for code in BAND_CODES},

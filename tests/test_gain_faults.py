@@ -112,9 +112,9 @@ def test_swapped_sign_sets_invert_every_code(wells, nodeset, tmp_path):
 
 
 def tail_admittance(tmp_path, module):
-    """gds, drain junction and gate-drain overlap of the b0 PMOS tail, and its current, at tt and code +1."""
+    """gm, gds, drain junction and gate-drain overlap of the b0 PMOS tail, and its current, at tt and code +1."""
     point = module.load()
-    names = ("gds", "cjd", "cgdol", "ids")
+    names = ("gm", "gds", "cjd", "cgdol", "ids")
     lines = ["* b0 PMOS tail", *header(TT), module.spice(point, whole=True).strip(),
              "Vdd vdd 0 1.2", "Vin_p in_p 0 0", "Vin_n in_n 0 0",
              "Xtap in_p in_n nx_p nx_n out_p out_n sign b5 b4 b3 b2 b1 b0 vdd 0 tap",
@@ -149,14 +149,17 @@ def test_narrowed_pmos_takes_code_one_below_30_db(wells, nodeset, tmp_path):
     """By hand: the p side's b0 PMOS at 0.15 um against its partner's width takes a share w / (w + W) of the shared
     tail's current in weak inversion, so a change of that current reaches the differential output times
     (W - w) / (W + w). Between the gate lines' corner and about 10 MHz the PMOS gates and the tail node are quiet,
-    so the tail current moves by its output admittance, gds + j omega (cjd + cgdol), per volt of vdd. The split also
-    costs the PMOS pair part of its differential gm, so the in-band transconductance is taken from the patched run,
-    and the nominal rejection at code +1 and 1 MHz is about 20 log10(|Y(+1) - Y(0)| / (share |gds + j omega C|))."""
-    clean_module, clean, _, _ = ripple_run(tmp_path / "clean", None, wells, nodeset)
+    so the tail current moves by its output admittance, gds + j omega (cjd + cgdol), per volt of vdd, and by its gm
+    times the tail line's shortfall against vdd, 1 - v(vbpt), which the bench writes. The split also costs the PMOS
+    pair part of its differential gm, so the in-band transconductance is taken from the patched run, and the nominal
+    rejection at code +1 and 1 MHz is about 20 log10(|Y(+1) - Y(0)| / (share |gm (1 - v(vbpt)) + gds + j omega C|))."""
+    clean_module, clean, frequency, _ = ripple_run(tmp_path / "clean", None, wells, nodeset)
     tail = tail_admittance(tmp_path / "tail", clean_module)
+    index = int(np.argmin(np.abs(np.log(frequency / MID_HZ))))
+    line = gain_measure.read_lines(tmp_path / "clean" / "ripple" / "ripple_lines.txt", frequency)[(0, 1)]["tail_p"][index]
     omega = 2 * math.pi * MID_HZ
     capacitance = tail["cjd"] + tail["cgdol"]
-    moved = abs(complex(tail["gds"], omega * capacitance))
+    moved = abs(tail["gm"] * (1 - line) + complex(tail["gds"], omega * capacitance))
     partner = float(clean_module.unit_size(clean_module.load()["gain"], 0, "p")["w"])
     share = (partner - 0.15) / (partner + 0.15)
     _, narrowed, frequency, total = ripple_run(tmp_path / "narrowed", "pmos_narrowed.patch", wells, nodeset)
@@ -164,7 +167,8 @@ def test_narrowed_pmos_takes_code_one_below_30_db(wells, nodeset, tmp_path):
     hand = 20 * math.log10(in_band / (share * moved))
     index = int(np.argmin(np.abs(np.log(frequency / MID_HZ))))
     reading = 20 * math.log10(in_band / abs(total[index]))
-    print(f"b0 PMOS tail at tt: gds {tail['gds'] * 1e9:.0f} nS, cjd + cgdol {capacitance * 1e15:.2f} fF to vdd, "
+    print(f"b0 PMOS tail at tt: gm {tail['gm'] * 1e6:.1f} uS against a tail line {abs(1 - line) * 100:.2f} % short of vdd, "
+          f"gds {tail['gds'] * 1e9:.0f} nS, cjd + cgdol {capacitance * 1e15:.2f} fF to vdd, "
           f"{moved * 1e6:.2f} uA/V at {MID_HZ:.3g} Hz ({moved / tail['ids'] * 100:.0f} %/V of {tail['ids'] * 1e6:.2f} uA); "
           f"split {share:.3f} against a {partner} um partner")
     print(f"clean: nominal {clean['nominal_db']:.1f} dB; narrowed: nominal {narrowed['nominal_db']:.1f} dB at "

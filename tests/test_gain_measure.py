@@ -1690,8 +1690,11 @@ def test_slice_sigmas_follow_the_table_at_each_slice(tmp_path):
             print(f"{kind.upper()}MOS slice {bit} unit {unit['w']}/{unit['l']} um at gm/ID {gm[kind] / ids[kind]:.2f}: table {expected:.4f}, "
                   f"post {sigmas[kind][bit]:.4f}")
             assert sigmas[kind][bit] == pytest.approx(expected, rel=1e-9)
-    print(f"the three small PMOS slices' larger units halve the mismatch at least: {sigmas['p'][0]:.4f} against {sigmas['p'][3]:.4f}")
-    assert sigmas["p"][0] < sigmas["p"][3] / 2
+    small, unit = (design.unit_size(point["gain"], bit, "p") for bit in (0, 3))
+    area = float(small["w"]) * float(small["l"]) / (float(unit["w"]) * float(unit["l"]))
+    print(f"the small PMOS slices' units of {area:.2f} times the area lower the mismatch: {sigmas['p'][0]:.4f} against "
+          f"{sigmas['p'][3]:.4f}, by hand {sigmas['p'][3] / math.sqrt(area):.4f}")
+    assert sigmas["p"][0] == pytest.approx(sigmas["p"][3] / math.sqrt(area), rel=0.1)
 
 
 @pytest.mark.parametrize("gm_id", [21.9, 22.1, 25.0])

@@ -326,9 +326,10 @@ def test_sign_phase_at_code_1_against_hand_calculation(wells, nodeset, tmp_path)
         probe = design.slice_probe(0, "p", kind)
         gate = units * sum(values[(probe, quantity)] for quantity in ("cgg", "cgsol", "cgdol"))
         coupling = mim(GAIN[f"coupling_{kind}"]["c"])
-        resistance = rhigh_ohm(GAIN[f"coupling_{kind}"]["r"])
+        rail = GAIN[f"coupling_{kind}"]["r"]
+        resistance = rppd_ohms(rail) if rail.get("model", "rppd") == "rppd" else rhigh_ohm(rail)
         lead[kind] = math.degrees(math.atan(1 / (omega * resistance * (coupling + gate))))
-        print(f"{kind}MOS gate network: R {resistance / 1e3:.0f} kohm, C {coupling * 1e15:.1f} fF, gate {gate * 1e15:.1f} fF, lead {lead[kind]:.3f} deg")
+        print(f"{kind}MOS gate network: R {resistance:.0f} ohm, C {coupling * 1e15:.1f} fF, gate {gate * 1e15:.1f} fF, lead {lead[kind]:.3f} deg")
 
     # slice output and output node poles
     gate_on = 1 / (values[("MSC0PN", "gds")] + values[("MSC0PP", "gds")])

@@ -16,9 +16,9 @@ The whole tap adds the gain stage's ports. Its schematic is xschem/whole/tap.sch
 | sign | input | gain polarity, 0 for non-inverting |
 | b5 ... b0 | input | gain magnitude, binary weighted, b0 is one unit |
 
-Every control input is a static 1.2 V level. The gain stage is made of six binary slices of split-gate inverter units (63 a side, in a common-centroid row with dummies). The p-side and n-side units of a slice share an NMOS tail to vss and a PMOS tail from vdd, which the gain stage's own cascoded constant-gm reference sets. The gates take each follower output through one coupling capacitor per device type, with no switch in the input path. Each slice output reaches the straight output, the crossed output (sign 0, because the inverter inverts) or a dump node held at the receiver's level through transmission gates, so every unit stays biased at every code (doc/hand_calculation.rst, section Gain stage). On this release's schematic (`make gain` at every corner) the codes are monotonic with both signs at every corner, the power is 1.30 mW at ff_hot, the array's current moves at most 2.7 %/V with vdd. With the delay cell of commit 0e601f3 the delay moves at most 0.60 ps between codes, and the ripple rejection at 3 sigma reads 28.4 dB at ss_hot and 31.3 to 37.5 dB at the other corners against 30 dB (`signoff sim signoff/tap_whole.toml delay ripple`); signoff/pending gives the figures.
+Every control input is a static 1.2 V level. The gain stage is made of six binary slices of split-gate inverter units (63 a side, in a common-centroid row with dummies). The p-side and n-side units of a slice share an NMOS tail to vss and a PMOS tail from vdd, which the gain stage's own cascoded constant-gm reference sets. The gates take each follower output through one coupling capacitor per device type, with no switch in the input path. Each slice output reaches the straight output, the crossed output (sign 0, because the inverter inverts) or a dump node held at the receiver's level through transmission gates, so every unit stays biased at every code. The gate lines reach the gates through 4.79 Mohm rhigh filters into cap_cmim banks to vss, so the gates and the PMOS tail nodes stay quiet from 8 kHz up and supply ripple meets the units only as a common-mode tail current (doc/hand_calculation.rst, section Gain stage). On this release's schematic (`make gain GAIN_CORNERS=all`) the codes are monotonic with both signs at every corner, the power is 1.29 mW at ff_hot, the array's current moves at most 1.65 %/V with vdd, the delay moves at most 0.57 ps between codes, and the ripple rejection at 3 sigma reads 30.9 dB (ss_hot) to 34.5 dB against 30 dB, and 33.5 to 50.8 dB in 20 Monte Carlo samples at tt (`make gain-tt`); signoff/pending gives the figures.
 
-The delay and supply benches carry the gain stage itself on every follower output, from its schematic, with its outputs on the receiver's 25 ohm (Hand calculation of the delay cell, section Gain stage load). The delay bench runs codes +0, +63 and -63 and takes the worst of each figure. The gain stage's rail resistors RN and RP, one rppd bar of about 1 kohm each, put a real part on every follower output that damps the follower and flattens the group delay, and a larger C1 wins back the gain that this costs (Hand calculation of the delay cell, section Re-centring on the gain stage). The signed-off cell reads 66.1 to 86.6 ps over the corners with a spread of at most 14.0 %, each 5 % inside its limit, a gain of 0.126 to 0.136 at 1.95 GHz and a supply ripple at nx of -35.1 dB at worst (ss_hot), and the halved-capacitor fault fails by 2.5 ps (`signoff run signoff/tap.toml -j 3` at commit 0e601f3). An earlier pass centred the delay cell on a fitted equivalent of this load, 110 fF in series with 36 ohm, and left the spread at 16.9 %.
+The delay and supply benches carry the gain stage itself on every follower output, from its schematic, with its outputs on the receiver's 25 ohm (Hand calculation of the delay cell, section Gain stage load). The delay bench runs codes +0, +63 and -63 and takes the worst of each figure. The gain stage's rail resistors RN and RP, one rppd bar of about 1 kohm each, put a real part on every follower output that damps the follower and flattens the group delay, and a larger C1 wins back the gain that this costs (Hand calculation of the delay cell, section Re-centring on the gain stage). The signed-off cell reads 63.4 to 83.3 ps over the corners with a spread of at most 11.2 %, each 5 % inside its limit, a gain of 0.132 to 0.139 at 1.95 GHz and a supply ripple at nx of -35.1 dB at worst (ss_hot), and the halved-capacitor fault fails by 5.1 ps (`make signoff` on this release's design point; the delay cell was re-centred at commit 0e601f3 on a heavier gain stage). An earlier pass centred the delay cell on a fitted equivalent of this load, 110 fF in series with 36 ohm, and left the spread at 16.9 %.
 
 The design point is design/tap.yaml, and doc/hand_calculation.rst derives it. The sizer sweeps its own gm/ID and mismatch tables of sg13_lv_nmos and sg13_lv_pmos in ngspice at every corner, and a small-signal model of the delay cell built on them predicts the extracted delay within 0.2 to 2.3 % at every corner (doc/device_tables.rst, `make study` at commit f8f9b50). The delay cell's sizes were moved with the model beside the schematic benches (`python3 study/delay_recentre.py`, `python3 study/delay_search.py`). From it the project writes the xschem schematic (xschem/tap.sch, generated by densetap.schematic), netlists it with xschem, and draws the layout with klayout.db and the kit's SG13_dev PCells (layout/tap_layout.py).
 
@@ -26,7 +26,7 @@ The design point is design/tap.yaml, and doc/hand_calculation.rst derives it. Th
 
 ![Group delay of the tap against frequency at the seven corners](doc/group_delay.png)
 
-Group delay of one tap against frequency at the seven corners of the specification, from the delay bench of `signoff run signoff/tap.toml -j 3` at commit 0e601f3 at code +0, on the netlist extracted with wire resistance and capacitance, with the follower well junctions and the gain stage on every follower output. The dashed lines are the limits of 60 ps and 100 ps. `make plot` draws it from the last sign-off (densetap/plot.py).
+Group delay of one tap against frequency at the seven corners of the specification, from the delay bench of `make signoff` on this release's design point (commit 49cba67) at code +0, on the netlist extracted with wire resistance and capacitance, with the follower well junctions and the gain stage on every follower output. The dashed lines are the limits of 60 ps and 100 ps. `make plot` draws it from the last sign-off (densetap/plot.py).
 
 ## Set-up and use
 
@@ -66,10 +66,11 @@ The locked files are copied into the project by command:
 | `make symmetry` | prints, for each differential pair, the capacitance of each side to every other net in the netlist of the last sign-off, and fails when the sides differ by more than 2 % or a signal net couples more than 1 fF into a bias net |
 | `make plot` | draws doc/group_delay.png from the delay bench of the last sign-off |
 | `signoff sim signoff/tap.toml delay --schematic` | runs the delay bench on the schematic netlist at every corner |
-| `make gain` | runs the whole tap's benches on its schematic with `signoff sim signoff/tap_whole.toml`: the delay, power and bias benches at every corner, the codes bench at tt and the ripple bench at every corner without its samples (GAIN_CORNERS and GAIN_SAMPLES widen the last two). It exits 1 while a row is missed on the schematic |
+| `make gain` | runs the whole tap's benches on its schematic with `signoff sim signoff/tap_whole.toml`: the delay, power and bias benches at every corner, the codes bench at tt and the ripple bench at every corner without its samples (GAIN_CORNERS=all runs the codes bench at every corner, and GAIN_SAMPLES adds the ripple bench's samples). It exits 1 while a row is missed on the schematic |
 | `make gain-tt` | runs the codes, ripple and bias benches of the whole tap's schematic at tt with their Monte Carlo samples, and fails when signoff misses a row that signoff/pending does not hold open, or cannot measure one (densetap/open_rows.py); a stretch row that no goal bounds and a row judged outside its own corners are left out, as signoff gates nothing on them. CI runs it |
 | `python3 study/delay_recentre.py --set KEY=VALUE --whole` | prints, for a design point with entries overridden, the delay model beside the schematic delay bench, the whole tap's delay bench at code +0, the cell gain, the start-up current, the source margin and the supply ripple at every corner; `study/delay_search.py N` runs the recorded random sizing search N and `study/array_load.py` reads the gain stage's load on the follower outputs beside the model's, also with `--set` |
 | `python3 -m densetap.cell_gain --corner NAME` | prints the hand calculation of the cell gain at 1.95 GHz (attenuator, lattice and follower) |
+| `python3 study/gate_networks.py --set KEY=VALUE --corner tt` | prints for a design point with entries overridden, at every corner or those named, the ripple figure at code +1 with its terms' peaks, the worst code, a_n and a_p, the in-band transconductance, the full-scale gain, the ripple at nx and the noise of RN and RP (`--parts ripple`), the output current's group delay at codes +1 and +63 (`band`) and the whole tap's delay at code +0 (`spread`) |
 | `python3 study/gain_attempts.py --corner tt --set KEY=VALUE` | prints the 3-sigma ripple figure at code +1 for a design point with entries overridden, such as `--set 'gain.tail_p={"w": 1.5, "l": 0.5, "ng": 1}'`; the other scripts in study/ print the gain stage's operating points, supply sensitivity, AC terms and the paper figures of option B |
 
 ## Packages
