@@ -44,19 +44,20 @@ def kit(root=None):
     return Path(root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 
-def kit_files(root=None):
+def kit_files(root=None, models=MODEL_FILES, osdi=OSDI_FILES):
     base = kit(root)
-    files = {name: base / "models" / name for name in MODEL_FILES}
-    files.update({name: base / "osdi" / name for name in OSDI_FILES})
+    files = {name: base / "models" / name for name in models}
+    files.update({name: base / "osdi" / name for name in osdi})
     files[".spiceinit"] = base / ".spiceinit"
     return files
 
 
-def fingerprint(root=None):
+def fingerprint(root=None, files=None, error=MismatchError):
+    """SHA-256 of every kit file that a table depends on; a missing file raises error."""
     found = {}
-    for name, path in kit_files(root).items():
+    for name, path in (files or kit_files(root)).items():
         if not path.is_file():
-            raise MismatchError(f"model file {path} is missing")
+            raise error(f"model file {path} is missing")
         found[name] = hashlib.sha256(path.read_bytes()).hexdigest()
     return found
 

@@ -1,10 +1,8 @@
 """Mismatch of resistor and capacitor pairs"""
 
 import argparse
-import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -14,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, spice
+from . import design, mismatch, spice
 
 TABLE = design.ROOT / "build" / "tables" / "passive.npz"
 RESISTORS = ("rppd", "rhigh")
@@ -43,25 +41,15 @@ class PassiveError(ValueError):
     pass
 
 
-def kit(root=None):
-    return Path(root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+kit = mismatch.kit
 
 
 def kit_files(root=None):
-    base = kit(root)
-    files = {name: base / "models" / name for name in MODEL_FILES}
-    files.update({name: base / "osdi" / name for name in OSDI_FILES})
-    files[".spiceinit"] = base / ".spiceinit"
-    return files
+    return mismatch.kit_files(root, MODEL_FILES, OSDI_FILES)
 
 
 def fingerprint(root=None):
-    found = {}
-    for name, path in kit_files(root).items():
-        if not path.is_file():
-            raise PassiveError(f"model file {path} is missing")
-        found[name] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return found
+    return mismatch.fingerprint(files=kit_files(root), error=PassiveError)
 
 
 def section(model, corner):

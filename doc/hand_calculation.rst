@@ -1633,6 +1633,39 @@ under Gate drive. The RN and RP mismatch turns a difference between a gate line 
 follower output into differential gate ripple, δ x / (1 + x^2) with x = omega R C (design
 review, GB2). With quiet lines this term reads below 0.05 nA/V at every corner.
 
+``python3 study/gate_networks.py`` compares the design point with rails of 0.5 x 3.85 um
+(2.1 kohm) at every corner. The stronger rails damp the follower, and the weaker ones give
+more gain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1.0 x 3.6 um rails (design point)
+     - 0.5 x 3.85 um rails
+   * - Whole tap's spread at code +0, schematic (tt, ss_hot)
+     - 8.41 %, 10.63 %
+     - 13.34 %, 14.93 %
+   * - In-band transconductance at +1 and +63 (tt)
+     - 9.01 µS, 472 µS
+     - 10.67 µS, 559 µS
+   * - Full-scale gain (tt, ss_cold)
+     - -38.6 dB, -41.6 dB
+     - -37.1 dB, -40.2 dB
+   * - Ripple figure at +1 (worst corner)
+     - 30.9 dB (ss_hot)
+     - 32.3 dB (ss_hot)
+   * - a_n, a_p at 1.95 GHz (tt)
+     - 0.854, 0.769
+     - 0.867, 0.779
+   * - RN and RP noise at the output, +63 (tt)
+     - 3.29 pA/rtHz
+     - 2.42 pA/rtHz
+
+The spread with the weaker rails would take the extracted cell past its 14.25 % goal, which
+the schematic already reaches at ss_hot, so the design point keeps the 1 kohm rails. Both
+noise figures lie far below the 25.7 pA/rtHz of the receiver's 25 ohm at tt.
+
 Steering and dump node
 ~~~~~~~~~~~~~~~~~~~~~~
 
