@@ -30,6 +30,15 @@ def override(point, changes):
     return point
 
 
+def parse_changes(items):
+    """--set arguments of the form dotted.key=JSON as a dict for override."""
+    changes = {}
+    for item in items:
+        key, value = item.split("=", 1)
+        changes[key.strip()] = json.loads(value)
+    return changes
+
+
 def header(corner):
     diode = corner["process"] if corner["process"] in ("ss", "ff") else "tt"
     return [".option num_threads=1", f".lib {MODELS}/cornerMOSlv.lib mos_{corner['process']}",
@@ -64,10 +73,7 @@ def main():
     parser.add_argument("--sigma-n", type=float, default=SIGMA["n"])
     parser.add_argument("--sigma-p", type=float, default=SIGMA["p"])
     args = parser.parse_args()
-    changes = {}
-    for item in args.set:
-        key, value = item.split("=", 1)
-        changes[key.strip()] = json.loads(value)
+    changes = parse_changes(args.set)
     point = override(design.load(), changes)
     SIGMA.update(n=args.sigma_n, p=args.sigma_p)
     chosen = [corner for corner in corners.corners() if corner["name"] in args.corner.split(",")]

@@ -1,7 +1,6 @@
 """Gate networks of the gain stage at every corner"""
 
 import argparse
-import json
 import math
 import shutil
 import sys
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from densetap import corners, design, gain_measure, measure, mismatch, passive, spice  # noqa: E402
-from study.gain_attempts import MODELS, header, override  # noqa: E402
+from study.gain_attempts import MODELS, header, override, parse_changes  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 RECEIVER_OHM = 25
@@ -151,10 +150,7 @@ def main():
     parser.add_argument("--parts", default="ripple,band,spread")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
-    changes = {}
-    for item in args.set:
-        key, value = item.split("=", 1)
-        changes[key.strip()] = json.loads(value)
+    changes = parse_changes(args.set)
     point = override(design.load(), changes)
     chosen = [corner for corner in corners.corners() if not args.corner or corner["name"] in args.corner.split(",")]
     parts = set(args.parts.split(","))

@@ -71,7 +71,7 @@ The locked files are copied into the project by command:
 | `python3 study/delay_recentre.py --set KEY=VALUE --whole` | prints, for a design point with entries overridden, the delay model beside the schematic delay bench, the whole tap's delay bench at code +0, the cell gain, the start-up current, the source margin and the supply ripple at every corner; `study/delay_search.py N` runs the recorded random sizing search N and `study/array_load.py` reads the gain stage's load on the follower outputs beside the model's, also with `--set` |
 | `python3 -m densetap.cell_gain --corner NAME` | prints the hand calculation of the cell gain at 1.95 GHz (attenuator, lattice and follower) |
 | `python3 study/gate_networks.py --set KEY=VALUE --corner tt` | prints for a design point with entries overridden, at every corner or those named, the ripple figure at code +1 with its terms' peaks, the worst code, a_n and a_p, the in-band transconductance, the full-scale gain, the ripple at nx and the noise of RN and RP (`--parts ripple`), the output current's group delay at codes +1 and +63 (`band`) and the whole tap's delay at code +0 (`spread`) |
-| `python3 study/gain_attempts.py --corner tt --set KEY=VALUE` | prints the 3-sigma ripple figure at code +1 for a design point with entries overridden, such as `--set 'gain.tail_p={"w": 1.5, "l": 0.5, "ng": 1}'`; the other scripts in study/ print the gain stage's operating points, supply sensitivity, AC terms and the paper figures of option B |
+| `python3 study/gain_attempts.py --corner tt --set KEY=VALUE` | prints the 3-sigma ripple figure at code +1 by the first release's method (a fixed gm mismatch per device type) for a design point with entries overridden, such as `--set 'gain.tail_p={"w": 1.5, "l": 0.5, "ng": 1}'`; the other scripts in study/ print the gain stage's operating points, supply sensitivity, AC terms and the paper figures of option B |
 
 ## Packages
 
