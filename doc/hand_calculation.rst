@@ -1621,7 +1621,7 @@ The PMOS tails are 12 / 3 um in four fingers per unit pair, the same W/L as the 
 8 / 2 um, so their saturation voltage is unchanged and their gds is lower. This took the
 fixed figure from 30.5 to 31.6 dB at ss_cold, where the tail's current sets the PMOS term
 near 200 kHz, at the cost of 7.3 to 8.5 fF of capacitance to vdd at the b0 tail node (bias
-bench, against 4.9 to 5.5 fF). NMOS capacitors of 40 / 2 um in four fingers from the tail
+bench, against 4.9 to 5.5 fF with 8 / 2 um and the 1 fF that GR4 asks for). NMOS capacitors of 40 / 2 um in four fingers from the tail
 nodes of slices 0 to 4 to vss take most of the tail's capacitive current at 100 MHz, which
 otherwise sets the figure at ss_cold (28.9 dB at 100 MHz with shunts of 10 / 2 um).
 

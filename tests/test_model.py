@@ -246,7 +246,7 @@ def design_point_at_tt(tmp_path, wells):
 
 
 def test_gate_networks_load_the_follower(tmp_path, wells):
-    print("larger unit gates pull the follower's pole into the band, so the least delay falls and the spread widens;")
+    print("larger unit gates pull the follower's pole into the band, so the largest delay rises and the spread widens;")
     print("rails of twice the design point's resistance damp that pole less and widen the spread")
     parts, source, well, wiring = design_point_at_tt(tmp_path, wells)
     found = model.predict(parts, source, well, wiring)
@@ -257,7 +257,7 @@ def test_gate_networks_load_the_follower(tmp_path, wells):
     for label, prediction in (("design point", found), ("doubled gates", heavier), ("rails of twice the resistance", lighter)):
         print(f"{label}: {prediction.least:.2f} to {prediction.largest:.2f} ps, spread {prediction.spread_pct:.2f} %")
     assert 1 / parts["rn"].leak_first < 5e3 and 1 / parts["rp"].leak_first < 5e3
-    assert heavier.least < found.least - 1 and heavier.spread_pct > found.spread_pct + 2
+    assert heavier.largest > found.largest + 1 and heavier.spread_pct > found.spread_pct + 2
     assert lighter.spread_pct > found.spread_pct + 2
 
     print("the gain stage's load reads CN and the NMOS gates in series plus CP and the PMOS gates in series")
@@ -265,6 +265,19 @@ def test_gate_networks_load_the_follower(tmp_path, wells):
     series = sum(1 / (1 / parts[coupling].capacitance + 1 / (parts[f"gate_{kind}"].capacitance + parts[rail].shunt_first))
                  for kind, (coupling, rail) in model.GATE_TYPES.items())
     assert complex(model.gate_load(parts, model.FREQUENCY_HZ)).imag / omega == pytest.approx(series, rel=0.02)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at the design of 49cba67 (units of slices 0 to 2 at 0.6 um, quiet gate lines) "
+                                       "doubled unit gates lower the least delay at tt by 0.64 ps in the model (59.48 to 58.84 ps) "
+                                       "and raise the largest by 4.6 ps, so the 1 ps fall written at 09396c6 no longer holds")
+def test_doubled_gates_lower_the_least_delay(tmp_path, wells):
+    print("doubled unit gates against the design point's own at tt: the least delay falls by more than 1 ps")
+    parts, source, well, wiring = design_point_at_tt(tmp_path, wells)
+    found = model.predict(parts, source, well, wiring)
+    heavy = dict(parts, **{f"gate_{kind}": parts[f"gate_{kind}"]._replace(capacitance=2 * parts[f"gate_{kind}"].capacitance) for kind in "np"})
+    heavier = model.predict(heavy, source, well, wiring)
+    print(f"design point {found.least:.2f} ps, doubled gates {heavier.least:.2f} ps")
+    assert heavier.least < found.least - 1
 
 
 @pytest.mark.xfail(strict=True, reason="the design point's rails are about 1 kohm since the re-centring on the revised gain stage "
