@@ -172,6 +172,34 @@ foreach kind n p
   let next_type = $type + 1
   set type = "$&next_type"
 end
+
+* Lengthen each slice's first p-side unit by 2 nm in the same way (ripple_length.txt, the shift in metres). The kit
+* also draws each device's length with a sigma of a few nm, and at the units' short length that moves their drain
+* conductance, which no threshold shift gives; the post takes this share from these sweeps and the kit's length sigma.
+set length_shift = 2e-9
+set type = 0
+foreach kind n p
+  set slice = 0
+  foreach position 32 16 08 04 02 01
+    let length_nominal = @n.xtap.xmu{$kind}p{$position}.nsg13_lv_{$kind}mos[l]
+    set nominal = "$&length_nominal"
+    let length_moved = length_nominal + $length_shift
+    set moved = "$&length_moved"
+    alter @n.xtap.xmu{$kind}p{$position}.nsg13_lv_{$kind}mos[l] = $moved
+    ac dec 10 10k 100meg
+    let yd = (i(vsense_p) - i(vsense_n)) / v(vdd)
+    let shift_type = 0 * yd + $type
+    let shift_slice = 0 * yd + $slice
+    let shift_metres = 0 * yd + $length_shift
+    wrdata ripple_length.txt yd shift_type shift_slice shift_metres
+    alter @n.xtap.xmu{$kind}p{$position}.nsg13_lv_{$kind}mos[l] = $nominal
+    let next = $slice + 1
+    set slice = "$&next"
+  end
+  echo "length shifts of the $kind units done"
+  let next_type = $type + 1
+  set type = "$&next_type"
+end
 .endc
 
 .end

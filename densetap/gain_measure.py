@@ -417,9 +417,9 @@ def sigma_terms(magnitude, ripple, operating, sigmas):
     return terms
 
 
-def read_shift(path, frequency):
-    """Differential supply transconductance of the sweeps with one unit's threshold moved, as a dict by (type,
-    slice) of (sweep, shift in V), on the supply file's frequencies."""
+def read_shift(path, frequency, what="shifted", unit="V"):
+    """Differential supply transconductance of the sweeps with one unit's threshold moved (or, with what and unit
+    "lengthened" and "m", its length), as a dict by (type, slice) of (sweep, shift), on the supply file's frequencies."""
     sweeps = {}
     for number, point, vectors in read_rows(path, 4):
         where = f"{path}:{number}"
@@ -431,20 +431,20 @@ def read_shift(path, frequency):
         if kind not in (0, 1) or not 0 <= bit < BITS:
             raise MeasureError(f"{where}: type {kind} and slice {bit} name no unit")
         if not shift.real > 0:
-            raise MeasureError(f"{where}: the shift {shift.real:.4g} V is not positive")
+            raise MeasureError(f"{where}: the shift {shift.real:.4g} {unit} is not positive")
         sweeps.setdefault((SHIFT_KINDS[kind], bit), []).append((point, transfer, shift.real))
     table = {}
     for kind in SHIFT_KINDS:
         for bit in range(BITS):
             rows = sweeps.get((kind, bit))
             if not rows:
-                raise MeasureError(f"{path}: no sweep of the shifted {kind.upper()}MOS unit of slice {bit}")
+                raise MeasureError(f"{path}: no sweep of the {what} {kind.upper()}MOS unit of slice {bit}")
             shifts = {row[2] for row in rows}
             if len(shifts) != 1:
-                raise MeasureError(f"{path}: the shifted {kind.upper()}MOS unit of slice {bit} has more than one shift")
+                raise MeasureError(f"{path}: the {what} {kind.upper()}MOS unit of slice {bit} has more than one shift")
             points = np.array([row[0] for row in rows])
             if points.size != frequency.size or not np.allclose(points, frequency, rtol=FREQUENCY_RTOL, atol=0):
-                raise MeasureError(f"{path}: the sweep of the shifted {kind.upper()}MOS unit of slice {bit} differs from the supply file's")
+                raise MeasureError(f"{path}: the sweep of the {what} {kind.upper()}MOS unit of slice {bit} differs from the supply file's")
             table[(kind, bit)] = (np.array([row[1] for row in rows]), shifts.pop())
     return table
 
@@ -470,6 +470,11 @@ def shift_terms(magnitude, shifts, reference, thresholds):
             power = power + 2 ** (bit + 1) * (thresholds[kind][bit] * np.abs(sweep - reference) / shift) ** 2
         terms[kind] = np.sqrt(power)
     return terms
+
+
+def quadrature(*terms):
+    """Terms of each device type added in quadrature, type by type."""
+    return {kind: np.sqrt(sum(np.asarray(term[kind]) ** 2 for term in terms)) for kind in terms[0]}
 
 
 def dump_term(lines, gate, delta):
@@ -748,17 +753,29 @@ def network_mismatch(point, table):
     return deltas
 
 
-def figure_table(signal, frequency, supply, units, operating, lines, gate, shift_path, point, mismatch_table, passive_table, sigmas=None):
+def figure_table(signal, frequency, supply, units, operating, lines, gate, shift_path, point, mismatch_table, passive_table, sigmas=None,
+                 length_path=None, root=None):
     """The ripple table of every code with all of the figure's terms, the sigmas it used, a line naming the units'
-    source and the passive mismatch."""
+    source and the passive mismatch. From the bench's own sweeps, each unit term adds the threshold shifts of
+    shift_path and the length shifts of length_path in quadrature, the latter with the kit's length sigma."""
     deltas = network_mismatch(point, passive_table)
     sizes = unit_sizes(point)
     if sigmas is None:
         shifts = read_shift(shift_path, frequency)
+        if length_path is None:
+            raise MeasureError("the figure from the bench's own sweeps needs the length-shift file as well as the threshold-shift file")
+        lengthened = read_shift(length_path, frequency, what="lengthened", unit="m")
         thresholds = threshold_sigmas(sizes, mismatch_table)
+        try:
+            lengths = {kind: np.full(BITS, mismatch.length_sigma(f"{kind}mos", root)) for kind in SHIFT_KINDS}
+        except mismatch.MismatchError as error:
+            raise MeasureError(f"unit length mismatch: {error}") from None
         sigmas = lambda values: slice_sigmas(values, sizes, mismatch_table)  # noqa: E731
-        shifted = lambda code: shift_terms(code[1], shifts, supply[FULL_CODE][0], thresholds)  # noqa: E731
-        source = f"threshold shifts of {shift_path} with a b0 unit threshold sigma of {thresholds['n'][0] * 1e3:.3g} mV (NMOS) and {thresholds['p'][0] * 1e3:.3g} mV (PMOS)"
+        shifted = lambda code: quadrature(shift_terms(code[1], shifts, supply[FULL_CODE][0], thresholds),  # noqa: E731
+                                          shift_terms(code[1], lengthened, supply[FULL_CODE][0], lengths))
+        source = (f"threshold shifts of {shift_path} with a b0 unit threshold sigma of {thresholds['n'][0] * 1e3:.3g} mV (NMOS) and "
+                  f"{thresholds['p'][0] * 1e3:.3g} mV (PMOS), and the length shifts of {length_path} with the kit's length sigma of "
+                  f"{lengths['n'][0] * 1e9:.3g} nm (NMOS) and {lengths['p'][0] * 1e9:.3g} nm (PMOS)")
     else:
         sigmas = parse_sigmas(sigmas["n"], sigmas["p"])
         shifted = None
@@ -773,7 +790,7 @@ def figure_table(signal, frequency, supply, units, operating, lines, gate, shift
 
 
 def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path, shift_path, point, mismatch_table, passive_table, sigmas=None,
-           sampled=False):
+           sampled=False, length_path=None):
     """Ripple figures of the bench's files. The units' terms come from the threshold-shift sweeps and the mismatch
     table's A_VT at each slice's unit size. With sigmas given instead, they come from each unit's ripple current
     times that mismatch of gm, and the shift file is not read."""
@@ -784,7 +801,7 @@ def ripple(signal_path, supply_path, units_path, gm_path, lines_path, gate_path,
     lines = read_lines(lines_path, frequency)
     gate = read_gate(gate_path)
     table, sigmas, source, deltas = figure_table(signal, frequency, supply, units, operating, lines, gate, shift_path, point, mismatch_table,
-                                                 passive_table, sigmas)
+                                                 passive_table, sigmas, length_path)
     print(f"* {signal_path}, {supply_path}, {units_path}, {gm_path}, {lines_path}, {gate_path}: {len(RIPPLE_CODES)} codes, {frequency.size} points "
           f"from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz; units from the {source}; 1-sigma pair mismatch of RN {deltas['n'][0]:.4g}, "
           f"CN {deltas['n'][1]:.4g}, RP {deltas['p'][0]:.4g}, CP {deltas['p'][1]:.4g}, RD {deltas['d']:.4g}", flush=True)
@@ -1027,6 +1044,7 @@ def main(argv=None):
     ripple_parser.add_argument("lines_file")
     ripple_parser.add_argument("gate_file")
     ripple_parser.add_argument("shift_file")
+    ripple_parser.add_argument("length_file")
     ripple_parser.add_argument("--design", default=str(design.DESIGN), help="design point whose unit sizes and gate networks the figure takes")
     ripple_parser.add_argument("--mismatch", default=str(mismatch.TABLE), help="MOS pair mismatch table")
     ripple_parser.add_argument("--passive", default=str(passive.TABLE), help="resistor and capacitor pair mismatch table")
@@ -1039,7 +1057,7 @@ def main(argv=None):
         "codes": lambda: codes(args.file),
         "ripple": lambda: ripple(args.signal_file, args.supply_file, args.units_file, args.gm_file, args.lines_file, args.gate_file,
                                  args.shift_file, load_point(args.design), load_table(mismatch, args.mismatch), load_table(passive, args.passive),
-                                 sampled=bool(os.environ.get("SIGNOFF_SEED"))),
+                                 sampled=bool(os.environ.get("SIGNOFF_SEED")), length_path=args.length_file),
         "bias": lambda: bias(args.file),
         "power": lambda: power(args.file),
     }

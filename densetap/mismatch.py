@@ -62,6 +62,29 @@ def fingerprint(root=None, files=None, error=MismatchError):
     return found
 
 
+LENGTH_FILE = "sg13g2_moslv_mismatch.lib"
+
+
+def length_sigma(device, root=None):
+    """The kit's 1-sigma length mismatch of one lv MOS device in m (its parameter sg13g2_lv_<device>_dl_mm)."""
+    if device not in DEVICES:
+        raise MismatchError(f"device {device!r} is not one of {', '.join(DEVICES)}")
+    path = kit(root) / "models" / LENGTH_FILE
+    if not path.is_file():
+        raise MismatchError(f"model file {path} is missing")
+    name = f"sg13g2_lv_{device}_dl_mm"
+    found = re.findall(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", path.read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise MismatchError(f"{path} gives {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MismatchError(f"{path}: {name} = {found[0]!r} is not a number") from None
+    if not 0 < value < 1e-7:
+        raise MismatchError(f"{path}: {name} = {value:g} m is not a length sigma of a few nm")
+    return value
+
+
 def check_process(process, root=None):
     library = kit(root) / "models" / "cornerMOSlv.lib"
     if not library.is_file():

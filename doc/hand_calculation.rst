@@ -1770,7 +1770,10 @@ terms:
      - At code +63 the bench shifts the threshold of the first p-side unit of each slice
        and type by 5 mV and writes the change of the differential ripple. Each unit of a
        slice adds that change per volt times its own threshold sigma, A_VT / sqrt(W L) from
-       the project's mismatch table, in power, 2^(k + 1) units for slice k
+       the project's mismatch table, in power, 2^(k + 1) units for slice k. A second set of
+       sweeps lengthens the same units by 2 nm, and each unit adds that change per metre
+       times the kit's length sigma of one device (2 nm, its parameter dl_mm) in power as
+       well
    * - Gate networks
      - The RN and RP mismatch (0.0129 at 1 sigma for the pair) turns the difference between
        the gate line and the gate into differential gate ripple, and the CN and CP mismatch
@@ -1784,7 +1787,12 @@ terms:
 
 A unit's ripple current comes from its gm, gds and gmb together, so the NMOS and PMOS
 parts of a side cannot cancel in the figure, and the shift sweeps carry the body effect and
-the drain conductance's mismatch (design review, GN1). In a Monte Carlo sample the row
+the drain conductance's mismatch (design review, GN1). The length sweeps carry the part of
+the drain conductance's mismatch that no threshold shift gives: at 0.13 um a unit's gds is
+about its current per volt, and the kit draws each device's length with its own 2 nm sigma,
+so below the gate lines' filter corner, where the PMOS tail nodes and so the units'
+source-drain voltage follow vdd, the lengths' spread splits that ripple (section Monte Carlo
+against the figure). In a Monte Carlo sample the row
 takes the sample's own figure, because the sample already holds its own mismatch.
 
 Code +1 decides at every corner:
@@ -1801,21 +1809,21 @@ Code +1 decides at every corner:
      - sf
      - fs
    * - 3-sigma rejection at code +1 (dB)
-     - 34.1
-     - 30.9
-     - 31.0
-     - 32.4
-     - 31.7
-     - 34.5
+     - 34.0
+     - 30.8
+     - 30.5
+     - 32.2
+     - 31.3
+     - 34.4
      - 33.4
    * - Worst frequency
-     - 79 kHz
+     - 63 kHz
      - 10 kHz
-     - 200 kHz
+     - 158 kHz
      - 126 kHz
-     - 316 kHz
-     - 100 kHz
+     - 251 kHz
      - 79 kHz
+     - 63 kHz
    * - In-band transconductance at code +1 (µS)
      - 9.01
      - 7.84
@@ -1825,42 +1833,45 @@ Code +1 decides at every corner:
      - 9.04
      - 8.95
    * - PMOS units (nA/V)
-     - 126
-     - 165
      - 128
-     - 171
-     - 160
-     - 120
-     - 135
+     - 166
+     - 140
+     - 178
+     - 183
+     - 124
+     - 137
    * - NMOS units (nA/V)
-     - 38
-     - 125
-     - 9
-     - 25
-     - 21
-     - 27
-     - 53
+     - 39
+     - 127
+     - 10
+     - 26
+     - 23
+     - 29
+     - 55
    * - Dump resistors (nA/V)
      - 120
      - 84
      - 102
      - 143
-     - 216
-     - 117
+     - 215
+     - 116
      - 124
    * - 3-sigma rejection at code +32 (dB)
-     - 37.3
-     - 37.5
-     - 32.9
-     - 35.9
      - 37.2
-     - 37.3
+     - 37.5
+     - 32.6
+     - 35.7
+     - 36.6
+     - 37.2
      - 37.2
 
-The gate network terms stay below 0.05 nA/V at every corner. The row, at least 30 dB, is
-met at every corner on the schematic. ss_hot and ss_cold hold 0.9 and 1.0 dB of margin.
-At ss_hot the gate lines' filters set the figure at 10 kHz (section Gate lines), and
-elsewhere the PMOS tails' current and the dump resistors set it between 80 and 320 kHz.
+The table is the run ``signoff sim signoff/tap_whole.toml ripple --schematic --samples 0``
+at every corner with the length sweeps (the commit that adds them). The gate network terms
+stay below 0.05 nA/V at every corner. The row, at least 30 dB, is met at every corner on
+the schematic. ss_hot and ss_cold hold 0.8 and 0.5 dB of margin; the length term took
+0.1 dB at ss_hot and 0.5 dB at ss_cold from the figure without it (30.9 and 31.0 dB). At
+ss_hot the gate lines' filters set the figure at 10 kHz (section Gate lines), and
+elsewhere the PMOS tails' current and the dump resistors set it between 60 and 260 kHz.
 Code +32, where slice 5 alone is on without a tail shunt, comes next.
 
 In 20 Monte Carlo samples at tt the row reads 33.5 to 50.8 dB (``make gain-tt``). Within
@@ -1871,7 +1882,10 @@ Second simulations check the figure at tt. ``tests/test_ripple_sigma.py`` gives 
 NMOS unit of the p side exactly a 3-sigma threshold shift by a DC source in series with its
 gate (55.8 mV), and the ripple bench at code +1 then reads 1.69e-8 A/V of differential
 ripple against the figure's NMOS term of 1.65e-8 A/V at 631 kHz (ratio 1.02). The b0 PMOS
-with a 16.2 mV shift reads 7.92e-8 A/V against 8.05e-8 A/V at 100 MHz (ratio 0.98).
+with a 16.2 mV shift reads 7.92e-8 A/V against 8.05e-8 A/V at 100 MHz (ratio 0.98). The
+same file draws the b0 PMOS unit 8.5 nm longer (the pair's 3-sigma length difference,
+sqrt(2) times 3 times 2 nm) and reads 1.04e-7 A/V at 10 kHz against the figure's length
+term of 1.15e-7 A/V (ratio 0.90).
 ``tests/test_gate_networks.py`` offsets RP by its 3-sigma mismatch and reads 3.43e-9 A/V
 against the term's 3.88e-9 A/V at 100 MHz (ratio 0.88), and RD by 3 sigma reads
 1.21e-7 A/V against 1.23e-7 A/V at 501 kHz (ratio 0.98). The same file checks the PMOS

@@ -66,7 +66,7 @@ def ripple_run(point, corner, folder):
     lines = gain_measure.read_lines(folder / "ripple_lines.txt", frequency)
     gate = gain_measure.read_gate(folder / "ripple_gate.txt")
     rows = gain_measure.figure_table(signal, frequency, supply, units, operating, lines, gate, folder / "ripple_shift.txt", point,
-                                     mismatch.load(), passive.load())[0]
+                                     mismatch.load(), passive.load(), length_path=folder / "ripple_length.txt")[0]
     inside = measure.in_band(frequency, measure.SUPPLY_BAND_HZ)
     nx = max(abs(lines[code]["follower"][inside]).max() for code in lines)
     return {"rows": rows, "in_band": {code: abs(signal[code] - signal[(code[0], 0)]) for code in BAND_CODES},

@@ -1074,6 +1074,112 @@ def shift_case(reference, moved=None):
     return {(kind, bit): (reference + moved.get((kind, bit), 1e-6) * 0.005, 0.005) for kind in gain_measure.SHIFT_KINDS for bit in range(BITS)}
 
 
+def length_case(reference, moved=None):
+    """Every unit lengthened by 2 nm, its sweep the reference plus `moved` A/V per metre times 5e-3 / 2e-9 (so 1e-6 A/V
+    per 5 mV-equivalent unless given)."""
+    moved = moved or {}
+    return {(kind, bit): (reference + moved.get((kind, bit), 1e-6) * 0.005, 2e-9) for kind in gain_measure.SHIFT_KINDS for bit in range(BITS)}
+
+
+def figure_files(tmp_path, moved_threshold, moved_length):
+    supply = ripple_supply()
+    reference = supply[1][(0, 63)][0]
+    paths = ripple_files(tmp_path, supply=supply)
+    shift = write_shift(tmp_path / "shift.txt", SWEEP, shift_case(reference, moved_threshold))
+    length = write_shift(tmp_path / "length.txt", SWEEP, length_case(reference, moved_length))
+    return paths, shift, length
+
+
+def read_figure_table(paths, shift, length, root=None):
+    signal_path, supply_path, units_path, gm_path, lines_path, gate_path = paths
+    frequency, supply = gain_measure.read_supply(supply_path)
+    return gain_measure.figure_table(gain_measure.read_signal(signal_path), frequency, supply, gain_measure.read_units(units_path, frequency),
+                                     gain_measure.read_gm(gm_path), gain_measure.read_lines(lines_path, frequency), gain_measure.read_gate(gate_path),
+                                     shift, NETWORK_POINT, mismatch.load(), PassiveTable(), length_path=length, root=root)
+
+
+@pytest.mark.parametrize("larger", ["threshold", "length"])
+def test_length_and_threshold_terms_add_in_quadrature(tmp_path, larger):
+    print(f"the unit term of code +1 is the threshold term and the length term in quadrature, the {larger} term the larger:")
+    print("each is sqrt(2) times its sigma times its sweep's change per unit of shift")
+    big, small = 4e-6, 1e-6
+    moved_threshold = {(kind, bit): big if larger == "threshold" else small for kind in "np" for bit in range(BITS)}
+    moved_length = {(kind, bit): big if larger == "length" else small for kind in "np" for bit in range(BITS)}
+    table, *_ = read_figure_table(*figure_files(tmp_path, moved_threshold, moved_length))
+    thresholds = gain_measure.threshold_sigmas(gain_measure.unit_sizes(NETWORK_POINT), mismatch.load())
+    sigma_length = mismatch.length_sigma("pmos")
+    per_volt = moved_threshold[("p", 0)]
+    per_metre = moved_length[("p", 0)] * 0.005 / 2e-9
+    hand = 3 * math.sqrt(2) * math.hypot(thresholds["p"][0] * per_volt, sigma_length * per_metre)
+    print(f"PMOS: threshold sigma {thresholds['p'][0] * 1e3:.3g} mV, length sigma {sigma_length * 1e9:.3g} nm; hand {hand:.6g} A/V, "
+          f"post {table[(0, 1)]['term_p']:.6g} A/V")
+    assert table[(0, 1)]["term_p"] == pytest.approx(hand, rel=1e-6)
+
+
+def test_missing_length_file_fails(tmp_path):
+    print("the figure from the bench's own sweeps fails without the length-shift file, or with one that is absent")
+    paths, shift, length = figure_files(tmp_path, {}, {})
+    with pytest.raises(MeasureError, match="needs the length-shift file"):
+        read_figure_table(paths, shift, None)
+    with pytest.raises(MeasureError, match="absent.txt: no such file"):
+        read_figure_table(paths, shift, tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("fault, reason", [
+    ("missing_unit", "no sweep of the lengthened PMOS unit of slice 4"),
+    ("zero_shift", "the shift 0 m is not positive"),
+])
+def test_faulty_length_file_fails(tmp_path, fault, reason):
+    print(f"a length-shift file with the fault {fault} fails with {reason!r}")
+    reference = 1e-8 * shape("middle", SWEEP)
+    shifts = length_case(reference)
+    skip = (("p", 4),) if fault == "missing_unit" else ()
+    if fault == "zero_shift":
+        shifts[("n", 2)] = (shifts[("n", 2)][0], 0.0)
+    path = write_shift(tmp_path / "length.txt", SWEEP, shifts, skip)
+    with pytest.raises(MeasureError, match=reason):
+        gain_measure.read_shift(path, SWEEP, what="lengthened", unit="m")
+
+
+def fake_kit(tmp_path, text):
+    models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    (models / mismatch.LENGTH_FILE).write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("value, good", [("2e-9", True), ("0.99e-7", True), ("1.01e-7", False), ("0", False), ("-2e-9", False)])
+def test_kit_length_sigma_limits(tmp_path, value, good):
+    print(f"a kit length sigma of {value} m is {'read' if good else 'refused'}; the limit is 1e-7 m")
+    root = fake_kit(tmp_path, f".param sg13g2_lv_nmos_dl_mm = 3e-9\n.param sg13g2_lv_pmos_dl_mm = {value}\n")
+    assert mismatch.length_sigma("nmos", root) == 3e-9
+    if good:
+        assert mismatch.length_sigma("pmos", root) == float(value)
+    else:
+        with pytest.raises(mismatch.MismatchError, match="not a length sigma"):
+            mismatch.length_sigma("pmos", root)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "is missing"),
+    (".param sg13g2_lv_pmos_dl_mm = 2e-9\n", "gives sg13g2_lv_nmos_dl_mm 0 times"),
+    (".param sg13g2_lv_nmos_dl_mm = 2e-9\n.param sg13g2_lv_nmos_dl_mm = 3e-9\n", "gives sg13g2_lv_nmos_dl_mm 2 times"),
+    (".param sg13g2_lv_nmos_dl_mm = two\n", "is not a number"),
+])
+def test_missing_or_garbled_kit_length_sigma_fails(tmp_path, text, reason):
+    print(f"the kit's length sigma fails with {reason!r}; a kit root named nokit holds no file")
+    root = tmp_path / "nokit" if text is None else fake_kit(tmp_path, text)
+    with pytest.raises(mismatch.MismatchError, match=reason):
+        mismatch.length_sigma("nmos", root)
+
+
+def test_figure_fails_on_a_kit_without_length_sigma(tmp_path):
+    print("the figure from the bench's own sweeps fails when the kit gives no length sigma")
+    paths, shift, length = figure_files(tmp_path, {}, {})
+    with pytest.raises(MeasureError, match="unit length mismatch"):
+        read_figure_table(paths, shift, length, root=tmp_path / "nokit")
+
+
 @pytest.mark.parametrize("magnitude", [1, 6, 63])
 def test_shift_terms_against_hand_calculation(tmp_path, magnitude):
     print(f"code +{magnitude}: each slice k's term is the unit's threshold sigma times its sweep's change per volt times sqrt(2^(k+1))")
@@ -1281,6 +1387,7 @@ def test_ripple_command_prints_figures_and_fails_on_a_missing_table(tmp_path, ca
     paths = [str(path) for path in ripple_files(tmp_path, supply=supply)]
     moved = {(kind, bit): 1e-13 for kind in "np" for bit in range(BITS)}
     paths.append(str(write_shift(tmp_path / "shift.txt", SWEEP, shift_case(supply[1][(0, 63)][0], moved))))
+    paths.append(str(write_shift(tmp_path / "length.txt", SWEEP, length_case(supply[1][(0, 63)][0], moved))))
     try:
         table = mismatch.load()
     except mismatch.MismatchError as error:

@@ -43,6 +43,16 @@ def shifted_netlist(point, kind, shift):
     return text.replace(match[0], f"X{name} {drain} {inner} {rest}\n{source}")
 
 
+def lengthened_netlist(point, kind, extra):
+    """The whole tap with the b0 unit of one type on the p side drawn `extra` metres longer."""
+    text = design.spice(point, whole=True)
+    name = design.slice_probe(0, "p", kind)
+    match = re.search(rf"(?m)^X{name} .* l=(\S+?)u .*$", text)
+    assert match, f"the whole tap holds no X{name} with a length in um"
+    length = float(match[1]) * 1e-6
+    return text.replace(match[0], match[0].replace(f" l={match[1]}u ", f" l={(length + extra) * 1e6:.6g}u "))
+
+
 def code_one_deck(netlist, wells, nodeset):
     body = (ROOT / "benches" / "ripple.sp").read_text().replace(WELLS, str(wells)).replace(NODESET, str(nodeset))
     loop = "foreach code 0 1 2 4 8 16 32 63 100 163"
@@ -63,6 +73,8 @@ def runs(wells, nodeset, tmp_path_factory):
     for kind, shift in shifts.items():
         print(f"\n{TYPES[kind]} b0 unit {design.slice_probe(0, 'p', kind)}: 3-sigma threshold shift {shift * 1e3:.2f} mV")
     netlists = {"nominal": design.spice(point, whole=True), **{kind: shifted_netlist(point, kind, shift) for kind, shift in shifts.items()}}
+    # the PMOS b0 unit lengthened by the pair's 3-sigma length difference, sqrt(2) times the kit's sigma of one device
+    netlists["p_length"] = lengthened_netlist(point, "p", 3 * math.sqrt(2) * mismatch.length_sigma("pmos"))
     folder = tmp_path_factory.mktemp("ripple_sigma")
 
     # run the three decks side by side
@@ -70,8 +82,8 @@ def runs(wells, nodeset, tmp_path_factory):
         simulate(folder / name, "ripple", code_one_deck(netlists[name], wells, nodeset))
         return folder / name
 
-    print("ripple bench at codes +1 and +63: unshifted, NMOS shifted, PMOS shifted")
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    print("ripple bench at codes +1 and +63: unshifted, NMOS shifted, PMOS shifted, PMOS lengthened")
+    with ThreadPoolExecutor(max_workers=4) as pool:
         return {"point": point, "table": table, **dict(zip(netlists, pool.map(run, netlists)))}
 
 
@@ -121,3 +133,20 @@ def test_shifted_unit_against_its_three_sigma_term(runs, kind):
           f"{moved[index]:.4g} A/V there (unshifted {abs(nominal[index]):.3g} A/V), ratio {ratio:.3f}; over the band the term peaks at "
           f"{term[inside].max():.4g} A/V and the shifted run at {moved[inside].max():.4g} A/V")
     assert 0.5 < ratio < 2
+
+
+def test_lengthened_unit_against_the_figure(runs):
+    """The figure's length term of the PMOS unit of slice 0, from the bench's own 2 nm length sweeps at code +63 and the
+    kit's length sigma, against a run whose b0 PMOS unit is drawn longer by the pair's 3-sigma length difference, at
+    10 kHz, where the units' drain conductance meets the tail node's ripple below the gate lines' filter corner."""
+    frequency, supply = gain_measure.read_supply(runs["nominal"] / "ripple_supply.txt", codes=CODES)
+    lengthened = gain_measure.read_shift(runs["nominal"] / "ripple_length.txt", frequency, what="lengthened", unit="m")
+    sigma = {kind: np.full(gain_measure.BITS, mismatch.length_sigma(f"{kind}mos")) for kind in TYPES}
+    _, longer = gain_measure.read_supply(runs["p_length"] / "ripple_supply.txt", codes=CODES)
+    term = 3 * gain_measure.shift_terms(CODE[1], lengthened, supply[FULL][0], sigma)["p"]
+    index = int(np.argmin(np.abs(np.log(frequency / 1e4))))
+    moved = np.abs(longer[CODE][0] - supply[CODE][0])
+    ratio = moved[index] / term[index]
+    print(f"PMOS: figure's 3-sigma length term {term[index]:.4g} A/V at {frequency[index]:.4g} Hz (kit length sigma "
+          f"{sigma['p'][0] * 1e9:.3g} nm), lengthened run {moved[index]:.4g} A/V there, ratio {ratio:.3f}")
+    assert 0.7 < ratio < 1.4
