@@ -139,7 +139,7 @@ foreach code 0 1 2 4 8 16 32 63 100 163
   echo "code $code done"
 end
 
-* Move the threshold of each slice's first p-side unit by 5 mV, one unit at a time, at code +63 where every slice is
+* Move the threshold of each slice's first p-side unit by 5 mV from its own, one unit at a time, at code +63 where every slice is
 * on, and write the differential supply transconductance of each sweep (ripple_shift.txt, type 0 for NMOS and 1 for
 * PMOS, the slice and the shift). The kit draws its MOS mismatch mostly as such a shift, so the post takes each unit's share of
 * the mismatch from these sweeps, with the drain conductance and the body effect of the shifted unit included.
@@ -157,14 +157,18 @@ set type = 0
 foreach kind n p
   set slice = 0
   foreach position 32 16 08 04 02 01
-    alter @n.xtap.xmu{$kind}p{$position}.nsg13_lv_{$kind}mos[delvto] = $shift
+    let threshold_own = @n.xtap.xmu{$kind}p{$position}.nsg13_lv_{$kind}mos[delvto]
+    set own = "$&threshold_own"
+    let threshold_moved = threshold_own + $shift
+    set moved = "$&threshold_moved"
+    alter @n.xtap.xmu{$kind}p{$position}.nsg13_lv_{$kind}mos[delvto] = $moved
     ac dec 10 10k 100meg
     let yd = (i(vsense_p) - i(vsense_n)) / v(vdd)
     let shift_type = 0 * yd + $type
     let shift_slice = 0 * yd + $slice
     let shift_volts = 0 * yd + $shift
     wrdata ripple_shift.txt yd shift_type shift_slice shift_volts
-    alter @n.xtap.xmu{$kind}p{$position}.nsg13_lv_{$kind}mos[delvto] = 0
+    alter @n.xtap.xmu{$kind}p{$position}.nsg13_lv_{$kind}mos[delvto] = $own
     let next = $slice + 1
     set slice = "$&next"
   end

@@ -595,9 +595,20 @@ release (layout, extraction, long Monte Carlo runs) and stay open with the fix t
      - Degrades the printed ripple figure, which is already missed
      - Run about 200 samples at tt and ss_cold outside CI, switch mismatch on by device group
        to find any missing term, and take each corner's own gm/ID.
-     - Ripple bench in Monte Carlo (20 samples at tt in this release).
-     - Open. The row's figure reports the lower of the sampled and the fixed figure, 25.1 to
-       26.3 dB in the 20 samples with the re-centred delay cell (24.4 to 25.6 dB before it).
+     - Ripple bench in Monte Carlo (20 samples at tt in this release); 200 samples at tt,
+       ss_cold and ss_hot outside CI on commit 1d098eb, and runs by device group
+       (doc/hand_calculation.rst, section Monte Carlo against the figure).
+     - Partly mended after this release. The samples held a term that the figure left out: the
+       units' length mismatch, which moves their drain conductance at 0.13 um, 2.6 dB at
+       10 kHz at tt. The bench now lengthens each slice's first unit by 2 nm and the figure
+       takes the kit's 2 nm length sigma; then it lies within 0.1 dB of three times the
+       samples' rms up to 10 MHz at tt and within 0.3 dB at ss_cold. At ss_hot and 10
+       kHz it still lies 1.0 dB above them (30.83 against 29.85 dB on the earlier
+       banks), from a term not yet found, and 2 of 200 samples read below 30 dB there
+       (28.6 dB at worst). On this release's banks 100 samples at ss_hot read 30.05 dB at
+       worst, and three times their rms 30.33 dB against the figure's 32.15 dB at 10 kHz.
+       The unit terms come from each corner's own shift sweeps, so each corner's gm/ID is
+       its own.
    * - V3
      - Replica mismatch at ss_hot. The PMOS tail nodes follow ``vbpg`` and the half-unit
        replica MRP, so its threshold offset (3σ of about 17 mV, 21 mV with the b0 units)

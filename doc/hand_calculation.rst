@@ -1404,13 +1404,13 @@ output, the crossed output or the dump node of that side.
        tail of one unit pair, then filters RFTN and RFTP into the banks of ``vbnt`` (to
        vss) and ``vbpt`` (to vdd)
      - rhigh 0.5 x 160 um (435 kohm) and 0.5 x 200 um (544 kohm); banks NMOS 640 / 2 and
-       PMOS 480 / 2
+       PMOS 960 / 2
    * - Gate lines (shared)
      - a replica of half a unit on an offset resistor (MRN on RNO, MRP on RPO), a
        cascoded copy carrying most of each resistor's current, then filters RFGN and RFGP
        into banks of cap_cmim to vss on ``vbn`` and ``vbpg``
      - offset rhigh 2 x 0.5 x 7.9 um and 2 x 0.5 x 7.85 um; filters rhigh 0.5 x 1760 um
-       (4.79 Mohm); banks three cap_cmim of 30 x 30 um each (4.07 pF)
+       (4.79 Mohm); banks four cap_cmim of 30 x 30 um each (5.42 pF)
    * - Logic (shared)
      - for each bit two NAND gates with sign and its complement, their inverters, and
        two inverters for the dump gates, on a supply ``vdl`` filtered from vdd by RFL
@@ -1449,7 +1449,7 @@ On the schematic Y / H lags by 26 to 61 degrees, because each closed transmissio
 feeds the capacitance of its slice output. The post prints the largest distance from the
 axis over the nonzero codes as ``sign_phase_max_deg`` (row sign_phase). Every code reads
 its sign right at every corner, and every step of the 127 codes rises. In 10 Monte Carlo
-samples at tt every sign reads right, no step falls and the stray lies between 35.1 and
+samples at tt every sign reads right, no step falls and the stray lies between 35.2 and
 35.5 degrees.
 
 .. list-table::
@@ -1466,25 +1466,25 @@ samples at tt every sign reads right, no step falls and the stray lies between 3
    * - Largest stray of Y / H (degrees)
      - 35.1
      - 44.9
-     - 60.7
-     - 27.9
-     - 26.1
+     - 60.8
+     - 28.0
+     - 26.2
      - 33.3
-     - 37.3
+     - 37.4
    * - Code
      - +63
-     - -1
      - +1
+     - -1
      - +63
      - +63
      - +63
      - +63
    * - Full-scale gain (dB)
      - -38.6
-     - -39.4
+     - -39.5
      - -41.6
-     - -38.3
-     - -37.3
+     - -38.4
+     - -37.4
      - -38.6
      - -38.6
 
@@ -1538,21 +1538,21 @@ of vdd at code +63:
      - sf
      - fs
    * - PMOS tails (%/V)
-     - 1.31
-     - 1.61
-     - 1.65
-     - 1.38
-     - 1.42
-     - 1.25
-     - 1.31
+     - 1.30
+     - 1.62
+     - 1.68
+     - 1.33
+     - 1.39
+     - 1.15
+     - 1.30
    * - NMOS tails (%/V)
-     - 0.76
+     - 0.72
      - 1.62
      - 1.39
      - 0.52
      - 0.34
      - 0.73
-     - 0.69
+     - 0.65
 
 The PMOS tails move more because the PMOS units' drain-induced barrier lowering moves the
 tail node with vdd, which no diode replica follows. The bias bench's figure agrees with the
@@ -1593,15 +1593,14 @@ by the units' mismatch reaches the output. The off slices'
 tail currents flow to the dump node as common mode (see Steering and dump node).
 
 f_v must therefore lie well below 10 kHz, where the ripple bench starts. Each filter is
-one rhigh bar of 0.5 x 1760 um (3520 squares of 1360 ohm, 4.79 Mohm). Each bank is three
-cap_cmim of 30 x 30 um (1.355 pF each at 1.5 fF/um^2 plus the edge, 4.07 pF), so
+one rhigh bar of 0.5 x 1760 um (3520 squares of 1360 ohm, 4.79 Mohm). Each bank is four
+cap_cmim of 30 x 30 um (1.355 pF each at 1.5 fF/um^2 plus the edge, 5.42 pF), so
 
-f_v = 1 / (2 pi x 4.79 Mohm x 4.07 pF) = 8.2 kHz.
+f_v = 1 / (2 pi x 4.79 Mohm x 5.42 pF) = 6.1 kHz.
 
-At 10 kHz a line then keeps 1 / sqrt(1 + (10 / 8.2)^2) = 0.63 of its replica's ripple, and
-this still sets the figure at ss_hot (30.9 dB at 10 kHz, against 24.5 dB without the bank).
-A larger bank would buy more there. Four copies a line read 33.1 dB at ss_hot on an
-earlier variant (section Attempts on the ripple row).
+At 10 kHz a line then keeps 1 / sqrt(1 + (10 / 6.1)^2) = 0.52 of its replica's ripple, and
+this still sets the figure at ss_hot (32.1 dB at 10 kHz, against 30.8 dB with three copies a line,
+4.07 pF and 8.2 kHz, and 24.5 dB without the bank; section Attempts on the ripple row).
 
 The banks are cap_cmim because a MOS bank's gate current flows through the filter. A bank
 of thin-oxide NMOS of 2000 um^2 (22 pF, f_v near 1.5 kHz) met the ripple row at every
@@ -1611,10 +1610,10 @@ their saturation (tail margin -0.096 V at ff_hot) and the array moved 6.2 %/V at
 A PMOS bank with its gate on vss and its channel and well on the line dropped 135 mV. Such
 a drop is the filter's time constant times the gate current per farad of bank, 1000 to
 2000 A/F for both, so it does not depend on how the time constant is split between R and
-C. cap_cmim leaks nothing. The six capacitors take 5400 um^2, and
+C. cap_cmim leaks nothing. The eight capacitors take 7200 um^2, and
 because cap_cmim lies between Metal5 and TopMetal1, the layout can place them over the gain
-stage's devices. Each line settles with a time constant of 19.5 us after start-up, and the
-filter's kT/C of 32 µV rms on each line lies almost wholly below f_v and is common to both
+stage's devices. Each line settles with a time constant of 26 us after start-up, and the
+filter's kT/C of 28 µV rms on each line lies almost wholly below f_v and is common to both
 sides.
 
 The PMOS tails are 12 / 3 um in four fingers per unit pair, the same W/L as the earlier
@@ -1624,6 +1623,14 @@ near 200 kHz, at the cost of 7.3 to 8.5 fF of capacitance to vdd at the b0 tail 
 bench, against 4.9 to 5.5 fF with 8 / 2 um and the 1 fF that GR4 asks for). NMOS capacitors of 40 / 2 um in four fingers from the tail
 nodes of slices 0 to 4 to vss take most of the tail's capacitive current at 100 MHz, which
 otherwise sets the figure at ss_cold (28.9 dB at 100 MHz with shunts of 10 / 2 um).
+The PMOS tail line's bank is 960 / 2 um, twice the capacitance of the earlier 480 / 2 um,
+so the line's corner halves and ``vbpt`` follows vdd more closely above it. The tail's
+shortfall term gm (1 - v(vbpt)) sets the PMOS and dump terms at ss_cold near 150 kHz, and
+the larger bank took the figure there from 30.5 to 32.1 dB. The bank is a thin-oxide PMOS
+on a filter of 544 kohm, so its gate current drops a DC voltage as the MOS gate-line banks
+did, but the bias bench reads the same margins as with the smaller bank (tail margin
+0.103 V at ss_hot and 0.143 V at ss_cold, against 0.102 and 0.144 V, and 0.050 V at
+ff_hot against 0.047 V, where the row is not judged).
 
 RN and RP are one rppd bar of 1.0 x 3.6 um each (925 ohm at tt, 824 to 1029 ohm over the
 corners on the ripple bench). With CN and CP they put the gate networks' corner near
@@ -1652,7 +1659,7 @@ more gain:
    * - Full-scale gain (tt, ss_cold)
      - -38.6 dB, -41.6 dB
      - -37.1 dB, -40.2 dB
-   * - Ripple figure at +1 (worst corner)
+   * - Ripple figure at +1 (worst corner, without the length term)
      - 30.9 dB (ss_hot)
      - 32.3 dB (ss_hot)
    * - a_n, a_p at 1.95 GHz (tt)
@@ -1688,7 +1695,7 @@ A first dump node held by an NMOS diode sat at 0.55 to 0.67 V, and the delay mov
 1.2 ps between codes. With the node at 0.6 V but without the 25 ohm, the delay still moved
 0.90 to 1.08 ps, because the big slices' outputs saw 25 ohm more when they were on, which
 changes the Miller load of the units' gate-drain capacitance. With both, the delay of the
-whole tap moves by at most 0.57 ps between codes 0, +63 and -63 (ss_cold, row code_move,
+whole tap moves by at most 0.50 ps between codes 0, +63 and -63 (ss_cold, row code_move,
 against 1 ps).
 
 Each PMOS of a transmission gate sits in a well on its slice output. With its well on vdd
@@ -1713,17 +1720,17 @@ code 0.
      - ss_hot (V)
      - ss_cold (V)
    * - PMOS tail MTP0 (b0)
-     - 0.146
-     - 0.176
+     - 0.147
+     - 0.177
    * - PMOS tail MTP5 (b5)
-     - 0.102
+     - 0.103
      - 0.143
    * - PMOS unit, slices 0 and 1 (2.4 / 0.13)
-     - -0.023
-     - 0.047
+     - -0.019
+     - 0.049
    * - PMOS unit, slice 2 (1.7 / 0.13)
-     - -0.008
-     - 0.058
+     - -0.005
+     - 0.061
    * - NMOS unit, b0
      - 0.147
      - 0.218
@@ -1738,8 +1745,8 @@ code 0.
      - below 0.5 mV of drop
 
 Every tail keeps 0.1 V between its drain-source voltage and its saturation voltage at both
-slow corners (least 0.102 V on MTP5 at ss_hot, row tail_margin). The wider PMOS units of
-slices 0 to 2 sit up to 23 mV inside the linear region at ss_hot, because their gate lies
+slow corners (least 0.103 V on MTP5 at ss_hot, row tail_margin). The wider PMOS units of
+slices 0 to 2 sit up to 19 mV inside the linear region at ss_hot, because their gate lies
 on the line that the replica of a 1.2 um unit sets. They still carry their tail's current,
 and the codes bench finds every step rising there. The copies in the bias lines reach
 only 0.032 V (MGP4, which feeds the NMOS gate line's replica) and 0.073 V (MGP3 and MGP5)
@@ -1809,21 +1816,21 @@ Code +1 decides at every corner:
      - sf
      - fs
    * - 3-sigma rejection at code +1 (dB)
-     - 34.0
-     - 30.8
-     - 30.5
-     - 32.2
-     - 31.3
+     - 35.0
+     - 32.1
+     - 32.1
+     - 33.5
+     - 33.0
+     - 35.4
      - 34.4
-     - 33.4
    * - Worst frequency
-     - 63 kHz
      - 10 kHz
-     - 158 kHz
+     - 10 kHz
      - 126 kHz
-     - 251 kHz
-     - 79 kHz
-     - 63 kHz
+     - 10 kHz
+     - 200 kHz
+     - 10 kHz
+     - 10 kHz
    * - In-band transconductance at code +1 (µS)
      - 9.01
      - 7.84
@@ -1833,64 +1840,197 @@ Code +1 decides at every corner:
      - 9.04
      - 8.95
    * - PMOS units (nA/V)
-     - 128
-     - 166
-     - 140
-     - 178
-     - 183
-     - 124
-     - 137
-   * - NMOS units (nA/V)
-     - 39
-     - 127
-     - 10
-     - 26
-     - 23
-     - 29
-     - 55
-   * - Dump resistors (nA/V)
-     - 120
-     - 84
-     - 102
-     - 143
-     - 215
+     - 130
+     - 142
      - 116
-     - 124
+     - 171
+     - 148
+     - 127
+     - 134
+   * - NMOS units (nA/V)
+     - 40
+     - 104
+     - 11
+     - 22
+     - 24
+     - 29
+     - 56
+   * - Dump resistors (nA/V)
+     - 83
+     - 79
+     - 84
+     - 94
+     - 174
+     - 79
+     - 86
    * - 3-sigma rejection at code +32 (dB)
-     - 37.2
-     - 37.5
-     - 32.6
-     - 35.7
-     - 36.6
-     - 37.2
-     - 37.2
+     - 36.8
+     - 37.1
+     - 32.2
+     - 35.3
+     - 36.3
+     - 36.7
+     - 36.8
 
-The table is the run ``signoff sim signoff/tap_whole.toml ripple --schematic --samples 0``
-at every corner with the length sweeps (the commit that adds them). The gate network terms
-stay below 0.05 nA/V at every corner. The row, at least 30 dB, is met at every corner on
-the schematic. ss_hot and ss_cold hold 0.8 and 0.5 dB of margin; the length term took
-0.1 dB at ss_hot and 0.5 dB at ss_cold from the figure without it (30.9 and 31.0 dB). At
-ss_hot the gate lines' filters set the figure at 10 kHz (section Gate lines), and
-elsewhere the PMOS tails' current and the dump resistors set it between 60 and 260 kHz.
+The table is this release's run ``signoff sim signoff/tap_whole.toml ripple --schematic
+--samples 0`` at every corner (the ripple step of ``make gain GAIN_CORNERS=all``), with
+the length sweeps, four cap_cmim a line and the PMOS tail line's bank of 960 / 2 um. The
+gate network terms stay below 0.05 nA/V at every corner. The row, at least 30 dB, is met
+at every corner on the schematic, with 2.1 dB of margin at ss_hot and ss_cold. At most
+corners the gate lines' filters set the figure at 10 kHz through the PMOS units' source
+(section Gate lines); at ss_cold and ff_hot the PMOS tails' current and the dump resistors
+set it at 126 and 200 kHz. On the previous banks (three cap_cmim a line, a tail line bank
+of 480 / 2 um) the same run read 30.5 dB at ss_cold and 30.8 dB at ss_hot, and the length
+term took 0.5 and 0.1 dB of that (section Attempts on the ripple row).
 Code +32, where slice 5 alone is on without a tail shunt, comes next.
 
-In 20 Monte Carlo samples at tt the row reads 33.5 to 50.8 dB (``make gain-tt``). Within
-the same samples the fixed figure, which adds the table's mismatch on top of the sample's
-own, reads 25.6 to 35.1 dB. That spread is the reason a sample's row takes its own figure.
+In 20 Monte Carlo samples at tt the row reads 35.1 to 51.3 dB (``make gain-tt``). A
+sample's row takes its own figure, because the fixed figure would add the table's mismatch
+on top of the sample's own. The fixed figure is still printed for each sample. Earlier in
+this release the shift sweeps set each shifted unit's threshold shift to 5 mV and then to zero,
+which wiped that unit's sampled mismatch, so the printed figure of a sample read 15.4 to
+32.5 dB in ``make gain-tt`` before the fix.
+The sweeps now move each unit from its own threshold and length and put them back.
 
-Second simulations check the figure at tt. ``tests/test_ripple_sigma.py`` gives the b0
-NMOS unit of the p side exactly a 3-sigma threshold shift by a DC source in series with its
-gate (55.8 mV), and the ripple bench at code +1 then reads 1.69e-8 A/V of differential
-ripple against the figure's NMOS term of 1.65e-8 A/V at 631 kHz (ratio 1.02). The b0 PMOS
-with a 16.2 mV shift reads 7.92e-8 A/V against 8.05e-8 A/V at 100 MHz (ratio 0.98). The
-same file draws the b0 PMOS unit 8.5 nm longer (the pair's 3-sigma length difference,
-sqrt(2) times 3 times 2 nm) and reads 1.04e-7 A/V at 10 kHz against the figure's length
-term of 1.15e-7 A/V (ratio 0.90).
-``tests/test_gate_networks.py`` offsets RP by its 3-sigma mismatch and reads 3.43e-9 A/V
-against the term's 3.88e-9 A/V at 100 MHz (ratio 0.88), and RD by 3 sigma reads
-1.21e-7 A/V against 1.23e-7 A/V at 501 kHz (ratio 0.98). The same file checks the PMOS
-gate's ripple at 100 MHz against the node equation of RP, CP and the gates (0.00316
-against 0.00307, ratio 0.97).
+Second simulations check the figure at tt, on this release's banks.
+``tests/test_ripple_sigma.py`` gives the b0 NMOS unit of the p side exactly a 3-sigma threshold shift by a DC source in
+series with its gate (55.8 mV), and the ripple bench at code +1 then reads 1.65e-8 A/V of
+differential ripple against the figure's NMOS term of 1.65e-8 A/V at 631 kHz (ratio 1.00).
+The b0 PMOS with a 16.2 mV shift reads 8.36e-8 A/V against 8.46e-8 A/V at 100 MHz (ratio
+0.99). The same file draws the b0 PMOS unit 8.5 nm longer (the pair's 3-sigma length
+difference, sqrt(2) times 3 times 2 nm) and reads 8.52e-8 A/V at 10 kHz against the
+figure's length term of 9.44e-8 A/V (ratio 0.90). ``tests/test_gate_networks.py`` offsets
+RP by its 3-sigma mismatch and reads 3.55e-9 A/V against the term's 4.02e-9 A/V at
+100 MHz (ratio 0.88), and RD by 3 sigma reads 1.00e-7 A/V against 1.02e-7 A/V at 631 kHz
+(ratio 0.98). The same file checks the PMOS gate's ripple at 100 MHz against the node
+equation of RP, CP and the gates (0.00303 against 0.00294, ratio 0.97).
+
+Monte Carlo against the figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Long Monte Carlo runs were made outside CI on the schematic of commit 1d098eb (three
+cap_cmim a line and the PMOS tail line's bank of 480 / 2 um, before the length sweeps),
+``signoff sim signoff/tap_whole.toml ripple --schematic --samples 200 --corner C``, at tt,
+ss_cold and ss_hot (design review, V2). A sample's row is its own nominal figure, over every
+code and the band:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+   * - Row in the 200 samples (dB)
+     - 33.47 to 51.20
+     - 30.68 to 49.43
+     - 28.57 to 50.40
+   * - Samples below 30 dB
+     - 0
+     - 0
+     - 2 (28.57 and 29.79 dB)
+   * - Worst sample
+     - 19, code +1, 794 kHz
+     - 19, code +1, 631 kHz
+     - 54, code +1, 10 kHz
+   * - Three times the samples' rms at code +1, least over the band (dB)
+     - 33.96 (63 kHz)
+     - 30.16 (100 to 250 kHz)
+     - 29.85 (10 kHz)
+   * - Fixed figure at code +1 with the length term (dB)
+     - 34.01 (63 kHz)
+     - 30.45 (158 kHz)
+     - 30.83 (10 kHz)
+   * - Fixed figure without it (dB)
+     - 34.08 (79 kHz)
+     - 31.0 (200 kHz)
+     - 30.9 (10 kHz)
+
+While the ss_cold and ss_hot runs went on, the post began to take the length-shift file,
+so the posts of 98 samples at ss_cold and 192 at ss_hot failed. Those samples' rows come
+from the bench's own files of each sample through the same nominal figure (the exploration
+script), which matches the post exactly on every sample whose post ran: all 200 at tt, 102
+at ss_cold and 8 at ss_hot. The fixed figures in the table are the runs at each corner of
+the same banks, with and without the length sweeps.
+
+At each frequency three times the samples' rms ripple at code +1 stands for the 3-sigma
+ripple that the fixed figure estimates. At tt the two agreed within 0.6 dB from 25 kHz up,
+but at 10 kHz the samples read 34.1 dB against the figure's 36.7 dB. Runs at tt with the
+kit's mismatch switched off (``mm_ok=0``) in every device but one group, 30 samples a group
+with seeds 1001 to 1030 (an exploration script that is not part of the project), split the
+samples' ripple at code +1 (dB, three times the rms):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group with mismatch
+     - 10 kHz
+     - 63 kHz
+     - 1 MHz
+   * - Units, all of the kit's mismatch
+     - 35.6
+     - 36.3
+     - 37.4
+   * - Units, threshold only (``delvto``)
+     - 39.0
+     - 36.7
+     - 37.5
+   * - Units, current factor, width and length (``factuo``, ``dw``, ``dl``)
+     - 38.9
+     - 51.4
+     - 55.2
+   * - Resistors and capacitors
+     - 39.2
+     - 36.4
+     - 36.3
+   * - Steering gates and logic
+     - 87.2
+     - 84.7
+     - 81.6
+   * - Slice tails and tail shunts
+     - 195
+     - 207
+     - 211
+   * - Gain stage reference, replicas, line banks and sign inverter
+     - 195
+     - 207
+     - 210
+   * - Delay cell, buffer and follower
+     - 141
+     - 125
+     - 102
+
+The threshold group matches the figure's unit terms and the resistor group its dump term.
+The third group is the one the figure left out. It falls by 12.5 dB from 10 to 63 kHz, as
+the gate lines' filter does above its corner, so it rides on the PMOS tail node's ripple
+below f_v (section Gate lines). The same sweeps as the threshold shifts, with the b0 PMOS
+unit's length moved by 2 nm and then its current factor by 1 % at tt, give 115 and 8 nA/V
+at 3 sigma at 10 kHz, against 102 nA/V from the group. So the figure takes the length
+sweeps (section Ripple budget and figure) and leaves the current factor out, whose term of
+8 to 11 nA/V over the band adds below 0.1 dB to the 128 nA/V PMOS term. With the length
+term, the fixed figure at tt reads 34.19 dB at 10 kHz against the samples' 34.09 dB, and
+the two agree within 0.1 dB up to 10 MHz and within 0.4 dB at 100 MHz; the least over
+the band is 34.01 dB for the figure and 33.96 dB for the samples.
+
+At ss_cold the samples' three times rms lies 0.3 dB below the figure across the band, within
+the 0.4 dB that the rms of 200 samples carries at one sigma. At ss_hot the two agree within
+0.1 dB from 40 kHz up, but at 10 kHz, where the gate lines' filter passes the most, the
+samples read 1.0 dB below the figure (29.85 against 30.83 dB), and two of the 200 samples
+fall below 30 dB there. So at ss_hot and 10 kHz the figure still leaves out about 1 dB, or
+about 115 nA/V in quadrature with its 225 nA/V, from a term not found in this release.
+The units' current factor (1 %) and width (4 nm), swept at ss_hot like the length, give
+at most 11 and 5 nA/V at 3 sigma there, so they do not explain it. A split by device group
+at ss_hot was not run. This release's banks lift the figure at ss_hot
+by 1.3 dB, to 32.1 dB. One hundred samples on this release's banks at ss_hot (``signoff sim
+signoff/tap_whole.toml ripple --schematic --samples 100 --corner ss_hot``) read 30.05 to
+50.89 dB, none below 30 dB, and the worst is sample 54 again, at code +1 and 10 kHz. There
+three times the samples' rms reads 30.33 dB against the figure's 32.15 dB, and it stays
+about 1 dB under the figure up to 40 kHz. That gap is larger than on the earlier banks,
+though the rms of 100 samples carries about 0.6 dB of spread at one sigma. The row holds
+in these samples at ss_hot, with little margin.
+
+The figure's unit terms come from each corner's own shift sweeps, so each corner's bias
+sets them at its own gm/ID, while A_VT / sqrt(W L) and the kit's 2 nm hold at every corner.
 
 Attempts on the ripple row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1968,12 +2108,26 @@ threshold-shift sweeps. The eighth row is the figure of commit f8f9b50.
        to 2 the carry from 7 to 8 fell by 0.28 LSB at tt
    * - The same with NMOS of 0.6 um in slices 0 to 2
      - 30.9 (ss_hot) to 34.5
-     - This release; every code monotonic and of the right sign at every corner
+     - The design of commit 49cba67; every code monotonic and of the right sign at every
+       corner
+   * - The same, the figure with the length term (section Monte Carlo against the figure)
+     - 30.5 (ss_cold, 158 kHz) to 34.4
+     - ss_cold limits through the PMOS tails' current and the dump resistors
+   * - The same with the PMOS tail line's bank of 960 / 2 um
+     - 32.1 at ss_cold (100 kHz), 30.8 at ss_hot (10 kHz)
+     - ss_hot stays with the gate lines' filter
+   * - The same with the tail line's filter of 0.5 x 400 um as well
+     - 31.5 at ss_cold, 30.5 at ss_hot, both at 10 kHz
+     - Worse at 10 kHz; not kept
+   * - The PMOS tail line's bank of 960 / 2 um and four cap_cmim a line
+     - 32.1 (ss_cold, 126 kHz) to 35.4
+     - This release; the same margins (tail margin 0.103 V at ss_hot), every code monotonic
+       and of the right sign at every corner, 7200 um^2 of cap_cmim
 
 Power
 ~~~~~
 
-The power bench of the whole tap's schematic reads 0.950 mW at tt and 1.286 mW at ff_hot
+The power bench of the whole tap's schematic reads 0.946 mW at tt and 1.277 mW at ff_hot
 (code 0), both at 1.2 V, against the row's 1.5 mW and the 1.425 mW that the revision keeps
 (row power_margin). The array takes 0.253 mA at tt. The gate lines' filters and banks add
 no standing current.

@@ -1141,6 +1141,17 @@ def test_faulty_length_file_fails(tmp_path, fault, reason):
         gain_measure.read_shift(path, SWEEP, what="lengthened", unit="m")
 
 
+def test_ripple_bench_moves_each_unit_from_its_own_values():
+    print("the threshold and length sweeps move each unit from the threshold shift and length that it already has and "
+          "put those back, so a Monte Carlo sample keeps its own mismatch in the later sweeps")
+    text = (ROOT / "benches" / "ripple.sp").read_text()
+    alters = re.findall(r"(?m)^\s*alter @n\.xtap\.xmu\S+\[(delvto|l)\] = (\S+)$", text)
+    print(f"alter lines: {alters}")
+    assert sorted(alters) == [("delvto", "$moved"), ("delvto", "$own"), ("l", "$moved"), ("l", "$nominal")]
+    for name, source in (("own", "threshold_own"), ("nominal", "length_nominal")):
+        assert f'set {name} = "$&{source}"' in text, name
+
+
 def fake_kit(tmp_path, text):
     models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     models.mkdir(parents=True)

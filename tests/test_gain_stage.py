@@ -144,11 +144,11 @@ def test_a_point_without_a_gain_section_fails():
 
 
 def test_gate_line_banks_hold_the_lines_to_their_rail():
-    print("the design point's gate lines sit on cap_cmim banks to vss behind their filters, three copies a line")
+    print("the design point's gate lines sit on cap_cmim banks to vss behind their filters, four copies a line")
     banks = [device for device in design.gain_devices(POINT) if device.name.startswith(("MDGN", "MDGP"))]
     for name, line in (("MDGN", "vbn"), ("MDGP", "vbpg")):
         found = [device for device in banks if device.name.startswith(name)]
-        assert len(found) == 3 and {device.model for device in found} == {"cap_cmim"}, name
+        assert len(found) == 4 and {device.model for device in found} == {"cap_cmim"}, name
         assert all(device.nets == {"plus": line, "minus": "vss"} for device in found), name
     filters = {device.name: device for device in design.gain_devices(POINT) if device.name in ("RFGN", "RFGP")}
     assert filters["RFGN"].nets["minus"] == "vbn" and filters["RFGP"].nets["minus"] == "vbpg"
