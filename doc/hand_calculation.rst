@@ -1587,7 +1587,7 @@ from ``vbn``, which carried 2.1 % of vdd there.
 
 Above f_v the gates are quiet, the PMOS tail node stays still, and the tail takes the
 ripple across its own drain and source. Its current then moves by gm (1 - v(vbpt)) + gds +
-j omega C, with v(vbpt) the tail line's ripple (1.24 % short of vdd at 1 MHz at tt) and C
+j omega C, with v(vbpt) the tail line's ripple (0.91 % short of vdd at 1 MHz at tt, 1.24 % with the earlier bank of 480 / 2 um) and C
 its capacitance to vdd, and this is common to the two units of the slice. Only its split
 by the units' mismatch reaches the output. The off slices'
 tail currents flow to the dump node as common mode (see Steering and dump node).
@@ -2150,10 +2150,10 @@ finger, against 2.4 um on the n side. In weak inversion the shared tail's curren
 splits 1 to 16, so (2.4 - 0.15) / (2.4 + 0.15) = 0.882 of any change of the b0 PMOS tail
 current reaches the differential output. At 1 MHz the gates and the tail node are quiet,
 and the tail moves by its gm times the tail line's shortfall against vdd plus its output
-admittance, abs(45.9 µS x 1.24 % + 0.34 µS + j omega 7.16 fF) = 0.91 µA/V. With the patched
-in-band transconductance of 8.38 µS, code +1 should read 20 log10(8.38 / (0.882 x 0.91)) =
-20.4 dB. The ripple bench reads 20.5 dB on the patched schematic at 1 MHz and 20.2 dB at
-its worst (100 kHz), against 199.7 dB nominal on the clean one, so the fault is caught at
+admittance, abs(45.6 µS x 0.91 % + 0.33 µS + j omega 7.16 fF) = 0.74 µA/V. With the patched
+in-band transconductance of 8.34 µS, code +1 should read 20 log10(8.34 / (0.882 x 0.74)) =
+22.1 dB. The ripple bench reads 22.1 dB on the patched schematic at 1 MHz and 21.6 dB at
+its worst (79 kHz), against 233.5 dB nominal on the clean one, so the fault is caught at
 the nominal corner. The clean schematic meets the ripple row at every corner, so as a
 ``[[fault]]`` it will count as caught.
 
