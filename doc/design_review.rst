@@ -470,12 +470,21 @@ the state of the revised stage.
        channel between every two rows), the gain stage's blocks take 1125 µm of row
        length, about 18000 µm² at the cell's width of 126 µm, and the tap would exceed
        the area row's 20000 µm².
-     - Blocks area once the gain stage is drawn
-     - None yet. The unit rows, cascodes and logic need a denser style with shared
-       wells and taps.
+     - Blocks area
+     - None in this sizing. No layout style fits it, since the devices alone exceed the
+       row; the MOS banks, the PMOS tails and the gate-line filters would have to shrink.
      - Block sizes from the layout generator's own blocks (``layout/tap_blocks.py``),
        summed by an exploration script that is not part of the project.
-     - Open.
+     - Missed by the present sizing: the transistors' channels with their source and drain
+       strips and the resistors' bodies alone exceed 20000 µm² (signoff/pending,
+       tap-whole:spec:area).
+   * - G10
+     - Documents called the ripple row met, though the bench starts at 10 kHz, and left
+       the whole tap's area out.
+     - Degrades
+     - Pending, README and hand calculation corrected.
+     - None; documents only.
+     - Mended; both rows stay in signoff/pending.
 
 Findings of the gain stage revision
 -----------------------------------

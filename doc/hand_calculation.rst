@@ -1592,19 +1592,25 @@ its capacitance to vdd, and this is common to the two units of the slice. Only i
 by the units' mismatch reaches the output. The off slices'
 tail currents flow to the dump node as common mode (see Steering and dump node).
 
-f_v must therefore lie well below 10 kHz, where the ripple bench starts. Each filter is
+The row binds at every frequency up to 100 MHz, down to DC, so a filter only moves this
+term below f_v. There each line carries its replica's whole ripple, the PMOS tail nodes
+follow vdd, the units' mismatch turns it into differential output current, and the row
+fails at the slow corners, ss_hot and ss_cold. The ripple bench starts at 10 kHz and no run
+of the project looks below it, so the row has no figure there. Each filter is
 one rhigh bar of 0.5 x 1760 um (3520 squares of 1360 ohm, 4.79 Mohm). Each bank is four
 cap_cmim of 30 x 30 um (1.355 pF each at 1.5 fF/um^2 plus the edge, 5.42 pF), so
 
 f_v = 1 / (2 pi x 4.79 Mohm x 5.42 pF) = 6.1 kHz.
 
 At 10 kHz a line then keeps 1 / sqrt(1 + (10 / 6.1)^2) = 0.52 of its replica's ripple, and
-this still sets the figure at ss_hot (32.1 dB at 10 kHz, against 30.8 dB with three copies a line,
-4.07 pF and 8.2 kHz, and 24.5 dB without the bank; section Attempts on the ripple row).
+below f_v it keeps the whole of it. At 10 kHz this term still sets the fixed figure at
+ss_hot (32.1 dB, which 100 Monte Carlo samples put 1.8 dB lower, section Monte Carlo against
+the figure; 30.8 dB with three copies a line, 4.07 pF and 8.2 kHz, and 24.5 dB without the
+bank; section Attempts on the ripple row).
 
 The banks are cap_cmim because a MOS bank's gate current flows through the filter. A bank
-of thin-oxide NMOS of 2000 um^2 (22 pF, f_v near 1.5 kHz) met the ripple row at every
-corner, but at ff_hot the gate current of the bank and the units dropped 221 mV across
+of thin-oxide NMOS of 2000 um^2 (22 pF, f_v near 1.5 kHz) met the ripple row from 10 kHz
+up at every corner, but at ff_hot the gate current of the bank and the units dropped 221 mV across
 the filter (the bank's gate-source current alone read 30 nA). The PMOS tails then lost
 their saturation (tail margin -0.096 V at ff_hot) and the array moved 6.2 %/V at ff_cold.
 A PMOS bank with its gate on vss and its channel and well on the line dropped 135 mV. Such
@@ -1875,8 +1881,10 @@ Code +1 decides at every corner:
 The table is this release's run ``signoff sim signoff/tap_whole.toml ripple --schematic
 --samples 0`` at every corner (the ripple step of ``make gain GAIN_CORNERS=all``), with
 the length sweeps, four cap_cmim a line and the PMOS tail line's bank of 960 / 2 um. The
-gate network terms stay below 0.05 nA/V at every corner. The row, at least 30 dB, is met
-at every corner on the schematic, with 2.1 dB of margin at ss_hot and ss_cold. At most
+gate network terms stay below 0.05 nA/V at every corner. From 10 kHz up, where the bench
+sweeps, the fixed figure is above the row's 30 dB at every corner, with 2.1 dB of margin at
+ss_cold; at ss_hot the Monte Carlo samples read lower (section Monte Carlo against the
+figure). Below 10 kHz the row fails at ss_hot and ss_cold (section Gate lines). At most
 corners the gate lines' filters set the figure at 10 kHz through the PMOS units' source
 (section Gate lines); at ss_cold and ff_hot the PMOS tails' current and the dump resistors
 set it at 126 and 200 kHz. On the previous banks (three cap_cmim a line, a tail line bank
@@ -2026,8 +2034,10 @@ signoff/tap_whole.toml ripple --schematic --samples 100 --corner ss_hot``) read 
 50.89 dB, none below 30 dB, and the worst is sample 54 again, at code +1 and 10 kHz. There
 three times the samples' rms reads 30.33 dB against the figure's 32.15 dB, and it stays
 about 1 dB under the figure up to 40 kHz. That gap is larger than on the earlier banks,
-though the rms of 100 samples carries about 0.6 dB of spread at one sigma. The row holds
-in these samples at ss_hot, with little margin.
+though the rms of 100 samples carries about 0.6 dB of spread at one sigma. From 10 kHz up,
+where the bench starts, the row holds in these samples at ss_hot, with little margin, and
+the fixed figure of 32.1 dB is withdrawn at ss_hot in favour of the samples. The row binds
+down to DC, though, and below f_v it fails at ss_hot and ss_cold (section Gate lines).
 
 The figure's unit terms come from each corner's own shift sweeps, so each corner's bias
 sets them at its own gm/ID, while A_VT / sqrt(W L) and the kit's 2 nm hold at every corner.
@@ -2154,8 +2164,8 @@ admittance, abs(45.6 µS x 0.91 % + 0.33 µS + j omega 7.16 fF) = 0.74 µA/V. Wi
 in-band transconductance of 8.34 µS, code +1 should read 20 log10(8.34 / (0.882 x 0.74)) =
 22.1 dB. The ripple bench reads 22.1 dB on the patched schematic at 1 MHz and 21.6 dB at
 its worst (79 kHz), against 233.5 dB nominal on the clean one, so the fault is caught at
-the nominal corner. The clean schematic meets the ripple row at every corner, so as a
-``[[fault]]`` it will count as caught.
+the nominal corner. From 10 kHz up, where the bench sweeps, the clean schematic reads at
+least 30 dB at every corner; below 10 kHz it misses the row too (section Gate lines).
 
 First design
 ~~~~~~~~~~~~
