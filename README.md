@@ -16,7 +16,7 @@ The whole tap adds the gain stage's ports. Its schematic is xschem/whole/tap.sch
 | sign | input | gain polarity, 0 for non-inverting |
 | b5 ... b0 | input | gain magnitude, binary weighted, b0 is one unit |
 
-Every control input is a static 1.2 V level. The gain stage is made of six binary slices of split-gate inverter units (63 a side, in a common-centroid row with dummies). The p-side and n-side units of a slice share an NMOS tail to vss and a PMOS tail from vdd, which the gain stage's own cascoded constant-gm reference sets. The gates take each follower output through one coupling capacitor per device type, with no switch in the input path. Each slice output reaches the straight output, the crossed output (sign 0, because the inverter inverts) or a dump node held at the receiver's level through transmission gates, so every unit stays biased at every code. The gate lines reach the gates through 4.79 Mohm rhigh filters into cap_cmim banks to vss, so the gates and the PMOS tail nodes stay quiet from 6 kHz up and supply ripple meets the units only as a common-mode tail current (doc/hand_calculation.rst, section Gain stage). On this release's schematic (`make gain GAIN_CORNERS=all`) the codes are monotonic with both signs at every corner, the power is 1.28 mW at ff_hot, the array's current moves at most 1.68 %/V with vdd, the delay moves at most 0.50 ps between codes. The ripple figures hold from 10 kHz up only, where the ripple bench starts: there the fixed 3-sigma figure at code +1, with the units' threshold and length mismatch, reads 32.1 dB at ss_cold to 35.4 dB at sf against 30 dB, 20 Monte Carlo samples at tt read 35.1 to 51.3 dB (`make gain-tt`), and at ss_hot, where the fixed figure is withdrawn, 100 samples outside CI read 30.05 dB at worst (doc/hand_calculation.rst, section Monte Carlo against the figure). The row binds down to DC, and below 10 kHz it fails at ss_hot and ss_cold, because below the filters' corner the gate lines and the PMOS tail nodes follow vdd. The whole tap as sized also misses the area row: its transistors and resistors alone take more than 20000 µm² before any well, tap or wiring, and the area that sign-off reports and passes is the delay cell's alone. signoff/pending gives the figures.
+Every control input is a static 1.2 V level. The gain stage is made of six binary slices of split-gate inverter units (63 a side, in a common-centroid row with dummies). The p-side and n-side units of a slice share an NMOS tail to vss and a PMOS tail from vdd, which the gain stage's own cascoded constant-gm reference sets. The gates take each follower output through one coupling capacitor per device type, with no switch in the input path. Each slice output reaches the straight output, the crossed output (sign 0, because the inverter inverts) or a dump node held at the receiver's level through transmission gates, so every unit stays biased at every code. The gate lines reach the gates through 4.79 Mohm rhigh filters into cap_cmim banks to vss, so the gates and the PMOS tail nodes stay quiet from 6 kHz up and supply ripple meets the units only as a common-mode tail current (doc/hand_calculation.rst, section Gain stage). On this release's schematic (`make gain GAIN_CORNERS=all`) the codes are monotonic with both signs at every corner, the power is 1.28 mW at ff_hot, the array's current moves at most 1.68 %/V with vdd, and the delay moves at most 0.50 ps between codes. The ripple figures hold from 10 kHz up only, where the ripple bench starts: there the fixed 3-sigma figure at code +1, with the units' threshold and length mismatch, reads 32.1 dB at ss_cold to 35.4 dB at sf against 30 dB, 20 Monte Carlo samples at tt read 35.1 to 51.3 dB (`make gain-tt`), and at ss_hot, where the fixed figure is withdrawn, 100 samples outside CI read 30.05 dB at worst (doc/hand_calculation.rst, section Monte Carlo against the figure). The row binds down to DC, and below 10 kHz it fails at ss_hot and ss_cold, because below the filters' corner the gate lines and the PMOS tail nodes follow vdd. The whole tap as sized also misses the area row: its transistors and resistors alone take more than 20000 µm² before any well, tap or wiring, and the area that sign-off reports and passes is the delay cell's alone. signoff/pending gives the figures.
 
 The delay and supply benches carry the gain stage itself on every follower output, from its schematic, with its outputs on the receiver's 25 ohm (Hand calculation of the delay cell, section Gain stage load). The delay bench runs codes +0, +63 and -63 and takes the worst of each figure. The gain stage's rail resistors RN and RP, one rppd bar of about 1 kohm each, put a real part on every follower output that damps the follower and flattens the group delay, and a larger C1 wins back the gain that this costs (Hand calculation of the delay cell, section Re-centring on the gain stage). The signed-off cell reads 63.4 to 83.3 ps over the corners with a spread of at most 11.2 %, each 5 % inside its limit, a gain of 0.132 to 0.139 at 1.95 GHz and a supply ripple at nx of -35.1 dB at worst (ss_hot), and the halved-capacitor fault fails by 5.1 ps (`make signoff` on this release's design point; the delay cell was re-centred at commit 0e601f3 on a heavier gain stage). An earlier pass centred the delay cell on a fitted equivalent of this load, 110 fF in series with 36 ohm, and left the spread at 16.9 %.
 
