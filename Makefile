@@ -11,7 +11,7 @@ export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 BUILD = build
 DESIGN = design/tap.yaml
 
-.PHONY: all venv tables schematic netlist gds corners klvs signoff schematic-delay symmetry gain gain-tt plot figures study test check clean
+.PHONY: all venv tables schematic netlist gds corners klvs latchup signoff schematic-delay symmetry gain gain-tt plot figures study test check clean
 
 all: netlist gds
 
@@ -99,6 +99,10 @@ corners:
 # the kit's KLayout LVS deck, beside signoff's own LVS
 klvs: netlist gds
 	$(PYTHON) -m densetap.klvs --netlist $(BUILD)/netlist/tap.cdl
+
+# distance of each part of N+ Activ outside NWell to a substrate tie, against the kit's LU.b
+latchup: venv gds
+	$(VENV)/bin/python -m densetap.latchup $(BUILD)/gds/tap.gds
 
 # capacitive symmetry of the extracted netlist of the last sign-off
 symmetry:

@@ -338,7 +338,7 @@ there in ``signoff/pending``, which CI prints at the end of every run.
        corner is 7.9 MHz at tt, below the plan's 20 MHz.
      - Area test in ``tests/test_layout.py`` and the delay bench at every corner, which
        holds the corner through the rhigh temperature coefficient.
-     - Changed from the plan. The tap is 7833 µm².
+     - Changed from the plan. The tap is 7894 µm².
 
 Findings on the gain stage's schematic
 --------------------------------------

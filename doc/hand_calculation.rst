@@ -567,9 +567,17 @@ stubs rise on to the upper side's row. Each side then has a shield on one face a
 partner on the other, and each side's stubs cross the other's track once. Before the
 stubs were evened out, the upper side read 0.21 fF (2.5 %) more to vss.
 
+Every MOS has its own body tap, as tall as its active, 0.5 um beyond its last source or
+drain strip, and a second one 1.1 um beyond the other end of the active, past the gate
+contact, when the active is 18 um wide or wider. The kit allows at most 20 um from any part
+of an active to its tie (LU.a for P+ Activ in NWell, LU.b for N+ Activ outside it). The nc
+decoupling NMOS MCN1 and MCN2 have actives of 19.34 um x 20 um, so they take two taps,
+and the middle of each lies (19.34 + 0.5 + 1.1) / 2 = 10.47 um from both. ``make latchup``
+reads the same 10.47 um as the farthest part of N+ Activ in the cell.
+
 The Gm array and the sign switches of the next release go below the signal row, fed by
 ``nx`` from the followers at the outer ends, and mirrored about the same line. The cell
-is 126.5 um x 61.9 um (7833 um2) now.
+is 127.5 um x 61.9 um (7894 um2) now.
 
 Symmetry figure
 ---------------
@@ -1156,46 +1164,46 @@ schematic, codes 0 and +-63).
      - Gain, extracted and whole tap
      - Ripple, extracted (dB)
    * - tt
-     - 69.33, 75.89, 8.94
+     - 69.34, 75.87, 8.93
      - 60.17, 65.53, 8.41
      - 0.1354, 0.1491
-     - -38.97
+     - -38.98
    * - ss_hot
-     - 74.49, 83.31, 11.16
+     - 74.48, 83.27, 11.14
      - 65.67, 73.07, 10.63
      - 0.1330, 0.1473
      - -35.14
    * - ss_cold
-     - 73.28, 81.95, 10.87
+     - 73.29, 81.88, 10.83
      - 64.29, 71.60, 10.40
      - 0.1318, 0.1454
-     - -37.94
+     - -37.97
    * - ff_cold
-     - 63.41, 67.93, 6.65
+     - 63.41, 67.92, 6.64
      - 54.02, 57.57, 6.08
      - 0.1365, 0.1492
-     - -40.01
+     - -40.02
    * - ff_hot
-     - 64.05, 68.49, 6.45
+     - 64.05, 68.47, 6.43
      - 54.78, 58.22, 5.80
-     - 0.1388, 0.1524
-     - -39.88
+     - 0.1389, 0.1524
+     - -39.89
    * - sf
-     - 69.42, 76.03, 8.98
+     - 69.42, 75.99, 8.97
      - 60.21, 65.62, 8.46
-     - 0.1345, 0.1479
-     - -39.18
+     - 0.1346, 0.1479
+     - -39.19
    * - fs
-     - 69.21, 75.72, 8.90
+     - 69.22, 75.70, 8.89
      - 60.10, 65.41, 8.36
      - 0.1364, 0.1503
-     - -38.72
+     - -38.73
 
 Every row and goal of the delay cell is met on the extracted cell. The least delay holds
-0.41 ps over its 63 ps goal at ff_cold, the largest is 83.31 ps against 95 ps and the
-spread 11.16 % against 14.25 %. The halved-capacitor fault reads 54.87 ps at ff_cold and
-is caught 4.1 ps inside 59 ps. The goals read 498.3 uA of cell current at tt, at least
-333.6 uA of start-up current (ss_cold), 0.210 V of source margin on both sides (ss_hot) and
+0.41 ps over its 63 ps goal at ff_cold, the largest is 83.27 ps against 95 ps and the
+spread 11.14 % against 14.25 %. The halved-capacitor fault reads 54.87 ps at ff_cold and
+is caught 4.1 ps inside 59 ps. The goals read 498.2 uA of cell current at tt, at least
+333.7 uA of start-up current (ss_cold), 0.210 V of source margin on both sides (ss_hot) and
 -35.14 dB of supply ripple at worst (ss_hot, nx_p).
 
 Cell gain

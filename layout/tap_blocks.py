@@ -26,7 +26,7 @@ LAYERS = {
 }
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
-# PMOS wider than this get a well tap at each end
+# MOS wider than this get a body tap at each end
 LATCH_UP_SPAN = 18.0
 
 # Metal2 stub width and spacing
@@ -158,12 +158,14 @@ def mos(kit, device):
         kit.via(cell, "Metal1", "Metal2", x, y)
         pins.append(Pin(net, x, y))
 
-    # tie the body with its own tap, at both ends of a long PMOS to keep every P+ within the latch-up distance
+    # Tie the body with a tap as tall as the active, at both ends of a wide device, because every part of
+    # the active must lie within the latch-up distance of a tap (20 um) and a short tap at one end leaves
+    # the far corners of a wide, tall device beyond it.
     tap_x = active.right + 0.5
+    height = max(1.0, snap(active.height()))
+    places = [tap_x] if active.width() < LATCH_UP_SPAN else [gate_x - 1.5, tap_x]
     if device.model == "sg13_lv_pmos":
-        height = max(1.0, snap(active.height()))
         tap = kit.pcell("ntap1", w="1u", l=f"{height:g}u")
-        places = [tap_x] if active.width() < LATCH_UP_SPAN else [gate_x - 1.5, tap_x]
         well = db.DBox()
         for box in kit.boxes(primitive, "NWell"):
             well += box
@@ -180,8 +182,9 @@ def mos(kit, device):
             kit.rect(cell, "nBuLay", well.left + 1.0, min(-0.24, well.bottom + 1.0), well.right - 1.0 if len(places) > 1 else well.right, well.top - 1.0)
     else:
         junctions = []
-        places = [tap_x]
-        kit.place(cell, kit.pcell("ptap1", w="1u", l="1u"), tap_x, 0)
+        tap = kit.pcell("ptap1", w="1u", l=f"{height:g}u")
+        for x in places:
+            kit.place(cell, tap, x, active.bottom)
     for x in places:
         kit.via(cell, "Metal1", "Metal2", x + 0.5, 0.5)
         pins.append(Pin(device.nets["b"], x + 0.5, 0.5))
