@@ -17,8 +17,8 @@ PWELL_BLOCK = (46, 21)
 RULES = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
 RULE = "LU_b"
 
-# The circle that grows a tie has its corners on the radius, so it reaches 20 um less 0.4 nm at worst
-# between them and never further than the radius.
+# The circle that grows a tie is a polygon of 512 corners on the radius, which falls short of a true
+# circle by 0.4 nm at 20 um, under the 1 nm grid.
 SIDES = 512
 RESOLUTION_UM = 0.001
 
@@ -58,7 +58,7 @@ def regions(path, cell="tap"):
         index = layout.find_layer(*spec)
         return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
 
-    # derive the wells and actives as the kit's deck does
+    # PWell, N+ Activ and the ties, derived as in the kit's deck
     activ = shapes(ACTIV)
     psd = shapes(PSD)
     pwell = db.Region(top.bbox().enlarged(1, 1)) - shapes(NWELL) - shapes(PWELL_BLOCK)
@@ -80,28 +80,28 @@ def grown(ties, radius):
 
 
 def gap(point, polygon):
-    """Distance from a point to a polygon, in database units; zero inside."""
+    """Distance from a point to a polygon with its holes, in database units; zero inside."""
     if polygon.inside(point):
         return 0.0
-    corners = list(polygon.each_point_hull())
     least = math.inf
-    for start, end in zip(corners, corners[1:] + corners[:1]):
-        dx, dy = end.x - start.x, end.y - start.y
-        along = 0.0 if dx == dy == 0 else max(0.0, min(1.0, ((point.x - start.x) * dx + (point.y - start.y) * dy) / (dx * dx + dy * dy)))
-        least = min(least, math.hypot(point.x - start.x - along * dx, point.y - start.y - along * dy))
+    for edge in polygon.each_edge():
+        dx, dy = edge.dx(), edge.dy()
+        along = 0.0 if dx == dy == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / (dx * dx + dy * dy)))
+        least = min(least, math.hypot(point.x - edge.p1.x - along * dx, point.y - edge.p1.y - along * dy))
     return least
 
 
 def farthest(part, ties, dbu):
     """(distance in um, (x, y) in um) of the part's point that lies farthest from every tie, found to the
     resolution by halving the radius that the ties grow by; it errs long by a few nanometres at most."""
-    # No point of the part lies further from a tie than the farthest corner of the part's box, so a tie
-    # further than the least such distance from the box is nobody's nearest and is left out.
+    # Bound the answer by a tie corner's distance to the farthest corner of the part's box, which holds
+    # for a ring too. A tie further than that from every point of the box is nobody's nearest and is left out.
     box = part.bbox()
     corners = [box.p1, box.p2, db.Point(box.left, box.top), db.Point(box.right, box.bottom)]
     polygons = list(ties.each())
-    high = math.ceil(min(max(gap(corner, polygon) for corner in corners) for polygon in polygons)) + 1
-    near = db.Region([polygon for polygon in polygons if gap(box.center(), polygon) <= high + math.hypot(box.width(), box.height()) / 2])
+    high = math.ceil(min(max(corner.distance(vertex) for corner in corners) for polygon in polygons for vertex in polygon.each_point_hull())) + 1
+    reach = high + math.hypot(box.width(), box.height()) / 2
+    near = db.Region([polygon for polygon in polygons if gap(box.center(), polygon) <= reach])
     low = 0
     if not (part - grown(near, high)).is_empty():
         raise LatchUpError("a part lies beyond the reach of every tie")

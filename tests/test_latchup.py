@@ -72,6 +72,13 @@ def test_middle_between_two_ties(tmp_path):
     assert place[0] == pytest.approx(16.0, abs=0.01)
 
 
+def test_middle_inside_a_ring(tmp_path):
+    # The square's corners lie 3 um from the ring's inner edge and its middle 5 um.
+    _, worst, place, _ = judged("latchup_guard_ring.txt", tmp_path)
+    assert worst == pytest.approx(5.0, abs=0.003)
+    assert place == pytest.approx((2.0, 2.0), abs=0.01)
+
+
 @pytest.mark.parametrize("case", ["latchup_near_then_far.txt", "latchup_far_then_near.txt"])
 def test_worst_part_in_either_order(tmp_path, case):
     parts, worst, place, _ = judged(case, tmp_path)
