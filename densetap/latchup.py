@@ -93,13 +93,16 @@ def gap(point, polygon):
 
 def farthest(part, ties, dbu):
     """(distance in um, (x, y) in um) of the part's point that lies farthest from every tie, found to the
-    resolution by halving the radius that the ties grow by; it errs long by a few nanometres at most."""
+    resolution by halving the radius that the ties grow by; it errs long by 2e-5 of the distance and the
+    resolution at most."""
     # Bound the answer by a tie corner's distance to the farthest corner of the part's box, which holds
-    # for a ring too. A tie further than that from every point of the box is nobody's nearest and is left out.
+    # for a ring too, and widen it by the circle's shortfall. A tie further than that from every point of
+    # the box is nobody's nearest and is left out.
     box = part.bbox()
     corners = [box.p1, box.p2, db.Point(box.left, box.top), db.Point(box.right, box.bottom)]
     polygons = list(ties.each())
-    high = math.ceil(min(max(corner.distance(vertex) for corner in corners) for polygon in polygons for vertex in polygon.each_point_hull())) + 1
+    bound = min(max(corner.distance(vertex) for corner in corners) for polygon in polygons for vertex in polygon.each_point_hull())
+    high = math.ceil(bound / math.cos(math.pi / SIDES)) + 1
     reach = high + math.hypot(box.width(), box.height()) / 2
     near = db.Region([polygon for polygon in polygons if gap(box.center(), polygon) <= reach])
     low = 0

@@ -1,7 +1,6 @@
 """Latch-up distance check of N+ Activ to the substrate ties"""
 
 import math
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -10,10 +9,10 @@ import klayout.db as db
 import pytest
 
 from densetap import latchup
+from test_layout import generate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LAYERS = {"Activ": latchup.ACTIV, "pSD": latchup.PSD, "NWell": latchup.NWELL}
 
 
@@ -70,6 +69,15 @@ def test_middle_between_two_ties(tmp_path):
     _, worst, place, _ = judged("latchup_between_ties.txt", tmp_path)
     assert worst == pytest.approx(15.0, abs=0.003)
     assert place[0] == pytest.approx(16.0, abs=0.01)
+
+
+def test_far_part_reads_its_distance(tmp_path):
+    # hypot(100, 0.614) = 100.002 um, where the circle that grows the tie falls 1.9 nm short between corners
+    _, worst, place, limit = judged("latchup_far_part.txt", tmp_path)
+    assert worst == pytest.approx(math.hypot(100, 0.614), abs=0.005)
+    assert place[0] == pytest.approx(101.0, abs=0.01)
+    assert 1.0 <= place[1] <= 1.614
+    assert worst > limit
 
 
 def test_middle_inside_a_ring(tmp_path):
@@ -141,10 +149,7 @@ def drawn_tap(tmp_path, patch=None):
                               capture_output=True, text=True)
         assert done.returncode == 0, done.stdout + done.stderr
     out = tmp_path / "tap.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=str(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"))
-    print(f"drawing the tap{' with ' + patch if patch else ''}", flush=True)
-    done = subprocess.run(["klayout", "-zz", "-rd", f"out={out}", "-r", str(copy / "layout" / "tap_layout.py")], cwd=copy,
-                          env=environment, capture_output=True, text=True, timeout=300)
+    done = generate(out, root=copy)
     assert done.returncode == 0, done.stdout + done.stderr
     return out
 

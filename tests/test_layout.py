@@ -22,15 +22,15 @@ KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 PORT_LAYERS = {(30, 2), (30, 25)}
 
 
-def generate(out, point=None):
+def generate(out, point=None, root=ROOT):
     command = ["klayout", "-zz", "-rd", f"out={out}"]
     if point:
         command += ["-rd", f"point={point}"]
-    command += ["-r", str(ROOT / "layout" / "tap_layout.py")]
+    command += ["-r", str(Path(root) / "layout" / "tap_layout.py")]
     assert shutil.which("klayout"), "klayout is not on PATH"
     assert KLAYOUT_PATH.is_dir(), f"no kit KLayout folder at {KLAYOUT_PATH}"
     print("running", " ".join(command), flush=True)
-    return subprocess.run(command, cwd=ROOT, env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH)),
+    return subprocess.run(command, cwd=root, env=dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH)),
                           capture_output=True, text=True, timeout=300)
 
 
